@@ -1,0 +1,59 @@
+# Latvolt build, tests and sign-off
+
+PYTHON ?= python3
+VENV := build/venv
+PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+CONFIGS := pump_2ua pump_1ua rom8x8
+CELLS := pump_diode pump_cap dickson_ref
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all cells schematics guard test signoff lock budget clean
+
+all: cells
+	@echo "Built cells:"
+	@for cell in $(CELLS); do echo "  build/gds/$$cell.gds"; done
+	@echo "Sign them off with: signoff run signoff/pump_2ua.toml"
+
+# Python environment with the packages the project imports
+$(VENV)/stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet "klayout>=0.30" numpy pytest
+	touch $@
+
+# Layouts from the cell parameter file
+cells: $(VENV)/stamp
+	$(PY) -m latvolt.layout --params cells/params.toml --out build/gds
+
+# LVS schematics, written apart from the layouts
+schematics: $(VENV)/stamp
+	$(PY) -m latvolt.schematic --params cells/params.toml --out cells
+
+# Deep n-well guard rings on every built layout
+guard: $(VENV)/stamp
+	$(PY) rules/dnw_guard.py build/gds/pump_diode.gds --tie NW
+	$(PY) rules/dnw_guard.py build/gds/dickson_ref.gds --tie VOUT --expect 9
+	$(PY) rules/dnw_guard.py build/gds/pump_cap.gds --expect 0
+
+test: cells
+	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory guard
+
+# Every sign-off configuration, as CI runs them
+signoff: cells
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+# Copy the locked specification tables into the project
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# CPU time of one extracted dickson_ref start-up run with ideal phases
+budget: cells
+	signoff extract signoff/pump_2ua.toml dickson_ref
+	cd studies/budget && /usr/bin/time -f "cpu_user_s=%U cpu_sys_s=%S" \
+	  ngspice -b dickson_ref_ideal.sp
+
+clean:
+	rm -rf build/gds build/signoff build/extracted

@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+# Deep n-well guard check
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "tap": (65, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+}
+
+LABELS = {
+    "met1": ((68, 5), (68, 16)),
+    "met2": ((69, 5), (69, 16)),
+    "met3": ((70, 5), (70, 16)),
+    "met4": ((71, 5), (71, 16)),
+}
+
+METALS = ["met1", "met2", "met3", "met4"]
+VIAS = ["via1", "via2", "via3"]
+SIDES = ["left", "bottom", "right", "top"]
+
+
+class InputError(Exception):
+    """A GDS file that can't be checked."""
+
+
+def read_top(path, cell_name=None):
+    """Read a GDS file and return its layout and the cell to check."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"no such file: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"can't read {path}: {error}") from None
+    if cell_name:
+        top = layout.cell(cell_name)
+        if top is None:
+            raise InputError(f"{path} has no cell {cell_name}")
+        return layout, top
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise InputError(f"{path} has {len(tops)} top cells ({names}), pick one with --cell")
+    return layout, tops[0]
+
+
+def flatten(layout, top):
+    """Merged shapes of every layer and the texts on every metal, flattened."""
+    def region(spec):
+        index = layout.find_layer(*spec)
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    def texts(specs):
+        found = db.Texts()
+        for spec in specs:
+            index = layout.find_layer(*spec)
+            if index is not None:
+                found += db.Texts(top.begin_shapes_rec(index))
+        return found
+
+    shapes = {name: region(spec) for name, spec in LAYERS.items()}
+    shapes["ntap"] = shapes["tap"] & shapes["nsdm"]
+    shapes["ptap"] = shapes["tap"] & shapes["psdm"]
+    labels = {name: texts(specs) for name, specs in LABELS.items()}
+    return shapes, labels
+
+
+def deep_nwells(shapes):
+    """Deep n-well polygons, by left edge, then by bottom edge."""
+    polygons = list(shapes["dnwell"].each())
+    polygons.sort(key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    return [db.Region(polygon) for polygon in polygons]
+
+
+def enclosing(ring, target):
+    """Polygons of ring whose holes hold the whole target."""
+    found = db.Region()
+    if target.is_empty():
+        return found
+    for polygon in ring.each():
+        if polygon.holes() and (target - db.Region(polygon).holes()).is_empty():
+            found.insert(polygon)
+    return found
+
+
+def sides(cuts, box):
+    """Sides of a box that hold at least one cut.
+
+    A cut belongs to the side whose triangle, between the box centre
+    and that edge, holds the cut's centre.
+    """
+    found = set()
+    if box.empty():
+        return found
+    centre = box.center()
+    for polygon in cuts.each():
+        point = polygon.bbox().center()
+        across = (point.x - centre.x) / max(box.width(), 1)
+        up = (point.y - centre.y) / max(box.height(), 1)
+        if abs(across) >= abs(up):
+            found.add("right" if across > 0 else "left")
+        else:
+            found.add("top" if up > 0 else "bottom")
+    return found
+
+
+def net_labels(seed, shapes, labels):
+    """Label strings on the metal net reached from the seed met1 polygons."""
+    reached = [seed] + [db.Region() for _ in VIAS]
+    count = -1
+
+    # Grow the net through the vias, up and down, until it stops growing
+    while count != sum(region.count() for region in reached):
+        count = sum(region.count() for region in reached)
+        for level, via in enumerate(VIAS):
+            lower, upper = METALS[level], METALS[level + 1]
+            cuts = (shapes[via].interacting(reached[level])
+                    + shapes[via].interacting(reached[level + 1]))
+            reached[level] = reached[level] | shapes[lower].interacting(cuts)
+            reached[level + 1] = reached[level + 1] | shapes[upper].interacting(cuts)
+
+    names = set()
+    for level, metal in enumerate(METALS):
+        for text in labels[metal].interacting(reached[level]).each():
+            names.add(text.string)
+    return sorted(names)
+
+
+def check(dnw, shapes, labels, tie=None):
+    """Missing guard parts of one deep n-well, as (part, message) pairs."""
+    missing = []
+    nwell = shapes["nwell"]
+
+    # Check the n-well ring straddles the whole outline and leaves a p-well
+    outline = dnw.sized(1) - dnw.sized(-1)
+    if not (outline - nwell).is_empty():
+        missing.append(("n-well ring", "no closed n-well ring over the deep n-well edge"))
+    elif (dnw - nwell).is_empty():
+        missing.append(("n-well ring", "n-well covers the whole deep n-well, no p-well inside"))
+
+    # Find the N+ tap ring around the p-well
+    pwell = dnw - nwell - shapes["ntap"]
+    ring = enclosing(shapes["ntap"], pwell)
+    if ring.is_empty():
+        missing.append(("N+ tap ring", "no continuous N+ tap ring around the p-well"))
+        ring = shapes["ntap"].interacting(outline)
+    elif not (ring - nwell).is_empty():
+        missing.append(("N+ tap ring", "N+ tap ring is partly off the n-well"))
+
+    # Check licon and mcon with met1 on every side of the tap ring
+    licons = shapes["licon"].inside(ring).inside(shapes["li1"])
+    li1 = shapes["li1"].interacting(licons)
+    mcons = shapes["mcon"].inside(li1).inside(shapes["met1"])
+    for name, cuts in (("licon", licons), ("mcon with met1", mcons)):
+        lacking = [side for side in SIDES if side not in sides(cuts, ring.bbox())]
+        if lacking:
+            plural = "s" if len(lacking) > 1 else ""
+            missing.append(("tap contacts",
+                            f"no {name} on the N+ tap ring's {', '.join(lacking)} side{plural}"))
+
+    # Check the ring met1 reaches a labelled net
+    metal = shapes["met1"].interacting(mcons)
+    if not metal.is_empty():
+        names = net_labels(metal, shapes, labels)
+        if tie and tie not in names:
+            found = ", ".join(names) or "none"
+            missing.append(("tie", f"ring met1 is not tied to {tie} (net labels: {found})"))
+        elif not names:
+            missing.append(("tie", "ring met1 is not tied to a labelled net"))
+
+    # Check the P+ tie inside the p-well
+    ties = shapes["ptap"] & pwell
+    if shapes["licon"].inside(ties).is_empty():
+        missing.append(("P+ tie", "no P+ tie with licon in the p-well"))
+
+    # Check the P+ substrate ring around the deep n-well and its n-well
+    well = dnw | nwell.interacting(dnw)
+    if enclosing(shapes["ptap"] - dnw, well).is_empty():
+        missing.append(("substrate ring", "no closed P+ substrate ring around the n-well ring"))
+    return missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Check the guard rings around every deep n-well of a GDS cell.")
+    parser.add_argument("gds", help="GDS file to check")
+    parser.add_argument("--cell", help="top cell to check, when the file has several")
+    parser.add_argument("--tie", metavar="NAME",
+                        help="label that the ring's met1 net must carry (default: any label)")
+    parser.add_argument("--expect", type=int, metavar="N",
+                        help="exact number of deep n-wells (default: at least one)")
+    args = parser.parse_args(argv)
+
+    print(f"dnw_guard: reading {args.gds}", flush=True)
+    try:
+        layout, top = read_top(args.gds, args.cell)
+    except InputError as error:
+        print(f"dnw_guard: error: {error}", file=sys.stderr)
+        return 2
+    shapes, labels = flatten(layout, top)
+    dnws = deep_nwells(shapes)
+    print(f"dnw_guard: cell {top.name}, deep n-wells: {len(dnws)}", flush=True)
+
+    # Check the count first, since zero is only right when asked for
+    count_ok = len(dnws) == args.expect if args.expect is not None else bool(dnws)
+    if not count_ok:
+        wanted = "at least 1" if args.expect is None else str(args.expect)
+        print(f"dnw_guard: {len(dnws)} deep n-wells in {top.name}, expected {wanted}")
+
+    failed = 0
+    for number, dnw in enumerate(dnws, 1):
+        missing = check(dnw, shapes, labels, args.tie)
+        box = dnw.bbox().to_dtype(layout.dbu)
+        centre = box.center()
+        parts = list(dict.fromkeys(part for part, _ in missing))
+        status = "missing " + ", ".join(parts) if missing else "ok"
+        print(f"dnw {number} at ({centre.x:.3f}, {centre.y:.3f}) "
+              f"{box.width():.3f} x {box.height():.3f} um: {status}")
+        for _, message in missing:
+            print(f"dnw {number}: {message}")
+        failed += bool(missing)
+        sys.stdout.flush()
+
+    if failed:
+        print(f"dnw_guard: FAIL, incomplete deep n-wells: {failed} of {len(dnws)}")
+    elif not count_ok:
+        print("dnw_guard: FAIL, wrong number of deep n-wells")
+    else:
+        print(f"dnw_guard: pass, complete deep n-wells: {len(dnws)}")
+    return 1 if failed or not count_ok else 0
+
+if __name__ == "__main__":
+    sys.exit(main())

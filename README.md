@@ -1,0 +1,78 @@
+# Latvolt
+
+Latvolt sizes, draws and signs off a Dickson charge pump for sensor-tag chips that run from an RF or light harvester, together with the 8 x 8 NOR mask ROM read path that sits beside it on the harvested supply. Everything is drawn in SKY130 (sky130A) with open tools.
+
+The project is being built in steps. What exists now is the pump's central cells, each drawn by a generator and checked for DRC, LVS and extraction:
+
+| cell | what it is |
+|---|---|
+| `pump_diode` | diode-connected `nfet_01v8_lvt` in a p-well isolated by deep n-well, with the p-well on the anode, an n-well ring with its N+ tap on met1 (port `NW`, tied to VOUT in the pump) and a P+ substrate ring (port `VSS`) |
+| `pump_cap` | array of `cap_mim_m3_1` units for a requested capacitance, top plate `TOP` on met4 and bottom plate `BOT` on met3 |
+| `dickson_ref` | the worked case: eight stages of 1 pF and a 10 pF output capacitor, ports `VIN`, `VOUT`, `PHI1`, `PHI2` and `VSS` (the clock drivers come later) |
+
+The model, the optimiser, the drivers, the benches, the pump cells of the two chips (`dickson_tag_2ua`, `dickson_tag_1ua`) and the ROM are not built yet. Every row, cell and fault that waits for them is listed in `signoff/pending`.
+
+## Getting started
+
+You need a machine with the sky130A kit under `$PDK_ROOT` and Magic, Netgen, ngspice, KLayout and `signoff` on the PATH. Two commands do all the set-up:
+
+```
+make         # builds the cells into build/gds and lists them
+make test    # unit tests and the deep n-well guard-ring check on every built layout
+```
+
+Both create a Python virtual environment in `build/venv` with the packages the project imports (klayout, numpy, pytest) on first use.
+
+## Sign-off
+
+`signoff` is the sign-off tool the project needs. Run it from the project's root on each configuration:
+
+```
+signoff run signoff/pump_2ua.toml
+signoff run signoff/pump_1ua.toml
+signoff run signoff/rom8x8.toml
+```
+
+Only SIGNOFF PASS, the last line of a run, means signed off. While items remain in `signoff/pending`, a run that fails only on those items ends SIGNOFF OPEN. `make signoff` runs all three configurations, and `.ci/run` does the whole CI job (set-up, `make test`, every configuration, and the pending list).
+
+The specification tables are copied from the locked set into `signoff/*.limits.toml` by `make lock`. They are never edited here.
+
+## Cell sizes
+
+The generators and the schematic writer read `cells/params.toml`:
+
+| key | meaning |
+|---|---|
+| `pump_diode.w`, `pump_diode.l` | diode width and length in um |
+| `pump_cap.c_pf` | capacitance of the `pump_cap` array in pF |
+| `dickson_ref.stages` | number of stages |
+| `dickson_ref.c_stage_pf`, `dickson_ref.c_out_pf` | stage and output capacitance in pF |
+| `dickson_ref.diode_w`, `dickson_ref.diode_l` | diode size in um |
+
+A missing, unknown or out-of-range key stops both tools with a message that names it, and nothing is written. After a change, run `make schematics` to rewrite the LVS netlists in `cells/`, then `make` to redraw the layouts.
+
+## How the cells are drawn
+
+The devices come from the kit's Magic device generators (`latvolt/layout/devices.tcl`): the transistor with its p-tap guard ring, the deep n-well with its n-well ring and N+ tap, the P+ substrate ring and the MIM units. KLayout's Python API (`latvolt/layout/*.py`) places them and draws the wiring, contacts and port labels. A capacitor array is made of square units of at most 30 um, spaced 1.2 um apart as the kit's generator spaces them, and sized with the kit model's nominal 2 fF/um2 over the drawn side plus 0.15 um.
+
+## Checks of the project's own
+
+`rules/dnw_guard.py` checks every deep n-well in a GDS: a closed n-well ring, a continuous N+ tap on it with contacts up to met1 on every side, a labelled net on that met1 (`--tie VOUT` names it), a P+ tie in the enclosed p-well, and a closed P+ substrate ring outside. It prints a line for each deep n-well and for each missing part, and exits non-zero on any missing part or an unreadable file:
+
+```
+build/venv/bin/python rules/dnw_guard.py build/gds/dickson_ref.gds --tie VOUT --expect 9
+```
+
+The faults of `signoff/pump_2ua.toml` plant deliberate bugs from `tests/faults/` in a copy of the project and check that the matching check fails: a deep n-well drawn without its ring (the guard-ring check), MIM units spaced under the kit rule (DRC), and a stage capacitor with its plates shorted (LVS).
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/budget.md` | measured simulation cost, the first figure for the CI budget |
+| `doc/design_review.rst` | the design review findings and the test or run that covers each |
+| `doc/pump.rst`, `doc/rom8x8.rst` | descriptions of the pump and the ROM read path |
+
+## Packages
+
+The plan names no package that is not served. The Python packages come from PyPI (klayout, numpy, pytest), and the EDA tools are those of the machine image.
