@@ -34,6 +34,9 @@ LABELS = {
 
 METALS = ["met1", "met2", "met3", "met4"]
 VIAS = ["via1", "via2", "via3"]
+
+# Half the cut spacing, rounded up, in um
+VIA_JOIN = {"via1": 0.09, "via2": 0.11, "via3": 0.11}
 SIDES = ["left", "bottom", "right", "top"]
 
 
@@ -80,6 +83,13 @@ def flatten(layout, top):
         return found
 
     shapes = {name: region(spec) for name, spec in LAYERS.items()}
+
+    # Join each via array into one polygon, so that the net walk handles
+    # a few arrays instead of tens of thousands of MIM contact cuts. The
+    # growth closes the cut spacing but stays under the enclosure plus
+    # metal spacing that parts the cuts of two nets.
+    for via, grow in VIA_JOIN.items():
+        shapes[via + " arrays"] = shapes[via].sized(round(grow / layout.dbu)).merged()
     shapes["ntap"] = shapes["tap"] & shapes["nsdm"]
     shapes["ptap"] = shapes["tap"] & shapes["psdm"]
     labels = {name: texts(specs) for name, specs in LABELS.items()}
@@ -135,8 +145,8 @@ def net_labels(seed, shapes, labels):
         count = sum(region.count() for region in reached)
         for level, via in enumerate(VIAS):
             lower, upper = METALS[level], METALS[level + 1]
-            cuts = (shapes[via].interacting(reached[level])
-                    + shapes[via].interacting(reached[level + 1]))
+            arrays = shapes[via + " arrays"]
+            cuts = arrays.interacting(reached[level]) + arrays.interacting(reached[level + 1])
             reached[level] = reached[level] | shapes[lower].interacting(cuts)
             reached[level + 1] = reached[level + 1] | shapes[upper].interacting(cuts)
 

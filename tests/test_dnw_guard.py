@@ -208,3 +208,25 @@ def test_garbled_file(tmp_path):
     result = run(path)
     assert result.returncode != 0
     assert "can't read" in result.stderr
+
+
+def test_neighbour_net_at_least_spacing(tmp_path):
+    print("a VOUT wire at the least met1 spacing beside the ring does not tie it")
+    path = build(tmp_path / "neighbour.gds", label="NW")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(CELL)
+
+    # Ring met1 outer edge at x = -6.175; the wire sits 0.14 um outside it,
+    # with its via1 at the least enclosure on the side that faces the ring
+    _layer(cell, "met1").insert(db.DBox(-6.615, -1.0, -6.315, 1.0))
+    _layer(cell, "via1").insert(db.DBox(-6.52, -0.075, -6.37, 0.075))
+    _layer(cell, "met2").insert(db.DBox(-6.8, -1.0, -6.3, 1.0))
+    label_layer, pin_layer = dnw_guard.LABELS["met2"]
+    cell.shapes(layout.layer(*pin_layer)).insert(db.DBox(-6.8, 0.5, -6.3, 1.0))
+    cell.shapes(layout.layer(*label_layer)).insert(db.DText("VOUT", db.DTrans(-6.55, 0.75)))
+    layout.write(str(path))
+
+    result = run(path, "--tie", "VOUT")
+    assert result.returncode == 1
+    assert "ring met1 is not tied to VOUT (net labels: NW)" in result.stdout

@@ -1,0 +1,30 @@
+# Simulation budget
+
+The CI budget rests on the cost of one extracted start-up run, since the two pump chips and the faults of pump_2ua need about 200 such transients over their corners and samples. The first figure is measured on `dickson_ref`, the worked-case chain, because the pump cells with their drivers are not drawn yet.
+
+## Extracted worked case with ideal phases
+
+The deck `studies/budget/dickson_ref_ideal.sp` runs 150 us of `dickson_ref` at tt and 27 C with ideal 0.6 V, 10 MHz phases (1 ns edges, 1 ns between phases), VIN at 0.6 V and a 2 uA load that falls to zero below 0.1 V. It uses the RC netlist that `signoff extract signoff/pump_2ua.toml dickson_ref` writes, the same netlist that `signoff run` simulates. ngspice runs in batch mode with one thread and its own step control: the print step is 50 ns, so nothing forces a small time step and the step follows the phase edges.
+
+Run it with:
+
+```
+make budget
+```
+
+which extracts the cell and runs `/usr/bin/time -f "cpu_user_s=%U cpu_sys_s=%S" ngspice -b dickson_ref_ideal.sp` in `studies/budget`.
+
+| run | netlist | print step | CPU time (user + system) | VOUT, mean of 140 to 150 us | ripple, 148 to 150 us |
+|---|---|---|---|---|---|
+| `make budget` | extracted, RC | 50 ns | 17.3 + 0.4 s | 0.681 V | 15.1 mV |
+| same deck, `tran 10n 150u` | extracted, RC | 10 ns | 18.3 + 0.5 s | 0.679 V | 15.1 mV |
+| same deck, `tran 1n 150u` | extracted, RC | 1 ns | 37.3 + 0.8 s | 0.672 V | 15.1 mV |
+| `dickson_ref_ideal_schematic.sp` | schematic | 50 ns | 6.2 + 0.4 s | 0.751 V | 12.9 mV |
+
+The runs were made one at a time or two together on an 8-core AMD EPYC machine. A 1 ns print step caps the time step at 1 ns and doubles the cost for a 1.3 % change in VOUT, so the benches should leave the step to ngspice.
+
+The extracted run costs 18 CPU seconds, within the plan's 30 CPU seconds for one extracted start-up run. The pump cells of the two chips add the clock generator and drivers, whose edges and transistors will slow the run, so their cost must be measured again when the first pump is extracted. At 18 seconds a run, the 200 or so transients would take about 60 CPU minutes of the 100 that the budget allows, which leaves room for drivers that make each run about 1.6 times slower. That judgement stays open in `signoff/pending` until the benches run.
+
+## Cross-check of the figures
+
+The schematic run is the second simulation for the extracted one. The extracted chain gives 70 mV less, because the wiring adds capacitance on every pumped node and on the output. The low VOUT itself is expected for this worked case in SKY130. With 1 pF stages, 2 uA and 10 MHz, each stage loses I/(f·C) = 0.2 V to the load, and a diode drop of about 0.3 V leaves under 0.1 V of gain per stage out of the 0.6 V swing, so 0.6 V + 8 × 0.1 V - 0.3 V gives about 1.1 V at most. The 1 pF stages come from the 28 nm worked case of the RF harvesting thesis (section 4.3), and the pump cells will be sized by the optimiser instead.
