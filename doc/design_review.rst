@@ -1,0 +1,99 @@
+Design review findings
+======================
+
+Latvolt's pump is a Dickson chain of diode-connected ``nfet_01v8_lvt`` devices with MIM stage capacitors, clocked at 10 MHz from a 0.6 V harvested input and sized by the project's own model for the least area at every corner. Beside it, an 8 x 8 precharged NOR mask ROM read path runs from the harvested 1.6 to 1.95 V supply. The findings R1 to R10 below came from reading the plan, from hand calculation and from small one-thread ngspice runs of cut-down test chains at schematic level. The figures in their failing cases come from those test chains and calculations, whose decks are not kept in the project.
+
+So far the project has the pump's stage cells (``pump_diode``, ``pump_cap`` and ``dickson_ref``, drawn and signed off for DRC, LVS and extraction), the deep n-well guard-ring script ``rules/dnw_guard.py``, and the first simulation cost in ``doc/budget.md``. Almost every test below belongs to a later part. Each of those is named as planned and listed in ``signoff/pending`` under the key given, so it stays visible until it runs.
+
+Findings R1 to R10
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The startup corners and samples, a vinmin bisection of about seven transients per corner and the spec faults came to about 380 transients, some 760 CPU minutes. That is far past a 60-minute CI on 2 cores.
+     - high
+     - vinmin is one transient with a slow VIN ramp, checked once outside CI against a bisection. The startup run lasts 150 us with ngspice's own step control and a settling check. Simulation gets 100 CPU minutes, and the fallback is a short steady-state run from the model's node voltages.
+     - ``doc/budget.md`` gives the first figure, the CPU time of one extracted ``dickson_ref`` transient (``make budget``). The whole CI time waits for the benches (``latvolt:budget:ci``), and the ramp against the bisection waits for the vinmin bench (``latvolt:study:vinmin_bisection``).
+   * - R2
+     - Drivers at a tenth of their size lowered VOUT to 0.80 V, yet t90 rose only to 24 us because it was taken against the faulted run's own final value. With weaker drivers still, the ideal load pulled VOUT below ground.
+     - high
+     - t90 is taken against the settled value, or against 1.6 V where the settled value is lower, and a run that never gets there prints its own length. The load fades to zero below 0.1 V.
+     - Fault ``drivers_tenth`` on pump_2ua, caught by spec:vout and spec:startup (``latvolt:fault:drivers_tenth``). The startup bench's t90 against a known RC charge (``latvolt:case:bench_known_answers``).
+   * - R3
+     - A quarter-size output capacitor gave about 45 mV of ripple at 2 uA but 22 to 27 mV at 1 uA, under the 40 mV limit. The output diode conducts for much of the period, so I/(f·Cout) overstates the ripple about twofold.
+     - high for 1 uA
+     - Ripple is modelled as I·(T - tc)/Cout. The fault is entered on pump_2ua only. It is not entered on pump_1ua, because it would not fail spec:ripple there, so the 1 uA chip has no ripple fault.
+     - Fault ``quarter_cout`` on pump_2ua, run with ``signoff sim`` at every corner before it is entered (``latvolt:fault:quarter_cout``). The ripple-model test in the model's tests (``latvolt:case:ripple_model``).
+   * - R4
+     - The final value was the mean of a fixed window, so a pump still rising read a short t90 (98.6 us against a true 103.6 us for a 45 us time constant in a 200 us run). The no-load output at ff 85 C was still rising at 500 us.
+     - medium
+     - The startup bench compares the means over 130 to 140 us and 140 to 150 us and fails past 0.2 %. The datasheet's highest VOUT comes from a settled no-load run and the bound (N + 1)·VIN.
+     - The startup bench's settling check, ``benches/pump_startup.sp`` (``latvolt:case:settling_check``), whose limit is reopened by issue 7 case 3 below. The load bench's settled no-load point (``latvolt:case:vout_highest``).
+   * - R5
+     - A dead time set by delay chains at tt grows about tenfold at the cold corners, and each diode must then pass its charge in a shorter window. A 13-stage test chain fell from 1.66 V to 1.06 V at ss -20 C with 29 ns of dead time and 10 ns edges.
+     - high
+     - The plan's fix, one gate delay of non-overlap with dead time and edges held to 3 ns at fs and sf -20 C, can't be met (issue 7 case 1). It is replaced by complementary phases with no dead time, an edge limit taken from simulated drivers into the model's conduction share d, and vout and efficiency checked at ss, fs and sf -20 C before layout. The rule is in ``doc/pump.rst``.
+     - The driver bench (``latvolt:case:driver_timing``). Issue 7 case 1's runs, ``python3 studies/issue7/run.py``.
+   * - R6
+     - The native ``nfet_03v3_nvt`` drops only 5 mV at 4 uA, so a forward-only model predicts about 4.6 V at N = 8. It also passes 160 uA backwards at 0.8 V, and the chain gave 0.82 V.
+     - high
+     - Reverse current at Vgs = 0 is tabulated per corner for both devices and charged to every diode in the model. The optimiser takes the native device only where the model with that loss meets every row.
+     - The model's reverse-current tables and their test on a native-diode chain (``latvolt:case:native_reverse``).
+   * - R7
+     - Driver size appeared only as area, so the optimiser shrank the drivers to their bound, where a 10 um pull-down passes 5.8 uA against the 22 uA a phase must carry at fs -20 C. Drivers large enough, with the p-well junctions on the pumped nodes, brought efficiency to 10 to 12 %, under the 12 % row.
+     - high
+     - The model has the driver's delivered swing a from tabulated on-resistance, Cp includes the p-well junctions, and efficiency counts f·VIN²·(N·Cb + N·Cp + Cdrv). The model's pick is simulated with real drivers at the cold corners before layout.
+     - The model grid against ngspice with real drivers (``latvolt:model:grid``). The pre-layout run of the model's pick at ss, fs and sf -20 C (``latvolt:case:pick_prelayout``).
+   * - R8
+     - In sky130A the slow nfet is in ``fs`` and the slow pfet in ``sf``, so a capacitance-low crossing at ss -20 C missed the chain's worst corner. At fs -20 C with capacitance low a 12-stage chain lost about 0.2 V more than CI would see.
+     - medium
+     - The crossings run at fs and sf -20 C with capacitance low, and the model's worst corner of each row includes the low capacitance.
+     - The start-up crossings outside CI (``latvolt:study:crossings``). The model's worst corner with capacitance low (``latvolt:case:cap_low_corner``). Issue 7's inverter runs show the same order, with the lvt nfet's falling edge at 72.8 ns at fs -20 C against 26.9 ns at ss -20 C (``python3 studies/issue7/run.py``).
+   * - R9
+     - In the all-zeros and walking-one codes most output bits never switch, so an access measure on them finds nothing and voids the run with its bit_errors. Letting those measures fail quietly would let a wrong read at 1.0 V pass.
+     - medium
+     - bit_errors comes from DOUT sampled at the end of evaluate. Access is measured only on bits that the code makes switch, and a missing expected crossing or a wrong bit prints the clock period as a failing access_ns.
+     - The read bench on all four codes (``rom8x8:spec:read``, ``rom8x8:spec:read_high_supply``, ``rom8x8:spec:read_mc``) and fault ``rom_contact_dropped`` (``latvolt:fault:rom_contact_dropped``). The read bench's handling of codes with no switching bit (``latvolt:case:read_no_void``).
+   * - R10
+     - A keeper sized where the cell-to-keeper ratio is best (17.9 at ss -20 C and 1.6 V) keeps only about half its margin at fs 85 C and 1.95 V, where the ratio is 9.5.
+     - medium
+     - Both ROM ratios are computed at all 15 corners and at 1.0, 1.6 and 1.95 V, and the worst sets the size.
+     - The ROM sizing's ratio test (``latvolt:case:keeper_ratio``) and ``rom8x8:spec:read_high_supply``.
+
+Cases from issue 7
+------------------
+
+Issue 7 raised three further cases by reading the plan. Case 7.1 was simulated and case 7.3 calculated, and case 7.2 was judged by reading, since the ROM is not built. All three held. You find the decks, the scripts and their figures in ``studies/issue7/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 7.1
+     - The 3 ns limit on dead time and edges at fs and sf -20 C can't be met. An lvt inverter driving its twin at 0.6 V already has an 8.05 ns falling edge at fs and a 5.50 ns rising edge at sf (nfet 5/0.15 um, pfet 2/0.35 um), and a 72.8 ns falling edge at fs with the nfet at 1/0.15 um.
+     - high
+     - No non-overlap generator. The diodes block by themselves, passing at most 0.003 aC backwards per period against 202 fC forwards with complementary phases at fs -20 C, and the complementary phases gave the highest VOUT (1.020 V against 0.995 V with 3 ns of dead time, 3 pF stages). The drivers' rule is in ``doc/pump.rst``.
+     - ``python3 studies/issue7/run.py``. The driver bench (``latvolt:case:driver_timing``) and the pre-layout run at ss, fs and sf -20 C (``latvolt:case:pick_prelayout``).
+   * - 7.2
+     - An address change while CLK is low selects a second word. Its cells discharge further bit lines, nothing recharges them before CLK rises, and DOUT reads the OR of both words.
+     - medium
+     - A must be stable while CLK is low and settled through the decoder before CLK falls. DOUT is valid from the access time after CLK falls until CLK rises. The rule is in ``doc/rom8x8.rst``, with latching A and DOUT left as an option for the ROM's own issue.
+     - Not simulated, because the ROM is not built. The read bench, which changes A only while CLK is high (``latvolt:case:rom_address_stable``).
+   * - 7.3
+     - The 0.2 % settling check in a 150 us run rejects every first-order pump slower than a 26.7 us time constant (t90 61.4 us). A 35 us pump meets the 100 us row with a t90 of 80.6 us, but its two window means differ by 0.535 %.
+     - medium
+     - None chosen yet. The options (a 250 us run at 1.67 times the CPU time, a 0.955 % threshold, an exponential fit of the final value, or steady-state rows from the model's node voltages) are in ``doc/pump.rst``, and the choice belongs to the benches' issue.
+     - ``python3 studies/issue7/settling.py``. The startup bench's settling check (``latvolt:case:settling_check``).

@@ -1,0 +1,173 @@
+Dickson charge pump
+===================
+
+The pump raises the harvested input VIN, 0.6 V at the specification point, to the supply VOUT of a sensor tag. It is one cell per chip, ``dickson_tag_2ua`` or ``dickson_tag_1ua``, drawn whole with its clock drivers, its diode chain, its stage capacitors and a 10 pF output capacitor. The chain is the Dickson structure of *Characterisation and evolution of RF energy harvesting structures on Si and SOI substrates, applied to the power management of microwatt systems* (section 3.3.2.2, equation 21), built from diode-connected ``nfet_01v8_lvt`` devices and MIM capacitors in sky130A. The sizing tool picks the stage count N, the diode width and length, the stage capacitance, the driver size and, where the spec file leaves it free, the clock frequency.
+
+The chain's cells exist now: ``pump_diode``, ``pump_cap`` and the eight-stage worked case ``dickson_ref``. The drivers, the benches and the two pump cells are not built yet, and their rows are listed in ``signoff/pending``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN
+     - supply in
+     - harvested input, 0.6 V at the specification point, feeding the chain and the clock drivers
+   * - CLK
+     - input
+     - clock from the oscillator, VIN amplitude, 10 MHz at the specification point
+   * - VOUT
+     - output
+     - pumped output, across the internal output capacitor
+   * - VSS
+     - ground
+     - substrate and driver ground
+
+Normal operation
+----------------
+
+With VIN and CLK present, each half period moves charge one stage up the chain, and VOUT settles where the charge delivered per period equals the load's. The output is not regulated. At light load and at the fast corners VOUT can exceed what 1.8 V devices tolerate, so the datasheet gives the highest VOUT over the corners at the specification load and at no load, and a clamp or regulator is the load's concern.
+
+The chain
+---------
+
+The chain has N stage capacitors and N + 1 diodes. Node 0 is VIN and node N + 1 is VOUT. Stage capacitor k sits between node k and PHI1 for odd k, or PHI2 for even k. Its top plate (capm, reached through via3 from met4) goes to the pumped node and its bottom plate (met3) to the phase, so the bottom plate's parasitic capacitance to the substrate loads the driver and not the node.
+
+Each diode is an ``nfet_01v8_lvt`` with gate and drain on node k and source on node k + 1. Its p-well is isolated by deep n-well and tied to node k, the node that feeds the stage. While the diode conducts, the body is forward-biased by the diode drop, which lowers the threshold. In the reverse half period the well sits at the lower node, so no junction conducts. Tying the well to node k + 1 instead would forward-bias the well-to-drain junction in every reverse half period.
+
+Every deep n-well and its n-well ring are tied to VOUT, so in steady state every p-well to deep n-well junction is reverse-biased. During start-up these junctions conduct from the inner nodes into VOUT, which only helps the output rise. The p-well junction is part of its node's stray capacitance, so the p-well is drawn no larger than the device and its tie need.
+
+A native ``nfet_03v3_nvt`` diode in the substrate is also in the model's tables. Its threshold is near zero, so it conducts backwards as well, and the optimiser takes it only where the model, charging every diode with its reverse current, meets every row.
+
+Note that the corner sections of this kit are named against the usual sense: ``fs`` holds the slow nfet and the fast pfet, and ``sf`` the fast nfet and the slow pfet. The chain is weakest at fs and -20 C.
+
+Clock drivers
+-------------
+
+The clock path is fed from VIN and uses ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` only, because the standard devices barely turn on at 0.6 V at the slow corners. No kit standard cell is used. A tapered inverter chain per phase drives the bottom plates, and PHI2 is the complement of PHI1. There is no non-overlap generator and no designed dead time.
+
+A diode-connected transistor blocks by itself when the phases reverse. The dead time that keeps the MOS switches of a switched-capacitor circuit from closing together (*Energy sizing of energy-autonomous ultra-compact sensor networks*, section 5.4.7) therefore only shortens each diode's conduction window here. With complementary ideal phases and 1 ns edges, an eight-stage chain at fs and -20 C passed at most 0.003 aC backwards per period through any diode channel against 202 fC forwards, and it gave a higher VOUT than any timing with dead time (``python3 studies/issue7/run.py``).
+
+The phase edges cost more than the dead time, and they can't be held to a few nanoseconds at the cold corners. An ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` inverter driving its twin at 0.6 V gave these delays and 10-90 % edges, with the pfet at 2/0.35 um (the kit's shortest lvt pfet) and the nfet at 5/0.15 um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - tplh (ns)
+     - tphl (ns)
+     - rise (ns)
+     - fall (ns)
+     - mean delay (ns)
+   * - tt, 27 C
+     - 0.75
+     - 1.08
+     - 0.76
+     - 0.98
+     - 0.91
+   * - ss, -20 C
+     - 4.16
+     - 5.04
+     - 3.06
+     - 5.15
+     - 4.60
+   * - fs, -20 C
+     - 1.12
+     - 4.32
+     - 2.41
+     - 8.05
+     - 2.72
+   * - sf, -20 C
+     - 2.76
+     - 3.25
+     - 5.50
+     - 1.77
+     - 3.01
+
+With the nfet at 1/0.15 um the falling edge at fs and -20 C is 72.8 ns, longer than the 50 ns half period at 10 MHz. In the same eight-stage chain with 3 pF stages at fs and -20 C, VOUT was 1.020 V with 1 ns edges and no dead time, 0.995 V with 3 ns of dead time and 3 ns edges, and 0.971 V with the 5/0.15 um inverter's edges and one gate delay of dead time. Dropping that dead time gained 2 mV and a 2 ns overlap cost 9 mV, so a small overlap between the real phases needs no correction. These figures come from ``python3 studies/issue7/run.py``, and you find its decks and results in ``studies/issue7/``.
+
+The drivers are therefore built to this rule:
+
+* PHI1 and PHI2 are complementary, each from its own tapered inverter chain, with no non-overlap gate and no designed dead time. The skew between the two chains, about one gate delay, needs no correction.
+* The edge limit is not fixed in advance. The driver's final stages are sized so that each phase settles within the half period with its whole load, N/2 bottom plates, at ss, fs and sf, -20 C, and each corner's simulated edges set the model's conduction share d.
+* Before any layout, the model's pick is simulated on the schematic with its real drivers at ss, fs and sf, -20 C, and vout and efficiency must meet their rows there.
+
+Until the drivers and their bench exist, this rule is listed in ``signoff/pending`` as ``latvolt:case:driver_timing``.
+
+Benches
+-------
+
+The benches are plain ngspice decks under ``benches/``. Each takes VIN from ``{vdd}`` and the corner's ``{iload}`` and ``{fclk}``, runs on the RC-extracted netlist, and prints its figures as ``name = number`` in the unit that the name ends with. The limits are those of the locked tables ``signoff/pump_2ua.limits.toml`` and ``signoff/pump_1ua.limits.toml``. Once the benches exist, you run one at chosen corners with ``signoff sim``, for example ``signoff sim signoff/pump_2ua.toml startup --corner fs_cold``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Bench
+     - What it does
+     - Figures
+   * - startup (``benches/pump_startup.sp``)
+     - VIN steps to ``{vdd}`` at t = 0 with the clock running and every node at 0 V, for 150 us
+     - ``vout_v``, ``ripple_mv``, ``t90_us``, ``efficiency_pct``
+   * - load
+     - VOUT at no load and at five loads from 0.25 to 4 times the specification load, tt only
+     - ``vout_at_N_v``
+   * - leakage
+     - CLK held low, VIN at 0 V, VOUT held at 1.6 V by a source, operating point
+     - ``ileak_na``, positive for current from the output back into the pump
+   * - vinmin
+     - one transient that settles at 0.6 V, then ramps VIN and the clock amplitude down slowly and reads VIN where VOUT falls through 1.0 V
+     - ``vin_min_v``
+
+The startup figures are defined as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Definition
+   * - ``vout_v``
+     - mean of VOUT over the last 10 us
+   * - ``ripple_mv``
+     - VOUT peak to peak over the last 2 us
+   * - ``t90_us``
+     - first time VOUT reaches 90 % of its settled value, or of the 1.6 V minimum where the settled value is lower. A pump that never gets there prints the run length, which fails the row.
+   * - ``efficiency_pct``
+     - load power over the mean power delivered by VIN and the CLK source over the last 10 us
+
+The load draws ``{iload}`` while VOUT is above 0.1 V and falls linearly to zero at 0 V, so a weak pump is never dragged below ground. The vinmin ramp is checked once outside CI against a bisection with full restarts. The highest VOUT for the datasheet comes from the load bench's no-load point, run until settled, and from the bound (N + 1)·VIN.
+
+Each bench's measurements are checked once against a circuit whose answer is known by hand (a known RC charge for t90, a known square-wave current into a capacitor for ripple, a resistor network for efficiency), tightly enough to catch a factor of two or a swapped edge.
+
+Settling check
+~~~~~~~~~~~~~~
+
+The startup bench compares the mean of VOUT over 130 to 140 us with the mean over 140 to 150 us, and prints failing figures when they differ by more than 0.2 %. Without the check, a pump that is still rising reads a low settled value and so a short t90. A first-order output with a 45 us time constant has a true t90 of 103.6 us but reads 89.8 us in a 150 us run.
+
+Note that the check as written also rejects good pumps. For a first-order output the largest time constant that passes is 26.7 us, a t90 of 61.4 us, so the 100 us row acts as a 61 us row. A pump with a 35 us time constant has a t90 of 80.6 us and meets the row, but its two means differ by 0.535 %. These figures come from ``python3 studies/issue7/settling.py``.
+
+The fix is chosen in the benches' own issue. The options are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Option
+     - Effect on a first-order output
+   * - run for 250 us, windows 230 to 240 and 240 to 250 us
+     - passes time constants up to 52.5 us. The slowest pump that passes both the check and the row has a true t90 of 101.5 us. Every startup run costs 1.67 times as much CPU time, and ``doc/budget.md`` gives the cost of one run.
+   * - keep 150 us and raise the threshold to 0.955 %, the step of a pump whose t90 is exactly 100 us
+     - passes exactly the pumps that meet the row. ``vout_v`` of the slowest passing pump reads 3.6 % under its final value.
+   * - keep 150 us and estimate the final value from three window means with an exponential fit
+     - exact for a first-order output. It must be checked on real start-up curves, which are not first-order near t = 0.
+   * - measure the steady-state rows in a short run that starts from the model's node voltages, and keep the long run for t90 only
+     - leaves the settling of ``vout_v`` to the model's starting point and still needs one of the rules above for t90
+
+Until that choice is made, the check is listed in ``signoff/pending`` as ``latvolt:case:settling_check``.
