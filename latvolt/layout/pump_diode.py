@@ -11,6 +11,11 @@ SUB_GAP = 1.00
 RING_WIDTH = 0.35
 NWELL_INSIDE = 1.03
 
+# The kit's generators centre the N+ tap 0.03 um outside the deep n-well
+# edge, and the substrate ring's implant reaches 0.21 um past its centre line
+TAP_OFFSET = 0.03
+SUB_IMPLANT = 0.21
+
 
 def tag(value):
     return f"{value:g}".replace(".", "p")
@@ -68,7 +73,7 @@ def draw(layout, w, l, devdir, name="pump_diode"):
     ring_y = guard.top - kit.WIDTH["li1"] / 2
     kit.cut_array(top, "mcon", guard.left, ring_y - half, guard.right, ring_y + half)
     kit.box(top, "met1", gate.left, gate.bottom, drain.right, ring_y)
-    kit.box(top, "met1", drain.left, drain.top - 0.05, drain.right, gate.bottom + 0.01)
+    kit.box(top, "met1", drain.left, drain.top - 0.05, drain.right, gate.bottom + 0.05)
 
     # Anode and cathode up to met2
     anode = (0.0, gate.bottom, drain.right, ring_y - half)
@@ -77,14 +82,14 @@ def draw(layout, w, l, devdir, name="pump_diode"):
     kit.cut_array(top, "via1", step, source.top - 0.6, source.right, source.top)
 
     # Contacts over the well ring and the substrate ring
-    well_line = dnw_box.enlarged(0.03)
+    well_line = dnw_box.enlarged(TAP_OFFSET)
     kit.ring(top, "mcon", well_line.left, well_line.bottom, well_line.right,
              well_line.top, RING_WIDTH)
     kit.ring(top, "mcon", sub_line.left, sub_line.bottom, sub_line.right,
              sub_line.top, RING_WIDTH)
 
     # Anode and cathode on met2 to the top edge
-    edge = sub_line.top + 0.21
+    edge = sub_line.top + SUB_IMPLANT
     pins = {
         "A": db.DBox(anode[0], edge - 0.4, anode[2], edge),
         "K": db.DBox(step, edge - 0.4, step + 0.46, edge),
