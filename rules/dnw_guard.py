@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+# Own layer table, kept apart from the generators' so that a wrong entry
+# there is not repeated here
 LAYERS = {
     "dnwell": (64, 18),
     "nwell": (64, 20),
