@@ -97,3 +97,53 @@ Issue 7 raised three further cases by reading the plan. Case 7.1 was simulated a
      - medium
      - None chosen yet. The options (a 250 us run at 1.67 times the CPU time, a 0.955 % threshold, an exponential fit of the final value, or steady-state rows from the model's node voltages) are in ``doc/pump.rst``, and the choice belongs to the benches' issue.
      - ``python3 studies/issue7/settling.py``. The startup bench's settling check (``latvolt:case:settling_check``).
+
+Design review of the driver change
+----------------------------------
+
+Case 7.1 changes the plan's clock path, so the change was given to a fresh reviewer with only the specification rows and the proposed rule: complementary phases from two tapered ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` inverter chains, no non-overlap generator, and an edge rule of "each phase settles within the half period" at ss, fs and sf, -20 C. The reviewer ran 17 schematic decks of an eight-stage chain (3 pF ideal stage capacitors, 10 pF output, 2 uA, diodes at 10/0.5 um) with two driver sizings on their own 0.6 V supply, so that driver power is counted. Sizing A has a unit inverter of n 1/0.15 um and p 2/0.35 um, tapered 1, 4, 16 and 64. Sizing B has a unit of n 5/0.15 um and p 2/0.35 um, tapered 1, 4 and 16. The generator, the results and the commands are in ``studies/driver_review/``. No sizing reached 1.6 V at any corner, so the figures compare timing rules and do not test the rows. The rule in ``doc/pump.rst`` was amended with each finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - The skew between the two chains leaves both phases high at one CLK edge and both low at the other. That time is lost for transfer like dead time, and a conduction share taken from the edges alone misses it. Per 100 ns period: 9.0 ns both high and 4.1 ns both low with sizing B at ss -20 C, 2.7 and 2.0 ns with sizing A at sf -20 C.
+     - medium
+     - The driver bench prints both-high and both-low time per period at every corner, and the model's conduction share uses them.
+     - The driver bench (``latvolt:case:driver_overlap``).
+   * - D2
+     - "Settles within the half period" passes drivers that kill the pump. Sizing B toggled at ss, sf and fs -20 C but gave VOUT of 0.050 to 0.057 V, with PHI1 swinging only 0.06 to 0.58 V at ss and PHI2 kicked down to -0.09 V at sf. Sizing A's front stages did not toggle at all at ss and fs -20 C.
+     - high
+     - Every stage of both chains must bring its phase within 2 % of VIN of each rail within the shorter clock phase, at ss, fs and sf -20 C, with the whole load.
+     - The driver bench's swing check at the cold corners (``latvolt:case:driver_swing``), and the pre-layout run of the model's pick (``latvolt:case:pick_prelayout``).
+   * - D3
+     - Driver power is highest at ff 85 C, which the pre-layout check did not visit. Sizing A drew 22.7 uW there (16.1 % at 1.93 V, about 13.4 % scaled to 1.6 V), and 7.9 uW of leakage with the clock stopped.
+     - medium to high
+     - The pre-layout check adds tt 27 C and ff 85 C and prints driver power as switching and leakage apart.
+     - The pre-layout run at five corners (``latvolt:case:driver_power_hot``).
+   * - D4
+     - With the clock stopped the phases sit static (CLK low: PHI1 at 0.002 V, PHI2 at 0.600 V), and with VIN at 0 V and VOUT held at 1.6 V the current into the pump was 0.23 nA at ff 85 C after 2 us, not fully settled and without the deep n-well junction. The change holds here, as the gate generator would.
+     - low
+     - None needed.
+     - The leakage bench after extraction, whose stretch row signoff prints.
+   * - D5
+     - With VIN ramped from 0 to 0.6 V in 1 us at sf -20 C, VOUT reached the same 1.136 V and t90 rose from 20.5 to 21.1 us. Inverter chains hold no state, so nothing latches. The 0.45 V stretch row was not run.
+     - low
+     - None needed.
+     - The startup bench, which steps VIN with the clock running.
+   * - D6
+     - Mismatch of the front inverters near threshold at -20 C could roughly double the skew at 3 sigma (a hand estimate, not run). The mismatch rows run only at tt 27 C and can't show it.
+     - low to medium
+     - The skew is checked once with mismatch at ss -20 C.
+     - A one-time mismatch run of the drivers (``latvolt:case:driver_skew_mismatch``).
+   * - D7
+     - A 40 % CLK duty at sf -20 C lowered VOUT from 1.136 to 1.087 V and efficiency from 16.0 to 15.3 %, and raised t90 from 20.5 to 23.2 us. The specification gives no duty range.
+     - low
+     - The swing rule uses the shorter clock phase, and the driver bench runs at 50 % and 40 % duty until the range is set.
+     - The driver bench at both duties (``latvolt:case:clock_duty``).

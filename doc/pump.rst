@@ -92,13 +92,16 @@ The phase edges cost more than the dead time, and they can't be held to a few na
 
 With the nfet at 1/0.15 um the falling edge at fs and -20 C is 72.8 ns, longer than the 50 ns half period at 10 MHz. In the same eight-stage chain with 3 pF stages at fs and -20 C, VOUT was 1.020 V with 1 ns edges and no dead time, 0.995 V with 3 ns of dead time and 3 ns edges, and 0.971 V with the 5/0.15 um inverter's edges and one gate delay of dead time. Dropping that dead time gained 2 mV and a 2 ns overlap cost 9 mV, so a small overlap between the real phases needs no correction. These figures come from ``python3 studies/issue7/run.py``, and you find its decks and results in ``studies/issue7/``.
 
-The drivers are therefore built to this rule:
+The drivers are therefore built to this rule, as amended by the design review of the change (``doc/design_review.rst``):
 
-* PHI1 and PHI2 are complementary, each from its own tapered inverter chain, with no non-overlap gate and no designed dead time. The skew between the two chains, about one gate delay, needs no correction.
-* The edge limit is not fixed in advance. The driver's final stages are sized so that each phase settles within the half period with its whole load, N/2 bottom plates, at ss, fs and sf, -20 C, and each corner's simulated edges set the model's conduction share d.
-* Before any layout, the model's pick is simulated on the schematic with its real drivers at ss, fs and sf, -20 C, and vout and efficiency must meet their rows there.
+* PHI1 and PHI2 are complementary, each from its own tapered inverter chain, with no non-overlap gate and no designed dead time. The skew between the two chains makes both phases high at one CLK edge and both low at the other, and that time is lost for charge transfer just as dead time is.
+* The edge limit is not fixed in advance, but the phases must swing fully. At ss, fs and sf, -20 C, every stage of both chains, the front ones included, must bring its phase within 2 % of VIN of each rail within the shorter phase of the clock, less the both-high or both-low time, with the whole load of N/2 bottom plates. A phase that only toggles does not meet this: in the review, drivers that toggled at ss, fs and sf -20 C still left VOUT under 0.06 V.
+* The driver bench prints, at every corner, each phase's rise and fall, its least and greatest voltage, and the both-high and both-low time per period. The model's conduction share d is taken from the edges and from both of those times.
+* Before any layout, the model's pick is simulated on the schematic with its real drivers at ss, fs and sf, -20 C, and also at tt, 27 C and ff, 85 C, where driver power is highest. VOUT and efficiency must meet their rows at all five, and the run prints driver power as switching and leakage apart.
+* The skew between the chains is checked once with mismatch at ss, -20 C, because the mismatch rows run only at tt, 27 C, where a gate delay is about 1 ns.
+* The clock's duty range is not given by the specification. The driver bench runs at 50 % and at 40 % duty until it is.
 
-Until the drivers and their bench exist, this rule is listed in ``signoff/pending`` as ``latvolt:case:driver_timing``.
+Until the drivers and their bench exist, these rules are listed in ``signoff/pending`` under ``latvolt:case:driver_timing`` and the ``latvolt:case:driver_*`` rows that follow it.
 
 Benches
 -------
