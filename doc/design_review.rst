@@ -101,7 +101,7 @@ Issue 7 raised three further cases by reading the plan. Case 7.1 was simulated a
 Design review of the driver change
 ----------------------------------
 
-Case 7.1 changes the plan's clock path, so the change was given to a fresh reviewer with only the specification rows and the proposed rule: complementary phases from two tapered ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` inverter chains, no non-overlap generator, and an edge rule of "each phase settles within the half period" at ss, fs and sf, -20 C. The reviewer ran 17 schematic decks of an eight-stage chain (3 pF ideal stage capacitors, 10 pF output, 2 uA, diodes at 10/0.5 um) with two driver sizings on their own 0.6 V supply, so that driver power is counted. Sizing A has a unit inverter of n 1/0.15 um and p 2/0.35 um, tapered 1, 4, 16 and 64. Sizing B has a unit of n 5/0.15 um and p 2/0.35 um, tapered 1, 4 and 16. The generator, the results and the commands are in ``studies/driver_review/``. No sizing reached 1.6 V at any corner, so the figures compare timing rules and do not test the rows. The rule in ``doc/pump.rst`` was amended with each finding below.
+Case 7.1 changes the plan's clock path, so the change went through a separate review that saw only the specification rows and the proposed rule: complementary phases from two tapered ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` inverter chains, no non-overlap generator, and an edge rule of "each phase settles within the half period" at ss, fs and sf, -20 C. The review ran 17 schematic decks of an eight-stage chain (3 pF ideal stage capacitors, 10 pF output, 2 uA, diodes at 10/0.5 um) with two driver sizings on their own 0.6 V supply, so that driver power is counted. Sizing A has a unit inverter of n 1/0.15 um and p 2/0.35 um, tapered 1, 4, 16 and 64. Sizing B has a unit of n 5/0.15 um and p 2/0.35 um, tapered 1, 4 and 16. The generator, the results and the commands are in ``studies/driver_review/``. No sizing reached 1.6 V at any corner, so the figures compare timing rules and do not test the rows. The rule in ``doc/pump.rst`` was amended with each finding below.
 
 .. list-table::
    :header-rows: 1
