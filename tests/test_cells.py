@@ -74,3 +74,15 @@ def test_cut_array_fits_and_refuses():
     assert kit.cut_array(cell, "via1", 0, 0, 0.64, 0.32) == 2
     with pytest.raises(kit.LayoutError):
         kit.cut_array(cell, "via1", 0, 0, 0.31, 0.32)
+
+
+def test_device_read_once():
+    print("a device GDS read twice into one layout keeps one copy of its shapes")
+    path = ROOT / "build/gds/devices/mim_22p21.gds"
+    assert path.is_file(), f"{path} is not built: run make cells"
+    layout = db.Layout()
+    first = kit.load_device(layout, path)
+    shapes = sum(first.shapes(index).size() for index in layout.layer_indexes())
+    second = kit.load_device(layout, path)
+    assert second.cell_index() == first.cell_index()
+    assert sum(second.shapes(index).size() for index in layout.layer_indexes()) == shapes

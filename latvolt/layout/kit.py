@@ -157,6 +157,10 @@ def magic_devices(requests, outdir):
     script.write_text("\n".join(lines) + "\n")
     rcfile = Path(pdk_root(), MAGICRC)
 
+    # Remove old outputs, so that a device Magic fails to write is never stale
+    for _, name, *_ in requests:
+        (outdir / f"{name}.gds").unlink(missing_ok=True)
+
     # Run in the output folder, since Magic leaves .mag and .ext files behind
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
@@ -177,9 +181,12 @@ def magic_devices(requests, outdir):
 
 
 def load_device(layout, path):
-    """Read one device GDS into a layout and return its cell."""
-    layout.read(str(path))
+    """Read one device GDS into a layout, once, and return its cell."""
     name = Path(path).stem
+    cell = layout.cell(name)
+    if cell is not None:
+        return cell
+    layout.read(str(path))
     cell = layout.cell(name)
     if cell is None:
         raise LayoutError(f"{path} holds no cell {name}")
