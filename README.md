@@ -69,7 +69,7 @@ The faults of `signoff/pump_2ua.toml` plant deliberate bugs from `tests/faults/`
 
 | document | contents |
 |---|---|
-| `doc/budget.md` | measured simulation cost, the first figure for the CI budget |
+| `doc/budget.md` | measured simulation cost, the first figure for the CI budget (`make budget` repeats it) |
 | `doc/design_review.rst` | the design review findings and the test or run that covers each |
 | `doc/pump.rst`, `doc/rom8x8.rst` | descriptions of the pump and the ROM read path |
 
