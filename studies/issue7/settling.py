@@ -27,27 +27,25 @@ def read_t90(tau, length):
     return -tau * np.log(1 - 0.9 * settled)
 
 
-def largest_passing_tau(length):
+def largest_tau(passes):
+    """Largest time constant in 1 to 200 us for which passes(tau) holds, by bisection."""
     low, high = 1.0, 200.0
     for _ in range(100):
         middle = (low + high) / 2
-        if step_pct(middle, length) <= CHECK_PCT:
+        if passes(middle):
             low = middle
         else:
             high = middle
     return low
+
+
+def largest_passing_tau(length):
+    return largest_tau(lambda tau: step_pct(tau, length) <= CHECK_PCT)
 
 
 def largest_reading_pass(length):
     """Largest time constant whose t90, as read, still meets the row."""
-    low, high = 1.0, 200.0
-    for _ in range(100):
-        middle = (low + high) / 2
-        if read_t90(middle, length) <= T90_LIMIT_US:
-            low = middle
-        else:
-            high = middle
-    return low
+    return largest_tau(lambda tau: read_t90(tau, length) <= T90_LIMIT_US)
 
 
 def main():
