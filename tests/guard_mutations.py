@@ -1,6 +1,8 @@
 # Deep n-well guard mutations
 
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +13,15 @@ RULE = Path(__file__).resolve().parents[1] / "rules" / "dnw_guard.py"
 _spec = importlib.util.spec_from_file_location("dnw_guard", RULE)
 dnw_guard = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(dnw_guard)
+
+
+def run(path, *options):
+    """Run the check as a script and print what it reported."""
+    result = subprocess.run([sys.executable, str(RULE), str(path), *options],
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout + result.stderr)
+    print(f"exit code {result.returncode}")
+    return result
 
 
 def _read(path, cell):

@@ -1,14 +1,12 @@
 # Deep n-well guard check tests
 
 import random
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
 
 import guard_mutations as mutate
-from guard_mutations import RULE, dnw_guard
+from guard_mutations import dnw_guard, run
 
 CELL = "guard_case"
 
@@ -83,15 +81,6 @@ def build(path, origins=((0, 0),), label="VOUT", label_metal="met1"):
         _cuts(cell, "licon", dnw, 1.545, 0.34)
     layout.write(str(path))
     return path
-
-
-def run(path, *options):
-    """Run the check as a script and print what it reported."""
-    result = subprocess.run([sys.executable, str(RULE), str(path), *options],
-                            capture_output=True, text=True, timeout=120)
-    print(result.stdout + result.stderr)
-    print(f"exit code {result.returncode}")
-    return result
 
 
 @pytest.fixture(scope="module")
