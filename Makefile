@@ -7,7 +7,7 @@ CONFIGS := pump_2ua pump_1ua rom8x8
 CELLS := pump_diode pump_cap dickson_ref
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells schematics guard test signoff lock budget clean
+.PHONY: all cells schematics guard test signoff lock budget tables clean
 
 all: cells
 	@echo "Built cells:"
@@ -44,6 +44,10 @@ signoff: cells
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
+
+# Device tables of the sizing model, from the kit's models at every corner
+tables: $(VENV)/stamp
+	$(PY) -m latvolt.tablegen --out tables --jobs 4
 
 # Copy the locked specification tables into the project
 lock:

@@ -1,0 +1,493 @@
+"""Ideal-phase Dickson chain decks."""
+
+import csv
+import os
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import waveform
+from .layout import kit
+from .layout.pump_cap import units
+
+SECTIONS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh")
+DEVICES = ("nfet_01v8_lvt", "nfet_03v3_nvt")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+JUNCTIONS = (None, "kit", "kit_split")
+
+# The kit's pw2dn can't run in these transients with ngspice 45, for two
+# reasons. Its rs of 900e-12 is divided by an area given in um2, which
+# leaves about 1e-11 ohm in series, and ngspice then loses the junction
+# current in round-off. Above fcs times php, ngspice builds the sidewall
+# charge on the bottom wall's F1 term, so the charge steps at about 0.27 V
+# forward and the time step collapses. kit_split builds the junction from
+# the kit's own model card, read from $PDK_ROOT at run time, as a
+# bottom-wall diode and a sidewall diode that carries the sidewall values as
+# its bottom-wall ones, both without series resistance.
+PW2DN_SPLIT = "pw2dn_split"
+
+# ngspice takes the sidewall emission coefficient ns as 1 where a card gives
+# none, and uses it only in the sidewall saturation current's temperature
+# law. The sidewall diode keeps n and scales eg and xti by n/ns to match.
+SIDEWALL_EMISSION = 1
+SIDEWALL_AS_BOTTOM = {"cj": "cjsw", "mj": "mjsw", "pb": "php", "cta": "ctp",
+                      "tpb": "tphp", "js": "jsw"}
+
+# Bottom plate to substrate, F per F of stage capacitance, from the
+# extracted dickson_ref
+BOTTOM_PLATE = 0.018
+
+# Diffusion beyond the gate, and the drawn p-well of pump_diode past the
+# gate (area (L + 2.76)(W + 2.59), perimeter 2(L + W + 5.35)), in um
+DIFFUSION = 0.29
+PWELL_GROWTH_L = 2.76
+PWELL_GROWTH_W = 2.59
+
+# Load current fades to zero below this VOUT, so a weak chain is not
+# dragged under ground
+LOAD_FADE_V = 0.1
+
+# Averaging window at the end of the run, the shortest run, and the
+# waveform columns every deck writes
+AVERAGE_SPAN = 10e-6
+SHORTEST_RUN = 40e-6
+WAVEFORM = "waveform.txt"
+VECTORS = ["v(vout)", "i(vin)", "i(vphi1)", "i(vphi2)"]
+
+# Most ngspice runs at once on the shared machine
+MAX_JOBS = 4
+
+# Greatest gap between ngspice's own mean of VOUT and the trapezoid mean
+# of the written waveform
+MEAN_AGREEMENT_V = 1e-4
+
+
+class ChainError(Exception):
+    """A deck that can't be written, or a run that gave no figures."""
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def library_lines(section, temp):
+    """Kit models from $PDK_ROOT, temperature and the one-thread option."""
+    if section not in SECTIONS:
+        raise ChainError(f"corner section {section!r} is not one of {', '.join(SECTIONS)}")
+    if isinstance(temp, bool) or not isinstance(temp, (int, float)):
+        raise ChainError(f"temperature {temp!r} is not a number")
+    library = library_file("combined", "sky130.lib.spice")
+    return [f".lib {library} {section}", f".temp {number(temp)}", ".options num_threads=1"]
+
+
+def check_timing(vin, fclk, edge, phase_resistance, run_length):
+    for label, value in (("vin", vin), ("fclk", fclk), ("edge", edge),
+                         ("run_length", run_length)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ChainError(f"{label} = {value!r} must be a positive number")
+    if not edge < 0.5 / fclk:
+        raise ChainError(f"edge {number(edge)} s does not fit in half the period of {number(fclk)} Hz")
+    if isinstance(phase_resistance, bool) or not isinstance(phase_resistance, (int, float)) \
+            or phase_resistance < 0:
+        raise ChainError(f"phase_resistance = {phase_resistance!r} must be 0 or more")
+    if run_length < SHORTEST_RUN:
+        raise ChainError(f"run_length {number(run_length)} s is under the {number(SHORTEST_RUN)} s "
+                         "that the settling windows need")
+
+
+def library_file(*parts):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ChainError("PDK_ROOT is not set")
+    path = Path(root).joinpath("sky130A", "libs.tech", *parts)
+    if not path.is_file():
+        raise ChainError(f"no kit file at {path}")
+    return path
+
+
+def junction_split_lines():
+    """The kit's pw2dn as a bottom-wall diode and a sidewall diode."""
+    path = library_file("combined", "continuous", "models_diodes.spice")
+    found = re.search(rf"^\.subckt\s+{PW2DN}\s.*?^\.ends\s+{PW2DN}\s*$", path.read_text(),
+                      flags=re.M | re.S)
+    if not found:
+        raise ChainError(f"{path}: no subcircuit {PW2DN}")
+    card = re.search(r"^\.model\s+(\S+)\s+d\s*$(.*?)(?=^\.ends)", found.group(0),
+                     flags=re.M | re.S | re.I)
+    if not card:
+        raise ChainError(f"{path}: {PW2DN} holds no diode model card")
+
+    # Model card as ordered key and value pairs
+    values = {}
+    for line in card.group(2).splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        entry = re.fullmatch(r"\+\s*(\w+)\s*=\s*(.+?)\s*", line)
+        if not entry:
+            raise ChainError(f"{path}: {PW2DN} model line {line!r} is not key = value")
+        values[entry.group(1).lower()] = entry.group(2)
+    needed = set(SIDEWALL_AS_BOTTOM) | set(SIDEWALL_AS_BOTTOM.values()) | {"rs", "n", "eg", "xti"}
+    absent = sorted(needed - set(values))
+    if absent:
+        raise ChainError(f"{path}: {PW2DN} model card has no {', '.join(absent)}")
+    if "ns" in values or "rsw" in values:
+        raise ChainError(f"{path}: {PW2DN} gives ns or rsw, which the split does not carry")
+
+    # Bottom wall without sidewall, sidewall moved onto the bottom-wall keys
+    bottom = dict(values, rs="0", cjsw="0", jsw="0")
+    side = dict(values, rs="0", cjsw="0", jsw="0")
+    for key, source in SIDEWALL_AS_BOTTOM.items():
+        side[key] = values[source]
+    for key in ("eg", "xti"):
+        side[key] = f"{{({values[key]})*({values['n']})/{SIDEWALL_EMISSION}}}"
+
+    lines = ["* kit pw2dn as bottom wall and sidewall, without series resistance",
+             f".subckt {PW2DN_SPLIT} a c area=1 perim=1",
+             "Dbottom a c bottom area={area}",
+             "Dside a c side area={perim}"]
+    for name, model in (("bottom", bottom), ("side", side)):
+        lines.append(f".model {name} d")
+        lines += [f"+ {key} = {value}" for key, value in model.items()]
+    lines.append(".ends")
+    return lines
+
+
+def phase_lines(vin, fclk, edge, phase_resistance):
+    """VIN and the two complementary phases, each through its series resistance."""
+    period = 1 / fclk
+    timing = f"0 {number(edge)} {number(edge)} {number(period / 2 - edge)} {number(period)}"
+    lines = ["* supply and complementary phases", f"Vin vin 0 {number(vin)}"]
+    for phase, levels in (("phi1", f"0 {number(vin)}"), ("phi2", f"{number(vin)} 0")):
+        if phase_resistance > 0:
+            lines.append(f"V{phase} {phase}_drive 0 pulse({levels} {timing})")
+            lines.append(f"R{phase} {phase}_drive {phase} {number(phase_resistance)}")
+        else:
+            lines.append(f"V{phase} {phase} 0 pulse({levels} {timing})")
+    return lines
+
+
+def phase_source_node(phase, phase_resistance):
+    return f"{phase}_drive" if phase_resistance > 0 else phase
+
+
+def load_lines(load_current=None, load_resistance=None):
+    """Fading current load or resistor on VOUT, behind a sense source."""
+    if (load_current is None) == (load_resistance is None):
+        raise ChainError("give exactly one of load_current and load_resistance")
+    lines = ["* load", "Vload vout load 0"]
+    if load_current is not None:
+        if isinstance(load_current, bool) or not isinstance(load_current, (int, float)) \
+                or load_current < 0:
+            raise ChainError(f"load_current = {load_current!r} must be 0 or more")
+        lines.append(f"Bload load 0 i = {{{number(load_current)}*min(1, max(0, "
+                     f"v(vout)/{number(LOAD_FADE_V)}))}}")
+    else:
+        if isinstance(load_resistance, bool) or not isinstance(load_resistance, (int, float)) \
+                or not load_resistance > 0:
+            raise ChainError(f"load_resistance = {load_resistance!r} must be a positive number")
+        lines.append(f"Rload load 0 {number(load_resistance)}")
+    return lines
+
+
+def measure_lines(fclk, run_length, phase_resistance, nodes):
+    """Powers and VOUT over the last 10 us, phase extremes over the last period, node means.
+
+    nodes is a list of (figure prefix, vector) pairs.
+    """
+    period = 1 / fclk
+    window = f"from={number(run_length - AVERAGE_SPAN)} to={number(run_length)}"
+    last = f"from={number(run_length - period)} to={number(run_length)}"
+    lines = ["* figures",
+             f".meas tran pvin_w avg par('-v(vin)*i(vin)') {window}"]
+    for phase in ("phi1", "phi2"):
+        source = phase_source_node(phase, phase_resistance)
+        lines.append(f".meas tran p{phase}_w avg par('-v({source})*i(v{phase})') {window}")
+    lines.append(f".meas tran pload_w avg par('v(vout)*i(vload)') {window}")
+    lines.append(f".meas tran vout_mean_v avg v(vout) {window}")
+    for phase in ("phi1", "phi2"):
+        lines.append(f".meas tran {phase}_min_v min v({phase}) {last}")
+        lines.append(f".meas tran {phase}_max_v max v({phase}) {last}")
+    for prefix, vector in nodes:
+        lines.append(f".meas tran {prefix}_mean_v avg v({vector}) {window}")
+    return lines
+
+
+def control_lines(fclk, run_length):
+    """Transient with a print step of half a period, and the waveform file."""
+    return [".control",
+            "set num_threads=1",
+            f"tran {number(0.5 / fclk)} {number(run_length)}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "set numdgt=15",
+            f"wrdata {WAVEFORM} {' '.join(VECTORS)}",
+            ".endc"]
+
+
+def assemble(title, section, temp, body, nodes, vin, fclk, edge, phase_resistance,
+             load_current, load_resistance, run_length):
+    """Whole deck around a chain body: kit, phases, load, figures and control."""
+    check_timing(vin, fclk, edge, phase_resistance, run_length)
+    lines = [f"* {title}", ""]
+    lines += library_lines(section, temp) + [""]
+    lines += phase_lines(vin, fclk, edge, phase_resistance) + [""]
+    lines += body + [""]
+    lines += load_lines(load_current, load_resistance) + [""]
+    lines += measure_lines(fclk, run_length, phase_resistance, nodes) + [""]
+    lines += control_lines(fclk, run_length)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def capacitor_lines(label, top, bottom, c_pf):
+    try:
+        count, side, _, _ = units(c_pf)
+    except kit.LayoutError as error:
+        raise ChainError(f"capacitor {label}: {error}") from None
+    return [f"X{label}_{index} {top} {bottom} {MIM} w={side:g} l={side:g}"
+            for index in range(1, count + 1)]
+
+
+def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
+         c_out_pf=10.0, section="tt", temp=27, vin=0.6, fclk=10e6, edge=1e-9,
+         phase_resistance=0.0, load_current=None, load_resistance=None,
+         run_length=150e-6, pwell_junction=None):
+    """Text of an ngspice deck of an N-stage Dickson chain with ideal phases."""
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
+        raise ChainError(f"stages = {stages!r} must be a whole number of 1 or more")
+    if device not in DEVICES:
+        raise ChainError(f"device {device!r} is not one of {', '.join(DEVICES)}")
+    if pwell_junction not in JUNCTIONS:
+        raise ChainError(f"pwell_junction {pwell_junction!r} is not one of "
+                         f"{', '.join(str(junction) for junction in JUNCTIONS)}")
+    if pwell_junction and device != "nfet_01v8_lvt":
+        raise ChainError(f"the p-well junction belongs to the isolated nfet_01v8_lvt, not {device}")
+    for label, value in (("diode_w", diode_w), ("diode_l", diode_l),
+                         ("c_stage_pf", c_stage_pf), ("c_out_pf", c_out_pf)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ChainError(f"{label} = {value!r} must be a positive number")
+
+    nodes = ["vin"] + [f"n{k}" for k in range(1, stages + 1)] + ["vout"]
+    area = DIFFUSION * diode_w
+    perimeter = 2 * (diode_w + DIFFUSION)
+    well_area = (diode_l + PWELL_GROWTH_L) * (diode_w + PWELL_GROWTH_W)
+    well_perimeter = 2 * (diode_l + diode_w + PWELL_GROWTH_L + PWELL_GROWTH_W)
+
+    # Diodes, body on the anode or on VSS
+    body = ["* diodes"]
+    for k in range(stages + 1):
+        anode, cathode = nodes[k], nodes[k + 1]
+        bulk = anode if device == "nfet_01v8_lvt" else "0"
+        body.append(f"XD{k} {anode} {anode} {cathode} {bulk} sky130_fd_pr__{device} "
+                    f"w={number(diode_w)} l={number(diode_l)} ad={number(area)} "
+                    f"as={number(area)} pd={number(perimeter)} ps={number(perimeter)}")
+
+    # Isolated p-well to deep n-well, the deep n-well tied to VOUT
+    if pwell_junction:
+        model = PW2DN
+        if pwell_junction == "kit_split":
+            body += junction_split_lines()
+            model = PW2DN_SPLIT
+        body.append("* p-well junctions")
+        for k in range(stages + 1):
+            body.append(f"XJ{k} {nodes[k]} vout {model} area={number(well_area)} "
+                        f"perim={number(well_perimeter)}")
+
+    # Stage capacitors, odd stages on PHI1, with their bottom plates to VSS
+    body.append("* stage capacitors")
+    bottom_plate = BOTTOM_PLATE * c_stage_pf * 1e-12
+    for k in range(1, stages + 1):
+        phase = "phi1" if k % 2 else "phi2"
+        body += capacitor_lines(f"C{k}", nodes[k], phase, c_stage_pf)
+        body.append(f"CB{k} {phase} 0 {number(bottom_plate)}")
+
+    body.append("* output capacitor")
+    body += capacitor_lines("COUT", "vout", "0", c_out_pf)
+
+    load_lines(load_current, load_resistance)
+    if load_current is not None:
+        load = f"{number(load_current * 1e6)} uA"
+    else:
+        load = f"{number(load_resistance / 1e3)} kOhm"
+    title = (f"Dickson chain, {stages} stages of {number(c_stage_pf)} pF, {device} "
+             f"{number(diode_w)}/{number(diode_l)}, {section} {number(temp)} C, "
+             f"{number(fclk / 1e6)} MHz, {load}")
+    return assemble(title, section, temp, body,
+                    [(f"n{k}", f"n{k}") for k in range(1, stages + 1)],
+                    vin, fclk, edge, phase_resistance, load_current, load_resistance,
+                    run_length)
+
+
+def expected_figures(text):
+    return re.findall(r"^\.meas\s+tran\s+(\w+)", text, flags=re.M | re.I)
+
+
+def run_settings(text):
+    """Run length and waveform vectors as the deck gives them."""
+    tran = re.search(r"^tran\s+\S+\s+(\S+)\s*$", text, flags=re.M)
+    written = re.search(r"^wrdata\s+(\S+)\s+(.+?)\s*$", text, flags=re.M)
+    if not tran or not written:
+        raise ChainError("deck has no tran or no wrdata line in its control section")
+    return float(tran.group(1)), written.group(1), ["time"] + written.group(2).split()
+
+
+def log_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        found = re.match(r"^(\w+)\s*=\s*(\S+)", line)
+        if found and found.group(1) not in figures:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def log_warnings(log):
+    """Distinct warning lines, less the kit's model notice on IKR."""
+    seen = []
+    for line in log.splitlines():
+        text = line.strip()
+        if re.search(r"warning|timestep too small|trouble with", text, flags=re.I) \
+                and "IKR too small" not in text and text not in seen:
+            seen.append(text)
+    return seen
+
+
+def run(deck_text, folder):
+    """Run ngspice -b on a deck in its own folder and return its figures."""
+    folder = Path(folder)
+    name = folder.name
+    expected = expected_figures(deck_text)
+    run_length, waveform_name, columns = run_settings(deck_text)
+    if "v(vout)" not in columns:
+        raise ChainError(f"{name}: the waveform file holds no v(vout)")
+
+    # Fresh folder contents with the kit's ngspice start-up file
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    waveform_path = folder / waveform_name
+    for stale in (log_path, waveform_path):
+        stale.unlink(missing_ok=True)
+    deck_path.write_text(deck_text)
+    shutil.copy(library_file("ngspice", "spinit"), folder / ".spiceinit")
+
+    # Run one ngspice and take its own CPU time
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    process.returncode = code
+    text = log_path.read_text(errors="replace")
+    if code != 0:
+        tail = "\n  ".join(text.splitlines()[-8:])
+        raise ChainError(f"{name}: ngspice exit {code}, log {log_path}:\n  {tail}")
+
+    # ngspice ends a failed transient with exit 0 and prints its measures anyway
+    for line in text.splitlines():
+        if re.search(r"timestep too small|simulation\(s\) aborted|^\s*error", line, flags=re.I):
+            raise ChainError(f"{name}: {line.strip()} (log {log_path})")
+
+    # Every measure printed as a number
+    figures = log_figures(text)
+    missing = [figure for figure in expected if figure.lower() not in figures]
+    if missing:
+        raise ChainError(f"{name}: ngspice printed no {', '.join(missing)} (log {log_path})")
+    figures = {figure: figures[figure.lower()] for figure in expected}
+
+    # Start-up figures from the waveform
+    try:
+        vectors = waveform.read_wrdata(waveform_path, columns)
+        startup = waveform.startup_figures(vectors[0], vectors[columns.index("v(vout)")],
+                                           run_length)
+    except waveform.WaveformError as error:
+        raise ChainError(f"{name}: {error}") from None
+    if abs(startup["vout_v"] - figures["vout_mean_v"]) > MEAN_AGREEMENT_V:
+        raise ChainError(f"{name}: waveform mean {startup['vout_v']:.6g} V and ngspice's "
+                         f"{figures['vout_mean_v']:.6g} V disagree")
+    figures.update(startup)
+
+    # Efficiency over the input powers of VIN and both phase sources
+    power_in = figures["pvin_w"] + figures["pphi1_w"] + figures["pphi2_w"]
+    if not power_in > 0:
+        raise ChainError(f"{name}: input power {power_in:.4g} W is not positive")
+    figures["efficiency_pct"] = 100 * figures["pload_w"] / power_in
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["warnings"] = log_warnings(text)
+    return figures
+
+
+def run_cases(decks, build, jobs):
+    """Run named decks, at most jobs at once, each in its own folder under build.
+
+    Returns the figures of the runs that finished and the errors of the rest.
+    """
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or not 1 <= jobs <= MAX_JOBS:
+        raise ChainError(f"jobs = {jobs!r} must be 1 to {MAX_JOBS}")
+    results, errors = {}, {}
+    printing = threading.Lock()
+
+    def one(name):
+        try:
+            figures = run(decks[name], Path(build) / name)
+        except ChainError as error:
+            errors[name] = str(error)
+            with printing:
+                print(f"  failed: {error}", flush=True)
+            return
+        results[name] = figures
+        note = "" if figures["settled_reason"] is None else ", not settled"
+        lines = [f"  {name}: VOUT {figures['vout_v']:.3f} V, {figures['cpu_s']:.1f} CPU s{note}"]
+        lines += [f"    ngspice: {warning}" for warning in figures["warnings"]]
+        with printing:
+            print("\n".join(lines), flush=True)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, decks))
+    return results, errors
+
+
+def csv_value(value):
+    if value is None:
+        return ""
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    if isinstance(value, (list, tuple)):
+        return "; ".join(str(item) for item in value)
+    return str(value)
+
+
+def write_results(path, columns, rows, order):
+    """Write rows keyed by case name to a CSV, keeping the rows of cases not rerun."""
+    path = Path(path)
+    merged = {}
+    if path.exists():
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != columns:
+                raise ChainError(f"{path}: columns differ from this script's, so it is not merged")
+            for row in reader:
+                merged[row["case"]] = row
+    for name, row in rows.items():
+        merged[name] = {column: csv_value(row.get(column)) for column in columns}
+    unknown = sorted(set(merged) - set(order))
+    if unknown:
+        raise ChainError(f"{path}: holds cases this script does not know: {', '.join(unknown)}")
+
+    # Write beside the file, then move it into place
+    partial = path.with_suffix(".csv.partial")
+    with open(partial, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
+        writer.writeheader()
+        for name in order:
+            if name in merged:
+                writer.writerow(merged[name])
+    os.replace(partial, path)
+    return [merged[name] for name in order if name in merged]

@@ -1,0 +1,828 @@
+"""Dickson pump model over the device tables."""
+
+import math
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import tables as table_files
+
+VERSION = "1"
+
+LVT = "nfet_01v8_lvt"
+NVT = "nfet_03v3_nvt"
+DEVICES = (LVT, NVT)
+
+# Per-um tables are taken at 10 um, inside the widest width bin of each device
+WIDTH_RANGE = {LVT: (7.0, 100.0), NVT: (4.0, 100.0)}
+
+# Drawn pump_diode geometry in um: the isolated p-well is the transistor's box
+# grown by the gap to the n-well ring, and the cell is bounded by the substrate ring
+PWELL_GROW_L = 2.76
+PWELL_GROW_W = 2.59
+CELL_GROW_L = 7.24
+CELL_GROW_W = 7.07
+
+# Wiring of the extracted dickson_ref (1 pF stages, 10/0.5 diodes), per pumped node:
+# coupling from the node to its own phase adds to the stage capacitor, the rest
+# goes to fixed nodes, and the bottom plate loads the phase
+WIRE_COUPLING_F = 45.2e-15
+WIRE_STRAY_F = 18.0e-15
+BOTTOM_PLATE_PER_F = 0.018
+
+# Drawn dickson_ref bounding box (314.21 x 69.22 um) over the sum of its cells'
+# areas, 21,750 over 10,329 um2. Its single row is far from a dense floorplan.
+ROUTING_FACTOR = 2.106
+
+
+# Share of reverse charge past which the cycle model replaces the equation
+LEAK_LIMIT = 0.01
+
+
+class ModelError(Exception):
+    """A design or query that the model can't answer."""
+
+
+@dataclass(frozen=True)
+class Design:
+    """One pump: chain, capacitors and the phase drive."""
+
+    stages: int
+    diode_w: float
+    diode_l: float
+    c_stage_pf: float
+    c_out_pf: float = 10.0
+    device: str = LVT
+    driver_ohm: float = 0.0
+    driver_cap_f: float = 0.0
+    edge_s: float = 1e-9
+    overlap_s: float = 0.0
+    wiring: bool = True
+    pwell_junction: bool = True
+    reverse_current: bool = True
+
+
+@dataclass(frozen=True)
+class Load:
+    """Operating point: supply, clock and either a current or a resistor."""
+
+    vin: float = 0.6
+    fclk: float = 10e6
+    current_a: float | None = 2e-6
+    resistor_ohm: float | None = None
+
+
+@dataclass
+class Result:
+    corner: str
+    cap_corner: str
+    vout_v: float
+    swing_share: float
+    conduction_share: float
+    cp_f: float
+    ir_a: float
+    load_a: float
+    ripple_mv: float
+    efficiency_pct: float
+    nodes_v: list = field(default_factory=list)
+    forward_a: list = field(default_factory=list)
+    reverse_a: list = field(default_factory=list)
+    drops_v: list = field(default_factory=list)
+    method: str = "equation"
+
+
+def _range_error(table, corner, what, value, low, high):
+    return ModelError(f"{table} at {corner}: {what} {value:.4g} is outside the table's "
+                      f"{low:.4g} to {high:.4g}")
+
+
+class Devices:
+    """Queries on the device tables, each refused outside its table's range."""
+
+    def __init__(self, data, corners):
+        self.data = data
+        self.corners = {name: (process, temp) for name, process, temp in corners}
+        self._curves = {}
+
+    @classmethod
+    def load(cls, folder="tables", limits="signoff/pump_2ua.limits.toml"):
+        corners = table_files.corners(limits)
+        return cls(table_files.load(folder, corners), corners)
+
+    def _check_corner(self, corner):
+        if corner not in self.corners:
+            raise ModelError(f"unknown corner {corner}")
+
+    def _curve(self, name, corner, length, source_v, x_column):
+        key = (name, corner, length, source_v)
+        if key not in self._curves:
+            columns = self.data[name]
+            mask = (columns["corner"] == corner) & np.isclose(columns["length_um"], length)
+            if "source_v" in columns:
+                mask &= np.isclose(columns["source_v"], source_v)
+            if not mask.any():
+                raise ModelError(f"{name} has no curve at {corner}, L {length:g} um"
+                                 + (f", source {source_v:g} V" if "source_v" in columns else ""))
+            x = columns[x_column][mask]
+            order = np.argsort(x)
+            self._curves[key] = (x[order], columns["current_a_per_um"][mask][order])
+        return self._curves[key]
+
+    def lengths(self, device):
+        key = ("lengths", device)
+        if key not in self._curves:
+            name = "lvt_forward" if device == LVT else "nvt_forward"
+            self._curves[key] = sorted(set(float(value)
+                                           for value in self.data[name]["length_um"]))
+        return self._curves[key]
+
+    def _levels(self, name, corner, length):
+        key = ("levels", name, corner, length)
+        if key not in self._curves:
+            columns = self.data[name]
+            mask = (columns["corner"] == corner) & np.isclose(columns["length_um"], length)
+            self._curves[key] = np.unique(columns["source_v"][mask])
+        return self._curves[key]
+
+    def _check_length(self, device, length):
+        if not any(math.isclose(length, value) for value in self.lengths(device)):
+            raise ModelError(f"{device}: L {length:g} um is not a tabulated length "
+                             f"({', '.join(f'{value:g}' for value in self.lengths(device))})")
+
+    def _bracket(self, name, corner, length, source_v):
+        """Source levels around source_v, with the weight of the upper one."""
+        levels = self._levels(name, corner, length)
+        if not levels[0] - 1e-9 <= source_v <= levels[-1] + 1e-9:
+            raise _range_error(name, corner, "source voltage", source_v, levels[0], levels[-1])
+        upper = int(np.clip(np.searchsorted(levels, source_v), 1, len(levels) - 1))
+        low, high = levels[upper - 1], levels[upper]
+        return low, high, (source_v - low) / (high - low)
+
+    def drop(self, device, corner, length, current_per_um, source_v=0.0):
+        """Forward drop at a current per um of width."""
+        self._check_corner(corner)
+        self._check_length(device, length)
+        if device == LVT:
+            return self._drop_on("lvt_forward", corner, length, 0.0, current_per_um)
+        low, high, weight = self._bracket("nvt_forward", corner, length, source_v)
+        drop_low = self._drop_on("nvt_forward", corner, length, low, current_per_um)
+        drop_high = self._drop_on("nvt_forward", corner, length, high, current_per_um)
+        return drop_low + weight * (drop_high - drop_low)
+
+    def _drop_on(self, name, corner, length, source_v, current_per_um):
+        drops, currents = self._curve(name, corner, length, source_v, "drop_v")
+        if not currents[0] <= current_per_um <= currents[-1]:
+            raise _range_error(name, corner, "current per um", current_per_um,
+                               currents[0], currents[-1])
+        return float(np.interp(math.log(current_per_um), np.log(currents), drops))
+
+    def forward(self, device, corner, length, drop, source_v=0.0):
+        """Forward current per um at a drop."""
+        self._check_corner(corner)
+        self._check_length(device, length)
+        if device == LVT:
+            return self._forward_on("lvt_forward", corner, length, 0.0, drop)
+        low, high, weight = self._bracket("nvt_forward", corner, length, source_v)
+        log_low = math.log(self._forward_on("nvt_forward", corner, length, low, drop))
+        log_high = math.log(self._forward_on("nvt_forward", corner, length, high, drop))
+        return math.exp(log_low + weight * (log_high - log_low))
+
+    def _forward_on(self, name, corner, length, source_v, drop):
+        drops, currents = self._curve(name, corner, length, source_v, "drop_v")
+        if not drops[0] <= drop <= drops[-1]:
+            raise _range_error(name, corner, "drop", drop, drops[0], drops[-1])
+        return float(np.exp(np.interp(drop, drops, np.log(currents))))
+
+    def reverse(self, device, corner, length, reverse_v, source_v=0.0):
+        """Reverse current per um at Vgs = 0."""
+        self._check_corner(corner)
+        self._check_length(device, length)
+        if device == LVT:
+            return self._reverse_on("lvt_reverse", corner, length, 0.0, reverse_v)
+        low, high, weight = self._bracket("nvt_reverse", corner, length, source_v)
+        value_low = self._reverse_on("nvt_reverse", corner, length, low, reverse_v)
+        value_high = self._reverse_on("nvt_reverse", corner, length, high, reverse_v)
+        return value_low + weight * (value_high - value_low)
+
+    def _reverse_on(self, name, corner, length, source_v, reverse_v):
+        voltages, currents = self._curve(name, corner, length, source_v, "reverse_v")
+        if not voltages[0] - 1e-12 <= reverse_v <= voltages[-1]:
+            raise _range_error(name, corner, "reverse voltage", reverse_v,
+                               voltages[0], voltages[-1])
+        return float(np.interp(max(reverse_v, 0.0), voltages, currents))
+
+    def node_cap(self, device, corner, length, source_v=0.0):
+        """Capacitance of one pumped node per um of diode width."""
+        self._check_corner(corner)
+        self._check_length(device, length)
+        columns = self.data["diode_cap"]
+        mask = ((columns["corner"] == corner) & (columns["device"] == device)
+                & np.isclose(columns["length_um"], length))
+        levels, values = columns["source_v"][mask], columns["cap_f_per_um"][mask]
+        order = np.argsort(levels)
+        levels, values = levels[order], values[order]
+        if device == LVT:
+            return float(values[0])
+        if not levels[0] - 1e-9 <= source_v <= levels[-1] + 1e-9:
+            raise _range_error("diode_cap", corner, "source voltage", source_v,
+                               levels[0], levels[-1])
+        return float(np.interp(source_v, levels, values))
+
+    def pwell_cap(self, corner, reverse_v, area_um2, perimeter_um):
+        """P-well to deep n-well junction capacitance at a reverse bias."""
+        self._check_corner(corner)
+        columns = self.data["pwell_junction"]
+        mask = columns["corner"] == corner
+        voltages = columns["reverse_v"][mask]
+        order = np.argsort(voltages)
+        voltages = voltages[order]
+        if not voltages[0] - 1e-9 <= reverse_v <= voltages[-1]:
+            raise _range_error("pwell_junction", corner, "reverse voltage", reverse_v,
+                               voltages[0], voltages[-1])
+        area = np.interp(reverse_v, voltages, columns["cap_f_per_um2"][mask][order])
+        side = np.interp(reverse_v, voltages, columns["cap_f_per_um"][mask][order])
+        return float(area * area_um2 + side * perimeter_um)
+
+    def mim_ratio(self, cap_corner, side_um):
+        """Capacitance of a square MIM unit at a cap corner over its typical value."""
+        columns = self.data["mim"]
+
+        def unit(name):
+            rows = np.flatnonzero(columns["cap_corner"] == name)
+            if len(rows) != 1:
+                raise ModelError(f"mim has no single row for the {name} capacitance corner")
+            row = rows[0]
+            return columns["cap_f_per_um2"][row] * (side_um + columns["edge_um"][row]) ** 2
+
+        return float(unit(cap_corner) / unit("typical"))
+
+    def ron(self, device, corner, vin, kind="ron_eff_ohm_um"):
+        """Driver on-resistance times width at a supply."""
+        self._check_corner(corner)
+        columns = self.data["driver_ron"]
+        mask = (columns["corner"] == corner) & (columns["device"] == device)
+        voltages = columns["vin_v"][mask]
+        order = np.argsort(voltages)
+        voltages = voltages[order]
+        if not len(voltages) or not voltages[0] - 1e-9 <= vin <= voltages[-1] + 1e-9:
+            low, high = (voltages[0], voltages[-1]) if len(voltages) else (math.nan, math.nan)
+            raise _range_error("driver_ron", corner, f"{device} supply", vin, low, high)
+        return float(np.interp(vin, voltages, columns[kind][mask][order]))
+
+
+def pwell_geometry(w, l):
+    """Area and perimeter of the drawn isolated p-well in um2 and um."""
+    side_l, side_w = l + PWELL_GROW_L, w + PWELL_GROW_W
+    return side_l * side_w, 2 * (side_l + side_w)
+
+
+def _cap_units(c_pf):
+    # pump_cap's unit split, without importing the layout code and its klayout
+    from .layout.pump_cap import units
+    return units(c_pf)
+
+
+def _check_design(design, devices):
+    if design.device not in DEVICES:
+        raise ModelError(f"unknown diode device {design.device}")
+    if not 1 <= design.stages <= 32:
+        raise ModelError(f"{design.stages} stages is outside 1 to 32")
+    low, high = WIDTH_RANGE[design.device]
+    if not low <= design.diode_w <= high:
+        raise ModelError(f"{design.device}: W {design.diode_w:g} um is outside the tables' "
+                         f"{low:g} to {high:g} um")
+    for name in ("c_stage_pf", "c_out_pf"):
+        if getattr(design, name) <= 0:
+            raise ModelError(f"{name} must be positive")
+    for name in ("driver_ohm", "driver_cap_f", "edge_s", "overlap_s"):
+        if getattr(design, name) < 0:
+            raise ModelError(f"{name} must not be negative")
+    devices._check_length(design.device, design.diode_l)
+
+
+def conduction_share(design, load):
+    """Share of the period in which one diode conducts."""
+    period = 1.0 / load.fclk
+    share = (period / 2 - design.edge_s - design.overlap_s) / period
+    if share <= 0:
+        raise ModelError("edges and overlap leave no conduction time in the half period")
+    return share
+
+
+def _solve_increasing(function, low, high, steps=60):
+    """Root of an increasing function by bisection, or None where it has none."""
+    f_low, f_high = function(low), function(high)
+    if f_low > 0 or f_high < 0:
+        return None
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def _reverse_charge(devices, design, corner, reverse_v, source_v, loop_f, window_s):
+    """Charge one diode passes backwards in its off window.
+
+    A leaky diode empties the loop of capacitors it bridges, so the charge
+    is limited to the loop's charge at the reverse voltage.
+    """
+    if reverse_v <= 0 or not design.reverse_current:
+        return 0.0, 0.0
+    current = devices.reverse(design.device, corner, design.diode_l, reverse_v,
+                              source_v) * design.diode_w
+    if current <= 0:
+        return 0.0, 0.0
+    ceiling = loop_f * reverse_v
+    charge = ceiling * -math.expm1(-current * window_s / ceiling)
+    return charge, current
+
+
+def _swing_share(design, load, stage, stray, bottom):
+    """Share of VIN that the phase edge reaches through the driver in the half period."""
+    if design.driver_ohm == 0:
+        return 1.0
+    half = math.ceil(design.stages / 2)
+    edge_load = half * (bottom + _series(stage, stray))
+    period = 1.0 / load.fclk
+    return -math.expm1(-(period / 2 - design.edge_s) / (design.driver_ohm * edge_load))
+
+
+def _series(first, second):
+    if math.isinf(first):
+        return second
+    if math.isinf(second):
+        return first
+    return first * second / (first + second)
+
+
+class Transfer:
+    """Charge a diode passes in its window while it empties a loop of capacitors.
+
+    The loop's excess voltage u is the diode's drop plus the current through
+    the loop's resistance. Integrating C·du/I over the tabulated curve gives
+    the time to fall from one drop to another, so for each start the window
+    gives the drop left at its end and the charge passed.
+    """
+
+    POINTS = 400
+
+    def __init__(self, voltages, currents, width, loop, window, resistance, table, corner,
+                 linear=False):
+        if linear:
+            # A reverse curve starts at no current, so it is read linearly from 0.1 mV
+            grid = np.linspace(voltages[0] + 1e-4, voltages[-1], self.POINTS)
+            current = np.interp(grid, voltages, currents) * width
+        else:
+            grid = np.linspace(voltages[0], voltages[-1], self.POINTS)
+            log_current = np.interp(grid, voltages, np.log(np.maximum(currents, 1e-300)))
+            current = np.exp(log_current) * width
+        if np.any(current <= 0):
+            raise ModelError(f"{table} at {corner}: a curve with no current")
+        self.table, self.corner = table, corner
+        self.loop, self.window = loop, window
+        self.drop = grid
+        self.excess = grid + current * resistance
+        slope = np.gradient(self.excess, grid)
+        self.time = loop * np.concatenate(
+            [[0.0], np.cumsum(0.5 * (slope[1:] / current[1:] + slope[:-1] / current[:-1])
+                              * np.diff(grid))])
+
+        # Steady state: charge passed and excess left, for every starting excess
+        ends = np.interp(self.time - window, self.time, grid, left=grid[0])
+        self.end_excess_grid = np.interp(ends, grid, self.excess)
+        self.charge_grid = loop * (self.excess - self.end_excess_grid)
+
+    def charge(self, excess):
+        """Charge passed in the window from each starting excess."""
+        if np.any(excess > self.excess[-1]):
+            raise ModelError(f"{self.table} at {self.corner}: an excess of "
+                             f"{np.max(excess):.3f} V is past the table's "
+                             f"{self.excess[-1]:.3f} V")
+        start = np.interp(excess, self.excess, self.drop)
+        elapsed = np.interp(start, self.drop, self.time)
+        end = np.interp(elapsed - self.window, self.time, self.drop, left=self.drop[0])
+        left = np.interp(end, self.drop, self.excess)
+        return np.where(excess > self.excess[0], self.loop * (excess - left), 0.0)
+
+    def end_excess(self, charge):
+        """Excess left at the end of the window when the diode passes a charge."""
+        if charge > self.charge_grid[-1]:
+            raise ModelError(f"{self.table} at {self.corner}: {charge:.3g} C in one window "
+                             f"is past what the table can carry ({self.charge_grid[-1]:.3g} C)")
+        return float(np.interp(charge, self.charge_grid, self.end_excess_grid))
+
+
+class Model:
+    """Steady-state and start-up figures of a design at a corner."""
+
+    def __init__(self, devices):
+        self.devices = devices
+        self._transfers = {}
+
+    def transfers(self, design, corner, loop, window, resistance, reverse=False):
+        """Transfer of each tabulated source level, with the levels."""
+        devices = self.devices
+        if design.device == LVT:
+            name = "lvt_reverse" if reverse else "lvt_forward"
+            levels = np.array([0.0])
+        else:
+            name = "nvt_reverse" if reverse else "nvt_forward"
+            levels = devices._levels(name, corner, design.diode_l)
+        key = (name, corner, design.diode_l, design.diode_w, round(loop * 1e18),
+               round(window * 1e15), round(resistance, 3))
+        if key not in self._transfers:
+            column = "reverse_v" if reverse else "drop_v"
+            built = []
+            for level in levels:
+                voltages, currents = devices._curve(name, corner, design.diode_l, level, column)
+                built.append(Transfer(voltages, currents, design.diode_w, loop, window,
+                                      resistance, name, corner, linear=reverse))
+            self._transfers[key] = (levels, built)
+        return self._transfers[key]
+
+    @staticmethod
+    def _weights(levels, sources, table, corner):
+        sources = np.atleast_1d(np.asarray(sources, dtype=float))
+        if len(levels) == 1:
+            return np.zeros(len(sources), dtype=int), np.zeros(len(sources))
+        if np.any(sources > levels[-1] + 1e-9) or np.any(sources < levels[0] - 1e-9):
+            raise _range_error(table, corner, "source voltage",
+                               float(sources.max() if np.any(sources > levels[-1])
+                                     else sources.min()), levels[0], levels[-1])
+        upper = np.clip(np.searchsorted(levels, sources), 1, len(levels) - 1)
+        weight = (sources - levels[upper - 1]) / (levels[upper] - levels[upper - 1])
+        return upper, weight
+
+    def end_excess(self, design, corner, loop, window, resistance, charge, source_v):
+        levels, built = self.transfers(design, corner, loop, window, resistance)
+        if len(levels) == 1:
+            return built[0].end_excess(charge)
+        upper, weight = self._weights(levels, [source_v], built[0].table, corner)
+        low = built[upper[0] - 1].end_excess(charge)
+        high = built[upper[0]].end_excess(charge)
+        return low + weight[0] * (high - low)
+
+    def passed(self, design, corner, loop, window, resistance, excess, sources, reverse=False):
+        levels, built = self.transfers(design, corner, loop, window, resistance, reverse)
+        if len(levels) == 1:
+            return built[0].charge(excess)
+        upper, weight = self._weights(levels, sources, built[0].table, corner)
+        per_level = np.array([transfer.charge(excess) for transfer in built])
+        columns = np.arange(len(excess))
+        return per_level[upper - 1, columns] * (1 - weight) + per_level[upper, columns] * weight
+
+    def capacitances(self, design, corner, cap_corner="typical", vout=None, nodes=None):
+        """Stage, output, stray and bottom-plate capacitance in F."""
+        devices = self.devices
+        _, stage_side, _, _ = _cap_units(design.c_stage_pf)
+        _, out_side, _, _ = _cap_units(design.c_out_pf)
+        stage = design.c_stage_pf * 1e-12 * devices.mim_ratio(cap_corner, stage_side)
+        output = design.c_out_pf * 1e-12 * devices.mim_ratio(cap_corner, out_side)
+        if design.wiring:
+            stage += WIRE_COUPLING_F
+        nodes = nodes if nodes is not None else [0.0] * design.stages
+        area, perimeter = pwell_geometry(design.diode_w, design.diode_l)
+        strays = []
+        for node_v in nodes:
+            stray = devices.node_cap(design.device, corner, design.diode_l,
+                                     max(node_v, 0.0)) * design.diode_w
+            if design.wiring:
+                stray += WIRE_STRAY_F
+            if design.pwell_junction and design.device == LVT:
+                reverse = max((vout if vout is not None else node_v) - node_v, 0.0)
+                stray += devices.pwell_cap(corner, reverse, area, perimeter)
+            strays.append(stray)
+        bottom = BOTTOM_PLATE_PER_F * design.c_stage_pf * 1e-12
+        return stage, output, strays, bottom
+
+    def _chain(self, design, load, corner, current, stage, output, strays, bottom):
+        """Node voltages stage by stage from VIN for one load current."""
+        devices = self.devices
+        period = 1.0 / load.fclk
+        share = conduction_share(design, load)
+        window = share * period
+        stray = float(np.mean(strays))
+        total = stage + stray
+
+        swing_share = _swing_share(design, load, stage, stray, bottom)
+        swing = swing_share * load.vin * stage / total
+
+        # Every loop carries the current of the N/2 stages on each of its phases
+        resistance = design.stages * design.driver_ohm
+
+        width, length = design.diode_w, design.diode_l
+        stages = design.stages
+        nodes, forwards, reverses, drops = [], [], [], []
+        caps = [math.inf] + [total] * stages + [output]
+
+        # Each diode in turn from VIN: its step with its reverse charge in the loop
+        mean_v = load.vin
+        for index in range(stages + 1):
+            loop = _series(caps[index], caps[index + 1])
+            feed_swing = swing if index > 0 else 0.0
+            next_swing = swing if index < stages else 0.0
+            gain = (feed_swing + next_swing) / 2
+
+            def terms(step, index=index, loop=loop, feed_swing=feed_swing,
+                      next_swing=next_swing, gain=gain, mean_v=mean_v):
+                charge, leak = _reverse_charge(devices, design, corner, step + gain,
+                                               max(mean_v - feed_swing / 2, 0.0), loop, window)
+                forward = current + charge / period
+                drop = self.end_excess(design, corner, loop, window, resistance,
+                                       forward * period,
+                                       max(mean_v + step - next_swing / 2, 0.0))
+                droop = forward * period / caps[index] if index > 0 else 0.0
+                return step - (gain - drop - droop), forward, leak, drop
+
+            # A stalled chain can hold a diode forward through both halves, so the
+            # step may fall below the swing
+            step = _solve_increasing(lambda step: terms(step)[0], -gain - load.vin, gain)
+            if step is None:
+                raise ModelError(f"diode {index} at {corner} has no steady state")
+            _, forward, leak, drop = terms(step)
+            forwards.append(forward)
+            reverses.append(leak)
+            drops.append(drop)
+            mean_v += step
+            if index < stages:
+                nodes.append(mean_v)
+        vout = mean_v
+        return vout, nodes, forwards, reverses, drops, swing_share, share, stray
+
+    def evaluate(self, design, load, corner, cap_corner="typical"):
+        """Steady-state figures at one corner."""
+        devices = self.devices
+        _check_design(design, devices)
+        devices._check_corner(corner)
+        if load.vin <= 0 or load.fclk <= 0:
+            raise ModelError("VIN and the clock frequency must be positive")
+        if (load.current_a is None) == (load.resistor_ohm is None):
+            raise ModelError("give the load as a current or as a resistor, not both")
+
+        if design.device == NVT and design.reverse_current:
+            return self._evaluate_cycles(design, load, corner, cap_corner)
+
+        # Stray capacitance depends on the node voltages, so solve twice
+        nodes, vout = None, None
+        for _ in range(3):
+            stage, output, strays, bottom = self.capacitances(design, corner, cap_corner,
+                                                              vout, nodes)
+            if load.current_a is not None:
+                current = load.current_a
+                chain = self._chain(design, load, corner, current, stage, output, strays, bottom)
+            else:
+                chain, current = self._resistive(design, load, corner, stage, output,
+                                                 strays, bottom)
+            vout, nodes = chain[0], chain[1]
+        vout, nodes, forwards, reverses, drops, swing_share, share, stray = chain
+        method = "equation"
+
+        # Where diodes pass back more than a trace, the equation no longer holds,
+        # so the cycle model is run to its steady state instead
+        leak = max((forward - current) / current for forward in forwards) if current > 0 else 0
+        if leak > LEAK_LIMIT:
+            return self._evaluate_cycles(design, load, corner, cap_corner)
+
+        period = 1.0 / load.fclk
+        swing = swing_share * load.vin * stage / (stage + stray)
+        ripple = self.ripple(design, load, corner, current, output, swing, nodes[-1])
+
+        # Efficiency: charge from VIN and both phases, and the switched capacitance
+        switched = design.stages * (bottom + _series(stage, stray)) + design.driver_cap_f
+        power_in = load.vin * (current + sum(forwards[1:]))
+        power_in += load.fclk * load.vin ** 2 * switched
+        efficiency = 100 * current * vout / power_in if vout > 0 else 0.0
+        return Result(corner=corner, cap_corner=cap_corner, vout_v=vout,
+                      swing_share=swing_share, conduction_share=share, cp_f=stray,
+                      ir_a=max(reverses), load_a=current, ripple_mv=1e3 * ripple,
+                      efficiency_pct=efficiency, nodes_v=nodes, forward_a=forwards,
+                      reverse_a=reverses, drops_v=drops, method=method)
+
+    def ripple(self, design, load, corner, current, output, swing, last_node):
+        """Output ripple in V.
+
+        The output falls at the load current while its diode is off, I·(T - tc)/Cout
+        with tc the conduction window, and the last node's swing couples through
+        the output diode. That coupling is taken as half the tabulated node
+        capacitance, the cathode side of one diode.
+        """
+        period = 1.0 / load.fclk
+        window = conduction_share(design, load) * period
+        coupling = 0.5 * self.devices.node_cap(design.device, corner, design.diode_l,
+                                               max(last_node, 0.0)) * design.diode_w
+        return current * (period - window) / output + swing * coupling / (output + coupling)
+
+    def _evaluate_cycles(self, design, load, corner, cap_corner):
+        """Steady-state figures from the cycle model run until it settles."""
+        stage, output, strays, bottom = self.capacitances(design, corner, cap_corner)
+        stray = float(np.mean(strays))
+        swing_share = _swing_share(design, load, stage, stray, bottom)
+        _, outputs, volts, passed, returned = self._run_cycles(
+            design, load, corner, stage, output, strays, swing_share, 0.0, settle=True)
+        vout = float(outputs[-1])
+        if load.current_a is not None:
+            current = load.current_a * min(1.0, max(0.0, vout / 0.1))
+        else:
+            current = max(vout, 0.0) / load.resistor_ohm
+        forwards = [float(value) * load.fclk for value in passed]
+        reverses = [float(value) * load.fclk for value in returned]
+        share = conduction_share(design, load)
+        period = 1.0 / load.fclk
+        swing = swing_share * load.vin * stage / (stage + stray)
+        ripple = self.ripple(design, load, corner, current, output, swing, vout)
+        switched = design.stages * (bottom + _series(stage, stray)) + design.driver_cap_f
+        power_in = load.vin * (current + sum(forwards[1:]))
+        power_in += load.fclk * load.vin ** 2 * switched
+        efficiency = 100 * current * vout / power_in if vout > 0 else 0.0
+        return Result(corner=corner, cap_corner=cap_corner, vout_v=vout,
+                      swing_share=swing_share, conduction_share=share, cp_f=stray,
+                      ir_a=max(reverses), load_a=current, ripple_mv=1e3 * ripple,
+                      efficiency_pct=efficiency,
+                      nodes_v=[float(value) for value in volts[1:-1]],
+                      forward_a=forwards, reverse_a=reverses, drops_v=[], method="cycles")
+
+    def _resistive(self, design, load, corner, stage, output, strays, bottom):
+        """Chain solved for the current that its own output drives into the resistor."""
+        def excess(current):
+            chain = self._chain(design, load, corner, current, stage, output, strays, bottom)
+            return current * load.resistor_ohm - chain[0]
+
+        high = load.vin * (design.stages + 1) / load.resistor_ohm
+        current = _solve_increasing(excess, 1e-12, high, steps=50)
+        if current is None:
+            raise ModelError(f"no operating point into {load.resistor_ohm:g} ohm at {corner}")
+        return self._chain(design, load, corner, current, stage, output, strays, bottom), current
+
+    def statement_of_work(self, design, load, corner, cap_corner="typical"):
+        """(N+1)·VIN - N·Vd - N·I/(f·C), with Vd at the same conduction current."""
+        _check_design(design, self.devices)
+        share = conduction_share(design, load)
+        current = load.current_a
+        if current is None:
+            raise ModelError("the statement of work's form needs a load current")
+        _, side, _, _ = _cap_units(design.c_stage_pf)
+        stage = design.c_stage_pf * 1e-12 * self.devices.mim_ratio(cap_corner, side)
+        drop = self.devices.drop(design.device, corner, design.diode_l,
+                                 current / share / design.diode_w)
+        stages = design.stages
+        return (stages + 1) * load.vin - stages * drop - stages * current / (load.fclk * stage)
+
+    def cycles(self, design, load, corner, cap_corner="typical", stop_s=150e-6,
+               settle=False, max_cycles=50000):
+        """Node voltages half period by half period from every node at 0 V.
+
+        Each diode passes charge forwards or backwards by its voltage at the
+        start of each step. With settle, it runs until the output moves less
+        than 0.1 mV in 200 periods, at most max_cycles periods. Returns the
+        times, the output after each period, the node voltages at the end and
+        the charge each diode passed forwards and backwards in the last period.
+        """
+        _check_design(design, self.devices)
+        stage, output, strays, bottom = self.capacitances(design, corner, cap_corner)
+        swing_share = _swing_share(design, load, stage, float(np.mean(strays)), bottom)
+        return self._run_cycles(design, load, corner, stage, output, strays, swing_share,
+                                stop_s, settle, max_cycles)
+
+    def _run_cycles(self, design, load, corner, stage, output, strays, swing_share,
+                    stop_s, settle, max_cycles=50000):
+        total = stage + float(np.mean(strays))
+        period = 1.0 / load.fclk
+        share = conduction_share(design, load)
+        swing = swing_share * load.vin * stage / total
+        stages = design.stages
+
+        # Leaky diodes need several steps a half period, sound ones one
+        steps = 1 if design.device == LVT else 8
+        window = share * period / steps
+        caps = np.array([math.inf] + [total] * stages + [output])
+        loops = [_series(caps[index], caps[index + 1]) for index in range(stages + 1)]
+        resistance = stages * design.driver_ohm
+        groups = {}
+        for index, loop in enumerate(loops):
+            groups.setdefault(round(loop * 1e18), (loop, []))[1].append(index)
+
+        # Clock sign of each node in the first half period, VIN and VOUT unswung
+        sign = np.array([0.0] + [(-1.0) ** index for index in range(1, stages + 1)] + [0.0])
+        volts = np.zeros(stages + 2)
+        volts[0] = load.vin
+        times, outputs = [], []
+        limit = max_cycles if settle else int(round(stop_s / period))
+        for cycle in range(limit):
+            passed = np.zeros(stages + 1)
+            returned = np.zeros(stages + 1)
+            for half in (0, 1):
+                phase = sign * (1 if half else -1) * swing / 2
+                for _ in range(steps):
+                    now = volts + phase
+                    difference = now[:-1] - now[1:]
+                    charge = np.zeros(stages + 1)
+                    for loop, members in groups.values():
+                        members = np.array(members)
+                        ahead = difference[members]
+                        on, back = ahead > 0, ahead < 0
+                        if on.any():
+                            charge[members[on]] = self.passed(
+                                design, corner, loop, window, resistance, ahead[on],
+                                np.maximum(now[members[on] + 1], 0.0))
+                        if back.any() and design.reverse_current:
+                            charge[members[back]] = -self.passed(
+                                design, corner, loop, window, resistance, -ahead[back],
+                                np.maximum(now[members[back]], 0.0), reverse=True)
+                    volts[1:-1] -= charge[1:] / caps[1:-1]
+                    volts[1:] += charge / caps[1:]
+                    passed += np.maximum(charge, 0.0)
+                    returned += np.maximum(-charge, 0.0)
+
+                    # Load over the step, fading below 0.1 V
+                    if load.current_a is not None:
+                        drawn = load.current_a * min(1.0, max(0.0, volts[-1] / 0.1))
+                    else:
+                        drawn = max(volts[-1], 0.0) / load.resistor_ohm
+                    volts[-1] -= drawn * period / 2 / steps / output
+            times.append((cycle + 1) * period)
+            outputs.append(volts[-1])
+            if settle and cycle >= 400 and cycle % 200 == 0 \
+                    and abs(outputs[-1] - outputs[-201]) < 1e-4:
+                break
+        else:
+            if settle:
+                raise ModelError(f"cycle model at {corner} did not settle in {max_cycles} periods")
+        return np.array(times), np.array(outputs), volts, passed, returned
+
+    def startup(self, design, load, corner, cap_corner="typical", stop_s=150e-6, floor=1.6):
+        """Start-up from every node at 0 V, and t90 against the steady-state output.
+
+        t90 is taken against the steady-state model's VOUT, and against the
+        higher of it and the floor, each None where the run never gets there.
+        """
+        settled = self.evaluate(design, load, corner, cap_corner).vout_v
+        times, outputs, *_ = self.cycles(design, load, corner, cap_corner, stop_s)
+
+        def first(target):
+            reached = np.flatnonzero(outputs >= target)
+            return float(times[reached[0]]) if len(reached) else None
+
+        return {"time_s": times, "vout_v": outputs, "settled_v": settled,
+                "t90_own_s": first(0.9 * settled), "t90_s": first(0.9 * max(settled, floor))}
+
+
+def corner_results(model, design, load, corners, cap_corners=("typical", "low")):
+    """Results at every corner with each capacitance corner, keyed corner/cap."""
+    return {f"{corner}/{cap}": model.evaluate(design, load, corner, cap)
+            for corner in corners for cap in cap_corners}
+
+
+def worst(figures, sense):
+    """Worst corner of a row: the least value for a min row, the greatest for a max row.
+
+    Ties go to the first corner name in sorted order, so the pick does not
+    depend on the order in which the corners are given.
+    """
+    if sense not in ("min", "max"):
+        raise ModelError(f"a row's sense is min or max, not {sense!r}")
+    items = list(figures.items())
+    if not items:
+        raise ModelError("no corners to pick a worst from")
+    for corner, value in items:
+        if value is None or not math.isfinite(value):
+            raise ModelError(f"corner {corner} has no finite figure ({value})")
+    if sense == "min":
+        return min(sorted(items), key=lambda item: item[1])
+    return max(sorted(items, reverse=True), key=lambda item: item[1])
+
+
+def area_um2(design, driver_um2=0.0):
+    """Modelled area: MIM arrays, diode cells and drivers, times the routing factor."""
+    from .layout.pump_cap import UNIT_SPACE
+
+    def array(c_pf):
+        count, side, columns, rows = _cap_units(c_pf)
+        return ((columns * side + (columns - 1) * UNIT_SPACE)
+                * (rows * side + (rows - 1) * UNIT_SPACE))
+
+    diode = (design.diode_l + CELL_GROW_L) * (design.diode_w + CELL_GROW_W)
+    drawn = (design.stages * array(design.c_stage_pf) + array(design.c_out_pf)
+             + (design.stages + 1) * diode + driver_um2)
+    return ROUTING_FACTOR * drawn
+
+
+def corner_names(limits="signoff/pump_2ua.limits.toml"):
+    return [name for name, _, _ in table_files.corners(limits)]
+
+
+def load_model(folder="tables", limits="signoff/pump_2ua.limits.toml"):
+    root = Path(__file__).resolve().parents[1]
+    folder, limits = Path(folder), Path(limits)
+    if not folder.is_absolute():
+        folder = root / folder
+    if not limits.is_absolute():
+        limits = root / limits
+    return Model(Devices.load(folder, limits))
+
+
+__all__ = ["Design", "Load", "Model", "ModelError", "Devices", "worst", "area_um2",
+           "load_model", "pwell_geometry", "conduction_share", "replace", "VERSION"]

@@ -1,0 +1,263 @@
+# Dickson model over the device tables
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from latvolt import model, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/pump_2ua.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def pump():
+    return model.load_model(ROOT / "tables", LIMITS)
+
+
+def bare(**changes):
+    """A chain with no wiring, no p-well junction and ideal phases."""
+    design = model.Design(stages=1, diode_w=10.0, diode_l=0.5, c_stage_pf=1.0,
+                          c_out_pf=10.0, wiring=False, pwell_junction=False)
+    return model.replace(design, **changes)
+
+
+def end_drop_by_stepping(drops, currents, width, loop, window, charge):
+    """Drop left after a window in which a diode passes a charge, by time steps.
+
+    A second calculation of the model's transfer: Euler steps of C·du/dt = -I(u)
+    from a start that a bisection moves until the charge passed is the one asked.
+    """
+    def run(start):
+        voltage, step = start, window / 20000
+        for _ in range(20000):
+            current = math.exp(np.interp(voltage, drops, np.log(currents))) * width
+            voltage -= current * step / loop
+        return voltage
+
+    low, high = drops[0] + charge / loop, drops[-1]
+    for _ in range(30):
+        start = 0.5 * (low + high)
+        if loop * (start - run(start)) > charge:
+            high = start
+        else:
+            low = start
+    start = 0.5 * (low + high)
+    return start - charge / loop
+
+
+def test_one_stage_by_hand(pump):
+    print("N = 1 at tt_room: VIN + a·VIN·C/(C+Cp) - Vd0 - Vd1 - I/(f·(C+Cp)), a = 1")
+    design = bare(reverse_current=False)
+    load = model.Load(current_a=2e-6)
+    forward = pump.devices.data["lvt_forward"]
+    rows = (forward["corner"] == "tt_room") & np.isclose(forward["length_um"], 0.5)
+    drops, currents = forward["drop_v"][rows], forward["current_a_per_um"][rows]
+    window = model.conduction_share(design, load) / 10e6
+    charge = 2e-6 / 10e6
+
+    # Each diode passes I/f per period into its loop of capacitors
+    stray = pump.devices.node_cap(model.LVT, "tt_room", 0.5) * 10.0
+    total = 1e-12 + stray
+    output = 10e-12 * pump.devices.mim_ratio("typical", 28.72)
+    first = end_drop_by_stepping(drops, currents, 10.0, total, window, charge)
+    second = end_drop_by_stepping(drops, currents, 10.0, total * output / (total + output),
+                                  window, charge)
+    hand = 0.6 + 0.6 * 1e-12 / total - first - second - charge / total
+    result = pump.evaluate(design, load, "tt_room")
+    print(f"  Cp {stray * 1e15:.1f} fF, drops {first:.4f} and {second:.4f} V by stepping, "
+          f"{result.drops_v[0]:.4f} and {result.drops_v[1]:.4f} V in the model")
+    print(f"  hand {hand:.4f} V, model {result.vout_v:.4f} V")
+    assert result.drops_v == pytest.approx([first, second], abs=2e-3)
+    assert result.vout_v == pytest.approx(hand, rel=0.01)
+
+
+def test_reverse_current_lowers_output(pump):
+    print("an lvt chain loses almost nothing to reverse current, an nvt chain a lot")
+    load = model.Load()
+    lvt = model.Design(stages=8, diode_w=10.0, diode_l=0.5, c_stage_pf=3.0)
+    with_leak = pump.evaluate(lvt, load, "tt_room").vout_v
+    without = pump.evaluate(model.replace(lvt, reverse_current=False), load, "tt_room").vout_v
+    print(f"  lvt: {with_leak:.4f} V with reverse current, {without:.4f} V without")
+    assert abs(with_leak - without) < 0.01
+
+    nvt = model.replace(lvt, device=model.NVT, pwell_junction=False)
+    with_leak = pump.evaluate(nvt, load, "tt_room").vout_v
+    without = pump.evaluate(model.replace(nvt, reverse_current=False), load, "tt_room").vout_v
+    print(f"  nvt: {with_leak:.4f} V with reverse current, {without:.4f} V without")
+    assert with_leak < 1.6 < without
+
+
+@pytest.mark.parametrize("query, message", [
+    (lambda d: d.drop(model.LVT, "tt_room", 0.5, 1.0), "current per um"),
+    (lambda d: d.drop(model.LVT, "tt_room", 0.5, 1e-30), "current per um"),
+    (lambda d: d.forward(model.LVT, "tt_room", 0.5, 1.41), "drop 1.41"),
+    (lambda d: d.forward(model.LVT, "tt_room", 0.5, 0.0019), "drop 0.0019"),
+    (lambda d: d.reverse(model.LVT, "tt_room", 0.5, 1.61), "reverse voltage 1.61"),
+    (lambda d: d.reverse(model.NVT, "tt_room", 0.5, 0.5, 5.01), "source voltage 5.01"),
+    (lambda d: d.drop(model.NVT, "tt_room", 0.5, 1e-6, -0.01), "source voltage -0.01"),
+    (lambda d: d.pwell_cap("tt_room", 4.01, 1.0, 1.0), "reverse voltage 4.01"),
+    (lambda d: d.ron(model.LVT, "tt_room", 0.71), "supply 0.71"),
+    (lambda d: d.ron(model.LVT, "tt_room", 0.39), "supply 0.39"),
+    (lambda d: d.drop(model.LVT, "tt_room", 0.3, 1e-6), "not a tabulated length"),
+    (lambda d: d.drop(model.LVT, "nokit_room", 0.5, 1e-6), "unknown corner"),
+])
+def test_query_past_table_refused(pump, query, message):
+    print(f"expecting: {message}")
+    with pytest.raises(model.ModelError, match=message):
+        query(pump.devices)
+
+
+def test_query_at_table_ends(pump):
+    print("queries at each end of a table are answered")
+    devices = pump.devices
+    assert devices.forward(model.LVT, "tt_room", 0.5, 0.002) > 0
+    assert devices.forward(model.LVT, "tt_room", 0.5, 1.40) > 0
+    assert devices.reverse(model.LVT, "tt_room", 0.5, 1.6) > 0
+    assert devices.ron(model.LVT, "tt_room", 0.4) > 0
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"diode_w": 6.9}, "W 6.9 um is outside"),
+    ({"diode_w": 100.1}, "W 100.1 um is outside"),
+    ({"diode_l": 0.3}, "not a tabulated length"),
+    ({"c_stage_pf": 0.0}, "c_stage_pf must be positive"),
+    ({"device": "nokit_nfet"}, "unknown diode device"),
+    ({"edge_s": 50e-9}, "no conduction time"),
+])
+def test_bad_design_refused(pump, changes, message):
+    print(f"expecting: {message}")
+    with pytest.raises(model.ModelError, match=message):
+        pump.evaluate(bare(**changes), model.Load(), "tt_room")
+
+
+def test_missing_and_garbled_table(tmp_path):
+    print("a model over a folder with a missing or a garbled table is refused")
+    missing = tmp_path / "missing"
+    shutil.copytree(ROOT / "tables", missing)
+    (missing / "mim.csv").unlink()
+    with pytest.raises(tables.TableError, match="mim"):
+        model.load_model(missing, LIMITS)
+
+    garbled = tmp_path / "garbled"
+    shutil.copytree(ROOT / "tables", garbled)
+    path = garbled / "lvt_reverse.csv"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(",", ";", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(tables.TableError, match="lvt_reverse"):
+        model.load_model(garbled, LIMITS)
+
+
+@pytest.mark.parametrize("sense, expected", [("min", ("fs_cold", 1.1)),
+                                             ("max", ("ff_hot", 3.9))])
+def test_worst_in_both_orders(sense, expected):
+    print(f"the worst of a {sense} row is the same whichever order the corners come in")
+    figures = {"tt_room": 2.0, "fs_cold": 1.1, "ff_hot": 3.9, "ss_cold": 1.4}
+    forward = model.worst(figures, sense)
+    backward = model.worst(dict(reversed(list(figures.items()))), sense)
+    assert forward == backward == expected
+
+
+def test_worst_tie_and_bad_input():
+    print("a tie goes to the same corner in both orders; a missing figure is refused")
+    tie = {"sf_cold": 1.2, "fs_cold": 1.2, "tt_room": 2.0}
+    assert model.worst(tie, "min") == model.worst(dict(reversed(list(tie.items()))), "min")
+    assert model.worst(tie, "min")[0] == "fs_cold"
+    tie_high = {"ff_hot": 3.0, "ff_cold": 3.0}
+    assert (model.worst(tie_high, "max")
+            == model.worst(dict(reversed(list(tie_high.items()))), "max"))
+    with pytest.raises(model.ModelError, match="no finite figure"):
+        model.worst({"tt_room": math.nan, "fs_cold": 1.0}, "min")
+    with pytest.raises(model.ModelError, match="min or max"):
+        model.worst({"tt_room": 1.0}, "least")
+
+
+def test_low_capacitance_corner_is_worse(pump):
+    print("the capacitance low corner lowers VOUT and raises ripple at fs_cold")
+    design = model.Design(stages=12, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0)
+    results = model.corner_results(pump, design, model.Load(), ["fs_cold", "tt_room"])
+    typical, low = results["fs_cold/typical"], results["fs_cold/low"]
+    print(f"  fs_cold VOUT {typical.vout_v:.3f} V typical, {low.vout_v:.3f} V low")
+    assert low.vout_v < typical.vout_v
+    assert low.ripple_mv > typical.ripple_mv
+    vout = {key: result.vout_v for key, result in results.items()}
+    assert model.worst(vout, "min")[0] == "fs_cold/low"
+
+
+def test_area_against_drawn_worked_case():
+    print("the area model against the built dickson_ref bounding box")
+    import klayout.db as db
+
+    from latvolt import params
+    layout = db.Layout()
+    layout.read(str(ROOT / "build/gds/dickson_ref.gds"))
+    drawn = layout.top_cell().dbbox().area()
+    cell = params.load(ROOT / "cells/params.toml")["dickson_ref"]
+    design = model.Design(stages=cell["stages"], diode_w=cell["diode_w"],
+                          diode_l=cell["diode_l"], c_stage_pf=cell["c_stage_pf"],
+                          c_out_pf=cell["c_out_pf"])
+    modelled = model.area_um2(design)
+    print(f"  drawn {drawn:.0f} um2, modelled {modelled:.0f} um2")
+    assert modelled == pytest.approx(drawn, rel=0.01)
+
+
+def simulate(tmp_path, **options):
+    from latvolt import chain
+    text = chain.deck(**options)
+    return chain.run(text, tmp_path / "run")
+
+
+def test_ripple_against_simulation(pump, tmp_path):
+    print("ripple I·(T - tc)/Cout against an ngspice chain with a 2.5 pF output capacitor")
+    design = model.Design(stages=4, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
+                          c_out_pf=2.5, wiring=False, pwell_junction=False)
+    load = model.Load(current_a=2e-6)
+    predicted = pump.evaluate(design, load, "tt_room").ripple_mv
+    figures = simulate(tmp_path, stages=4, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
+                       c_out_pf=2.5, section="tt", temp=27, load_current=2e-6,
+                       run_length=60e-6)
+    simple = 1e3 * 2e-6 / (10e6 * 2.5e-12)
+    print(f"  simulated {figures['ripple_mv']:.1f} mV, model {predicted:.1f} mV, "
+          f"I/(f·Cout) {simple:.1f} mV")
+    assert predicted == pytest.approx(figures["ripple_mv"], rel=0.20)
+    assert simple != pytest.approx(figures["ripple_mv"], rel=0.20)
+
+
+@pytest.fixture(scope="module")
+def native_chain(pump, tmp_path_factory):
+    design = model.Design(stages=8, diode_w=10.0, diode_l=0.5, c_stage_pf=3.0,
+                          device=model.NVT, wiring=False, pwell_junction=False)
+    result = pump.evaluate(design, model.Load(), "tt_room")
+    figures = simulate(tmp_path_factory.mktemp("native"), stages=8, device=model.NVT,
+                       diode_w=10.0, diode_l=0.5, c_stage_pf=3.0, section="tt", temp=27,
+                       load_current=2e-6, run_length=60e-6)
+    print(f"  simulated {figures['vout_v']:.3f} V, model {result.vout_v:.3f} V "
+          f"({result.method})")
+    return result, figures
+
+
+def test_native_chain_under_limit(pump, native_chain):
+    print("an eight-stage nfet_03v3_nvt chain stays under 1.6 V once its reverse current is in")
+    result, figures = native_chain
+    assert result.method == "cycles"
+    assert result.vout_v < 1.6 and figures["vout_v"] < 1.6
+
+    # Without its reverse current a shorter chain already passes 1.6 V
+    forward_only = pump.evaluate(model.Design(stages=4, diode_w=10.0, diode_l=0.5,
+                                              c_stage_pf=3.0, device=model.NVT, wiring=False,
+                                              pwell_junction=False, reverse_current=False),
+                                 model.Load(), "tt_room")
+    print(f"  four stages with no reverse current: {forward_only.vout_v:.3f} V")
+    assert forward_only.vout_v > 1.6
+
+
+@pytest.mark.xfail(reason="listed miss latvolt:model:native_chain: the cycle model reads "
+                          "the leaky chain about 45 % high", strict=True)
+def test_native_chain_agrees_with_simulation(native_chain):
+    print("the nfet_03v3_nvt chain's VOUT within 35 % of its simulation")
+    result, figures = native_chain
+    assert result.vout_v == pytest.approx(figures["vout_v"], rel=0.35)
