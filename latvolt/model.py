@@ -61,6 +61,7 @@ class Design:
     wiring: bool = True
     pwell_junction: bool = True
     reverse_current: bool = True
+    drop_at_mean_current: bool = False
 
 
 @dataclass(frozen=True)
@@ -532,9 +533,13 @@ class Model:
                 charge, leak = _reverse_charge(devices, design, corner, step + gain,
                                                max(mean_v - feed_swing / 2, 0.0), loop, window)
                 forward = current + charge / period
-                drop = self.end_excess(design, corner, loop, window, resistance,
-                                       forward * period,
-                                       max(mean_v + step - next_swing / 2, 0.0))
+                source = max(mean_v + step - next_swing / 2, 0.0)
+                if design.drop_at_mean_current:
+                    drop = devices.drop(design.device, corner, length,
+                                        forward / share / width, source)
+                else:
+                    drop = self.end_excess(design, corner, loop, window, resistance,
+                                           forward * period, source)
                 droop = forward * period / caps[index] if index > 0 else 0.0
                 return step - (gain - drop - droop), forward, leak, drop
 
@@ -648,7 +653,12 @@ class Model:
     def _resistive(self, design, load, corner, stage, output, strays, bottom):
         """Chain solved for the current that its own output drives into the resistor."""
         def excess(current):
-            chain = self._chain(design, load, corner, current, stage, output, strays, bottom)
+            # A current past what the tables can carry is more than the resistor draws
+            try:
+                chain = self._chain(design, load, corner, current, stage, output, strays,
+                                    bottom)
+            except ModelError:
+                return math.inf
             return current * load.resistor_ohm - chain[0]
 
         high = load.vin * (design.stages + 1) / load.resistor_ohm
