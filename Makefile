@@ -7,7 +7,7 @@ CONFIGS := pump_2ua pump_1ua rom8x8
 CELLS := pump_diode pump_cap dickson_ref
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells schematics guard test signoff lock budget tables clean
+.PHONY: all cells schematics guard test signoff lock budget tables model-grid reference-case clean
 
 all: cells
 	@echo "Built cells:"
@@ -48,6 +48,16 @@ signoff: cells
 # Device tables of the sizing model, from the kit's models at every corner
 tables: $(VENV)/stamp
 	$(PY) -m latvolt.tablegen --out tables --jobs 4
+
+# The model against ngspice on its acceptance grid, with ideal phases through 1 kOhm
+model-grid: $(VENV)/stamp
+	$(PY) studies/model_grid/run.py
+	$(PY) studies/model_grid/report.py
+
+# The extracted worked case with ideal phases, and the model beside it
+reference-case: cells
+	$(PY) studies/reference_case/run.py
+	$(PY) studies/reference_case/report.py
 
 # Copy the locked specification tables into the project
 lock:

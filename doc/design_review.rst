@@ -31,7 +31,7 @@ Findings R1 to R10
      - A quarter-size output capacitor gave about 45 mV of ripple at 2 uA but 22 to 27 mV at 1 uA, under the 40 mV limit. The output diode conducts for much of the period, so I/(f·Cout) overstates the ripple about twofold.
      - high for 1 uA
      - Ripple is modelled as I·(T - tc)/Cout. The fault is entered on pump_2ua only. It is not entered on pump_1ua, because it would not fail spec:ripple there, so the 1 uA chip has no ripple fault.
-     - Fault ``quarter_cout`` on pump_2ua, run with ``signoff sim`` at every corner before it is entered (``latvolt:fault:quarter_cout``). The ripple-model test in the model's tests (``latvolt:case:ripple_model``).
+     - Fault ``quarter_cout`` on pump_2ua, run with ``signoff sim`` at every corner before it is entered (``latvolt:fault:quarter_cout``). ``tests/test_model.py::test_ripple_against_simulation``: with a 2.5 pF output capacitor at 2 uA the model gives 47.7 mV against 47.6 mV from ngspice, and I/(f·Cout) would give 80 mV.
    * - R4
      - The final value was the mean of a fixed window, so a pump still rising read a short t90 (98.6 us against a true 103.6 us for a 45 us time constant in a 200 us run). The no-load output at ff 85 C was still rising at 500 us.
      - medium
@@ -46,17 +46,17 @@ Findings R1 to R10
      - The native ``nfet_03v3_nvt`` drops only 5 mV at 4 uA, so a forward-only model predicts about 4.6 V at N = 8. It also passes 160 uA backwards at 0.8 V, and the chain gave 0.82 V.
      - high
      - Reverse current at Vgs = 0 is tabulated per corner for both devices and charged to every diode in the model. The optimiser takes the native device only where the model with that loss meets every row.
-     - The model's reverse-current tables and their test on a native-diode chain (``latvolt:case:native_reverse``).
+     - ``tables/lvt_reverse.csv`` and ``tables/nvt_reverse.csv``, and ``tests/test_model.py::test_native_chain_under_limit``: an eight-stage native chain reads 1.21 V in the model and 0.83 V in ngspice, both under 1.6 V, where the forward-only model reads over 4 V. The model's 45 % error there is a listed miss (``latvolt:model:native_chain``).
    * - R7
      - Driver size appeared only as area, so the optimiser shrank the drivers to their bound, where a 10 um pull-down passes 5.8 uA against the 22 uA a phase must carry at fs -20 C. Drivers large enough, with the p-well junctions on the pumped nodes, brought efficiency to 10 to 12 %, under the 12 % row.
      - high
      - The model has the driver's delivered swing a from tabulated on-resistance, Cp includes the p-well junctions, and efficiency counts f·VIN²·(N·Cb + N·Cp + Cdrv). The model's pick is simulated with real drivers at the cold corners before layout.
-     - The model grid against ngspice with real drivers (``latvolt:model:grid``). The pre-layout run of the model's pick at ss, fs and sf -20 C (``latvolt:case:pick_prelayout``).
+     - ``tables/driver_ron.csv`` and ``tables/pwell_junction.csv`` feed a and Cp. The model grid against ngspice through a 1 kOhm stand-in is within 3.4 % at tt (``doc/model_accuracy.md``). With real drivers it waits for the drivers (``latvolt:model:grid``). The pre-layout run of the model's pick at ss, fs and sf -20 C (``latvolt:case:pick_prelayout``).
    * - R8
      - In sky130A the slow nfet is in ``fs`` and the slow pfet in ``sf``, so a capacitance-low crossing at ss -20 C missed the chain's worst corner. At fs -20 C with capacitance low a 12-stage chain lost about 0.2 V more than CI would see.
      - medium
      - The crossings run at fs and sf -20 C with capacitance low, and the model's worst corner of each row includes the low capacitance.
-     - The start-up crossings outside CI (``latvolt:study:crossings``). The model's worst corner with capacitance low (``latvolt:case:cap_low_corner``). Issue 7's inverter runs show the same order, with the lvt nfet's falling edge at 72.8 ns at fs -20 C against 26.9 ns at ss -20 C (``python3 studies/issue7/run.py``).
+     - The start-up crossings outside CI (``latvolt:study:crossings``). ``tests/test_model.py::test_low_capacitance_corner_is_worse``, where the worst VOUT of a 12-stage chain over fs_cold and tt_room, each at both capacitance corners, is fs_cold with the capacitance low. Issue 7's inverter runs show the same order, with the lvt nfet's falling edge at 72.8 ns at fs -20 C against 26.9 ns at ss -20 C (``python3 studies/issue7/run.py``).
    * - R9
      - In the all-zeros and walking-one codes most output bits never switch, so an access measure on them finds nothing and voids the run with its bit_errors. Letting those measures fail quietly would let a wrong read at 1.0 V pass.
      - medium

@@ -2,7 +2,7 @@
 
 Latvolt sizes, draws and signs off a Dickson charge pump for sensor-tag chips that run from an RF or light harvester, together with the 8 x 8 NOR mask ROM read path that sits beside it on the harvested supply. Everything is drawn in SKY130 (sky130A) with open tools.
 
-The project is being built in steps. What exists now is the pump's central cells, each drawn by a generator and checked for DRC, LVS and extraction:
+The project is being built in steps. What exists now is the pump's central cells, each drawn by a generator and checked for DRC, LVS and extraction, and the sizing model with the device tables it reads:
 
 | cell | what it is |
 |---|---|
@@ -10,7 +10,7 @@ The project is being built in steps. What exists now is the pump's central cells
 | `pump_cap` | array of `cap_mim_m3_1` units for a requested capacitance, top plate `TOP` on met4 and bottom plate `BOT` on met3 |
 | `dickson_ref` | the worked case: eight stages of 1 pF and a 10 pF output capacitor, ports `VIN`, `VOUT`, `PHI1`, `PHI2` and `VSS` (the clock drivers come later) |
 
-The model, the optimiser, the drivers, the benches, the pump cells of the two chips (`dickson_tag_2ua`, `dickson_tag_1ua`) and the ROM are not built yet. Every row, cell and fault that waits for them is listed in `signoff/pending`.
+The optimiser, the drivers, the benches, the pump cells of the two chips (`dickson_tag_2ua`, `dickson_tag_1ua`) and the ROM are not built yet. Every row, cell and fault that waits for them is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -18,7 +18,7 @@ You need a machine with the sky130A kit under `$PDK_ROOT` and Magic, Netgen, ngs
 
 ```
 make         # builds the cells into build/gds and lists them
-make test    # unit tests and the deep n-well guard-ring check on every built layout
+make test    # unit tests, short ngspice checks of the tables and the model, and the guard-ring check
 ```
 
 Both create a Python virtual environment in `build/venv` with the packages the project imports (klayout, numpy, pytest) on first use.
@@ -55,6 +55,36 @@ A missing, unknown or out-of-range key stops both tools with a message that name
 
 The devices come from the kit's Magic device generators (`latvolt/layout/devices.tcl`): the transistor with its p-tap guard ring, the deep n-well with its n-well ring and N+ tap, the P+ substrate ring and the MIM units. KLayout's Python API (`latvolt/layout/*.py`) places them and draws the wiring, contacts and port labels. A capacitor array is made of square units of at most 30 um, spaced 1.2 um apart as the kit's generator spaces them, and sized with the kit model's nominal 2 fF/um2 over the drawn side plus 0.15 um.
 
+## Device tables
+
+`make tables` runs batch ngspice DC, AC and transient decks at all 15 corners of the locked tables, four at a time with one thread each, and writes the CSV tables in `tables/`. It takes about a minute. Each table's first line says that it is generated. The decks take the kit from `$PDK_ROOT`.
+
+| table | contents |
+|---|---|
+| `lvt_forward.csv`, `nvt_forward.csv` | forward current per um of width against drop, 2 mV to 1.4 V, at each length the model bins allow (the native device also at source levels from 0 to 5 V) |
+| `lvt_reverse.csv`, `nvt_reverse.csv` | reverse current per um at Vgs = 0 against reverse voltage, 0 to 1.6 V |
+| `diode_cap.csv` | small-signal capacitance of one pumped node per um of diode width |
+| `pwell_junction.csv` | p-well to deep n-well junction capacitance per um2 and per um against reverse bias |
+| `driver_ron.csv` | on-resistance times width of the lvt nfet (5/0.15 um) and pfet (4/0.35 um) at VIN from 0.40 to 0.70 V |
+| `inverter_delay.csv` | delays and edges of an lvt inverter driving its twin at VIN from 0.40 to 0.70 V |
+| `mim.csv` | MIM capacitance per um2 and edge growth at the capacitance low, typical and high corners |
+
+A missing corner or column, a forward curve that does not rise, an unparsable value or a failed ngspice run stops the generator with a message that names it, and `tables/` is left as it was. At the fs corners the inverter can't pull its output low at 0.40 and 0.45 V (and at 0.50 V at 85 C), and those seven points are left out of `inverter_delay.csv` with a line printed for each.
+
+## Sizing model
+
+`latvolt/model.py` predicts a chain's output voltage, ripple, efficiency, start-up and area at any corner from the tables. A query outside a table's range is refused with a message that names the table, the corner and the value. For example:
+
+```
+from latvolt import model
+pump = model.load_model()
+design = model.Design(stages=12, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0)
+result = pump.evaluate(design, model.Load(vin=0.6, fclk=10e6, current_a=2e-6), "fs_cold", "low")
+print(result.vout_v, result.ripple_mv, result.efficiency_pct)
+```
+
+The worst corner of a row comes from `model.worst()` over `model.corner_results()`, which evaluates every corner at the typical and the low capacitance corner. How each term is taken, and how the model compares with ngspice on the acceptance grid, is in `doc/model_accuracy.md`. `make model-grid` runs that grid again and `make reference-case` the extracted worked case of `doc/reference_case.md`. Each takes some minutes.
+
 ## Checks of the project's own
 
 `rules/dnw_guard.py` checks every deep n-well in a GDS: a closed n-well ring, a continuous N+ tap on it with contacts up to met1 on every side, a labelled net on that met1 (`--tie VOUT` names it), a P+ tie in the enclosed p-well, and a closed P+ substrate ring outside. It prints a line for each deep n-well and for each missing part, and exits non-zero on any missing part or an unreadable file:
@@ -70,6 +100,8 @@ The faults of `signoff/pump_2ua.toml` plant deliberate bugs from `tests/faults/`
 | document | contents |
 |---|---|
 | `doc/budget.md` | measured simulation cost, the first figure for the CI budget (`make budget` repeats it) |
+| `doc/model_accuracy.md` | the sizing model's terms and its figures against ngspice on the acceptance grid |
+| `doc/reference_case.md` | the extracted worked case with ideal phases, beside the model |
 | `doc/design_review.rst` | the design review findings and the test or run that covers each |
 | `doc/pump.rst`, `doc/rom8x8.rst` | descriptions of the pump and the ROM read path |
 
