@@ -211,20 +211,53 @@ def simulate(tmp_path, **options):
     return chain.run(text, tmp_path / "run")
 
 
-def test_ripple_against_simulation(pump, tmp_path):
-    print("ripple I·(T - tc)/Cout against an ngspice chain with a 2.5 pF output capacitor")
-    design = model.Design(stages=4, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
-                          c_out_pf=2.5, wiring=False, pwell_junction=False)
+SMALL_CHAIN = {"stages": 4, "diode_w": 30.0, "diode_l": 0.5, "c_stage_pf": 4.0, "c_out_pf": 2.5}
+
+
+@pytest.fixture(scope="module")
+def small_chain(pump, tmp_path_factory):
+    """A four-stage chain with a 2.5 pF output capacitor at 2 uA, in ngspice and the model."""
+    design = model.Design(**SMALL_CHAIN, wiring=False, pwell_junction=False)
     load = model.Load(current_a=2e-6)
-    predicted = pump.evaluate(design, load, "tt_room").ripple_mv
-    figures = simulate(tmp_path, stages=4, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
-                       c_out_pf=2.5, section="tt", temp=27, load_current=2e-6,
-                       run_length=60e-6)
+    result = pump.evaluate(design, load, "tt_room")
+    startup = pump.startup(design, load, "tt_room", stop_s=60e-6)
+    figures = simulate(tmp_path_factory.mktemp("small"), **SMALL_CHAIN, section="tt", temp=27,
+                       load_current=2e-6, run_length=60e-6)
+    return result, startup, figures
+
+
+def test_ripple_against_simulation(small_chain):
+    print("ripple I·(T - tc)/Cout against ngspice with a 2.5 pF output capacitor")
+    result, _, figures = small_chain
     simple = 1e3 * 2e-6 / (10e6 * 2.5e-12)
-    print(f"  simulated {figures['ripple_mv']:.1f} mV, model {predicted:.1f} mV, "
+    print(f"  simulated {figures['ripple_mv']:.1f} mV, model {result.ripple_mv:.1f} mV, "
           f"I/(f·Cout) {simple:.1f} mV")
-    assert predicted == pytest.approx(figures["ripple_mv"], rel=0.20)
+    assert result.ripple_mv == pytest.approx(figures["ripple_mv"], rel=0.20)
     assert simple != pytest.approx(figures["ripple_mv"], rel=0.20)
+
+
+def test_efficiency_against_simulation(small_chain):
+    print("efficiency of the same chain against ngspice")
+    result, _, figures = small_chain
+    print(f"  simulated {figures['efficiency_pct']:.1f} %, model {result.efficiency_pct:.1f} %")
+    assert result.efficiency_pct == pytest.approx(figures["efficiency_pct"], rel=0.25)
+
+
+def test_startup_within_factor_of_two(small_chain):
+    print("the model's t90 against its own settled value is not off by a factor of two")
+    _, startup, figures = small_chain
+    ratio = startup["t90_own_s"] * 1e6 / figures["t90_own_us"]
+    print(f"  simulated {figures['t90_own_us']:.2f} us, model "
+          f"{startup['t90_own_s'] * 1e6:.2f} us, ratio {ratio:.2f}")
+    assert 0.6 < ratio < 1.6
+
+
+@pytest.mark.xfail(reason="listed miss latvolt:model:startup: the cycle model's start-up "
+                          "is 16 to 53 % slow", strict=True)
+def test_startup_against_simulation(small_chain):
+    print("the model's t90 against its own settled value within 40 % of ngspice")
+    _, startup, figures = small_chain
+    assert startup["t90_own_s"] * 1e6 == pytest.approx(figures["t90_own_us"], rel=0.40)
 
 
 @pytest.fixture(scope="module")
