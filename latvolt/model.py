@@ -160,16 +160,24 @@ class Devices:
         low, high = levels[upper - 1], levels[upper]
         return low, high, (source_v - low) / (high - low)
 
-    def drop(self, device, corner, length, current_per_um, source_v=0.0):
-        """Forward drop at a current per um of width."""
+    def _on_levels(self, device, corner, length, source_v, kind, read, logarithmic=False):
+        """A figure read on the lvt curve, or between the nvt source levels around source_v."""
         self._check_corner(corner)
         self._check_length(device, length)
         if device == LVT:
-            return self._drop_on("lvt_forward", corner, length, 0.0, current_per_um)
-        low, high, weight = self._bracket("nvt_forward", corner, length, source_v)
-        drop_low = self._drop_on("nvt_forward", corner, length, low, current_per_um)
-        drop_high = self._drop_on("nvt_forward", corner, length, high, current_per_um)
-        return drop_low + weight * (drop_high - drop_low)
+            return read(f"lvt_{kind}", corner, length, 0.0)
+        name = f"nvt_{kind}"
+        low, high, weight = self._bracket(name, corner, length, source_v)
+        value_low, value_high = (read(name, corner, length, level) for level in (low, high))
+        if logarithmic:
+            return math.exp(math.log(value_low) + weight * (math.log(value_high)
+                                                            - math.log(value_low)))
+        return value_low + weight * (value_high - value_low)
+
+    def drop(self, device, corner, length, current_per_um, source_v=0.0):
+        """Forward drop at a current per um of width."""
+        return self._on_levels(device, corner, length, source_v, "forward",
+                               lambda *curve: self._drop_on(*curve, current_per_um))
 
     def _drop_on(self, name, corner, length, source_v, current_per_um):
         drops, currents = self._curve(name, corner, length, source_v, "drop_v")
@@ -180,14 +188,8 @@ class Devices:
 
     def forward(self, device, corner, length, drop, source_v=0.0):
         """Forward current per um at a drop."""
-        self._check_corner(corner)
-        self._check_length(device, length)
-        if device == LVT:
-            return self._forward_on("lvt_forward", corner, length, 0.0, drop)
-        low, high, weight = self._bracket("nvt_forward", corner, length, source_v)
-        log_low = math.log(self._forward_on("nvt_forward", corner, length, low, drop))
-        log_high = math.log(self._forward_on("nvt_forward", corner, length, high, drop))
-        return math.exp(log_low + weight * (log_high - log_low))
+        return self._on_levels(device, corner, length, source_v, "forward",
+                               lambda *curve: self._forward_on(*curve, drop), logarithmic=True)
 
     def _forward_on(self, name, corner, length, source_v, drop):
         drops, currents = self._curve(name, corner, length, source_v, "drop_v")
@@ -197,14 +199,8 @@ class Devices:
 
     def reverse(self, device, corner, length, reverse_v, source_v=0.0):
         """Reverse current per um at Vgs = 0."""
-        self._check_corner(corner)
-        self._check_length(device, length)
-        if device == LVT:
-            return self._reverse_on("lvt_reverse", corner, length, 0.0, reverse_v)
-        low, high, weight = self._bracket("nvt_reverse", corner, length, source_v)
-        value_low = self._reverse_on("nvt_reverse", corner, length, low, reverse_v)
-        value_high = self._reverse_on("nvt_reverse", corner, length, high, reverse_v)
-        return value_low + weight * (value_high - value_low)
+        return self._on_levels(device, corner, length, source_v, "reverse",
+                               lambda *curve: self._reverse_on(*curve, reverse_v))
 
     def _reverse_on(self, name, corner, length, source_v, reverse_v):
         voltages, currents = self._curve(name, corner, length, source_v, "reverse_v")
@@ -818,10 +814,6 @@ def area_um2(design, driver_um2=0.0):
     drawn = (design.stages * array(design.c_stage_pf) + array(design.c_out_pf)
              + (design.stages + 1) * diode + driver_um2)
     return ROUTING_FACTOR * drawn
-
-
-def corner_names(limits="signoff/pump_2ua.limits.toml"):
-    return [name for name, _, _ in table_files.corners(limits)]
 
 
 def load_model(folder="tables", limits="signoff/pump_2ua.limits.toml"):
