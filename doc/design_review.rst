@@ -147,3 +147,50 @@ Case 7.1 changes the plan's clock path, so the change went through a separate re
      - low
      - The swing rule uses the shorter clock phase, and the driver bench runs at 50 % and 40 % duty until the range is set.
      - The driver bench at both duties (``latvolt:case:clock_duty``).
+
+Review of the sizing model
+--------------------------
+
+The sizing model departs from the plan in how it reads the diode drop, the driver's resistance and the reverse current (``doc/model_accuracy.md``), so the change went through a design review of its own. The review saw only the requirements and the change, read ``latvolt/model.py``, and ran eleven one-thread ngspice chains and model probes. Each finding below was mended in the model or listed, and the covering test or run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - The node capacitance was counted once in the swing, but an lvt diode's capacitance lies between two nodes that swing against each other. N = 12 at 100/1.0 um and 4 pF gave 2.760 V in the model against 2.497 V in ngspice at tt, and N = 10 at 100/1.0 um and 2 pF passed the 1.6 V row in the model (1.650 V) while failing it in ngspice (1.270 V). On the grid the error cancelled against the last step's.
+     - high
+     - The swing counts the diodes' capacitance twice at inner nodes and 1.5 times at the end nodes. The two cases now read 2.449 and 1.238 V. The grid's tt error rose to at most 10.7 % low at 4 uA, which the last step of the chain causes (``doc/model_accuracy.md``).
+     - ``studies/model_grid/wide.py`` (``wide.csv``), ``tests/test_model.py::test_model_against_committed_runs`` and ``test_inner_step_against_grid``.
+   * - M2
+     - The driver was one resistance at every corner. Drivers of 200 um nfet and 76 um pfet are 1.0 kOhm at tt but 6.6 kOhm at ss -20 C, so the worst corner moved from fs to ss and tt -20 C flipped to a fail once each corner took its own resistance. One inverter per phase at tt gave 2.425 V in ngspice against 2.070 V in the model.
+     - high
+     - A driver can be given by its final stage's widths, and each corner then takes its own on-resistance from the tables. The acceptance with real drivers stays open, with the tt miss of 18 % (1.978 against 2.425 V).
+     - ``tests/test_model.py::test_driver_widths_take_each_corners_resistance``. The grid with real drivers (``latvolt:model:grid``).
+   * - M3
+     - No device voltage limit. A 12-stage ``nfet_03v3_nvt`` chain of 10/0.6 um and 4 pF reads 4.41 V at sf 85 C (4.38 V in ngspice), with its last gate about 4.3 V over a body on VSS, and at L 0.9 um the model favours the native device at fs -20 C.
+     - medium
+     - The optimiser must hold every device within its voltage rating at every corner. The model reports node voltages, and the limit belongs to the optimiser's constraints.
+     - Listed as ``latvolt:case:device_voltage`` for the optimiser.
+   * - M4
+     - N = 16 at 30/0.5 um and 4 pF at ff 85 C and 1 uA stopped at the p-well junction table's 4 V.
+     - low
+     - The p-well junction table now runs to 8 V. The native device's source levels stay at 5 V, past its rating (M3).
+     - ``tests/test_model.py::test_long_chain_in_range``.
+   * - M5
+     - Where the cycle model took over from the equation at a 1 % reverse share, VOUT stepped by about 90 mV (N = 12, 100/0.15 um, ff 85 C), because the cycle path took the stray capacitance at 0 V bias.
+     - low
+     - The cycle path takes the capacitance at the equation's node voltages, or at those of a first run. The step is now under 0.1 mV.
+     - ``tests/test_model.py::test_cycle_model_takes_over_without_a_step``.
+   * - M6
+     - ``worst`` gave a tie on a max row to the last corner name against its docstring, and a start-up that never got there returned None, which ``worst`` refuses.
+     - low
+     - Ties go to the first sorted name on both senses, and a start-up that never gets there reads the run length, as the bench prints it.
+     - ``tests/test_model.py::test_worst_tie_and_bad_input`` and ``test_startup_never_reached_reads_run_length``.
+
+The review found that the end-of-window drop, the loop resistance for a resistor stand-in, the native chain at L 0.6 and 0.9 um (within 2.6 % of ngspice at tt, fs -20 C and sf 85 C), the ripple and the order-independence of the worst pick held on its runs. At L 0.5 um the native chain's 45 % miss (``latvolt:model:native_chain``) can't pass a design, because the model's efficiency there stays under 5 %.

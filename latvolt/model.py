@@ -55,6 +55,8 @@ class Design:
     c_out_pf: float = 10.0
     device: str = LVT
     driver_ohm: float = 0.0
+    driver_nfet_w_um: float = 0.0
+    driver_pfet_w_um: float = 0.0
     driver_cap_f: float = 0.0
     edge_s: float = 1e-9
     overlap_s: float = 0.0
@@ -292,7 +294,13 @@ def _check_design(design, devices):
     for name in ("c_stage_pf", "c_out_pf"):
         if getattr(design, name) <= 0:
             raise ModelError(f"{name} must be positive")
-    for name in ("driver_ohm", "driver_cap_f", "edge_s", "overlap_s"):
+    sized = (design.driver_nfet_w_um > 0, design.driver_pfet_w_um > 0)
+    if any(sized) and not all(sized):
+        raise ModelError("give both driver widths, or neither")
+    if all(sized) and design.driver_ohm > 0:
+        raise ModelError("give the driver as widths or as a resistance, not both")
+    for name in ("driver_ohm", "driver_nfet_w_um", "driver_pfet_w_um", "driver_cap_f",
+                 "edge_s", "overlap_s"):
         if getattr(design, name) < 0:
             raise ModelError(f"{name} must not be negative")
     devices._check_length(design.device, design.diode_l)
@@ -338,14 +346,14 @@ def _reverse_charge(devices, design, corner, reverse_v, source_v, loop_f, window
     return charge, current
 
 
-def _swing_share(design, load, stage, stray, bottom):
+def _swing_share(design, load, stage, stray, bottom, edge_ohm):
     """Share of VIN that the phase edge reaches through the driver in the half period."""
-    if design.driver_ohm == 0:
+    if edge_ohm == 0:
         return 1.0
     half = math.ceil(design.stages / 2)
     edge_load = half * (bottom + _series(stage, stray))
     period = 1.0 / load.fclk
-    return -math.expm1(-(period / 2 - design.edge_s) / (design.driver_ohm * edge_load))
+    return -math.expm1(-(period / 2 - design.edge_s) / (edge_ohm * edge_load))
 
 
 def _series(first, second):
@@ -472,6 +480,20 @@ class Model:
         columns = np.arange(len(excess))
         return per_level[upper - 1, columns] * (1 - weight) + per_level[upper, columns] * weight
 
+    def driver_resistance(self, design, load, corner):
+        """Resistance of the slower phase edge, and the resistance in each diode's loop.
+
+        A driver given by its final stage's widths takes that corner's
+        on-resistance from the tables. Each loop carries the current of the N/2
+        stages on each phase, through one pull-up and one pull-down.
+        """
+        half = design.stages / 2
+        if design.driver_nfet_w_um > 0:
+            pull_down = self.devices.ron(LVT, corner, load.vin) / design.driver_nfet_w_um
+            pull_up = self.devices.ron("pfet_01v8_lvt", corner, load.vin) / design.driver_pfet_w_um
+            return max(pull_down, pull_up), half * (pull_down + pull_up)
+        return design.driver_ohm, 2 * half * design.driver_ohm
+
     def capacitances(self, design, corner, cap_corner="typical", vout=None, nodes=None):
         """Stage, output, stray and bottom-plate capacitance in F."""
         devices = self.devices
@@ -496,6 +518,24 @@ class Model:
         bottom = BOTTOM_PLATE_PER_F * design.c_stage_pf * 1e-12
         return stage, output, strays, bottom
 
+    def swings(self, design, load, corner, stage, strays, swing_share):
+        """Swing of each pumped node.
+
+        An lvt diode's capacitance lies between its anode and its cathode, and
+        the nodes on either side swing the other way, so it loads the swing
+        twice. The end nodes have VIN or VOUT on one side, so they count it 1.5
+        times.
+        """
+        factors = [1.0] * design.stages
+        if design.device == LVT and design.stages > 1:
+            factors = [2.0] * design.stages
+            factors[0] = factors[-1] = 1.5
+        coupling = 0.0
+        if design.device == LVT:
+            coupling = self.devices.node_cap(LVT, corner, design.diode_l) * design.diode_w
+        return [swing_share * load.vin * stage / (stage + stray + (factor - 1) * coupling)
+                for stray, factor in zip(strays, factors)]
+
     def _chain(self, design, load, corner, current, stage, output, strays, bottom):
         """Node voltages stage by stage from VIN for one load current."""
         devices = self.devices
@@ -505,11 +545,10 @@ class Model:
         stray = float(np.mean(strays))
         total = stage + stray
 
-        swing_share = _swing_share(design, load, stage, stray, bottom)
-        swing = swing_share * load.vin * stage / total
+        edge_ohm, resistance = self.driver_resistance(design, load, corner)
+        swing_share = _swing_share(design, load, stage, stray, bottom, edge_ohm)
+        swings = self.swings(design, load, corner, stage, strays, swing_share)
 
-        # Every loop carries the current of the N/2 stages on each of its phases
-        resistance = design.stages * design.driver_ohm
 
         width, length = design.diode_w, design.diode_l
         stages = design.stages
@@ -520,8 +559,8 @@ class Model:
         mean_v = load.vin
         for index in range(stages + 1):
             loop = _series(caps[index], caps[index + 1])
-            feed_swing = swing if index > 0 else 0.0
-            next_swing = swing if index < stages else 0.0
+            feed_swing = swings[index - 1] if index > 0 else 0.0
+            next_swing = swings[index] if index < stages else 0.0
             gain = (feed_swing + next_swing) / 2
 
             def terms(step, index=index, loop=loop, feed_swing=feed_swing,
@@ -582,14 +621,20 @@ class Model:
         vout, nodes, forwards, reverses, drops, swing_share, share, stray = chain
         method = "equation"
 
+        # Under 0.1 V the load fades like a resistor, so a stalled chain is solved so
+        if load.current_a is not None and load.current_a > 0 and vout < 0.1:
+            faded = Load(vin=load.vin, fclk=load.fclk, current_a=None,
+                         resistor_ohm=0.1 / load.current_a)
+            return self.evaluate(design, faded, corner, cap_corner)
+
         # Where diodes pass back more than a trace, the equation no longer holds,
         # so the cycle model is run to its steady state instead
         leak = max((forward - current) / current for forward in forwards) if current > 0 else 0
         if leak > LEAK_LIMIT:
-            return self._evaluate_cycles(design, load, corner, cap_corner)
+            return self._evaluate_cycles(design, load, corner, cap_corner, vout, nodes)
 
         period = 1.0 / load.fclk
-        swing = swing_share * load.vin * stage / (stage + stray)
+        swing = self.swings(design, load, corner, stage, strays, swing_share)[-1]
         ripple = self.ripple(design, load, corner, current, output, swing, nodes[-1])
 
         # Efficiency: charge from VIN and both phases, and the switched capacitance
@@ -617,13 +662,23 @@ class Model:
                                                max(last_node, 0.0)) * design.diode_w
         return current * (period - window) / output + swing * coupling / (output + coupling)
 
-    def _evaluate_cycles(self, design, load, corner, cap_corner):
-        """Steady-state figures from the cycle model run until it settles."""
-        stage, output, strays, bottom = self.capacitances(design, corner, cap_corner)
-        stray = float(np.mean(strays))
-        swing_share = _swing_share(design, load, stage, stray, bottom)
-        _, outputs, volts, passed, returned = self._run_cycles(
-            design, load, corner, stage, output, strays, swing_share, 0.0, settle=True)
+    def _evaluate_cycles(self, design, load, corner, cap_corner, vout=None, nodes=None):
+        """Steady-state figures from the cycle model run until it settles.
+
+        The stray capacitance depends on the node voltages. Without the
+        equation's voltages to start from, the model runs once at 0 V bias and
+        again at the voltages that run settles to.
+        """
+        passes = 1 if nodes is not None else 2
+        edge_ohm = self.driver_resistance(design, load, corner)[0]
+        for _ in range(passes):
+            stage, output, strays, bottom = self.capacitances(design, corner, cap_corner,
+                                                              vout, nodes)
+            stray = float(np.mean(strays))
+            swing_share = _swing_share(design, load, stage, stray, bottom, edge_ohm)
+            _, outputs, volts, passed, returned = self._run_cycles(
+                design, load, corner, stage, output, strays, swing_share, 0.0, settle=True)
+            vout, nodes = float(outputs[-1]), [float(value) for value in volts[1:-1]]
         vout = float(outputs[-1])
         if load.current_a is not None:
             current = load.current_a * min(1.0, max(0.0, vout / 0.1))
@@ -633,7 +688,7 @@ class Model:
         reverses = [float(value) * load.fclk for value in returned]
         share = conduction_share(design, load)
         period = 1.0 / load.fclk
-        swing = swing_share * load.vin * stage / (stage + stray)
+        swing = self.swings(design, load, corner, stage, strays, swing_share)[-1]
         ripple = self.ripple(design, load, corner, current, output, swing, vout)
         switched = design.stages * (bottom + _series(stage, stray)) + design.driver_cap_f
         power_in = load.vin * (current + sum(forwards[1:]))
@@ -689,7 +744,8 @@ class Model:
         """
         _check_design(design, self.devices)
         stage, output, strays, bottom = self.capacitances(design, corner, cap_corner)
-        swing_share = _swing_share(design, load, stage, float(np.mean(strays)), bottom)
+        swing_share = _swing_share(design, load, stage, float(np.mean(strays)), bottom,
+                                   self.driver_resistance(design, load, corner)[0])
         return self._run_cycles(design, load, corner, stage, output, strays, swing_share,
                                 stop_s, settle, max_cycles)
 
@@ -698,15 +754,16 @@ class Model:
         total = stage + float(np.mean(strays))
         period = 1.0 / load.fclk
         share = conduction_share(design, load)
-        swing = swing_share * load.vin * stage / total
         stages = design.stages
+        swing = np.array([0.0] + self.swings(design, load, corner, stage, strays, swing_share)
+                         + [0.0])
 
         # Leaky diodes need several steps a half period, sound ones one
         steps = 1 if design.device == LVT else 8
         window = share * period / steps
         caps = np.array([math.inf] + [total] * stages + [output])
         loops = [_series(caps[index], caps[index + 1]) for index in range(stages + 1)]
-        resistance = stages * design.driver_ohm
+        resistance = self.driver_resistance(design, load, corner)[1]
         groups = {}
         for index, loop in enumerate(loops):
             groups.setdefault(round(loop * 1e18), (loop, []))[1].append(index)
@@ -763,14 +820,15 @@ class Model:
         """Start-up from every node at 0 V, and t90 against the steady-state output.
 
         t90 is taken against the steady-state model's VOUT, and against the
-        higher of it and the floor, each None where the run never gets there.
+        higher of it and the floor, each the run length where it never gets there.
         """
         settled = self.evaluate(design, load, corner, cap_corner).vout_v
         times, outputs, *_ = self.cycles(design, load, corner, cap_corner, stop_s)
 
+        # A start-up that never gets there reads the run length, as the bench prints it
         def first(target):
             reached = np.flatnonzero(outputs >= target)
-            return float(times[reached[0]]) if len(reached) else None
+            return float(times[reached[0]]) if len(reached) else stop_s
 
         return {"time_s": times, "vout_v": outputs, "settled_v": settled,
                 "t90_own_s": first(0.9 * settled), "t90_s": first(0.9 * max(settled, floor))}
@@ -798,7 +856,7 @@ def worst(figures, sense):
             raise ModelError(f"corner {corner} has no finite figure ({value})")
     if sense == "min":
         return min(sorted(items), key=lambda item: item[1])
-    return max(sorted(items, reverse=True), key=lambda item: item[1])
+    return min(sorted(items), key=lambda item: -item[1])
 
 
 def area_um2(design, driver_um2=0.0):

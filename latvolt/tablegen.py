@@ -77,7 +77,7 @@ class Grid:
     low_drops: Sweep | None = Sweep(0.002, 0.018, 0.002)
     high_drops: Sweep | None = Sweep(0.85, 1.40, 0.05)
     reverses: Sweep = Sweep(0.0, 1.6, 0.1)
-    pwell_reverses: tuple = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
+    pwell_reverses: tuple = tuple(0.5 * step for step in range(17))
     supplies: Sweep = Sweep(0.40, 0.70, 0.05)
     drain_step: float = 0.005
     lin_vds: float = 0.01

@@ -1,5 +1,6 @@
 # Dickson model over the device tables
 
+import csv
 import math
 import shutil
 from pathlib import Path
@@ -99,7 +100,7 @@ def test_reverse_current_lowers_output(pump):
     (lambda d: d.reverse(model.LVT, "tt_room", 0.5, 1.61), "reverse voltage 1.61"),
     (lambda d: d.reverse(model.NVT, "tt_room", 0.5, 0.5, 5.01), "source voltage 5.01"),
     (lambda d: d.drop(model.NVT, "tt_room", 0.5, 1e-6, -0.01), "source voltage -0.01"),
-    (lambda d: d.pwell_cap("tt_room", 4.01, 1.0, 1.0), "reverse voltage 4.01"),
+    (lambda d: d.pwell_cap("tt_room", 8.01, 1.0, 1.0), "reverse voltage 8.01"),
     (lambda d: d.ron(model.LVT, "tt_room", 0.71), "supply 0.71"),
     (lambda d: d.ron(model.LVT, "tt_room", 0.39), "supply 0.39"),
     (lambda d: d.drop(model.LVT, "tt_room", 0.3, 1e-6), "not a tabulated length"),
@@ -170,6 +171,7 @@ def test_worst_tie_and_bad_input():
     tie_high = {"ff_hot": 3.0, "ff_cold": 3.0}
     assert (model.worst(tie_high, "max")
             == model.worst(dict(reversed(list(tie_high.items()))), "max"))
+    assert model.worst(tie_high, "max")[0] == "ff_cold"
     with pytest.raises(model.ModelError, match="no finite figure"):
         model.worst({"tt_room": math.nan, "fs_cold": 1.0}, "min")
     with pytest.raises(model.ModelError, match="min or max"):
@@ -294,3 +296,96 @@ def test_native_chain_agrees_with_simulation(native_chain):
     print("the nfet_03v3_nvt chain's VOUT within 35 % of its simulation")
     result, figures = native_chain
     assert result.vout_v == pytest.approx(figures["vout_v"], rel=0.35)
+
+
+def committed(path):
+    with open(ROOT / path, newline="") as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def test_inner_step_against_grid(pump):
+    print("the inner stage step of n12_2ua_fs_cold against the committed ngspice node means")
+    row = {line["case"]: line for line in committed("studies/model_grid/results.csv")}[
+        "n12_2ua_fs_cold"]
+    design = model.Design(stages=12, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
+                          driver_ohm=1000.0, wiring=False, pwell_junction=True)
+    nodes = pump.evaluate(design, model.Load(), "fs_cold").nodes_v
+    simulated = [float(row[f"n{index}_mean_v"]) for index in range(1, 13)]
+    step, expected = (nodes[10] - nodes[1]) / 9, (simulated[10] - simulated[1]) / 9
+    print(f"  {expected * 1e3:.1f} mV simulated, {step * 1e3:.1f} mV model")
+    assert step == pytest.approx(expected, abs=3e-3)
+
+
+@pytest.mark.parametrize("path", ["studies/model_grid/results.csv",
+                                  "studies/model_grid/wide.csv"])
+def test_model_against_committed_runs(pump, path):
+    print(f"the model within 15 % of every tt_room run in {path}")
+    for row in committed(path):
+        if row["corner"] != "tt_room":
+            continue
+        if "diode_w_um" in row:
+            design = model.Design(stages=int(row["stages"]), diode_w=float(row["diode_w_um"]),
+                                  diode_l=float(row["diode_l_um"]),
+                                  c_stage_pf=float(row["c_stage_pf"]),
+                                  driver_ohm=float(row["phase_ohm"]), wiring=False)
+            load, simulated = model.Load(), float(row["vout_sim_v"])
+        else:
+            design = model.Design(stages=int(row["stages"]), diode_w=30.0, diode_l=0.5,
+                                  c_stage_pf=4.0, driver_ohm=1000.0, wiring=False)
+            load = model.Load(current_a=float(row["load_ua"]) * 1e-6)
+            simulated = float(row["vout_v"])
+        predicted = pump.evaluate(design, load, "tt_room").vout_v
+        print(f"  {row['case']}: {simulated:.3f} V simulated, {predicted:.3f} V model")
+        assert predicted == pytest.approx(simulated, rel=0.15)
+
+
+def test_driver_widths_take_each_corners_resistance(pump):
+    print("a driver given by widths takes each corner's on-resistance from the tables")
+    design = model.Design(stages=12, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
+                          driver_nfet_w_um=200.0, driver_pfet_w_um=76.0)
+    load = model.Load()
+    for corner in ("tt_room", "ss_cold"):
+        pull_down = pump.devices.ron(model.LVT, corner, 0.6) / 200.0
+        pull_up = pump.devices.ron("pfet_01v8_lvt", corner, 0.6) / 76.0
+        edge, loop = pump.driver_resistance(design, load, corner)
+        print(f"  {corner}: nfet {pull_down:.0f} ohm, pfet {pull_up:.0f} ohm")
+        assert edge == pytest.approx(max(pull_down, pull_up))
+        assert loop == pytest.approx(6 * (pull_down + pull_up))
+    tt = pump.evaluate(design, load, "tt_room").vout_v
+    cold = pump.evaluate(design, load, "ss_cold").vout_v
+    print(f"  VOUT {tt:.3f} V at tt_room, {cold:.3f} V at ss_cold")
+    assert cold < tt
+    with pytest.raises(model.ModelError, match="not both"):
+        pump.evaluate(model.replace(design, driver_ohm=100.0), load, "tt_room")
+    with pytest.raises(model.ModelError, match="both driver widths"):
+        pump.evaluate(model.replace(design, driver_pfet_w_um=0.0), load, "tt_room")
+
+
+def test_long_chain_in_range(pump):
+    print("sixteen stages at ff_hot and 1 uA stay inside the p-well junction table")
+    design = model.Design(stages=16, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0)
+    result = pump.evaluate(design, model.Load(current_a=1e-6), "ff_hot")
+    print(f"  VOUT {result.vout_v:.3f} V")
+    assert result.vout_v > 4.0
+
+
+def test_cycle_model_takes_over_without_a_step(pump, monkeypatch):
+    print("where the cycle model takes over from the equation, VOUT does not jump")
+    design = model.Design(stages=12, diode_w=100.0, diode_l=0.15, c_stage_pf=4.0,
+                          wiring=False)
+    load = model.Load(current_a=1e-6)
+    cycles = pump.evaluate(design, load, "ff_hot")
+    monkeypatch.setattr(model, "LEAK_LIMIT", 1.0)
+    equation = pump.evaluate(design, load, "ff_hot")
+    print(f"  {cycles.method} {cycles.vout_v:.4f} V, {equation.method} {equation.vout_v:.4f} V")
+    assert cycles.method == "cycles" and equation.method == "equation"
+    assert cycles.vout_v == pytest.approx(equation.vout_v, abs=0.01)
+
+
+def test_startup_never_reached_reads_run_length(pump):
+    print("a start-up that never reaches 1.44 V reads the run length")
+    design = model.Design(stages=4, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0)
+    startup = pump.startup(design, model.Load(), "fs_cold", stop_s=20e-6)
+    print(f"  settled {startup['settled_v']:.3f} V, t90 {startup['t90_s'] * 1e6:.1f} us")
+    assert startup["settled_v"] < 1.44
+    assert startup["t90_s"] == pytest.approx(20e-6)

@@ -83,7 +83,7 @@ result = pump.evaluate(design, model.Load(vin=0.6, fclk=10e6, current_a=2e-6), "
 print(result.vout_v, result.ripple_mv, result.efficiency_pct)
 ```
 
-The worst corner of a row comes from `model.worst()` over `model.corner_results()`, which evaluates every corner at the typical and the low capacitance corner. How each term is taken, and how the model compares with ngspice on the acceptance grid, is in `doc/model_accuracy.md`. `make model-grid` runs that grid again and `make reference-case` the extracted worked case of `doc/reference_case.md`. Each takes some minutes.
+A driver is given either by the widths of its final stage (`driver_nfet_w_um`, `driver_pfet_w_um`), which take each corner's on-resistance from the tables, or by a stand-in resistance (`driver_ohm`). The worst corner of a row comes from `model.worst()` over `model.corner_results()`, which evaluates every corner at the typical and the low capacitance corner. How each term is taken, and how the model compares with ngspice on the acceptance grid, is in `doc/model_accuracy.md`. `make model-grid` runs that grid again and `make reference-case` the extracted worked case of `doc/reference_case.md`. Each takes some minutes. `studies/model_grid/wide.py` runs the checks off the grid.
 
 ## Checks of the project's own
 

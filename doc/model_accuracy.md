@@ -14,11 +14,11 @@ with the terms taken as follows.
 |---|---|
 | d | share of the period in which a diode conducts, (T/2 - edge - overlap)/T |
 | Vd | drop left at the end of the conduction window. Each diode empties a loop of capacitors (the two stage capacitors it joins with their stray capacitance, VIN counting as infinite) for d·T, and integrating C·du/I over the tabulated forward curve gives the drop at which the charge I/f has passed. The loop also carries N times the driver's resistance, because each phase carries the current of the N/2 stages on it. |
-| a | share of VIN that the phase edge reaches through the driver's resistance in the half period, with N/2 bottom plates and their stray capacitance as its load |
-| Cp | tabulated node capacitance of the diodes, the p-well to deep n-well junction at its bias, and for a drawn cell the extracted wiring |
+| a | share of VIN that the phase edge reaches through the driver's resistance in the half period, with N/2 bottom plates and their stray capacitance as its load. A driver given by the widths of its final stage takes each corner's on-resistance from `tables/driver_ron.csv`, and a stand-in resistance is the same at every corner. |
+| Cp | tabulated node capacitance of the diodes, the p-well to deep n-well junction at its bias, and for a drawn cell the extracted wiring. An lvt diode's capacitance lies between two nodes that swing against each other, so in the swing it counts twice at inner nodes and 1.5 times at the two end nodes. |
 | Ir | reverse charge per period at Vgs = 0, limited to what the loop holds at the reverse voltage |
 
-Where the reverse charge of any diode exceeds 1 % of the load charge, and always for `nfet_03v3_nvt`, the equation is not used. VOUT then comes from the cycle model, which steps every node half period by half period with each diode passing charge forwards or backwards through the same loop integral, run until the output moves less than 0.1 mV in 200 periods. The cycle model from all nodes at 0 V also gives the start-up.
+Under 0.1 V the load fades as the benches' load does, so a stalled chain is solved with the load as a resistor. Where the reverse charge of any diode exceeds 1 % of the load charge, and always for `nfet_03v3_nvt`, the equation is not used. VOUT then comes from the cycle model, which steps every node half period by half period with each diode passing charge forwards or backwards through the same loop integral, run until the output moves less than 0.1 mV in 200 periods, with the stray capacitance at the node voltages that the equation or a first run gives. The cycle model from all nodes at 0 V also gives the start-up.
 
 Ripple is I·(T - d·T)/Cout plus the swing of the last node coupled to the output through the output diode, taken as half the tabulated node capacitance. Efficiency is I·VOUT over VIN·(I + the forward current of every stage) plus f·VIN²·(N·Cb + N·C·Cp/(C+Cp) + Cdrv).
 
@@ -49,54 +49,68 @@ Note that the kit's p-well junction model, `sky130_fd_pr__model__parasitic__diod
 
 | N | load | corner | ngspice (V) | model (V) | plan's form, Vd(I/d) (V) | statement of work (V) |
 |---|---|---|---|---|---|---|
-| 4 | 1 uA | tt, 27 C | 1.135 | 1.153 (+1.6 %) | 1.102 (-2.9 %) | 1.516 (+33.5 %) |
-| 4 | 1 uA | fs, -20 C | 0.820 | 0.842 (+2.7 %) | 0.793 (-3.2 %) | 1.276 (+55.7 %) |
-| 4 | 2 uA | tt, 27 C | 0.959 | 0.970 (+1.1 %) | 0.884 (-7.8 %) | 1.320 (+37.6 %) |
-| 4 | 2 uA | fs, -20 C | 0.657 | 0.672 (+2.3 %) | 0.591 (-10.1 %) | 1.093 (+66.3 %) |
-| 4 | 4 uA | tt, 27 C | 0.699 | 0.695 (-0.6 %) | 0.565 (-19.2 %) | 1.021 (+46.0 %) |
-| 4 | 4 uA | fs, -20 C | 0.405 | 0.409 (+1.0 %) | 0.288 (-28.8 %) | 0.805 (+98.8 %) |
-| 8 | 1 uA | tt, 27 C | 1.943 | 1.989 (+2.3 %) | 1.957 (+0.7 %) | 2.432 (+25.1 %) |
-| 8 | 1 uA | fs, -20 C | 1.371 | 1.427 (+4.1 %) | 1.399 (+2.0 %) | 1.952 (+42.4 %) |
-| 8 | 2 uA | tt, 27 C | 1.555 | 1.583 (+1.8 %) | 1.544 (-0.7 %) | 2.040 (+31.2 %) |
-| 8 | 2 uA | fs, -20 C | 1.008 | 1.045 (+3.7 %) | 1.013 (+0.5 %) | 1.585 (+57.2 %) |
-| 8 | 4 uA | tt, 27 C | 0.971 | 0.949 (-2.2 %) | 0.927 (-4.5 %) | 1.441 (+48.5 %) |
-| 8 | 4 uA | fs, -20 C | 0.442 | 0.434 (-1.6 %) | 0.425 (-3.7 %) | 1.011 (+128.9 %) |
-| 12 | 1 uA | tt, 27 C | 2.675 | 2.764 (+3.3 %) | 2.816 (+5.3 %) | 3.347 (+25.1 %) |
-| 12 | 1 uA | fs, -20 C | 1.846 | 1.951 (+5.7 %) | 2.008 (+8.8 %) | 2.628 (+42.3 %) |
-| 12 | 2 uA | tt, 27 C | 2.017 | 2.076 (+2.9 %) | 2.208 (+9.4 %) | 2.760 (+36.8 %) |
-| 12 | 2 uA | fs, -20 C | 1.222 | 1.298 (+6.2 %) | 1.439 (+17.8 %) | 2.078 (+70.1 %) |
-| 12 | 4 uA | tt, 27 C | 0.981 | 0.968 (-1.3 %) | 1.293 (+31.8 %) | 1.862 (+89.8 %) |
-| 12 | 4 uA | fs, -20 C | 0.210 | 0.226 (+7.9 %) | 0.563 (+168.5 %) | 1.216 (+479.7 %) |
+| 4 | 1 uA | tt, 27 C | 1.135 | 1.128 (-0.6 %) | 1.077 (-5.1 %) | 1.516 (+33.5 %) |
+| 4 | 1 uA | fs, -20 C | 0.820 | 0.817 (-0.3 %) | 0.768 (-6.2 %) | 1.276 (+55.7 %) |
+| 4 | 2 uA | tt, 27 C | 0.959 | 0.945 (-1.5 %) | 0.859 (-10.4 %) | 1.320 (+37.6 %) |
+| 4 | 2 uA | fs, -20 C | 0.657 | 0.647 (-1.5 %) | 0.566 (-13.8 %) | 1.093 (+66.3 %) |
+| 4 | 4 uA | tt, 27 C | 0.699 | 0.670 (-4.1 %) | 0.540 (-22.8 %) | 1.021 (+46.0 %) |
+| 4 | 4 uA | fs, -20 C | 0.405 | 0.385 (-5.0 %) | 0.264 (-34.9 %) | 0.805 (+98.8 %) |
+| 8 | 1 uA | tt, 27 C | 1.943 | 1.931 (-0.7 %) | 1.899 (-2.3 %) | 2.432 (+25.1 %) |
+| 8 | 1 uA | fs, -20 C | 1.371 | 1.369 (-0.1 %) | 1.341 (-2.2 %) | 1.952 (+42.4 %) |
+| 8 | 2 uA | tt, 27 C | 1.555 | 1.525 (-1.9 %) | 1.486 (-4.4 %) | 2.040 (+31.2 %) |
+| 8 | 2 uA | fs, -20 C | 1.008 | 0.988 (-2.1 %) | 0.956 (-5.2 %) | 1.585 (+57.2 %) |
+| 8 | 4 uA | tt, 27 C | 0.971 | 0.891 (-8.2 %) | 0.869 (-10.5 %) | 1.441 (+48.5 %) |
+| 8 | 4 uA | fs, -20 C | 0.442 | 0.377 (-14.5 %) | 0.368 (-16.6 %) | 1.011 (+128.9 %) |
+| 12 | 1 uA | tt, 27 C | 2.675 | 2.673 (-0.1 %) | 2.724 (+1.8 %) | 3.347 (+25.1 %) |
+| 12 | 1 uA | fs, -20 C | 1.846 | 1.860 (+0.8 %) | 1.917 (+3.8 %) | 2.628 (+42.3 %) |
+| 12 | 2 uA | tt, 27 C | 2.017 | 1.984 (-1.7 %) | 2.116 (+4.9 %) | 2.760 (+36.8 %) |
+| 12 | 2 uA | fs, -20 C | 1.222 | 1.207 (-1.2 %) | 1.348 (+10.4 %) | 2.078 (+70.1 %) |
+| 12 | 4 uA | tt, 27 C | 0.981 | 0.876 (-10.7 %) | 1.201 (+22.4 %) | 1.862 (+89.8 %) |
+| 12 | 4 uA | fs, -20 C | 0.210 | 0.137 (-34.7 %) | 0.473 (+125.5 %) | 1.216 (+479.7 %) |
 
 Each cell of the next table reads ngspice / model.
 
 | N | load | corner | ripple (mV) | efficiency (%) | t90 own (us) |
 |---|---|---|---|---|---|
-| 4 | 1 uA | tt, 27 C | 7.2 / 6.8 | 23.9 / 20.2 | 5.3 / 6.3 |
-| 4 | 1 uA | fs, -20 C | 7.3 / 6.8 | 16.2 / 14.1 | 5.3 / 6.2 |
-| 4 | 2 uA | tt, 27 C | 12.0 / 11.9 | 24.9 / 22.2 | 4.4 / 5.5 |
-| 4 | 2 uA | fs, -20 C | 12.0 / 11.9 | 16.4 / 15.0 | 4.4 / 5.5 |
-| 4 | 4 uA | tt, 27 C | 21.7 / 22.1 | 20.6 / 18.8 | 4.0 / 5.3 |
-| 4 | 4 uA | fs, -20 C | 21.8 / 22.1 | 11.7 / 10.9 | 3.8 / 5.8 |
-| 8 | 1 uA | tt, 27 C | 7.3 / 6.8 | 19.6 / 18.6 | 17.2 / 20.0 |
-| 8 | 1 uA | fs, -20 C | 7.3 / 6.8 | 12.9 / 12.8 | 17.2 / 20.1 |
-| 8 | 2 uA | tt, 27 C | 11.9 / 11.9 | 20.4 / 19.6 | 14.4 / 17.5 |
-| 8 | 2 uA | fs, -20 C | 11.8 / 11.9 | 12.7 / 12.6 | 14.3 / 17.8 |
-| 8 | 4 uA | tt, 27 C | 21.1 / 22.1 | 15.1 / 14.0 | 13.0 / 16.8 |
-| 8 | 4 uA | fs, -20 C | 20.8 / 22.1 | 6.7 / 6.3 | 12.7 / 18.6 |
-| 12 | 1 uA | tt, 27 C | 7.4 / 6.8 | 17.7 / 17.8 | 38.7 / 45.1 |
-| 12 | 1 uA | fs, -20 C | 7.3 / 6.8 | 11.4 / 12.0 | 39.0 / 45.3 |
-| 12 | 2 uA | tt, 27 C | 11.8 / 11.9 | 17.7 / 17.7 | 33.0 / 39.7 |
-| 12 | 2 uA | fs, -20 C | 11.7 / 11.9 | 10.2 / 10.7 | 33.3 / 40.5 |
-| 12 | 4 uA | tt, 27 C | 20.7 / 22.1 | 10.3 / 9.8 | 29.1 / 38.8 |
-| 12 | 4 uA | fs, -20 C | 20.2 / 22.1 | 2.1 / 2.3 | 23.2 / 60.7 |
+| 4 | 1 uA | tt, 27 C | 7.2 / 6.8 | 23.9 / 19.7 | 5.3 / 6.3 |
+| 4 | 1 uA | fs, -20 C | 7.3 / 6.8 | 16.2 / 13.7 | 5.3 / 6.3 |
+| 4 | 2 uA | tt, 27 C | 12.0 / 11.9 | 24.9 / 21.6 | 4.4 / 5.5 |
+| 4 | 2 uA | fs, -20 C | 12.0 / 11.9 | 16.4 / 14.4 | 4.4 / 5.5 |
+| 4 | 4 uA | tt, 27 C | 21.7 / 22.1 | 20.6 / 18.1 | 4.0 / 5.3 |
+| 4 | 4 uA | fs, -20 C | 21.8 / 22.1 | 11.7 / 10.3 | 3.8 / 5.9 |
+| 8 | 1 uA | tt, 27 C | 7.3 / 6.8 | 19.6 / 18.1 | 17.2 / 20.1 |
+| 8 | 1 uA | fs, -20 C | 7.3 / 6.8 | 12.9 / 12.3 | 17.2 / 20.2 |
+| 8 | 2 uA | tt, 27 C | 11.9 / 11.9 | 20.4 / 18.9 | 14.4 / 17.6 |
+| 8 | 2 uA | fs, -20 C | 11.8 / 11.9 | 12.7 / 11.8 | 14.3 / 17.9 |
+| 8 | 4 uA | tt, 27 C | 21.1 / 22.1 | 15.1 / 13.1 | 13.0 / 16.9 |
+| 8 | 4 uA | fs, -20 C | 20.8 / 22.1 | 6.7 / 5.5 | 12.7 / 19.4 |
+| 12 | 1 uA | tt, 27 C | 7.4 / 6.8 | 17.7 / 17.1 | 38.7 / 45.3 |
+| 12 | 1 uA | fs, -20 C | 7.3 / 6.8 | 11.4 / 11.4 | 39.0 / 45.6 |
+| 12 | 2 uA | tt, 27 C | 11.8 / 11.9 | 17.7 / 16.9 | 33.0 / 39.9 |
+| 12 | 2 uA | fs, -20 C | 11.7 / 11.9 | 10.2 / 9.9 | 33.3 / 40.7 |
+| 12 | 4 uA | tt, 27 C | 20.7 / 22.1 | 10.3 / 8.9 | 29.1 / 39.1 |
+| 12 | 4 uA | fs, -20 C | 20.2 / 22.1 | 2.1 / 1.4 | 23.2 / 150.0 |
 
-At tt and 27 C the model is within 3.4 % of ngspice at every point, inside the 15 % limit, and at fs and -20 C within 7.9 %. The plan's reading of Vd is within 10 % at tt except at 4 uA, where it reads N = 4 19.2 % low and N = 12 31.8 % high. The statement of work's form is 25 to 90 % high at tt, because it takes the full 0.6 V swing per stage, leaves out the stray capacitance and counts one diode fewer.
+At tt and 27 C the model is within 10.7 % of ngspice at every point, inside the 15 % limit, and within 2 % at 1 and 2 uA. At fs and -20 C it is within 5 % but for 4 uA at N = 8 (14.5 % low) and N = 12 (34.7 % low), where the chain has nearly stalled at 0.44 and 0.21 V. The model's error grows with the load because its last step, from node N to VOUT, is larger than ngspice's: at N = 12, 4 uA and tt it is -0.242 V against -0.166 V, while its inner steps are within 3 mV. The plan's reading of Vd is 23 % low to 22 % high at tt. The statement of work's form is 25 to 90 % high at tt, because it takes the full 0.6 V swing per stage, leaves out the stray capacitance and counts one diode fewer.
 
-The model's t90 against its own settled value is 16 to 33 % longer than ngspice's at tt and 16 to 53 % longer at fs and -20 C, but for the stalled N = 12, 4 uA chain at fs and -20 C, where it is 2.6 times as long. Its ripple is within 9.2 % of ngspice's at every point. Its efficiency is within 16 % at every point, lowest at N = 4 and 1 uA, where it charges the bottom plates' switching as a hard-switched driver would (see `doc/reference_case.md`).
+The model's t90 against its own settled value is 17 to 34 % longer than ngspice's at tt, and 17 to 56 % longer at fs and -20 C but for the stalled N = 12, 4 uA chain. Its ripple is within 9.1 % of ngspice's at every point. Its efficiency is within 18 % at tt, lowest at N = 4 and 1 uA, where it charges the bottom plates' switching as a hard-switched driver would (see `doc/reference_case.md`).
+
+## Checks off the grid
+
+The model's design review (`doc/design_review.rst`, section "Review of the sizing model") raised cases with wider and longer diodes and with higher phase resistance, which the grid does not cover. They are run by `build/venv/bin/python studies/model_grid/wide.py`, which writes `studies/model_grid/wide.csv`, each at 2 uA into 10 pF with 1 ns edges.
+
+| case | ngspice (V) | model (V) | error | efficiency, ngspice / model (%) |
+|---|---|---|---|---|
+| N = 12, 100/1.0 um, 4 pF, ideal phases, tt, 27 C | 2.497 | 2.449 | -1.9 % | 32.8 / 14.0 |
+| N = 10, 100/1.0 um, 2 pF, ideal phases, tt, 27 C | 1.270 | 1.238 | -2.6 % | 23.1 / 9.0 |
+| N = 12, 50/1.0 um, 3 pF, 300 ohm, fs, -20 C | 1.448 | 1.468 | +1.4 % | 11.7 / 10.8 |
+| N = 12, 30/0.5 um, 4 pF, 2 kOhm, tt, 27 C | 1.346 | 1.364 | +1.4 % | 11.6 / 11.5 |
+| N = 8, 30/0.5 um, 4 pF, 3 kOhm, tt, 27 C | 0.973 | 0.956 | -1.7 % | 12.3 / 11.7 |
+
+Before the stray capacitance was counted twice in the swing, the first two cases read 10.5 and 30 % high, and the second passed the 1.6 V row in the model while failing it in ngspice. With ideal phases and no resistance the model's efficiency is less than half of ngspice's, for the reason given above. Through a resistance it is within 8 %. The test `test_model_against_committed_runs` holds every tt point of both files within 15 % without running ngspice again.
 
 ## What is still open
 
-The plan's acceptance is with real drivers, and the grid here drives the chain through a resistor. The grid is run again with the drivers when they exist, and until then `latvolt:model:grid` stays in `signoff/pending`. No tt point misses by more than 15 % on this grid, so no point is listed on its own.
+The plan's acceptance is with real drivers, and the grid here drives the chain through a resistor. The review's one run with real drivers, a single lvt inverter per phase (200/0.15 um nfet and 76/0.35 um pfet) on N = 12, 30/0.5 um and 4 pF at tt and 27 C, gave 2.425 V in ngspice. The model with that driver given by its widths reads 1.978 V, 18 % low, because the tabulated switching resistance overstates the loop resistance at the end of each window. At fs, ss and sf, -20 C both ngspice (0.076 V at fs) and the model (0.06 to 0.09 V) show the chain stalled. The grid is run again with the drivers when they exist, and until then `latvolt:model:grid` stays in `signoff/pending` with this miss. No tt point misses by more than 15 % on the resistor grid, so no point is listed on its own.
 
 The native `nfet_03v3_nvt` chain is the weak spot of the cycle model. Eight stages of 3 pF at 10/0.5 um and 2 uA give 0.83 V in ngspice and 1.21 V in the model, 45 % high. Both are under the 1.6 V row, so the model still keeps the optimiser off the native device there, and without its reverse current the model would read over 4 V. The test `test_native_chain_agrees_with_simulation` holds the 35 % bound that the model misses, and the miss is listed as `latvolt:model:native_chain`.
