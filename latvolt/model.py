@@ -633,7 +633,14 @@ class Model:
         if leak > LEAK_LIMIT:
             return self._evaluate_cycles(design, load, corner, cap_corner, vout, nodes)
 
-        period = 1.0 / load.fclk
+        return self._result(design, load, corner, cap_corner, (stage, output, strays, bottom),
+                            swing_share, vout, nodes, current, forwards, reverses, drops, method)
+
+    def _result(self, design, load, corner, cap_corner, capacitances, swing_share, vout, nodes,
+                current, forwards, reverses, drops, method):
+        """Ripple and efficiency of a solved chain, with its figures."""
+        stage, output, strays, bottom = capacitances
+        stray = float(np.mean(strays))
         swing = self.swings(design, load, corner, stage, strays, swing_share)[-1]
         ripple = self.ripple(design, load, corner, current, output, swing, nodes[-1])
 
@@ -643,8 +650,8 @@ class Model:
         power_in += load.fclk * load.vin ** 2 * switched
         efficiency = 100 * current * vout / power_in if vout > 0 else 0.0
         return Result(corner=corner, cap_corner=cap_corner, vout_v=vout,
-                      swing_share=swing_share, conduction_share=share, cp_f=stray,
-                      ir_a=max(reverses), load_a=current, ripple_mv=1e3 * ripple,
+                      swing_share=swing_share, conduction_share=conduction_share(design, load),
+                      cp_f=stray, ir_a=max(reverses), load_a=current, ripple_mv=1e3 * ripple,
                       efficiency_pct=efficiency, nodes_v=nodes, forward_a=forwards,
                       reverse_a=reverses, drops_v=drops, method=method)
 
@@ -679,27 +686,14 @@ class Model:
             _, outputs, volts, passed, returned = self._run_cycles(
                 design, load, corner, stage, output, strays, swing_share, 0.0, settle=True)
             vout, nodes = float(outputs[-1]), [float(value) for value in volts[1:-1]]
-        vout = float(outputs[-1])
         if load.current_a is not None:
             current = load.current_a * min(1.0, max(0.0, vout / 0.1))
         else:
             current = max(vout, 0.0) / load.resistor_ohm
         forwards = [float(value) * load.fclk for value in passed]
         reverses = [float(value) * load.fclk for value in returned]
-        share = conduction_share(design, load)
-        period = 1.0 / load.fclk
-        swing = self.swings(design, load, corner, stage, strays, swing_share)[-1]
-        ripple = self.ripple(design, load, corner, current, output, swing, vout)
-        switched = design.stages * (bottom + _series(stage, stray)) + design.driver_cap_f
-        power_in = load.vin * (current + sum(forwards[1:]))
-        power_in += load.fclk * load.vin ** 2 * switched
-        efficiency = 100 * current * vout / power_in if vout > 0 else 0.0
-        return Result(corner=corner, cap_corner=cap_corner, vout_v=vout,
-                      swing_share=swing_share, conduction_share=share, cp_f=stray,
-                      ir_a=max(reverses), load_a=current, ripple_mv=1e3 * ripple,
-                      efficiency_pct=efficiency,
-                      nodes_v=[float(value) for value in volts[1:-1]],
-                      forward_a=forwards, reverse_a=reverses, drops_v=[], method="cycles")
+        return self._result(design, load, corner, cap_corner, (stage, output, strays, bottom),
+                            swing_share, vout, nodes, current, forwards, reverses, [], "cycles")
 
     def _resistive(self, design, load, corner, stage, output, strays, bottom):
         """Chain solved for the current that its own output drives into the resistor."""
