@@ -277,7 +277,8 @@ def pwell_geometry(w, l):
 
 
 def _cap_units(c_pf):
-    # pump_cap's unit split, without importing the layout code and its klayout
+    """pump_cap's split into units, so the model sizes what the generator draws."""
+    # Import late, since the layout code pulls in klayout
     from .layout.pump_cap import units
     return units(c_pf)
 
@@ -878,5 +879,5 @@ def load_model(folder="tables", limits="signoff/pump_2ua.limits.toml"):
     return Model(Devices.load(folder, limits))
 
 
-__all__ = ["Design", "Load", "Model", "ModelError", "Devices", "worst", "area_um2",
-           "load_model", "pwell_geometry", "conduction_share", "replace", "VERSION"]
+__all__ = ["Design", "Load", "Model", "ModelError", "Devices", "worst", "corner_results",
+           "area_um2", "load_model", "pwell_geometry", "conduction_share", "replace", "VERSION"]
