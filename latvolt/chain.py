@@ -464,6 +464,29 @@ def csv_value(value):
     return str(value)
 
 
+def read_runs(path, count, script):
+    """Rows of a study's results file, refused when missing or not the expected count."""
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"no {path}; run {script} first")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if len(rows) != count:
+        raise ChainError(f"{path} has {len(rows)} runs, expected {count}")
+    return rows
+
+
+def write_table(path, header, columns, rows):
+    """Write a generated table: its comment line, then the rows with floats to 4 digits."""
+    with open(path, "w", newline="") as handle:
+        handle.write(header + "\n")
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.4g}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
+
+
 def write_results(path, columns, rows, order):
     """Write rows keyed by case name to a CSV, keeping the rows of cases not rerun."""
     path = Path(path)

@@ -98,17 +98,23 @@ def corner_names(expected):
     return [item if isinstance(item, str) else item[0] for item in expected]
 
 
+def check_columns(name, found, where):
+    """Refuse a missing or an unknown column, naming it."""
+    schema = SCHEMA[name]
+    missing = [column for column in schema if column not in found]
+    unknown = [column for column in found if column not in schema]
+    if missing:
+        raise TableError(f"{where} is missing column {', '.join(missing)}")
+    if unknown:
+        raise TableError(f"{where} has unknown column {', '.join(unknown)}")
+
+
 def check(name, columns, expected):
     """Refuse a table whose columns break any rule of its kind."""
     if name not in SCHEMA:
         raise TableError(f"unknown table {name}")
     schema = SCHEMA[name]
-    missing = [column for column in schema if column not in columns]
-    unknown = [column for column in columns if column not in schema]
-    if missing:
-        raise TableError(f"{name}: missing column {', '.join(missing)}")
-    if unknown:
-        raise TableError(f"{name}: unknown column {', '.join(unknown)}")
+    check_columns(name, list(columns), name)
     size = len(columns[schema[0]])
     if size == 0:
         raise TableError(f"{name}: no rows")
@@ -212,12 +218,7 @@ def read(path, name, corners):
         raise TableError(f"{name}: {path} has no header line")
     header = [field.strip() for field in lines[1].split(",")]
     schema = SCHEMA[name]
-    missing = [column for column in schema if column not in header]
-    unknown = [column for column in header if column not in schema]
-    if missing:
-        raise TableError(f"{name}: {path} is missing column {', '.join(missing)}")
-    if unknown:
-        raise TableError(f"{name}: {path} has unknown column {', '.join(unknown)}")
+    check_columns(name, header, f"{name}: {path}")
     if header != schema:
         raise TableError(f"{name}: {path} has its columns in the wrong order "
                          f"(expected {','.join(schema)})")

@@ -2,14 +2,13 @@
 """Model grid against its ngspice runs."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from latvolt import model  # noqa: E402
+from latvolt import chain, model  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LIMIT_PCT = 15.0
@@ -42,7 +41,6 @@ def compare(rows, pump):
         statement = pump.statement_of_work(design, load, corner)
         startup = pump.startup(design, load, corner)
         simulated = float(row["vout_v"])
-        own = startup["t90_own_s"]
         table.append({
             "case": row["case"], "stages": row["stages"], "load_ua": row["load_ua"],
             "corner": corner, "vout_sim_v": simulated, "vout_model_v": result.vout_v,
@@ -54,7 +52,7 @@ def compare(rows, pump):
             "efficiency_sim_pct": float(row["efficiency_pct"]),
             "efficiency_model_pct": result.efficiency_pct,
             "t90_own_sim_us": float(row["t90_own_us"]),
-            "t90_own_model_us": own * 1e6 if own is not None else float("nan")})
+            "t90_own_model_us": startup["t90_own_s"] * 1e6})
         print(f"  {row['case']}: model {result.vout_v:.3f} V against {simulated:.3f} V",
               flush=True)
     return table
@@ -65,23 +63,14 @@ def main(argv=None):
     parser.add_argument("--results", default=str(HERE / "results.csv"))
     parser.add_argument("--out", default=str(HERE / "accuracy.csv"))
     args = parser.parse_args(argv)
-    path = Path(args.results)
-    if not path.is_file():
-        raise SystemExit(f"report: no {path}; run studies/model_grid/run.py first")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if len(rows) != 18:
-        raise SystemExit(f"report: {path} has {len(rows)} runs, the grid has 18")
+    try:
+        rows = chain.read_runs(args.results, 18, "studies/model_grid/run.py")
+    except chain.ChainError as error:
+        raise SystemExit(f"report: {error}") from None
 
     print("report: evaluating the model at every grid point")
     table = compare(rows, model.load_model())
-    with open(args.out, "w", newline="") as handle:
-        handle.write(HEADER + "\n")
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        for line in table:
-            writer.writerow({key: (f"{value:.4g}" if isinstance(value, float) else value)
-                             for key, value in line.items()})
+    chain.write_table(args.out, HEADER, COLUMNS, table)
     print(f"report: wrote {args.out}")
 
     misses = [line for line in table if line["corner"] == "tt_room"

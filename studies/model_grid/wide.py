@@ -2,7 +2,6 @@
 """Model checks off the grid: wide and long diodes, and higher phase resistance."""
 
 import argparse
-import csv
 import os
 import sys
 from pathlib import Path
@@ -69,11 +68,7 @@ def main(argv=None):
             "ripple_model_mv": f"{result.ripple_mv:.4g}", "cpu_s": f"{figures['cpu_s']:.1f}"})
         print(f"  {name}: {figures['vout_v']:.3f} V simulated, {result.vout_v:.3f} V model")
 
-    with open(HERE / "wide.csv", "w", newline="") as handle:
-        handle.write(HEADER + "\n")
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        writer.writerows(rows)
+    chain.write_table(HERE / "wide.csv", HEADER, COLUMNS, rows)
     print(f"wrote {HERE / 'wide.csv'}")
     return 0
 
