@@ -7,19 +7,33 @@ CONFIGS := pump_2ua pump_1ua rom8x8
 CELLS := pump_diode pump_cap dickson_ref
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells schematics guard test signoff lock budget tables model-grid reference-case clean
+CHIP ?= tag_2ua
+JOBS ?= 4
+LATVOLT := $(VENV)/bin/latvolt
 
-all: cells
+.PHONY: all size cells schematics guard test signoff lock budget tables model-grid \
+	reference-case sizing-sweep clean
+
+all: size cells
 	@echo "Built cells:"
 	@for cell in $(CELLS); do echo "  build/gds/$$cell.gds"; done
 	@echo "Sign them off with: signoff run signoff/pump_2ua.toml"
+
+# Least-area sizing of the default chip from its spec file
+size: $(LATVOLT)
+	$(LATVOLT) size specs/$(CHIP).toml --jobs $(JOBS) $(SIZE_OPTIONS)
 
 # Python environment with the packages the project imports
 $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet "klayout>=0.30" numpy pytest
+	$(VENV)/bin/pip install --quiet "klayout>=0.30" numpy scipy pytest
 	touch $@
+
+# The latvolt command, run from this checkout
+$(LATVOLT): $(VENV)/stamp
+	printf '#!/bin/sh\nPYTHONPATH="$(CURDIR)" exec "$(CURDIR)/$(VENV)/bin/python" -m latvolt "$$@"\n' > $@
+	chmod +x $@
 
 # Layouts from the cell parameter file
 cells: $(VENV)/stamp
@@ -58,6 +72,12 @@ model-grid: $(VENV)/stamp
 reference-case: cells
 	$(PY) studies/reference_case/run.py
 	$(PY) studies/reference_case/report.py
+
+# The optimiser's pick of each chip against a brute-force sweep of the model
+sizing-sweep: $(VENV)/stamp
+	$(PY) studies/sizing_sweep/run.py specs/tag_2ua.toml --jobs $(JOBS) $(SWEEP_OPTIONS)
+	$(PY) studies/sizing_sweep/run.py specs/tag_1ua.toml --jobs $(JOBS) $(SWEEP_OPTIONS)
+	$(PY) studies/sizing_sweep/report.py
 
 # Copy the locked specification tables into the project
 lock:

@@ -170,13 +170,13 @@ The sizing model departs from the plan in how it reads the diode drop, the drive
    * - M2
      - The driver was one resistance at every corner. Drivers of 200 um nfet and 76 um pfet are 1.0 kOhm at tt but 6.6 kOhm at ss -20 C, so the worst corner moved from fs to ss and tt -20 C flipped to a fail once each corner took its own resistance. One inverter per phase at tt gave 2.425 V in ngspice against 2.070 V in the model.
      - high
-     - A driver can be given by its final stage's widths, and each corner then takes its own on-resistance from the tables. The acceptance with real drivers stays open, with the tt miss of 18 % (1.978 against 2.425 V).
+     - A driver can be given by its final stage's widths, and each corner then takes its own on-resistance from the tables. The 18 % tt miss came from taking the loop at the switching resistance. Since model version 2 the loop takes the resistance at 10 mV, and the twelve-stage chain with real inverters is within 3.7 % wherever its phases reach their rails (``studies/driver_loop/``).
      - ``tests/test_model.py::test_driver_widths_take_each_corners_resistance``. The grid with real drivers (``latvolt:model:grid``).
    * - M3
      - No device voltage limit. A 12-stage ``nfet_03v3_nvt`` chain of 10/0.6 um and 4 pF reads 4.41 V at sf 85 C (4.38 V in ngspice), with its last gate about 4.3 V over a body on VSS, and at L 0.9 um the model favours the native device at fs -20 C.
      - medium
-     - The optimiser must hold every device within its voltage rating at every corner. The model reports node voltages, and the limit belongs to the optimiser's constraints.
-     - Listed as ``latvolt:case:device_voltage`` for the optimiser.
+     - The optimiser must hold every device within its voltage rating at every corner. The model reports the highest voltage across a diode device (``stress_v``), and the optimiser holds it to 1.8 V for ``nfet_01v8_lvt`` and 3.3 V for ``nfet_03v3_nvt``.
+     - ``tests/test_sizing.py::test_native_over_voltage_refused`` (4.73 V against 3.3 V at sf 85 C) and ``tests/test_model.py::test_device_stress_by_hand``.
    * - M4
      - N = 16 at 30/0.5 um and 4 pF at ff 85 C and 1 uA stopped at the p-well junction table's 4 V.
      - low
@@ -194,3 +194,79 @@ The sizing model departs from the plan in how it reads the diode drop, the drive
      - ``tests/test_model.py::test_worst_tie_and_bad_input`` and ``test_startup_never_reached_reads_run_length``.
 
 The review found that the end-of-window drop, the loop resistance for a resistor stand-in, the native chain at L 0.6 and 0.9 um (within 2.6 % of ngspice at tt, fs -20 C and sf 85 C), the ripple and the order-independence of the worst pick held on its runs. At L 0.5 um the native chain's 45 % miss (``latvolt:model:native_chain``) can't pass a design, because the model's efficiency there stays under 5 %.
+
+
+Review of the sizing tool
+-------------------------
+
+The spec reader, the optimiser and model version 2 (loop resistance near the rail, the drive share, the drivers' power from ``tables/driver_charge.csv``, the device rating and the dense floorplan's area) went through a review that saw only the requirement and the change. It ran narrowed specs at one or two corners and model probes, and no ngspice. The driver power and the dense area agreed with its hand figures to every digit printed, and a 7,776-point grid on the relaxed test spec found no point under the optimiser's area. Each finding below was mended or listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - O1
+     - With ``unmet = "efficiency"`` in the chip specs, ``latvolt size`` writes a sizing that misses the 12 % row and exits 0. Without it the same spec is refused.
+     - high
+     - Kept on purpose. No size in the spec's ranges meets the efficiency row (``doc/sizing.md``), and the generators that follow need a sizing. The spec file states the row, the limit stays the locked one, ``sizing.toml`` lists it under ``unmet``, the command prints an ``UNMET`` line with the figure and corner, and ``signoff/pending`` keeps the row open with the best figure.
+     - ``tests/test_spec.py::test_unmet_row_reads``; the row ``latvolt:sizing:efficiency``.
+   * - O2
+     - ``specs/tag_2ua.toml`` could name any locked table, such as the tests' relaxed one with a 5 % efficiency row, and was accepted.
+     - high
+     - The chips of this order are held to their own tables in ``signoff/``.
+     - ``tests/test_spec.py::test_chip_held_to_its_own_table``.
+   * - O3
+     - The screen dropped a stage count whose output fell short at its strong start (diode 33 um) although a wider diode met it: lvt L 0.25 um, N 11 read 1.685 V at 41 um and 1.764 V at 100 um at fs -20 C against 1.76 V.
+     - high
+     - The screen tries the widest diode as well as two thirds up, and with a free clock the top of its range as well as the middle, and drops a candidate only when every point misses. Both chips were sized again after the fix.
+     - ``tests/test_sizing.py::test_screen_takes_the_widest_diode``.
+   * - O4
+     - With VOUT named unmet, the VOUT screen refused the spec instead of sizing for the best VOUT.
+     - medium
+     - No VOUT screen runs when VOUT is the unmet row.
+     - ``tests/test_sizing.py::test_unmet_output_is_not_screened``.
+   * - O5
+     - ``unmet = "startup"`` passed the reader and crashed the search, which has no start-up figure.
+     - medium
+     - Only vout, efficiency and ripple can be unmet.
+     - ``tests/test_spec.py::test_bad_spec_refused`` (the startup case).
+   * - O6
+     - ``c_out = "5 fF"`` passed the reader and crashed the search with a layout error.
+     - medium
+     - The reader refuses an output or stage capacitor under one 2 um unit (9.2 fF), and the search reads a layout error as a failed point. Nothing in the locked table holds the output capacitor to 10 pF in a form a reader can check, so a spec with another output capacitor is read.
+     - ``tests/test_spec.py::test_bad_spec_refused`` (the c_out and c_stage cases).
+   * - O7
+     - The drive share was taken at the typical and low capacitance corners only, but its load is largest at the high one: 600/300 um drivers at fs -20 C read 0.729 typical and 0.689 high.
+     - medium
+     - The drive share takes its load at the high capacitance corner at every pair. The 600/300 um run, which pumped in ngspice at typical capacitance, now falls under the 0.7 rule, so the rule is on the safe side of that run.
+     - ``tests/test_model.py::test_drive_share_by_hand``.
+   * - O8
+     - A margin of 0.001 % with the search's 0.1 % tolerance let a VOUT under the locked limit pass.
+     - low
+     - The reader refuses a margin under 1 %, ten times the tolerance.
+     - ``tests/test_spec.py::test_bad_spec_refused`` (the 0.9 % case).
+   * - O9
+     - A native chain is sized on the equation, which reads it far better than the cycle model (N = 8 at tt: 1.726 V and 5.97 % against 0.954 V and 1.51 %), so a native size that would meet the rows at another width is never searched for.
+     - medium
+     - Not mended. The cycle model takes tens of seconds a point, too slow for the search. Every pick is checked with the cycle model, so no native chain is picked on the equation's figures.
+     - Listed as ``latvolt:sizing:native_equation``. ``tests/test_sizing.py::test_native_device_refused_for_its_reverse_current``.
+   * - O10
+     - The sweep reused the optimiser's constraint code, so an error there would pass in both.
+     - medium
+     - The sweep evaluates the model and tests each row itself (``studies/sizing_sweep/run.py``). It shares only the model. Its grid is coarse, so a negative gap is expected and not flagged.
+     - ``make sizing-sweep``, ``studies/sizing_sweep/comparison.csv``.
+   * - O11
+     - A refusal can name the model's rules ``driver_drive`` or ``device_rating`` rather than a locked row, and the screen names the first pair that misses rather than the worst.
+     - low
+     - Kept. Those are the rules that bind, and the message says so by name.
+     - None.
+   * - O12
+     - A sizing made with ``--corner`` goes to the same file as a full one, and a free clock is never checked at the locked 10 MHz.
+     - low
+     - The committed sizing must hold all 15 corners. Both chips have a fixed clock, so the second case does not arise for them.
+     - ``tests/test_sizing.py::test_committed_sizing_matches_model``.

@@ -1,4 +1,4 @@
-"""Ideal-phase Dickson chain decks."""
+"""Dickson chain decks with ideal or inverter-driven phases."""
 
 import csv
 import os
@@ -57,6 +57,14 @@ AVERAGE_SPAN = 10e-6
 SHORTEST_RUN = 40e-6
 WAVEFORM = "waveform.txt"
 VECTORS = ["v(vout)", "i(vin)", "i(vphi1)", "i(vphi2)"]
+DRIVER_VECTORS = ["v(vout)", "v(phi1)", "v(phi2)", "i(vin)", "i(vdrv)", "i(vup_phi1)",
+                  "i(vup_phi2)", "i(vdown_phi1)", "i(vdown_phi2)"]
+
+# Phase inverters: kit devices and their drawn lengths in um
+DRIVER_NFET = "sky130_fd_pr__nfet_01v8_lvt"
+DRIVER_PFET = "sky130_fd_pr__pfet_01v8_lvt"
+DRIVER_NFET_L = 0.15
+DRIVER_PFET_L = 0.35
 
 # Most ngspice runs at once on the shared machine
 MAX_JOBS = 4
@@ -175,6 +183,52 @@ def phase_source_node(phase, phase_resistance):
     return f"{phase}_drive" if phase_resistance > 0 else phase
 
 
+def check_driver(driver):
+    """Widths of the phase inverters' nfet and pfet in um, refused unless both are positive."""
+    if not isinstance(driver, (tuple, list)) or len(driver) != 2:
+        raise ChainError(f"driver = {driver!r} must be a pair (nfet_w_um, pfet_w_um)")
+    for label, value in zip(("driver nfet width", "driver pfet width"), driver):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ChainError(f"{label} = {value!r} um must be a positive number")
+    return float(driver[0]), float(driver[1])
+
+
+def device_line(name, drain, gate, source, bulk, model, width, length):
+    area = DIFFUSION * width
+    perimeter = 2 * (width + DIFFUSION)
+    return (f"{name} {drain} {gate} {source} {bulk} {model} w={number(width)} "
+            f"l={number(length)} ad={number(area)} as={number(area)} pd={number(perimeter)} "
+            f"ps={number(perimeter)}")
+
+
+def driver_lines(vin, fclk, edge, driver):
+    """VIN, the driver supply and one inverter per phase behind its ideal input pulse.
+
+    PHI1's inverter takes the complement of PHI2's input, so the outputs follow
+    the ideal phases: PHI1 rises at the start of each period. Each device sits
+    on its own 0 V sense source, so its current is read apart from the other
+    phase's leakage.
+    """
+    nfet_w, pfet_w = check_driver(driver)
+    period = 1 / fclk
+    timing = f"0 {number(edge)} {number(edge)} {number(period / 2 - edge)} {number(period)}"
+    lines = ["* supply, driver supply and the inverters' input pulses",
+             f"Vin vin 0 {number(vin)}", f"Vdrv vdrv 0 {number(vin)}"]
+    for phase, levels in (("phi1", f"{number(vin)} 0"), ("phi2", f"0 {number(vin)}")):
+        lines.append(f"V{phase}_in {phase}_in 0 pulse({levels} {timing})")
+    for phase in ("phi1", "phi2"):
+        lines.append(f"Vup_{phase} vdrv up_{phase} 0")
+        lines.append(f"Vdown_{phase} down_{phase} 0 0")
+    lines.append(f"* phase inverters, nfet {number(nfet_w)}/{number(DRIVER_NFET_L)}, "
+                 f"pfet {number(pfet_w)}/{number(DRIVER_PFET_L)}")
+    for phase in ("phi1", "phi2"):
+        lines.append(device_line(f"XN{phase}", phase, f"{phase}_in", f"down_{phase}",
+                                 f"down_{phase}", DRIVER_NFET, nfet_w, DRIVER_NFET_L))
+        lines.append(device_line(f"XP{phase}", phase, f"{phase}_in", f"up_{phase}",
+                                 f"up_{phase}", DRIVER_PFET, pfet_w, DRIVER_PFET_L))
+    return lines
+
+
 def load_lines(load_current=None, load_resistance=None):
     """Fading current load or resistor on VOUT, behind a sense source."""
     if (load_current is None) == (load_resistance is None):
@@ -194,30 +248,46 @@ def load_lines(load_current=None, load_resistance=None):
     return lines
 
 
-def measure_lines(fclk, run_length, phase_resistance, nodes):
+def measure_lines(fclk, run_length, phase_resistance, nodes, driver=None):
     """Powers and VOUT over the last 10 us, phase extremes over the last period, node means.
 
-    nodes is a list of (figure prefix, vector) pairs.
+    nodes is a list of (figure prefix, vector) pairs. With a driver, the phase
+    sources' powers give way to the driver supply's and the input pulses', and
+    each phase is also read at the end of its high and its low half.
     """
     period = 1 / fclk
     window = f"from={number(run_length - AVERAGE_SPAN)} to={number(run_length)}"
     last = f"from={number(run_length - period)} to={number(run_length)}"
     lines = ["* figures",
              f".meas tran pvin_w avg par('-v(vin)*i(vin)') {window}"]
-    for phase in ("phi1", "phi2"):
-        source = phase_source_node(phase, phase_resistance)
-        lines.append(f".meas tran p{phase}_w avg par('-v({source})*i(v{phase})') {window}")
+    if driver is None:
+        for phase in ("phi1", "phi2"):
+            source = phase_source_node(phase, phase_resistance)
+            lines.append(f".meas tran p{phase}_w avg par('-v({source})*i(v{phase})') {window}")
+    else:
+        lines.append(f".meas tran pdrv_w avg par('-v(vdrv)*i(vdrv)') {window}")
+        for phase in ("phi1", "phi2"):
+            lines.append(f".meas tran p{phase}_in_w avg "
+                         f"par('-v({phase}_in)*i(v{phase}_in)') {window}")
     lines.append(f".meas tran pload_w avg par('v(vout)*i(vload)') {window}")
     lines.append(f".meas tran vout_mean_v avg v(vout) {window}")
     for phase in ("phi1", "phi2"):
         lines.append(f".meas tran {phase}_min_v min v({phase}) {last}")
         lines.append(f".meas tran {phase}_max_v max v({phase}) {last}")
+    if driver is not None:
+        # Read each phase at the input edges that end its halves, PHI1 high in
+        # the first half of each period. ngspice refuses a find at the run's
+        # last time point, so the low half read is the one ending a period early.
+        middle, start = number(run_length - period / 2), number(run_length - period)
+        for phase, high, low in (("phi1", middle, start), ("phi2", start, middle)):
+            lines.append(f".meas tran {phase}_high_end_v find v({phase}) at={high}")
+            lines.append(f".meas tran {phase}_low_end_v find v({phase}) at={low}")
     for prefix, vector in nodes:
         lines.append(f".meas tran {prefix}_mean_v avg v({vector}) {window}")
     return lines
 
 
-def control_lines(fclk, run_length):
+def control_lines(fclk, run_length, vectors=VECTORS):
     """Transient with a print step of half a period, and the waveform file."""
     return [".control",
             "set num_threads=1",
@@ -225,21 +295,26 @@ def control_lines(fclk, run_length):
             "set wr_singlescale",
             "set wr_vecnames",
             "set numdgt=15",
-            f"wrdata {WAVEFORM} {' '.join(VECTORS)}",
+            f"wrdata {WAVEFORM} {' '.join(vectors)}",
             ".endc"]
 
 
 def assemble(title, section, temp, body, nodes, vin, fclk, edge, phase_resistance,
-             load_current, load_resistance, run_length):
+             load_current, load_resistance, run_length, driver=None):
     """Whole deck around a chain body: kit, phases, load, figures and control."""
     check_timing(vin, fclk, edge, phase_resistance, run_length)
     lines = [f"* {title}", ""]
     lines += library_lines(section, temp) + [""]
-    lines += phase_lines(vin, fclk, edge, phase_resistance) + [""]
+    if driver is None:
+        lines += phase_lines(vin, fclk, edge, phase_resistance) + [""]
+    else:
+        if phase_resistance > 0:
+            raise ChainError("give the phases a driver or a phase_resistance, not both")
+        lines += driver_lines(vin, fclk, edge, driver) + [""]
     lines += body + [""]
     lines += load_lines(load_current, load_resistance) + [""]
-    lines += measure_lines(fclk, run_length, phase_resistance, nodes) + [""]
-    lines += control_lines(fclk, run_length)
+    lines += measure_lines(fclk, run_length, phase_resistance, nodes, driver) + [""]
+    lines += control_lines(fclk, run_length, VECTORS if driver is None else DRIVER_VECTORS)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -256,8 +331,12 @@ def capacitor_lines(label, top, bottom, c_pf):
 def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
          c_out_pf=10.0, section="tt", temp=27, vin=0.6, fclk=10e6, edge=1e-9,
          phase_resistance=0.0, load_current=None, load_resistance=None,
-         run_length=150e-6, pwell_junction=None):
-    """Text of an ngspice deck of an N-stage Dickson chain with ideal phases."""
+         run_length=150e-6, pwell_junction=None, driver=None):
+    """Text of an ngspice deck of an N-stage Dickson chain.
+
+    The phases are ideal pulses, or with driver = (nfet_w_um, pfet_w_um) each
+    is the output of one inverter on its own supply Vdrv.
+    """
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
         raise ChainError(f"stages = {stages!r} must be a whole number of 1 or more")
     if device not in DEVICES:
@@ -271,6 +350,8 @@ def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4
                          ("c_stage_pf", c_stage_pf), ("c_out_pf", c_out_pf)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise ChainError(f"{label} = {value!r} must be a positive number")
+    if driver is not None:
+        check_driver(driver)
 
     nodes = ["vin"] + [f"n{k}" for k in range(1, stages + 1)] + ["vout"]
     area = DIFFUSION * diode_w
@@ -317,10 +398,12 @@ def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4
     title = (f"Dickson chain, {stages} stages of {number(c_stage_pf)} pF, {device} "
              f"{number(diode_w)}/{number(diode_l)}, {section} {number(temp)} C, "
              f"{number(fclk / 1e6)} MHz, {load}")
+    if driver is not None:
+        title += f", inverter phases {number(driver[0])}/{number(driver[1])} um"
     return assemble(title, section, temp, body,
                     [(f"n{k}", f"n{k}") for k in range(1, stages + 1)],
                     vin, fclk, edge, phase_resistance, load_current, load_resistance,
-                    run_length)
+                    run_length, driver)
 
 
 def expected_figures(text):
@@ -414,8 +497,13 @@ def run(deck_text, folder):
                          f"{figures['vout_mean_v']:.6g} V disagree")
     figures.update(startup)
 
-    # Efficiency over the input powers of VIN and both phase sources
-    power_in = figures["pvin_w"] + figures["pphi1_w"] + figures["pphi2_w"]
+    # Efficiency over the input powers of VIN and both phase sources, or of VIN,
+    # the driver supply and the inverters' input pulses
+    if "pdrv_w" in figures:
+        power_in = (figures["pvin_w"] + figures["pdrv_w"] + figures["pphi1_in_w"]
+                    + figures["pphi2_in_w"])
+    else:
+        power_in = figures["pvin_w"] + figures["pphi1_w"] + figures["pphi2_w"]
     if not power_in > 0:
         raise ChainError(f"{name}: input power {power_in:.4g} W is not positive")
     figures["efficiency_pct"] = 100 * figures["pload_w"] / power_in

@@ -1,14 +1,16 @@
 """Dickson pump model over the device tables."""
 
 import math
+from collections import OrderedDict
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from . import tables as table_files
 
-VERSION = "1"
+VERSION = "2"
 
 LVT = "nfet_01v8_lvt"
 NVT = "nfet_03v3_nvt"
@@ -35,9 +37,37 @@ BOTTOM_PLATE_PER_F = 0.018
 # areas, 21,750 over 10,329 um2. Its single row is far from a dense floorplan.
 ROUTING_FACTOR = 2.106
 
+# The pump cell's floorplan places the diodes and drivers under the MIM arrays
+# and holds the cell near 0.8 um2 per fF of MIM. Arrays of 30 um units take
+# 0.535 um2 per fF, so the cell is sized at 1.5 times its arrays. It is the
+# layout's budget until the pump cell is drawn.
+DENSE_FACTOR = 1.5
+
 
 # Share of reverse charge past which the cycle model replaces the equation
 LEAK_LIMIT = 0.01
+
+# Transfers kept for reuse, the oldest dropped first
+TRANSFER_CACHE = 2000
+
+# Clock drivers: each phase is a chain of inverters tapered by TAPER up to the
+# final stage that the design gives by its widths
+PFET = "pfet_01v8_lvt"
+TAPER = 4.0
+
+# Least share of VIN that a phase edge must reach into its conducting load at
+# the high capacitance corner. The real-driver chains of studies/driver_loop,
+# run at typical capacitance, read 0.32 to 0.41 on this measure where they
+# stalled and 0.69 and over where they pumped, within 4 % of the model.
+DRIVE_SHARE_MIN = 0.7
+
+# Drawn area per um of driver width, wells and taps included. No driver has
+# been drawn yet, so it is an estimate from pump_diode's cell without its
+# deep n-well.
+DRIVER_AREA_PER_UM = 1.0
+
+# Highest voltage across the terminals of each diode device, its body included
+DEVICE_RATING_V = {LVT: 1.8, NVT: 3.3}
 
 
 class ModelError(Exception):
@@ -93,6 +123,8 @@ class Result:
     reverse_a: list = field(default_factory=list)
     drops_v: list = field(default_factory=list)
     method: str = "equation"
+    stress_v: float = 0.0
+    drive_share: float = 1.0
 
 
 def _range_error(table, corner, what, value, low, high):
@@ -256,17 +288,21 @@ class Devices:
 
         return float(unit(cap_corner) / unit("typical"))
 
-    def ron(self, device, corner, vin, kind="ron_eff_ohm_um"):
+    def charge(self, device, corner, vin, kind):
+        """Driver device's gate or drain charge per volt, or off current, per um at a supply."""
+        return self.ron(device, corner, vin, kind, table="driver_charge")
+
+    def ron(self, device, corner, vin, kind="ron_eff_ohm_um", table="driver_ron"):
         """Driver on-resistance times width at a supply."""
         self._check_corner(corner)
-        columns = self.data["driver_ron"]
+        columns = self.data[table]
         mask = (columns["corner"] == corner) & (columns["device"] == device)
         voltages = columns["vin_v"][mask]
         order = np.argsort(voltages)
         voltages = voltages[order]
         if not len(voltages) or not voltages[0] - 1e-9 <= vin <= voltages[-1] + 1e-9:
             low, high = (voltages[0], voltages[-1]) if len(voltages) else (math.nan, math.nan)
-            raise _range_error("driver_ron", corner, f"{device} supply", vin, low, high)
+            raise _range_error(table, corner, f"{device} supply", vin, low, high)
         return float(np.interp(vin, voltages, columns[kind][mask][order]))
 
 
@@ -317,17 +353,16 @@ def conduction_share(design, load):
 
 
 def _solve_increasing(function, low, high, steps=60):
-    """Root of an increasing function by bisection, or None where it has none."""
+    """Root of an increasing function by Brent's method, or None where it has none."""
     f_low, f_high = function(low), function(high)
     if f_low > 0 or f_high < 0:
         return None
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if function(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    return brentq(function, low, high, xtol=1e-12 * max(1.0, abs(high - low)), rtol=1e-12,
+                  maxiter=steps)
 
 
 def _reverse_charge(devices, design, corner, reverse_v, source_v, loop_f, window_s):
@@ -427,7 +462,7 @@ class Model:
 
     def __init__(self, devices):
         self.devices = devices
-        self._transfers = {}
+        self._transfers = OrderedDict()
 
     def transfers(self, design, corner, loop, window, resistance, reverse=False):
         """Transfer of each tabulated source level, with the levels."""
@@ -440,14 +475,20 @@ class Model:
             levels = devices._levels(name, corner, design.diode_l)
         key = (name, corner, design.diode_l, design.diode_w, round(loop * 1e18),
                round(window * 1e15), round(resistance, 3))
-        if key not in self._transfers:
-            column = "reverse_v" if reverse else "drop_v"
-            built = []
-            for level in levels:
-                voltages, currents = devices._curve(name, corner, design.diode_l, level, column)
-                built.append(Transfer(voltages, currents, design.diode_w, loop, window,
-                                      resistance, name, corner, linear=reverse))
-            self._transfers[key] = (levels, built)
+        if key in self._transfers:
+            self._transfers.move_to_end(key)
+            return self._transfers[key]
+        column = "reverse_v" if reverse else "drop_v"
+        built = []
+        for level in levels:
+            voltages, currents = devices._curve(name, corner, design.diode_l, level, column)
+            built.append(Transfer(voltages, currents, design.diode_w, loop, window,
+                                  resistance, name, corner, linear=reverse))
+        self._transfers[key] = (levels, built)
+
+        # Keep the newest transfers only, since a search asks for many sizes
+        while len(self._transfers) > TRANSFER_CACHE:
+            self._transfers.popitem(last=False)
         return self._transfers[key]
 
     @staticmethod
@@ -485,14 +526,21 @@ class Model:
         """Resistance of the slower phase edge, and the resistance in each diode's loop.
 
         A driver given by its final stage's widths takes that corner's
-        on-resistance from the tables. Each loop carries the current of the N/2
-        stages on each phase, through one pull-up and one pull-down.
+        on-resistance from the tables. The edge swings the whole of VIN, so it
+        takes the mean resistance over the swing. While the diodes conduct, each
+        driver sits within tens of mV of its rail, so the loop takes the
+        resistance at 10 mV. Each loop carries the current of the N/2 stages on
+        each phase, through one pull-up and one pull-down.
         """
         half = design.stages / 2
         if design.driver_nfet_w_um > 0:
-            pull_down = self.devices.ron(LVT, corner, load.vin) / design.driver_nfet_w_um
-            pull_up = self.devices.ron("pfet_01v8_lvt", corner, load.vin) / design.driver_pfet_w_um
-            return max(pull_down, pull_up), half * (pull_down + pull_up)
+            edges, loops = [], []
+            for kind, store in (("ron_eff_ohm_um", edges), ("ron_lin_ohm_um", loops)):
+                store.append(self.devices.ron(LVT, corner, load.vin, kind)
+                             / design.driver_nfet_w_um)
+                store.append(self.devices.ron(PFET, corner, load.vin, kind)
+                             / design.driver_pfet_w_um)
+            return max(edges), half * sum(loops)
         return design.driver_ohm, 2 * half * design.driver_ohm
 
     def capacitances(self, design, corner, cap_corner="typical", vout=None, nodes=None):
@@ -594,8 +642,13 @@ class Model:
         vout = mean_v
         return vout, nodes, forwards, reverses, drops, swing_share, share, stray
 
-    def evaluate(self, design, load, corner, cap_corner="typical"):
-        """Steady-state figures at one corner."""
+    def evaluate(self, design, load, corner, cap_corner="typical", cycles=True):
+        """Steady-state figures at one corner.
+
+        With cycles off, a leaky chain keeps the equation's figures instead of
+        running the cycle model, which is faster and coarser. A search can use
+        it and check its pick with the cycle model.
+        """
         devices = self.devices
         _check_design(design, devices)
         devices._check_corner(corner)
@@ -604,7 +657,7 @@ class Model:
         if (load.current_a is None) == (load.resistor_ohm is None):
             raise ModelError("give the load as a current or as a resistor, not both")
 
-        if design.device == NVT and design.reverse_current:
+        if design.device == NVT and design.reverse_current and cycles:
             return self._evaluate_cycles(design, load, corner, cap_corner)
 
         # Stray capacitance depends on the node voltages, so solve twice
@@ -626,13 +679,15 @@ class Model:
         if load.current_a is not None and load.current_a > 0 and vout < 0.1:
             faded = Load(vin=load.vin, fclk=load.fclk, current_a=None,
                          resistor_ohm=0.1 / load.current_a)
-            return self.evaluate(design, faded, corner, cap_corner)
+            return self.evaluate(design, faded, corner, cap_corner, cycles)
 
         # Where diodes pass back more than a trace, the equation no longer holds,
         # so the cycle model is run to its steady state instead
         leak = max((forward - current) / current for forward in forwards) if current > 0 else 0
-        if leak > LEAK_LIMIT:
+        if leak > LEAK_LIMIT and cycles:
             return self._evaluate_cycles(design, load, corner, cap_corner, vout, nodes)
+        if leak > LEAK_LIMIT:
+            method = "equation, leaky"
 
         return self._result(design, load, corner, cap_corner, (stage, output, strays, bottom),
                             swing_share, vout, nodes, current, forwards, reverses, drops, method)
@@ -642,19 +697,64 @@ class Model:
         """Ripple and efficiency of a solved chain, with its figures."""
         stage, output, strays, bottom = capacitances
         stray = float(np.mean(strays))
-        swing = self.swings(design, load, corner, stage, strays, swing_share)[-1]
-        ripple = self.ripple(design, load, corner, current, output, swing, nodes[-1])
+        swings = self.swings(design, load, corner, stage, strays, swing_share)
+        ripple = self.ripple(design, load, corner, current, output, swings[-1], nodes[-1])
 
-        # Efficiency: charge from VIN and both phases, and the switched capacitance
+        # Efficiency: charge from VIN and both phases, the switched capacitance and
+        # the drivers' own charge and leakage
         switched = design.stages * (bottom + _series(stage, stray)) + design.driver_cap_f
         power_in = load.vin * (current + sum(forwards[1:]))
         power_in += load.fclk * load.vin ** 2 * switched
+        power_in += sum(self.driver_power(design, load, corner))
         efficiency = 100 * current * vout / power_in if vout > 0 else 0.0
         return Result(corner=corner, cap_corner=cap_corner, vout_v=vout,
                       swing_share=swing_share, conduction_share=conduction_share(design, load),
                       cp_f=stray, ir_a=max(reverses), load_a=current, ripple_mv=1e3 * ripple,
                       efficiency_pct=efficiency, nodes_v=nodes, forward_a=forwards,
-                      reverse_a=reverses, drops_v=drops, method=method)
+                      reverse_a=reverses, drops_v=drops, method=method,
+                      stress_v=device_stress(design, load.vin, vout, nodes, swings),
+                      drive_share=self.drive_share(design, load, corner, stage, bottom))
+
+    def driver_power(self, design, load, corner):
+        """Switching and leakage power of both phase drivers, in W.
+
+        Each driver is a chain of inverters tapered by TAPER up to its final
+        stage, so every stage's gate and drain charge sums to TAPER/(TAPER - 1)
+        times the final stage's. One device of each inverter is off at a time,
+        half the period each.
+        """
+        if design.driver_nfet_w_um <= 0:
+            return 0.0, 0.0
+        taper = TAPER / (TAPER - 1)
+        charge, leakage = 0.0, 0.0
+        for device, width in ((LVT, design.driver_nfet_w_um), (PFET, design.driver_pfet_w_um)):
+            per_volt = sum(self.devices.charge(device, corner, load.vin, kind)
+                           for kind in ("gate_c_per_um", "drain_c_per_um"))
+            charge += per_volt * load.vin * width
+            leakage += self.devices.charge(device, corner, load.vin, "off_a_per_um") * width / 2
+        chains = 2 * taper
+        return chains * load.fclk * load.vin * charge, chains * load.vin * leakage
+
+    def drive_share(self, design, load, corner, stage, bottom):
+        """Share of VIN that a phase edge reaches with every diode on its phase conducting.
+
+        Each conducting diode joins its stage capacitor in series with the next,
+        so the edge drives N/2 of those pairs besides the bottom plates. A driver
+        that can't swing this load stays near saturation for the whole window
+        and the chain stalls, which the steady-state equation does not show.
+        The load is taken at the high capacitance corner, where it is largest,
+        whatever corner the rest of the result is at.
+        """
+        edge_ohm = self.driver_resistance(design, load, corner)[0]
+        if edge_ohm == 0:
+            return 1.0
+        _, side, _, _ = _cap_units(design.c_stage_pf)
+        stage = design.c_stage_pf * 1e-12 * self.devices.mim_ratio("high", side)
+        if design.wiring:
+            stage += WIRE_COUPLING_F
+        edge_load = math.ceil(design.stages / 2) * (bottom + stage / 2)
+        period = 1.0 / load.fclk
+        return -math.expm1(-(period / 2 - design.edge_s) / (edge_ohm * edge_load))
 
     def ripple(self, design, load, corner, current, output, swing, last_node):
         """Output ripple in V.
@@ -699,12 +799,13 @@ class Model:
     def _resistive(self, design, load, corner, stage, output, strays, bottom):
         """Chain solved for the current that its own output drives into the resistor."""
         def excess(current):
-            # A current past what the tables can carry is more than the resistor draws
+            # A current past what the tables can carry reads as far more than the
+            # resistor draws, finite so that the root search can step on it
             try:
                 chain = self._chain(design, load, corner, current, stage, output, strays,
                                     bottom)
             except ModelError:
-                return math.inf
+                return 1e6
             return current * load.resistor_ohm - chain[0]
 
         high = load.vin * (design.stages + 1) / load.resistor_ohm
@@ -829,6 +930,26 @@ class Model:
                 "t90_own_s": first(0.9 * settled), "t90_s": first(0.9 * max(settled, floor))}
 
 
+def device_stress(design, vin, vout, nodes, swings):
+    """Highest voltage across a diode device's terminals, its body included.
+
+    Each diode blocks the step to the next node plus both swings in its off
+    half. The native device's body is VSS, so its gate and drain also stand
+    at the node's peak against the body.
+    """
+    peaks = [vin] + [node + swing / 2 for node, swing in zip(nodes, swings)] + [vout]
+    troughs = [vin] + [node - swing / 2 for node, swing in zip(nodes, swings)] + [vout]
+    stress = max(max(high - low, 0.0) for low, high in zip(troughs[:-1], peaks[1:]))
+    if design.device == NVT:
+        stress = max(stress, max(peaks))
+    return stress
+
+
+def driver_area(nfet_w_um, pfet_w_um):
+    """Drawn area of both phase drivers in um2, the tapered stages included."""
+    return 2 * DRIVER_AREA_PER_UM * (nfet_w_um + pfet_w_um) * TAPER / (TAPER - 1)
+
+
 def corner_results(model, design, load, corners, cap_corners=("typical", "low")):
     """Results at every corner with each capacitance corner, keyed corner/cap."""
     return {f"{corner}/{cap}": model.evaluate(design, load, corner, cap)
@@ -854,8 +975,12 @@ def worst(figures, sense):
     return min(sorted(items), key=lambda item: -item[1])
 
 
-def area_um2(design, driver_um2=0.0):
-    """Modelled area: MIM arrays, diode cells and drivers, times the routing factor."""
+def area_um2(design, driver_um2=0.0, floorplan="row"):
+    """Modelled area in um2 of the MIM arrays, diode cells and drivers.
+
+    A single row, as dickson_ref is drawn, takes the sum of its cells times
+    its routing factor. The dense floorplan puts the devices under the arrays.
+    """
     from .layout.pump_cap import UNIT_SPACE
 
     def array(c_pf):
@@ -864,9 +989,13 @@ def area_um2(design, driver_um2=0.0):
                 * (rows * side + (rows - 1) * UNIT_SPACE))
 
     diode = (design.diode_l + CELL_GROW_L) * (design.diode_w + CELL_GROW_W)
-    drawn = (design.stages * array(design.c_stage_pf) + array(design.c_out_pf)
-             + (design.stages + 1) * diode + driver_um2)
-    return ROUTING_FACTOR * drawn
+    arrays = design.stages * array(design.c_stage_pf) + array(design.c_out_pf)
+    devices = (design.stages + 1) * diode + driver_um2
+    if floorplan == "row":
+        return ROUTING_FACTOR * (arrays + devices)
+    if floorplan == "dense":
+        return DENSE_FACTOR * max(arrays, devices)
+    raise ModelError(f"floorplan {floorplan!r} is not row or dense")
 
 
 def load_model(folder="tables", limits="signoff/pump_2ua.limits.toml"):
@@ -880,4 +1009,4 @@ def load_model(folder="tables", limits="signoff/pump_2ua.limits.toml"):
 
 
 __all__ = ["Design", "Load", "Model", "ModelError", "Devices", "worst", "corner_results",
-           "area_um2", "load_model", "pwell_geometry", "conduction_share", "replace", "VERSION"]
+           "area_um2", "device_stress", "driver_area", "load_model", "pwell_geometry", "conduction_share", "replace", "VERSION"]

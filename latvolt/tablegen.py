@@ -49,6 +49,17 @@ PWELL_UNIT_AREAS = (100.0, 400.0)
 # about 1e-20 A at zero bias, four decades under the least real current in the tables
 NUMERICAL_ZERO_A = 1e-18
 
+# Ramps of the drivers' charge benches, the first for the table and the second to check
+# it. The kit's lvt models have no gate resistance and no non-quasi-static charge
+# (rgatemod = 0, trnqsmod = 0), so any ramp is slow enough for them, and a short one
+# keeps the off current's charge at the hot corners near the charge being measured.
+# Figures from ramps five times apart must agree, or a model or leakage that the
+# ramp does not fit has turned up.
+CHARGE_RAMPS = (2e-9, 10e-9)
+CHARGE_STEP = 10e-12
+RAMP_AGREEMENT = 0.01
+TERMINALS = ("gate", "drain")
+
 # First pass of the inverter runs, long enough for the slowest corner
 COARSE_WIDTH = 20e-6
 COARSE_STEP = 10e-9
@@ -268,6 +279,62 @@ def static_deck(corner, library, grid):
     return "\n".join(lines) + "\n"
 
 
+def charge_deck(corner, library, grid):
+    """Write the charge and off-current deck of one corner's drivers."""
+    name, process, temp = corner
+    lines = head(f"Latvolt device tables at {name}: driver charge and off current",
+                 library, process, temp)
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+    # Add the off drivers, the nfet's drain and the pfet's source, gate and body swept
+    nfet, pfet = DRIVERS["nfet_01v8_lvt"], DRIVERS["pfet_01v8_lvt"]
+    lines += ["* off drivers, each on its own 0 V sense source", "Voff_supply os 0 dc 0",
+              "Voff_nfet os odn dc 0",
+              fet("on", "odn", "0", "0", "0", "nfet_01v8_lvt", *nfet),
+              "Voff_pfet opd 0 dc 0",
+              fet("op", "opd", "os", "os", "os", "pfet_01v8_lvt", *pfet)]
+    control += [f"dc voff_supply {grid.supplies.spice()}"]
+    control += write_vectors("driver_off.dat", [("nfet_off", "i(voff_nfet)"),
+                                                 ("pfet_off", "i(voff_pfet)")])
+
+    # Add one bench for each terminal and ramp, the other pins on the device's own rail
+    lines += ["", "* charge benches: hold, ramp up, hold, ramp down, hold, one ramp each"]
+    measures = []
+    for supply in grid.supplies.values():
+        rail = token("rail_s", supply)
+        lines += [f"V{rail} {rail} 0 dc {supply:g}"]
+        for device, (width, length) in DRIVERS.items():
+            device_rail = rail if device.startswith("pfet") else "0"
+            for terminal in TERMINALS:
+                for ramp in CHARGE_RAMPS:
+                    node = bench_node(device, terminal, ramp, supply)
+                    pins = dict.fromkeys("dgsb", device_rail)
+                    pins[terminal[0]] = node
+                    wave = " ".join(f"{time * ramp:g} {level * supply:g}" for time, level
+                                    in ((0, 0), (1, 0), (2, 1), (3, 1), (4, 0)))
+                    lines += [f"V{node} {node} 0 pwl({wave})",
+                              fet(node, pins["d"], pins["g"], pins["s"], pins["b"], device,
+                                  width, length)]
+                    measures += [f"meas tran {node}_up integ i(v{node}) from={ramp / 2:g} "
+                                 f"to={2.5 * ramp:g}",
+                                 f"meas tran {node}_down integ i(v{node}) from={2.5 * ramp:g} "
+                                 f"to={4.5 * ramp:g}",
+                                 f'echo "driver_charge {device} {terminal} {ramp:g} {supply:g} '
+                                 f'$&{node}_up $&{node}_down"']
+
+    # Run past the last window, because ngspice's meas cuts a window off at the end of
+    # the run without a word
+    control += [f"tran {CHARGE_STEP:g} {5 * max(CHARGE_RAMPS):g}", *measures]
+
+    lines += ["", ".control", *control, ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_node(device, terminal, ramp, supply):
+    """Name a charge bench after its device, ramped terminal, ramp in ps and supply."""
+    return f"q{terminal[0]}{device[0]}" + token("_r", ramp * 1e9) + token("_s", supply)
+
+
 def pumped_nodes(grid):
     """List the pumped nodes as (device, length, source_v, node name)."""
     nodes = [(LVT_DIODE, length, 0.0, token("cl_l", length)) for length in grid.lvt_lengths]
@@ -438,8 +505,10 @@ def write_decks(run, corners, grid, library):
         shutil.copy(spinit, folder / ".spiceinit")
         (folder / "static.sp").write_text(static_deck(corner, library, grid))
         (folder / "inverter.sp").write_text(inverter_deck(corner, library, grid))
+        (folder / "charge.sp").write_text(charge_deck(corner, library, grid))
         jobs.append(Job(folder, "static", f"{corner[0]} static"))
         jobs.append(Job(folder, "inverter", f"{corner[0]} inverter"))
+        jobs.append(Job(folder, "charge", f"{corner[0]} charge"))
     for cap_corner in CAP_SECTIONS:
         folder = run / f"mim_{cap_corner}"
         folder.mkdir()
@@ -448,7 +517,7 @@ def write_decks(run, corners, grid, library):
         jobs.append(Job(folder, "mim", f"mim {cap_corner}"))
 
     # Start the longest decks first
-    order = {"inverter": 0, "static": 1, "mim": 2}
+    order = {"inverter": 0, "static": 1, "charge": 2, "mim": 3}
     jobs.sort(key=lambda job: order[job.deck])
     return jobs
 
@@ -630,7 +699,56 @@ def parse_corner(folder, corner, grid):
     # Read the inverter delays from the log
     lines = check_deck(folder, "inverter", where, "inverter_delay")
     raw["inverter_delay"], raw["inverter_stuck"] = parse_inverter(lines, where, supplies)
+
+    # Read the off currents and the bench charges
+    lines = check_deck(folder, "charge", where, "driver_charge")
+    scale, columns = read_data(folder / "driver_off.dat", "driver_charge", where,
+                               ["nfet_off", "pfet_off"])
+    check_scale(scale, supplies, "driver_charge", where, "the off drivers' supply")
+    raw["driver_off"] = {"nfet_01v8_lvt": columns["nfet_off"],
+                         "pfet_01v8_lvt": columns["pfet_off"]}
+    raw["driver_charge"] = parse_charge(lines, where, supplies)
     return raw
+
+
+def parse_charge(lines, where, supplies):
+    """Read the up and down charge of every bench from the charge deck's log."""
+    found = {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0] != "driver_charge":
+            continue
+        label = f"driver_charge: {where}: charge.out line {number}"
+        try:
+            values = [float(value) for value in fields[3:]]
+        except ValueError:
+            values = []
+        if (len(fields) != 7 or fields[1] not in DRIVERS or fields[2] not in TERMINALS
+                or len(values) != 4 or not all(map(math.isfinite, values))):
+            raise TableError(f"{label} does not hold a device, a terminal and 4 numbers: "
+                             f"{line.strip()!r}")
+        key = (fields[1], fields[2], round(values[0] * 1e12), round(values[1], 6))
+        if key in found:
+            raise TableError(f"{label} repeats the bench of line {found[key][0]}")
+        found[key] = (number, values[2], values[3])
+
+    charges = {}
+    for device in DRIVERS:
+        for terminal in TERMINALS:
+            for supply in supplies:
+                pairs = []
+                for ramp in CHARGE_RAMPS:
+                    key = (device, terminal, round(ramp * 1e12), round(float(supply), 6))
+                    if key not in found:
+                        raise TableError(f"driver_charge: {where}, {device} {terminal}, vin "
+                                         f"{supply:g}: no charge for the {ramp * 1e9:g} ns "
+                                         f"ramp in charge.out")
+                    pairs.append(found.pop(key)[1:])
+                charges[(device, terminal, float(supply))] = pairs
+    for number, *_ in found.values():
+        raise TableError(f"driver_charge: {where}: charge.out line {number} is a bench "
+                         f"the deck does not have")
+    return charges
 
 
 def parse_inverter(lines, where, supplies):
@@ -738,6 +856,29 @@ def check_pwell_unit(name, raw):
     return small, large, ratio, per_unit
 
 
+def bench_capacitances(name, data, device, terminal, supply):
+    """Return the charge per um per volt of one bench at each ramp."""
+    width = DRIVERS[device][0]
+    figures = []
+    for ramp, (up, down) in zip(CHARGE_RAMPS, data["driver_charge"][(device, terminal,
+                                                                      float(supply))]):
+        # Take half the difference of the charges the source gives up and down, so a
+        # leakage current that depends on the voltage alone cancels. ngspice's i(v)
+        # runs into the source's plus pin, so the charge given is minus its integral.
+        figure = (-up + down) / 2 / supply / width
+        if not figure > 0:
+            raise TableError(f"driver_charge: corner {name}, {device} {terminal}, vin "
+                             f"{supply:g}, {ramp * 1e9:g} ns ramp: charges up {-up:.4g} C "
+                             f"and down {-down:.4g} C give no positive capacitance")
+        figures.append(figure)
+    return figures
+
+
+def ramp_spread(figures):
+    """Relative spread of one bench's figures over the ramps."""
+    return max(figures) / min(figures) - 1
+
+
 def diode_current(current):
     return 0.0 if abs(current) < NUMERICAL_ZERO_A else float(current)
 
@@ -801,6 +942,24 @@ def build_tables(raw, mim, corners, grid):
                 ron_eff = mean / (supply / 2) * device_width
                 rows["driver_ron"].append((name, device, device_width, device_length,
                                            supply, ron_lin, ron_eff))
+
+        # Take the charges of the short ramp once the slow ramp agrees
+        for device, (device_width, device_length) in DRIVERS.items():
+            for index, supply in enumerate(supplies):
+                figures = {}
+                for terminal in TERMINALS:
+                    caps = bench_capacitances(name, data, device, terminal, supply)
+                    if ramp_spread(caps) > RAMP_AGREEMENT:
+                        ramps = " and ".join(f"{ramp * 1e9:g} ns" for ramp in CHARGE_RAMPS)
+                        raise TableError(
+                            f"driver_charge: corner {name}, {device} {terminal}, vin "
+                            f"{supply:g}: ramps of {ramps} give "
+                            f"{', '.join(f'{cap:.4g}' for cap in caps)} F per um, more than "
+                            f"{RAMP_AGREEMENT:.0%} apart")
+                    figures[terminal] = caps[0]
+                off = data["driver_off"][device][index] / device_width
+                rows["driver_charge"].append((name, device, device_width, device_length,
+                                              supply, figures["gate"], figures["drain"], off))
 
         for supply, values in data["inverter_delay"].items():
             rows["inverter_delay"].append((name, supply, *values))
@@ -887,6 +1046,16 @@ def generate(run, out, corners, grid):
           f"{small * 1e15:.4f} fF, area {PWELL_UNIT_AREAS[1]:g} gives {large * 1e15:.4f} fF, "
           f"ratio {ratio:.6f}, {per_unit * 1e15:.4f} fF per unit, so area is in um2 "
           f"(and perim in um)", flush=True)
+
+    # Report how far the charge benches' ramps agree, over every bench
+    spread = max(ramp_spread(bench_capacitances(corner[0], raw[corner[0]], device, terminal,
+                                                supply))
+                 for corner in corners for device in DRIVERS for terminal in TERMINALS
+                 for supply in grid.supplies.values())
+    ramps = " and ".join(f"{ramp * 1e9:g} ns" for ramp in CHARGE_RAMPS)
+    print(f"tablegen: driver_charge: ramps of {ramps} agree within {100 * spread:.3f} % "
+          f"on every bench, so the table takes the {CHARGE_RAMPS[0] * 1e9:g} ns one",
+          flush=True)
 
     # List the supplies at which the inverter can't switch, since their rows are left out
     for corner in corners:

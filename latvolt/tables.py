@@ -22,6 +22,8 @@ SCHEMA = {
     "pwell_junction": ["corner", "reverse_v", "cap_f_per_um2", "cap_f_per_um"],
     "driver_ron": ["corner", "device", "width_um", "length_um", "vin_v",
                    "ron_lin_ohm_um", "ron_eff_ohm_um"],
+    "driver_charge": ["corner", "device", "width_um", "length_um", "vin_v",
+                      "gate_c_per_um", "drain_c_per_um", "off_a_per_um"],
     "inverter_delay": ["corner", "vin_v", "tplh_s", "tphl_s", "rise_s", "fall_s"],
     "mim": ["cap_corner", "cap_f_per_um2", "edge_um"],
 }
@@ -37,6 +39,7 @@ INDEX = {
     "diode_cap": ["corner", "device", "length_um", "source_v"],
     "pwell_junction": ["corner", "reverse_v"],
     "driver_ron": ["corner", "device", "vin_v"],
+    "driver_charge": ["corner", "device", "vin_v"],
     "inverter_delay": ["corner", "vin_v"],
     "mim": ["cap_corner"],
 }
@@ -47,12 +50,13 @@ CURVES = {"lvt_forward": ["corner", "length_um"],
 
 # Figures that are positive by their nature
 POSITIVE = {"cap_f_per_um", "cap_f_per_um2", "ron_lin_ohm_um", "ron_eff_ohm_um",
-            "rise_s", "fall_s"}
+            "gate_c_per_um", "drain_c_per_um", "off_a_per_um", "rise_s", "fall_s"}
 
 CAP_CORNERS = ["low", "typical", "high"]
 DEVICES = {
     "diode_cap": {"nfet_01v8_lvt", "nfet_03v3_nvt"},
     "driver_ron": {"nfet_01v8_lvt", "pfet_01v8_lvt"},
+    "driver_charge": {"nfet_01v8_lvt", "pfet_01v8_lvt"},
 }
 
 
@@ -252,7 +256,7 @@ def read(path, name, corners):
 
 
 def load(folder=FOLDER, corners=None):
-    """Read and check all nine tables of a folder."""
+    """Read and check every table of a folder."""
     expected = corners if corners is not None else limits_corners()
     folder = Path(folder)
     return {name: read(folder / f"{name}.csv", name, expected) for name in SCHEMA}

@@ -347,10 +347,14 @@ def test_driver_widths_take_each_corners_resistance(pump):
     for corner in ("tt_room", "ss_cold"):
         pull_down = pump.devices.ron(model.LVT, corner, 0.6) / 200.0
         pull_up = pump.devices.ron("pfet_01v8_lvt", corner, 0.6) / 76.0
+        near_rail = [pump.devices.ron(device, corner, 0.6, "ron_lin_ohm_um") / width
+                     for device, width in ((model.LVT, 200.0), ("pfet_01v8_lvt", 76.0))]
         edge, loop = pump.driver_resistance(design, load, corner)
-        print(f"  {corner}: nfet {pull_down:.0f} ohm, pfet {pull_up:.0f} ohm")
+        print(f"  {corner}: edge nfet {pull_down:.0f} ohm, pfet {pull_up:.0f} ohm; "
+              f"loop {loop:.0f} ohm")
         assert edge == pytest.approx(max(pull_down, pull_up))
-        assert loop == pytest.approx(6 * (pull_down + pull_up))
+        assert loop == pytest.approx(6 * sum(near_rail))
+        assert loop < 6 * (pull_down + pull_up) / 2
     tt = pump.evaluate(design, load, "tt_room").vout_v
     cold = pump.evaluate(design, load, "ss_cold").vout_v
     print(f"  VOUT {tt:.3f} V at tt_room, {cold:.3f} V at ss_cold")
@@ -389,3 +393,69 @@ def test_startup_never_reached_reads_run_length(pump):
     print(f"  settled {startup['settled_v']:.3f} V, t90 {startup['t90_s'] * 1e6:.1f} us")
     assert startup["settled_v"] < 1.44
     assert startup["t90_s"] == pytest.approx(20e-6)
+
+
+def test_drive_share_by_hand(pump):
+    print("the edge into N/2 conducting stage pairs against a hand RC")
+    design = model.Design(stages=12, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
+                          driver_nfet_w_um=200.0, driver_pfet_w_um=76.0, wiring=False)
+    result = pump.evaluate(design, model.Load(), "fs_cold")
+    edge = pump.driver_resistance(design, model.Load(), "fs_cold")[0]
+    _, side, _, _ = model._cap_units(4.0)
+    stage = 4e-12 * pump.devices.mim_ratio("high", side)
+    load = 6 * (0.018 * 4e-12 + stage / 2)
+    expected = 1 - math.exp(-(50e-9 - 1e-9) / (edge * load))
+    print(f"  {result.drive_share:.3f} model, {expected:.3f} by hand, edge {edge:.0f} ohm")
+    assert result.drive_share == pytest.approx(expected, rel=1e-6)
+    assert result.drive_share < model.DRIVE_SHARE_MIN
+    strong = model.replace(design, driver_nfet_w_um=1000.0, driver_pfet_w_um=500.0)
+    assert pump.evaluate(strong, model.Load(), "fs_cold").drive_share > model.DRIVE_SHARE_MIN
+
+
+def test_device_stress_by_hand():
+    print("the voltage across a diode in its off half, and a native body on VSS")
+    nodes, swings = [1.0, 1.4], [0.6, 0.5]
+    lvt = model.Design(stages=2, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0)
+    # Diode 1 blocks 1.4 + 0.25 less 1.0 - 0.3, diode 2 blocks 1.9 less 1.4 - 0.25
+    assert model.device_stress(lvt, 0.6, 1.9, nodes, swings) == pytest.approx(0.95)
+    nvt = model.replace(lvt, device=model.NVT, diode_l=0.6)
+    assert model.device_stress(nvt, 0.6, 1.9, nodes, swings) == pytest.approx(1.9)
+    assert model.device_stress(nvt, 0.6, 1.5, nodes, swings) == pytest.approx(1.65)
+
+
+def test_dense_area_by_hand():
+    print("the dense floorplan takes 1.5 times its MIM arrays")
+    from latvolt.layout.pump_cap import units
+    design = model.Design(stages=2, diode_w=10.0, diode_l=0.5, c_stage_pf=1.0)
+    count, side, columns, rows = units(1.0)
+    assert (count, columns, rows) == (1, 1, 1)
+    out = units(10.0)
+    out_side = out[2] * out[1] + (out[2] - 1) * 1.2
+    out_rows = out[3] * out[1] + (out[3] - 1) * 1.2
+    expected = 1.5 * (2 * side ** 2 + out_side * out_rows)
+    assert model.area_um2(design, floorplan="dense") == pytest.approx(expected)
+    with pytest.raises(model.ModelError, match="floorplan"):
+        model.area_um2(design, floorplan="ring")
+
+
+def test_driver_charge_against_inverter_run(pump):
+    print("one driver stage's charge per period against the ngspice inverter of switched_cap.csv")
+    row = {line["corner"]: line for line in committed("studies/driver_loop/switched_cap.csv")}[
+        "tt_room"]
+    design = model.Design(stages=2, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
+                          driver_nfet_w_um=100.0, driver_pfet_w_um=50.0)
+    load = model.Load()
+    switching, leakage = pump.driver_power(design, load, "tt_room")
+
+    # Both chains, each 4/3 of its last stage, back to one stage's charge per period
+    stage = switching / (2 * model.TAPER / (model.TAPER - 1)) / load.fclk
+    simulated = float(row["q_supply_c"])
+    print(f"  {stage * 1e15:.1f} fC model, {simulated * 1e15:.1f} fC ngspice (own gate and "
+          f"drain, a copy's gate, through-current), leakage {leakage * 1e9:.2f} nW")
+    assert stage == pytest.approx(simulated, rel=0.3)
+
+    # Leakage by hand: each device off half the time, VIN across it
+    off = {(line["device"], float(line["vin_v"])): float(line["off_a_per_um"])
+           for line in committed("tables/driver_charge.csv") if line["corner"] == "tt_room"}
+    expected = 2 * 4 / 3 * 0.6 * (off[(model.LVT, 0.6)] * 100 + off[(model.PFET, 0.6)] * 50) / 2
+    assert leakage == pytest.approx(expected, rel=1e-6)

@@ -150,12 +150,13 @@ def snapshot(folder):
 
 
 def test_generator_writes_canned_run(canned_run, tmp_path):
-    print("the canned run parses into nine tables that the reader accepts")
+    print("the canned run parses into every table, and the reader accepts them")
     out = tmp_path / "tables"
     tablegen.generate(canned_run, out, CORNERS, SMALL)
     loaded = tables.load(out, CORNERS)
     assert len(loaded["lvt_forward"]["corner"]) == 15 * 5
     assert len(loaded["driver_ron"]["corner"]) == 15 * 2 * 2
+    assert len(loaded["driver_charge"]["corner"]) == 15 * 2 * 2
     assert sorted(path.name for path in tmp_path.iterdir()) == ["run", "tables"]
 
 
@@ -192,6 +193,37 @@ def cut_delay(run):
     path.write_text(text[:start] + "inverter_delay 0.6 1.2E-09\n" + text[end:])
 
 
+def charge_line(run, corner, start):
+    """Return the charge log of a corner and the index of the line that starts so."""
+    path = run / corner / "charge.out"
+    lines = path.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(start))
+    return path, lines, index
+
+
+def garble_charge(run):
+    path, lines, index = charge_line(run, "ff_hot", "driver_charge pfet_01v8_lvt gate")
+    fields = lines[index].split()
+    fields[5] = fields[5] + ".5"
+    lines[index] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_charge(run):
+    start = "driver_charge pfet_01v8_lvt drain 1e-08 0.6 "
+    path, lines, index = charge_line(run, "ss_cold", start)
+    path.write_text("\n".join(lines[:index] + lines[index + 1:]) + "\n")
+
+
+def slow_ramp_apart(run):
+    # Double both charges of the slow ramp, as a leak that did not cancel would
+    path, lines, index = charge_line(run, "sf_hot", "driver_charge nfet_01v8_lvt gate 1e-08")
+    fields = lines[index].split()
+    fields[5:] = [f"{2 * float(field):g}" for field in fields[5:]]
+    lines[index] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
 @pytest.mark.parametrize("breakage, message", [
     (cut_line, r"nvt_forward: corner sf_room: nvt_forward\.dat line 4 has 2 values"),
     (put_nan, r"lvt_reverse: corner ss_cold: lvt_reverse\.dat line 3: out_lr_l500 is nan"),
@@ -200,6 +232,13 @@ def cut_delay(run):
     (log_error, "corner tt_cold: ngspice error in the static deck: Error: no convergence"),
     (cut_delay, r"inverter_delay: corner tt_hot, vin 0\.6: inverter\.out line \d+ does not"),
     (lambda run: shutil.rmtree(run / "mim_high"), "mim: cap_corner high has no ngspice"),
+    (garble_charge, r"driver_charge: corner ff_hot: charge\.out line \d+ does not hold"),
+    (drop_charge, r"driver_charge: corner ss_cold, pfet_01v8_lvt drain, vin 0\.6: no charge "
+                  r"for the 10 ns ramp"),
+    (slow_ramp_apart, r"driver_charge: corner sf_hot, nfet_01v8_lvt gate, vin 0\.55: ramps "
+                      r"of 2 ns and 10 ns give .* more than 1% apart"),
+    (lambda run: (run / "tt_hot" / "driver_off.dat").unlink(),
+     r"driver_charge: corner tt_hot: no ngspice output driver_off\.dat"),
 ])
 def test_bad_run_leaves_tables_alone(canned_run, tmp_path, breakage, message):
     print(f"expecting: {message}")
@@ -386,3 +425,38 @@ def test_hand_mim(committed):
     mim = committed["mim"]
     close("cap_f_per_um2", value(mim, "cap_f_per_um2", cap_corner="typical"), 2e-15)
     close("edge_um", value(mim, "edge_um", cap_corner="typical"), 0.15)
+
+
+def test_hand_driver_gate_charge(committed):
+    # Kit nfet_01v8_lvt: toxe 4.148 nm and epsrox 3.9, so Cox W L at the drawn length
+    print("nfet gate charge per volt at vin 0.6, tt_room, against Cox W L")
+    oxide = 3.9 * 8.854e-12 / 4.148e-9 * 1e-12
+    close("gate_c_per_um (F/um)",
+          value(committed["driver_charge"], "gate_c_per_um", corner="tt_room",
+                device="nfet_01v8_lvt", vin_v=0.6), oxide * 0.15, tolerance=0.3)
+
+
+def test_pfet_leaks_more_when_fast_and_hot(committed):
+    print("pfet off current at ff_hot against tt_room, at every vin")
+    charge = committed["driver_charge"]
+    supplies = sorted(set(charge["vin_v"]))
+    assert len(supplies) == 7
+    for supply in supplies:
+        hot, room = (value(charge, "off_a_per_um", corner=corner, device="pfet_01v8_lvt",
+                           vin_v=supply) for corner in ("ff_hot", "tt_room"))
+        print(f"  vin {supply:g}: ff_hot {hot:.4g} A/um, tt_room {room:.4g} A/um")
+        assert hot > 10 * room
+
+
+def test_garbled_driver_charge_row_refused(tmp_path):
+    print("a driver_charge row with a garbled or negative figure is refused")
+    lines = (ROOT / "tables" / "driver_charge.csv").read_text().splitlines()
+    for column, field, message in ((5, "9.7e-16e", r"line 9: gate_c_per_um value '9\.7e-16e' "
+                                                    r"is not a number"),
+                                   (7, "-1e-12", r"off_a_per_um -1e-12 is not positive")):
+        fields = lines[8].split(",")
+        fields[column] = field
+        path = tmp_path / "driver_charge.csv"
+        path.write_text("\n".join(lines[:8] + [",".join(fields)] + lines[9:]) + "\n")
+        with pytest.raises(TableError, match=message):
+            tables.read(path, "driver_charge", CORNERS)

@@ -1,0 +1,266 @@
+# Least-area sizing
+
+import csv
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from latvolt import model, sizing, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/specs"
+RELAXED = CASES / "tag_relaxed.toml"
+CORNERS = ["tt_room", "fs_cold"]
+
+
+def quiet(message):
+    print(message)
+
+
+@pytest.fixture(scope="module")
+def relaxed():
+    """The relaxed spec sized at tt_room and fs_cold."""
+    data = spec.load(RELAXED)
+    chosen, found, pairs = sizing.search(data, CORNERS, log=quiet)
+    return data, chosen, found, pairs
+
+
+def write_case(folder, chip, text, table):
+    folder.mkdir(parents=True, exist_ok=True)
+    limits = folder / f"{chip}.limits.toml"
+    limits.write_text(table)
+    path = folder / f"{chip}.toml"
+    path.write_text(text.replace(f'chip = "tag_relaxed"', f'chip = "{chip}"')
+                    .replace('limits = "tests/cases/specs/pump_relaxed.limits.toml"',
+                             f'limits = "{limits}"'))
+    return path
+
+
+def pinned(folder, vout_limit=None):
+    """The relaxed spec with every range pinned to one design, and a VOUT limit."""
+    text = RELAXED.read_text()
+    for old, new in (('w = ["10 um", "60 um"]', 'w = ["30 um", "30 um"]'),
+                     ("stages = [12, 13]", "stages = [12, 12]"),
+                     ('c_stage = ["1 pF", "6 pF"]', 'c_stage = ["3 pF", "3 pF"]'),
+                     ('driver_nfet_w = ["10 um", "1500 um"]',
+                      'driver_nfet_w = ["600 um", "600 um"]'),
+                     ('driver_pfet_w = ["10 um", "1000 um"]',
+                      'driver_pfet_w = ["300 um", "300 um"]')):
+        assert old in text
+        text = text.replace(old, new)
+    table = (CASES / "pump_relaxed.limits.toml").read_text()
+    if vout_limit is not None:
+        value = f"{vout_limit:.6f}"
+        text = text.replace('vout = {min = "1.6 V"}', f'vout = {{min = "{value} V"}}')
+        text = text.replace('vout_mc = {min = "1.6 V"}', f'vout_mc = {{min = "{value} V"}}')
+        table = table.replace("min = 1.6\n", f"min = {value}\n")
+    return write_case(folder, "tag_pinned", text, table)
+
+
+def test_relaxed_spec_meets_every_row(relaxed):
+    print("the pick meets every row's target at every pair, the start-up included")
+    data, chosen, _, pairs = relaxed
+    targets = sizing.row_targets(data)
+    assert chosen.feasible
+    for pair in pairs:
+        figures = chosen.figures[pair]
+        print(f"  {pair}: {figures['vout_v']:.3f} V, {figures['efficiency_pct']:.2f} %, "
+              f"{figures['ripple_mv']:.1f} mV, t90 {figures['t90_us']:.1f} us, "
+              f"drive {figures['drive_share']:.2f}")
+        assert figures["vout_v"] >= targets["vout"][1] * (1 - sizing.TOLERANCE)
+        assert figures["efficiency_pct"] >= targets["efficiency"][1] * (1 - sizing.TOLERANCE)
+        assert figures["ripple_mv"] <= targets["ripple"][1] * (1 + sizing.TOLERANCE)
+        assert figures["t90_us"] <= targets["startup"][1] * (1 + sizing.TOLERANCE)
+        assert figures["drive_share"] >= model.DRIVE_SHARE_MIN * (1 - sizing.TOLERANCE)
+    assert chosen.area_um2 <= targets["area"][1] * (1 + sizing.TOLERANCE)
+
+
+def test_pick_against_model_again(relaxed):
+    print("the pick's recorded figures against a fresh evaluation of the model")
+    data, chosen, _, pairs = relaxed
+    pump = model.load_model(limits=data.limits_path)
+    values = chosen.variables
+    design = model.Design(stages=chosen.stages, diode_w=values["diode_w_um"],
+                          diode_l=chosen.length, c_stage_pf=values["c_stage_pf"],
+                          driver_nfet_w_um=values["driver_nfet_w_um"],
+                          driver_pfet_w_um=values["driver_pfet_w_um"])
+    result = pump.evaluate(design, model.Load(current_a=2e-6), "fs_cold", "low")
+    assert result.vout_v == pytest.approx(chosen.figures["fs_cold/low"]["vout_v"], rel=1e-9)
+
+
+def test_corners_in_both_orders(relaxed):
+    print("corners given the other way round give the same pick")
+    data, chosen, _, _ = relaxed
+    again, _, _ = sizing.search(data, list(reversed(CORNERS)), log=quiet)
+    assert (again.device, again.length, again.stages) == (chosen.device, chosen.length,
+                                                         chosen.stages)
+    for name, value in chosen.variables.items():
+        assert again.variables[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_driver_leaves_its_lower_bound(relaxed):
+    print("R7: the drivers grow off their lower bound when the swing binds at fs_cold")
+    data, chosen, _, _ = relaxed
+    nfet, pfet = chosen.variables["driver_nfet_w_um"], chosen.variables["driver_pfet_w_um"]
+    print(f"  drivers {nfet:.0f} um nfet, {pfet:.0f} um pfet, lower bound "
+          f"{data.driver_nfet_w_um[0]:g} um")
+    assert nfet > 10 * data.driver_nfet_w_um[0]
+    assert pfet > 2 * data.driver_pfet_w_um[0]
+
+
+def test_drivers_held_at_lower_bound_refused(tmp_path):
+    print("R7: with the drivers held at 10 um, no size meets the rows at fs_cold")
+    text = RELAXED.read_text().replace('driver_nfet_w = ["10 um", "1500 um"]',
+                                       'driver_nfet_w = ["10 um", "10 um"]')
+    text = text.replace('driver_pfet_w = ["10 um", "1000 um"]', 'driver_pfet_w = ["10 um", "10 um"]')
+    path = write_case(tmp_path, "tag_weak", text,
+                      (CASES / "pump_relaxed.limits.toml").read_text())
+    with pytest.raises(sizing.SizingError, match="no size meets every row.*fs_cold"):
+        sizing.search(spec.load(path), CORNERS, log=quiet)
+
+
+@pytest.fixture(scope="module")
+def pinned_vout():
+    """Least VOUT over the pairs of the one design the pinned spec allows."""
+    pump = model.load_model()
+    design = model.Design(stages=12, diode_w=30.0, diode_l=0.5, c_stage_pf=3.0,
+                          driver_nfet_w_um=600.0, driver_pfet_w_um=300.0)
+    return min(pump.evaluate(design, model.Load(current_a=2e-6), corner, cap).vout_v
+               for corner in CORNERS for cap in sizing.CAP_CORNERS)
+
+
+@pytest.mark.parametrize("share, met", [(1.005, False), (0.995, True)])
+def test_limit_either_side_of_feasible(tmp_path, pinned_vout, share, met):
+    target = pinned_vout * share
+    print(f"VOUT target {target:.4f} V against a best of {pinned_vout:.4f} V: "
+          f"{'accepted' if met else 'refused'}")
+    data = spec.load(pinned(tmp_path, target / 1.1))
+    out = tmp_path / "design"
+    if met:
+        chosen, _, _ = sizing.search(data, CORNERS, log=quiet, startup=False)
+        assert chosen.feasible
+    else:
+        with pytest.raises(sizing.SizingError, match="misses vout at fs_cold/low"):
+            sizing.search(data, CORNERS, log=quiet, startup=False)
+        argv = [str(data.path), "--out", str(out), "--corner", "tt_room",
+                "--corner", "fs_cold"]
+        assert sizing.main(argv) == 2
+        assert not out.exists()
+
+
+def test_native_device_refused_for_its_reverse_current(tmp_path, monkeypatch):
+    print("R6: the native device is never picked where its reverse current fails the chain")
+    text = RELAXED.read_text()
+    for old, new in (('[devices.nfet_01v8_lvt]\nw = ["10 um", "60 um"]\nl = ["0.5 um"]',
+                      '[devices.nfet_03v3_nvt]\nw = ["10 um", "20 um"]\nl = ["0.5 um"]'),
+                     ("stages = [12, 13]", "stages = [8, 8]"),
+                     ('c_stage = ["1 pF", "6 pF"]', 'c_stage = ["0.5 pF", "3 pF"]')):
+        assert old in text
+        text = text.replace(old, new)
+    path = write_case(tmp_path, "tag_native", text,
+                      (CASES / "pump_relaxed.limits.toml").read_text())
+    data = spec.load(path)
+    with pytest.raises(sizing.SizingError, match="no size meets every row") as caught:
+        sizing.search(data, ["tt_room"], log=quiet, startup=False)
+    print(f"  {caught.value}")
+
+    # Without its reverse current the same native chain would be picked
+    monkeypatch.setattr(model.Design, "__init__", _forward_only(model.Design.__init__))
+    blind, _, _ = sizing.search(data, ["tt_room"], log=quiet, startup=False)
+    print(f"  without reverse current: {blind.name}, {blind.area_um2:,.0f} um2, "
+          f"{min(figures['vout_v'] for figures in blind.figures.values()):.3f} V")
+    assert blind.device == model.NVT and blind.feasible
+
+
+def _forward_only(init):
+    def changed(self, *args, **kwargs):
+        init(self, *args, **kwargs)
+        object.__setattr__(self, "reverse_current", False)
+    return changed
+
+
+def test_sizing_file_reads_back(tmp_path, relaxed):
+    print("sizing.toml parses, names the model version and holds every pair")
+    data, chosen, _, pairs = relaxed
+    text = sizing.sizing_text(data, chosen, pairs, None, "latvolt size test", CORNERS)
+    parsed = tomllib.loads(text)
+    assert parsed["sizing"]["model_version"] == model.VERSION
+    assert parsed["design"]["stages"] == chosen.stages
+    assert set(parsed["corner"]) == set(pairs)
+    assert parsed["worst"]["vout"]["corner"] == model.worst(
+        {pair: chosen.figures[pair]["vout_v"] for pair in pairs}, "min")[0]
+
+
+@pytest.mark.parametrize("chip", ["tag_2ua", "tag_1ua"])
+def test_committed_sizing_matches_model(chip):
+    print(f"design/{chip}/sizing.toml against the model as it is now")
+    path = ROOT / "design" / chip / "sizing.toml"
+    parsed = tomllib.loads(path.read_text())
+    assert parsed["sizing"]["model_version"] == model.VERSION
+    assert len(parsed["sizing"]["corners"]) == 15 and len(parsed["corner"]) == 30
+    chosen = parsed["design"]
+    design = model.Design(stages=chosen["stages"], diode_w=chosen["diode_w_um"],
+                          diode_l=chosen["diode_l_um"], c_stage_pf=chosen["c_stage_pf"],
+                          c_out_pf=chosen["c_out_pf"], device=chosen["device"],
+                          driver_nfet_w_um=chosen["driver_nfet_w_um"],
+                          driver_pfet_w_um=chosen["driver_pfet_w_um"])
+    data = spec.load(ROOT / "specs" / f"{chip}.toml")
+    pump = model.load_model(limits=data.limits_path)
+    load = model.Load(vin=data.vin_v, fclk=chosen["fclk_hz"], current_a=data.load_a)
+    for name in ("vout", "efficiency"):
+        pair = parsed["worst"][name]["corner"]
+        corner, cap = pair.split("/")
+        value = getattr(pump.evaluate(design, load, corner, cap), sizing.FIGURES[name])
+        print(f"  {name} at {pair}: {value:.4g} now, {parsed['worst'][name]['value']:.4g} "
+              f"recorded")
+        assert value == pytest.approx(parsed["worst"][name]["value"], rel=1e-4)
+
+
+def test_sweep_comparison():
+    print("the optimiser's figure against the brute-force sweep, within 5 %")
+    path = ROOT / "studies/sizing_sweep/comparison.csv"
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    assert {row["chip"] for row in rows} == {"tag_2ua", "tag_1ua"}
+    for row in rows:
+        gap = float(row["gap_pct"])
+        print(f"  {row['chip']}: {row['figure']} {row['optimiser']} against "
+              f"{row['sweep']} swept, {gap:+.2f} %")
+        assert math.isfinite(gap)
+        assert row["within_5_pct"] in ("yes", "no")
+        assert (gap <= 5.0) == (row["within_5_pct"] == "yes")
+
+
+def test_native_over_voltage_refused():
+    print("M3: a native chain whose gates stand 4 V over their body misses the device rating")
+    pump = model.load_model()
+    design = model.Design(stages=12, diode_w=10.0, diode_l=0.6, c_stage_pf=4.0,
+                          device=model.NVT)
+    result = pump.evaluate(design, model.Load(), "sf_hot")
+    slacks = dict(sizing.result_slacks(result, {}, model.NVT))
+    print(f"  VOUT {result.vout_v:.2f} V, highest device voltage {result.stress_v:.2f} V "
+          f"against {model.DEVICE_RATING_V[model.NVT]} V")
+    assert result.stress_v > 4.0
+    assert slacks["device_rating"] < -0.2
+
+
+def test_screen_takes_the_widest_diode():
+    print("the screen's strong points hold the widest diode, so a wide chain is not dropped")
+    data = spec.load(RELAXED)
+    problem = sizing.Problem(data, model.load_model(), model.LVT, 0.5, 12,
+                             sizing.pairs_of(CORNERS), sizing.row_targets(data))
+    widths = [problem.values(point)["diode_w_um"] for point in problem.screens()]
+    print(f"  screen widths {', '.join(f'{width:.1f}' for width in widths)} um")
+    assert max(widths) == pytest.approx(60.0)
+
+
+def test_unmet_output_is_not_screened(tmp_path, pinned_vout):
+    print("with VOUT named unmet, a chain short of its target is sized for its best VOUT")
+    path = pinned(tmp_path, pinned_vout * 1.2 / 1.1)
+    path.write_text(path.read_text().replace('margin = "10 %"',
+                                             'margin = "10 %"\nunmet = "vout"'))
+    chosen, _, _ = sizing.search(spec.load(path), CORNERS, log=quiet, startup=False)
+    print(f"  best VOUT {chosen.unmet_figure:.4f} V against {pinned_vout:.4f} V")
+    assert chosen.unmet_figure == pytest.approx(pinned_vout, rel=1e-6)

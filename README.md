@@ -2,7 +2,7 @@
 
 Latvolt sizes, draws and signs off a Dickson charge pump for sensor-tag chips that run from an RF or light harvester, together with the 8 x 8 NOR mask ROM read path that sits beside it on the harvested supply. Everything is drawn in SKY130 (sky130A) with open tools.
 
-The project is being built in steps. What exists now is the pump's central cells, each drawn by a generator and checked for DRC, LVS and extraction, and the sizing model with the device tables it reads:
+The project is being built in steps. What exists now is the pump's central cells, each drawn by a generator and checked for DRC, LVS and extraction, the sizing model with the device tables it reads, the chip spec files and the least-area optimiser:
 
 | cell | what it is |
 |---|---|
@@ -10,18 +10,18 @@ The project is being built in steps. What exists now is the pump's central cells
 | `pump_cap` | array of `cap_mim_m3_1` units for a requested capacitance, top plate `TOP` on met4 and bottom plate `BOT` on met3 |
 | `dickson_ref` | the worked case: eight stages of 1 pF and a 10 pF output capacitor, ports `VIN`, `VOUT`, `PHI1`, `PHI2` and `VSS` (the clock drivers come later) |
 
-The optimiser, the drivers, the benches, the pump cells of the two chips (`dickson_tag_2ua`, `dickson_tag_1ua`) and the ROM are not built yet. Every row, cell and fault that waits for them is listed in `signoff/pending`.
+The drivers, the benches, the pump cells of the two chips (`dickson_tag_2ua`, `dickson_tag_1ua`) and the ROM are not built yet. Every row, cell and fault that waits for them is listed in `signoff/pending`.
 
 ## Getting started
 
 You need a machine with the sky130A kit under `$PDK_ROOT` and Magic, Netgen, ngspice, KLayout and `signoff` on the PATH. Two commands do all the set-up:
 
 ```
-make         # builds the cells into build/gds and lists them
+make         # sizes the default chip (tag_2ua) into design/, builds the cells into build/gds
 make test    # unit tests, short ngspice checks of the tables and the model, and the guard-ring check
 ```
 
-Both create a Python virtual environment in `build/venv` with the packages the project imports (klayout, numpy, pytest) on first use.
+Both create a Python virtual environment in `build/venv` with the packages the project imports (klayout, numpy, scipy, pytest) on first use. The sizing in `make` evaluates the model some hundred thousand times and takes about an hour with four processes (`make JOBS=8` uses more, `make CHIP=tag_1ua` sizes the other chip).
 
 ## Sign-off
 
@@ -65,7 +65,8 @@ The devices come from the kit's Magic device generators (`latvolt/layout/devices
 | `lvt_reverse.csv`, `nvt_reverse.csv` | reverse current per um at Vgs = 0 against reverse voltage, 0 to 1.6 V |
 | `diode_cap.csv` | small-signal capacitance of one pumped node per um of diode width |
 | `pwell_junction.csv` | p-well to deep n-well junction capacitance per um2 and per um against reverse bias |
-| `driver_ron.csv` | on-resistance times width of the lvt nfet (5/0.15 um) and pfet (4/0.35 um) at VIN from 0.40 to 0.70 V |
+| `driver_ron.csv` | on-resistance times width of the lvt nfet (5/0.15 um) and pfet (4/0.35 um) at VIN from 0.40 to 0.70 V, over the swing and at 10 mV |
+| `driver_charge.csv` | gate and drain charge per volt and off current, per um of the same two driver devices at the same supplies |
 | `inverter_delay.csv` | delays and edges of an lvt inverter driving its twin at VIN from 0.40 to 0.70 V |
 | `mim.csv` | MIM capacitance per um2 and edge growth at the capacitance low, typical and high corners |
 
@@ -85,6 +86,28 @@ print(result.vout_v, result.ripple_mv, result.efficiency_pct)
 
 A driver is given either by the widths of its final stage (`driver_nfet_w_um`, `driver_pfet_w_um`), which take each corner's on-resistance from the tables, or by a stand-in resistance (`driver_ohm`). The worst corner of a row comes from `model.worst()` over `model.corner_results()`, which evaluates every corner at the typical and the low capacitance corner. How each term is taken, and how the model compares with ngspice on the acceptance grid, is in `doc/model_accuracy.md`. `make model-grid` runs that grid again and `make reference-case` the extracted worked case of `doc/reference_case.md`. Each takes some minutes. `studies/model_grid/wide.py` runs the checks off the grid.
 
+## Chip spec files and sizing
+
+A chip is described by its spec file, `specs/<chip>.toml`, and sized with
+
+```
+build/venv/bin/latvolt size specs/tag_2ua.toml --jobs 4
+```
+
+which writes `design/tag_2ua/sizing.toml`: the pick, the model's figures at every corner and capacitance corner, the worst corner of each row and the model's version. A spec file holds:
+
+| key | meaning |
+|---|---|
+| `chip`, `limits` | the chip's name (the file's name) and its locked table in `signoff/` |
+| `margin` | share that every modelled figure keeps from its limit, for example `"10 %"` |
+| `unmet` | optional: a binding row that no size meets, whose worst-corner figure the search then makes as good as it can (see `doc/sizing.md`) |
+| `operating` | `vin`, `fclk` (a value, or a `[low, high]` range where the clock is free), `load`, `c_out` |
+| `limit` | every row of the locked table, each as `{min = "1.6 V"}` or `{max = "40 mV"}`, stretch rows with `stretch = true` |
+| `devices.<device>` | an allowed diode device with its width range `w` and its tabulated lengths `l` |
+| `search` | ranges of `stages`, `c_stage`, `driver_nfet_w` and `driver_pfet_w` |
+
+Every quantity carries its unit, as in `"0.6 V"` or `"60000 um2"`. A missing or unknown key, a wrong unit or type, a quantity that is zero or negative, a limit that differs from the locked table, or a VIN, load or clock that differs from the locked corners stops the reader with a message that names the key and the file, and nothing is written. A spec that no size meets is refused with the row and corner that bind, and nothing is written. How the search works, and the two chips' predicted figures, are in `doc/sizing.md`. `make sizing-sweep` runs the brute-force check of the optimiser.
+
 ## Checks of the project's own
 
 `rules/dnw_guard.py` checks every deep n-well in a GDS: a closed n-well ring, a continuous N+ tap on it with contacts up to met1 on every side, a labelled net on that met1 (`--tie VOUT` names it), a P+ tie in the enclosed p-well, and a closed P+ substrate ring outside. It prints a line for each deep n-well and for each missing part, and exits non-zero on any missing part or an unreadable file:
@@ -100,11 +123,12 @@ The faults of `signoff/pump_2ua.toml` plant deliberate bugs from `tests/faults/`
 | document | contents |
 |---|---|
 | `doc/budget.md` | measured simulation cost, the first figure for the CI budget (`make budget` repeats it) |
-| `doc/model_accuracy.md` | the sizing model's terms and its figures against ngspice on the acceptance grid |
+| `doc/model_accuracy.md` | the sizing model's terms and its figures against ngspice on the acceptance grid and with real inverters |
+| `doc/sizing.md` | the spec files, the optimiser, and the two chips' picks with their worst corners |
 | `doc/reference_case.md` | the extracted worked case with ideal phases, beside the model |
 | `doc/design_review.rst` | the design review findings and the test or run that covers each |
 | `doc/pump.rst`, `doc/rom8x8.rst` | descriptions of the pump and the ROM read path |
 
 ## Packages
 
-The plan names no package that is not served. The Python packages come from PyPI (klayout, numpy, pytest), and the EDA tools are those of the machine image.
+The plan names no package that is not served. The Python packages come from PyPI (klayout, numpy, scipy, pytest), and the EDA tools are those of the machine image.

@@ -13,14 +13,14 @@ with the terms taken as follows.
 | term | how the model takes it |
 |---|---|
 | d | share of the period in which a diode conducts, (T/2 - edge - overlap)/T |
-| Vd | drop left at the end of the conduction window. Each diode empties a loop of capacitors (the two stage capacitors it joins with their stray capacitance, VIN counting as infinite) for d·T, and integrating C·du/I over the tabulated forward curve gives the drop at which the charge I/f has passed. The loop also carries N times the driver's resistance, because each phase carries the current of the N/2 stages on it. |
-| a | share of VIN that the phase edge reaches through the driver's resistance in the half period, with N/2 bottom plates and their stray capacitance as its load. A driver given by the widths of its final stage takes each corner's on-resistance from `tables/driver_ron.csv`, and a stand-in resistance is the same at every corner. |
+| Vd | drop left at the end of the conduction window. Each diode empties a loop of capacitors (the two stage capacitors it joins with their stray capacitance, VIN counting as infinite) for d·T, and integrating C·du/I over the tabulated forward curve gives the drop at which the charge I/f has passed. The loop also carries N/2 times the resistance of one pull-up and one pull-down, because each phase carries the current of the N/2 stages on it. A driver given by its widths sits within a few mV of its rail while the diodes conduct, so the loop takes the tabulated resistance at 10 mV (`ron_lin_ohm_um`). |
+| a | share of VIN that the phase edge reaches through the driver's resistance in the half period, with N/2 bottom plates and their stray capacitance as its load. A driver given by the widths of its final stage takes each corner's mean resistance over the swing (`ron_eff_ohm_um` in `tables/driver_ron.csv`), and a stand-in resistance is the same at every corner. |
 | Cp | tabulated node capacitance of the diodes, the p-well to deep n-well junction at its bias, and for a drawn cell the extracted wiring. An lvt diode's capacitance lies between two nodes that swing against each other, so in the swing it counts twice at inner nodes and 1.5 times at the two end nodes. |
 | Ir | reverse charge per period at Vgs = 0, limited to what the loop holds at the reverse voltage |
 
 Under 0.1 V the load fades as the benches' load does, so a stalled chain is solved with the load as a resistor. Where the reverse charge of any diode exceeds 1 % of the load charge, and always for `nfet_03v3_nvt`, the equation is not used. VOUT then comes from the cycle model, which steps every node half period by half period with each diode passing charge forwards or backwards through the same loop integral, run until the output moves less than 0.1 mV in 200 periods, with the stray capacitance at the node voltages that the equation or a first run gives. The cycle model from all nodes at 0 V also gives the start-up.
 
-Ripple is I·(T - d·T)/Cout plus the swing of the last node coupled to the output through the output diode, taken as half the tabulated node capacitance. Efficiency is I·VOUT over VIN·(I + the forward current of every stage) plus f·VIN²·(N·Cb + N·C·Cp/(C+Cp) + Cdrv).
+Ripple is I·(T - d·T)/Cout plus the swing of the last node coupled to the output through the output diode, taken as half the tabulated node capacitance. Efficiency is I·VOUT over VIN·(I + the forward current of every stage) plus f·VIN²·(N·Cb + N·C·Cp/(C+Cp)) plus the drivers' own power. Each driver is a chain of inverters tapered by 4 up to the final stage, so it switches 4/3 of the final stage's gate and drain charge each period, and half of the time each of its devices leaks with Vgs = 0 and VIN across it. Both come per corner from `tables/driver_charge.csv`.
 
 Vd is the one term that departs from the plan, which reads it at the mean current I/d. A diode passes most of its charge early in its window and falls to a lower drop by the end, and the drop at the end sets the stage's gain. Both readings are given below, as is the statement of work's (N+1)·VIN - N·Vd - N·I/(f·C), taken with Vd at I/d and C without Cp.
 
@@ -109,8 +109,27 @@ The model's design review (`doc/design_review.rst`, section "Review of the sizin
 
 Before the stray capacitance was counted twice in the swing, the first two cases read 10.5 and 30 % high, and the second passed the 1.6 V row in the model while failing it in ngspice. With ideal phases and no resistance the model's efficiency is less than half of ngspice's, for the reason given above. Through a resistance it is within 8 %. The test `test_model_against_committed_runs` holds every tt point of both files within 15 % without running ngspice again.
 
+## Real inverters on the phases
+
+`studies/driver_loop/` drives the twelve-stage grid chain (30/0.5 um, 4 pF, 2 uA) with one lvt inverter per phase, whose input is an ideal 0.6 V pulse with 1 ns edges, at tt 27 C, fs, ss and sf -20 C and ff 85 C. Three inverter sizes were run, 15 runs in all (`build/venv/bin/python studies/driver_loop/run.py`, then `report.py`, which writes `comparison.csv`).
+
+| inverter (nfet/pfet, um) | tt 27 C | fs -20 C | ss -20 C | sf -20 C | ff 85 C |
+|---|---|---|---|---|---|
+| 200/76, ngspice | 2.435 V | 0.093 V | 0.461 V | 0.087 V | 3.285 V |
+| 200/76, model | 2.373 V | 1.133 V | 1.152 V | 1.682 V | 3.201 V |
+| 600/300, ngspice | 2.579 V | 1.580 V | 1.711 V | 2.317 V | 3.363 V |
+| 600/300, model | 2.507 V | 1.606 V | 1.695 V | 2.358 V | 3.277 V |
+| 1000/500, ngspice | 2.608 V | 1.683 V | 1.844 V | 2.480 V | 3.374 V |
+| 1000/500, model | 2.528 V | 1.673 V | 1.776 V | 2.443 V | 3.289 V |
+
+Where the phases reach their rails, the model is within -3.7 to +1.7 % of ngspice. With the loop taken at the mean switching resistance, as the model took it before, it read 3 to 48 % low. In the waveforms the driving device ends each window 1 to 5 mV from its rail, and its resistance measured over the window is within 4 to 18 % of the tabulated value at 10 mV.
+
+The 200/76 um inverter can't pump at the cold corners, and starting those runs from the model's node voltages falls back to the same state, so it is not a start-up that a high state would outlast. Its phases stop 34 to 183 mV short of a rail, and the driver spends the window near saturation. The steady-state equation does not show this, so the model reports a drive share: the share of VIN that the edge reaches in the half period with every diode on its phase conducting, which puts the N/2 stage capacitor pairs in series on the edge besides the bottom plates. It takes that load at the high capacitance corner, where it is largest. It reads 0.32 to 0.41 for the three stalled runs and 0.69 or more for every run that pumps. The optimiser holds it at 0.7 or more at every corner, which also refuses the 600/300 um inverter at fs -20 C (0.689), whose run pumped at typical capacitance. No run lies between 0.41 and 0.69, and that gap is listed as `latvolt:model:drive_share`.
+
+The model's efficiency charges a tapered driver chain, whose gate charge the ideal input pulses of these runs give back. The runs therefore do not test the drivers' part of it, which waits for the drivers' own bench.
+
 ## What is still open
 
-The plan's acceptance is with real drivers, and the grid here drives the chain through a resistor. The review's one run with real drivers, a single lvt inverter per phase (200/0.15 um nfet and 76/0.35 um pfet) on N = 12, 30/0.5 um and 4 pF at tt and 27 C, gave 2.425 V in ngspice. The model with that driver given by its widths reads 1.978 V, 18 % low, because the tabulated switching resistance overstates the loop resistance at the end of each window. At fs, ss and sf, -20 C both ngspice (0.076 V at fs) and the model (0.06 to 0.09 V) show the chain stalled. The grid is run again with the drivers when they exist, and until then `latvolt:model:grid` stays in `signoff/pending` with this miss. No tt point misses by more than 15 % on the resistor grid, so no point is listed on its own.
+The plan's acceptance is with real drivers on the grid of three stage counts and three loads. Only the twelve-stage chain at 2 uA has run with real inverters (above), and `latvolt:model:grid` stays in `signoff/pending` until the grid runs with the pump's own drivers. No tt point misses by more than 15 % on the resistor grid, so no point is listed on its own.
 
 The native `nfet_03v3_nvt` chain is the weak spot of the cycle model. Eight stages of 3 pF at 10/0.5 um and 2 uA give 0.83 V in ngspice and 1.21 V in the model, 45 % high. Both are under the 1.6 V row, so the model still keeps the optimiser off the native device there, and without its reverse current the model would read over 4 V. The test `test_native_chain_agrees_with_simulation` holds the 35 % bound that the model misses, and the miss is listed as `latvolt:model:native_chain`.

@@ -1,0 +1,72 @@
+# Sizing
+
+`latvolt size` picks a chip's pump from its spec file: the diode device and length, the stage count N, the diode width, the stage capacitance and the final widths of the two phase drivers. It takes the least modelled area that meets every binding row at every corner of the locked table, at the typical and the low capacitance corner, with the spec file's margin taken off each limit. The clock is a variable too where the spec file gives it as a range. The result goes to `design/<chip>/sizing.toml`, which is the only input of the generators that follow.
+
+```
+build/venv/bin/latvolt size specs/tag_2ua.toml --jobs 4
+```
+
+## The search
+
+The device, the length and N are discrete, so the search loops over every combination that the spec file allows (170 for the two chips: seven lvt lengths and three native lengths, N from 4 to 20). For each, `scipy.optimize.minimize` with SLSQP moves the logarithms of the diode width, the stage capacitance and the two driver widths inside their ranges. The constraints are the slack of each row against its target at a set of corner pairs (corner and capacitance corner). The set starts with the worst pair of each row at the starting point and grows by the worst pair of each row at the result, in up to four rounds, until no pair outside the set is worse. Besides the rows, every pair must keep each diode within its voltage rating (1.8 V for `nfet_01v8_lvt`, 3.3 V for `nfet_03v3_nvt`, body included) and a drive share of 0.7 or more (`doc/model_accuracy.md`).
+
+Three fixed starts are tried: the middle of the box, its strong corner (largest stage capacitance and drivers, the diode width two thirds of the way up), and strong drivers with small stages, because the area jumps where a stage capacitor takes another row of units. No start is random. A count bounds every loop: 60 SLSQP iterations, four rounds, and at most 120 candidates checked at the end.
+
+Before SLSQP runs, strong points are evaluated at every pair, the cold slow-nfet and hot pairs first: the largest stages and drivers with the diode at its widest and at two thirds of its range (and a free clock at the middle and the top of its range). A candidate whose output misses its target at every one of them is dropped with the pair, since a smaller chain reaches less. Where VOUT is the unmet row, no candidate is dropped this way.
+
+The search evaluates the model's equation without its cycle model, which takes tens of seconds for a leaky chain. The candidates that meet every row on the equation are then ranked, and the best are evaluated again with the full model and its start-up at every pair, as many at once as the search runs processes. The best-ranked candidate that still meets every row is the pick. A native chain whose reverse current the equation understates is caught there: on the test spec of `tests/test_sizing.py` an eight-stage native chain met every row on the equation but read an efficiency 72.5 % under its target with the cycle model, and the spec was refused.
+
+A spec that no candidate meets is refused with the closest candidate, the row and the pair that bind, and the shortfall, and nothing is written.
+
+## Spec files
+
+`specs/tag_2ua.toml` and `specs/tag_1ua.toml` hold the operating point of the locked tables (VIN 0.6 V, 10 MHz, 2 or 1 uA, 10 pF), every row of the locked table in its own unit, a margin of 10 %, both diode devices at every tabulated length, and N from 4 to 20, stage capacitors from 0.5 to 10 pF and final driver widths from 10 to 2000 um. The margin is taken off every modelled limit: VOUT must reach 1.76 V, ripple stay under 36 mV, t90 under 90 us and the area under 54,000 um2. The mismatch rows are held by their corner rows at tt_room, because the model has no mismatch. The stretch rows are not modelled.
+
+## The model under the search
+
+The optimiser uses the model of `doc/model_accuracy.md` at version 2, which differs from version 1 as follows. Each is covered by a test in `tests/test_model.py`.
+
+| change | reason |
+|---|---|
+| the loop resistance is the drivers' resistance at 10 mV | with real inverters the model is within 3.7 % of ngspice where the phases reach their rails, against 3 to 48 % low before (`studies/driver_loop/comparison.csv`) |
+| a drive share of 0.7 or more, its load at the high capacitance corner | inverters that can't swing N/2 conducting stage pairs stall the chain at the cold corners, which the equation does not show |
+| the drivers' switching and leakage power per corner from `tables/driver_charge.csv`, with a taper of 4 | efficiency must count every driver stage; the lvt pfet leaks 34 to 225 nA per um at the fs and ff hot corners |
+| the device voltage rating | a native chain can put 4 V between its gate and body (model review M3) |
+| the dense floorplan's area, 1.5 times the MIM arrays | the plan's floorplan places the diodes and drivers under the arrays at about 0.8 um2 per fF; the single-row factor of dickson_ref would charge 2.1 times every cell |
+
+## The two chips
+
+Both chips were sized by `latvolt size specs/<chip>.toml --jobs 4`, the command written at the top of each `sizing.toml`. Each search took about an hour and a half on four processes of this machine. Both pick the lvt diode at L 0.5 um.
+
+| design | tag_2ua | tag_1ua |
+|---|---|---|
+| stages | 20 | 18 |
+| diode W/L | 21.77/0.5 um | 13.69/0.5 um |
+| stage capacitor | 2.676 pF | 1.513 pF |
+| output capacitor | 10 pF | 10 pF |
+| final driver stage, nfet/pfet | 693.2/258.1 um | 356.5/132.7 um |
+| modelled area | 48,407 um2 | 28,001 um2 |
+
+The model's figures at the worst corner of each row, at the capacitance corner given after the slash:
+
+| row | limit | target | tag_2ua | tag_1ua |
+|---|---|---|---|---|
+| vout | 1.6 V min | 1.76 V | 1.769 V at fs_cold/low | 1.760 V at fs_cold/low |
+| efficiency | 12 % min | 13.2 % | 6.62 % at fs_cold/low | 6.20 % at fs_hot/low |
+| startup (t90) | 100 us max | 90 us | 71.4 us at ss_cold/typical | 75.3 us at ss_cold/typical |
+| ripple | 40 mV max | 36 mV | 13.2 mV at fs_hot/low | 6.8 mV at fs_hot/low |
+| area | 60,000 um2 max | 54,000 um2 | 48,407 um2 | 28,001 um2 |
+
+The drive share sits at its floor of 0.7 at fs_cold/low on both chips, so the drivers are as small as the cold edge allows. The highest VOUT is 4.82 V (tag_2ua) and 4.54 V (tag_1ua) at sf_hot with typical capacitance, far above what the 1.8 V devices of a load tolerate, and the datasheet must say so. No diode sees more than 0.81 V across it. At fs_hot the drivers' pfets leak 46.5 uW (tag_2ua) and 23.9 uW (tag_1ua), more than they switch. The tag_2ua pick sits at the top of the spec's stage range.
+
+## Efficiency out of reach
+
+EFFICIENCY
+
+## Check against a brute-force sweep
+
+SWEEP
+
+## Limits of the search
+
+LIMITS
