@@ -218,19 +218,25 @@ def test_committed_sizing_matches_model(chip):
         assert value == pytest.approx(parsed["worst"][name]["value"], rel=1e-4)
 
 
-def test_sweep_comparison():
-    print("the optimiser's figure against the brute-force sweep, within 5 %")
+@pytest.mark.parametrize("chip", [
+    pytest.param("tag_2ua", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss latvolt:sizing:sweep_tag_2ua: a swept native chain "
+        "reads 7.29 % against the optimiser's 6.62 %")),
+    "tag_1ua"])
+def test_sweep_comparison(chip):
+    print(f"{chip}: the optimiser's figure within 5 % of the brute-force sweep's best")
     path = ROOT / "studies/sizing_sweep/comparison.csv"
     with open(path, newline="") as handle:
-        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
-    assert {row["chip"] for row in rows} == {"tag_2ua", "tag_1ua"}
-    for row in rows:
-        gap = float(row["gap_pct"])
-        print(f"  {row['chip']}: {row['figure']} {row['optimiser']} against "
-              f"{row['sweep']} swept, {gap:+.2f} %")
-        assert math.isfinite(gap)
-        assert row["within_5_pct"] in ("yes", "no")
-        assert (gap <= 5.0) == (row["within_5_pct"] == "yes")
+        rows = {row["chip"]: row for row in
+                csv.DictReader(line for line in handle if not line.startswith("#"))}
+    row = rows[chip]
+    gap = float(row["gap_pct"])
+    print(f"  {row['figure']} {row['optimiser']} against {row['sweep']} swept, {gap:+.2f} %")
+    parsed = tomllib.loads((ROOT / "design" / chip / "sizing.toml").read_text())
+    unmet = parsed["sizing"].get("unmet", [])
+    ours = parsed["worst"][unmet[0]]["value"] if unmet else parsed["design"]["area_um2"]
+    assert float(row["optimiser"]) == pytest.approx(ours, rel=1e-5)
+    assert math.isfinite(gap) and gap <= 5.0
 
 
 def test_native_over_voltage_refused():

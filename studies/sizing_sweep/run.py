@@ -195,7 +195,13 @@ def main():
                       f"W {row['diode_w_um']:g} um, C {row['c_stage_pf']:g} pF, drivers "
                       f"{row['driver_nfet_w_um']:g}/{row['driver_pfet_w_um']:g} um: "
                       f"{'meets every row' if state == 'yes' else state}", flush=True)
-            best = next((row for row in batch if row["checked"] == "yes"), None)
+            # The best of the first batch with a passing point, on its checked figure
+            passed = [row for row in batch if row["checked"] == "yes"]
+            if spec.unmet is None:
+                best = min(passed, key=lambda row: row["area_um2"], default=None)
+            else:
+                sign = 1 if ROWS[spec.unmet][1] == "max" else -1
+                best = min(passed, key=lambda row: sign * row["unmet_figure"], default=None)
             if best:
                 for row in batch:
                     if row is not best and row["checked"] == "yes":

@@ -21,7 +21,7 @@ make         # sizes the default chip (tag_2ua) into design/, builds the cells i
 make test    # unit tests, short ngspice checks of the tables and the model, and the guard-ring check
 ```
 
-Both create a Python virtual environment in `build/venv` with the packages the project imports (klayout, numpy, scipy, pytest) on first use. The sizing in `make` evaluates the model some hundred thousand times and takes about an hour with four processes (`make JOBS=8` uses more, `make CHIP=tag_1ua` sizes the other chip).
+Both create a Python virtual environment in `build/venv` with the packages the project imports (klayout, numpy, scipy, pytest) on first use. The sizing in `make` evaluates the model some hundred thousand times and takes about an hour and a half with four processes (`make JOBS=8` uses more, `make CHIP=tag_1ua` sizes the other chip).
 
 ## Sign-off
 

@@ -61,12 +61,49 @@ The drive share sits at its floor of 0.7 at fs_cold/low on both chips, so the dr
 
 ## Efficiency out of reach
 
-EFFICIENCY
+No size in the spec's ranges meets the 12 % efficiency row at every corner, so both spec files name it `unmet`. The search then makes the worst-corner efficiency as high as it can while every other row keeps its margin, and `latvolt size` prints an `UNMET` line with the figure. The row stays open in `signoff/pending` (`latvolt:sizing:efficiency`), and no release can be cut while it is there.
+
+The power that the model charges at each chip's worst corner shows why:
+
+| power (uW) | tag_2ua, fs_cold/low | tag_1ua, fs_hot/low |
+|---|---|---|
+| delivered to the load | 3.54 | 3.22 |
+| VIN times the chain's (N + 1)·I | 25.20 | 11.40 |
+| bottom plates | 3.47 | 1.76 |
+| pumped nodes' stray capacitance | 7.87 | 5.28 |
+| drivers switching | 16.30 | 9.58 |
+| drivers leaking | 0.64 | 23.90 |
+| efficiency | 6.62 % | 6.20 % |
+
+The chain alone caps the efficiency at VOUT/((N + 1)·VIN), 14 % for tag_2ua at fs -20 C, and the drivers that swing its phases at that corner take as much again. At the hot corners the lvt pfets of the drivers leak more than they switch. The figures sum to the model's efficiency to the digit, which checks the sum by hand.
+
+The row was attempted as follows. None came near 12 %.
+
+| attempt | run | best worst-corner efficiency |
+|---|---|---|
+| every candidate of the spec's ranges, for the best efficiency with every other row held at a 10 % margin | `latvolt size` of both chips | 6.62 % (tag_2ua), 6.20 % (tag_1ua) |
+| the picks' candidates with a 1 % margin on every other row | `studies/efficiency_reach/run.py` | 6.62 %, 6.30 % |
+| 24 and 28 stages, past the spec's range | `studies/efficiency_reach/run.py` | 6.33 % and 5.35 % (tag_2ua), 6.24 % (tag_1ua, 24 stages) |
+| ngspice, twelve stages with one inverter per phase driven by ideal pulses, whose gate charge the pulses give back | `studies/driver_loop/` | 8.6 to 10.6 % at fs, ss and sf -20 C |
+
+The next steps of the design are outside this sizing: sharing charge between the two phases before each edge, which the plan names, a longer pfet in the drivers against the hot leakage, and a clock below 10 MHz, which the locked table fixes.
 
 ## Check against a brute-force sweep
 
-SWEEP
+`make sizing-sweep` (`studies/sizing_sweep/run.py`, then `report.py`) sweeps each chip's ranges on a coarse grid: every length, every second stage count, six lvt widths (two native ones), nine stage capacitors (three native) and five driver widths each (three native), 86,508 points a chip. It evaluates the model and tests each row in its own code, sharing only the model with the optimiser. Points that meet every row but the unmet one on the equation are ranked, and the best are checked with the cycle model and start-up, four at once. `report.py` writes `studies/sizing_sweep/comparison.csv`.
+
+| chip | optimiser | sweep's best | gap |
+|---|---|---|---|
+| tag_2ua | 6.62 % (lvt, N 20) | 7.29 % (native L 0.6 um, N 6, 20 um, 3 pF, drivers 250/250 um) | 9.2 %, a listed miss |
+| tag_1ua | 6.20 % (lvt, N 18) | 4.42 % (lvt L 0.5 um, N 20, 20 um, 2 pF, drivers 1000/250 um) | -40.5 %, within 5 % |
+
+On tag_2ua the optimiser is more than 5 % under the sweep, because it sizes native chains on the equation, whose optimum then fails the check (`latvolt:sizing:sweep_tag_2ua`, `latvolt:sizing:native_equation`). The native chain the sweep found relies on the cycle model, which read an eight-stage native chain 45 % high against ngspice (`latvolt:model:native_chain`). The test `test_sweep_comparison` holds the 5 % bound and is a strict expected failure on tag_2ua. The sweep's tag_2ua file was written before the sweep took the best checked figure of its batch, so its `yes` row is the first passing point of the batch (7.29 %), and an `also` row reads 7.37 % (native L 0.9 um). Either is more than 5 % over the optimiser. The sweep of tag_2ua with that rule was started and stopped unfinished.
 
 ## Limits of the search
 
-LIMITS
+- SLSQP finds a local optimum of each candidate from three fixed starts. Neighbouring stage counts of one length can read quite different figures (at L 0.5 um on tag_2ua, N 11 to 13 ended over the area target while N 14 met every row at 46,346 um2), which is the mark of a start that did not find the region. The brute-force sweep above is the check of this.
+- The search runs on the model's equation, so native chains are sized on figures far better than the cycle model's and are then refused at the check (`latvolt:sizing:native_equation`).
+- The model has no mismatch, so the `_mc` rows are held only by their tt_room corner rows.
+- The area is the dense floorplan's budget, not a drawn cell (`latvolt:model:area_dense`), and the driver area per um is an estimate.
+- The drive share rule rests on one chain's runs (`latvolt:model:drive_share`), and the drivers' power on one inverter's run (`latvolt:model:driver_power`).
+- The stretch rows (vin_min, leakage) are not modelled and do not enter the search.
