@@ -713,7 +713,7 @@ class Model:
                       efficiency_pct=efficiency, nodes_v=nodes, forward_a=forwards,
                       reverse_a=reverses, drops_v=drops, method=method,
                       stress_v=device_stress(design, load.vin, vout, nodes, swings),
-                      drive_share=self.drive_share(design, load, corner, stage, bottom))
+                      drive_share=self.drive_share(design, load, corner, bottom))
 
     def driver_power(self, design, load, corner):
         """Switching and leakage power of both phase drivers, in W.
@@ -735,7 +735,7 @@ class Model:
         chains = 2 * taper
         return chains * load.fclk * load.vin * charge, chains * load.vin * leakage
 
-    def drive_share(self, design, load, corner, stage, bottom):
+    def drive_share(self, design, load, corner, bottom):
         """Share of VIN that a phase edge reaches with every diode on its phase conducting.
 
         Each conducting diode joins its stage capacitor in series with the next,

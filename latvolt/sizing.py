@@ -55,7 +55,6 @@ class Candidate:
     area_um2: float = math.inf
     variables: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
-    worst: dict = field(default_factory=dict)
     shortfall: tuple = ()
     evaluations: int = 0
     note: str = ""
@@ -266,7 +265,7 @@ def startup_figures(problem, x, pairs):
     return figures
 
 
-def size_candidate(spec, pump, device, length, stages, pairs, unmet=None, log=None):
+def size_candidate(spec, pump, device, length, stages, pairs, unmet=None):
     """Least area (or best unmet figure) of one device, length and stage count.
 
     The search runs on the model's equation, without the cycle model, so a
