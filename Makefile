@@ -11,10 +11,10 @@ CHIP ?= tag_2ua
 JOBS ?= 4
 LATVOLT := $(VENV)/bin/latvolt
 
-.PHONY: all size cells schematics guard test signoff lock budget tables model-grid \
+.PHONY: all size pump pumps cells schematics guard test signoff lock budget tables model-grid \
 	reference-case sizing-sweep clean
 
-all: size cells
+all: size pump cells
 	@echo "Built cells:"
 	@for cell in $(CELLS); do echo "  build/gds/$$cell.gds"; done
 	@echo "Sign them off with: signoff run signoff/pump_2ua.toml"
@@ -22,6 +22,24 @@ all: size cells
 # Least-area sizing of the default chip from its spec file
 size: $(LATVOLT)
 	$(LATVOLT) size specs/$(CHIP).toml --jobs $(JOBS) $(SIZE_OPTIONS)
+
+# Schematic, symbol and LVS netlist of a chip's pump from its sizing. xschem
+# writes the schematic's absolute path into the netlist, so it is made relative.
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+pump: $(VENV)/stamp
+	@test -n "$(PDK_ROOT)" || { echo "make pump: PDK_ROOT is not set"; exit 1; }
+	mkdir -p $(HOME)/.xschem
+	$(PY) -m latvolt.pump design/$(CHIP)/sizing.toml
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o design/$(CHIP) -N dickson_$(CHIP).spice design/$(CHIP)/dickson_$(CHIP).sch
+	sed -i 's|^\*\* sch_path: .*/design/|** sch_path: design/|' design/$(CHIP)/dickson_$(CHIP).spice
+	@grep -q '^\*\*\.subckt dickson_$(CHIP) VIN CLK VOUT VSS' design/$(CHIP)/dickson_$(CHIP).spice \
+	  || { echo "make pump: xschem wrote no netlist of dickson_$(CHIP)"; exit 1; }
+
+# Both chips' pump views
+pumps:
+	$(MAKE) --no-print-directory pump CHIP=tag_2ua
+	$(MAKE) --no-print-directory pump CHIP=tag_1ua
 
 # Python environment with the packages the project imports
 $(VENV)/stamp: pyproject.toml

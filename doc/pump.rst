@@ -3,7 +3,7 @@ Dickson charge pump
 
 The pump raises the harvested input VIN, 0.6 V at the specification point, to the supply VOUT of a sensor tag. It is one cell per chip, ``dickson_tag_2ua`` or ``dickson_tag_1ua``, drawn whole with its clock drivers, its diode chain, its stage capacitors and a 10 pF output capacitor. The chain is the Dickson structure of *Characterisation and evolution of RF energy harvesting structures on Si and SOI substrates, applied to the power management of microwatt systems* (section 3.3.2.2, equation 21), built from diode-connected ``nfet_01v8_lvt`` devices and MIM capacitors in sky130A. The sizing tool picks the stage count N, the diode width and length, the stage capacitance, the driver size and, where the spec file leaves it free, the clock frequency.
 
-The chain's cells exist now: ``pump_diode``, ``pump_cap`` and the eight-stage worked case ``dickson_ref``. The drivers, the benches and the two pump cells are not built yet, and their rows are listed in ``signoff/pending``.
+The chain's cells exist now: ``pump_diode``, ``pump_cap`` and the eight-stage worked case ``dickson_ref``. Each chip's pump also has a schematic with its drivers, written from its sizing (see Schematic below). The layouts of the two pump cells are not drawn yet, the benches are not yet run by signoff, and their rows are listed in ``signoff/pending``.
 
 Ports
 -----
@@ -102,6 +102,21 @@ The drivers are therefore built to this rule, as amended by the design review of
 * The clock's duty range is not given by the specification. The driver bench runs at 50 % and at 40 % duty until it is.
 
 Until the drivers and their bench exist, these rules are listed in ``signoff/pending`` under ``latvolt:case:driver_timing`` and the ``latvolt:case:driver_*`` rows that follow it.
+
+Schematic
+---------
+
+``latvolt.pump`` writes each chip's schematic and symbol in xschem's format from ``design/<chip>/sizing.toml``, and xschem netlists the schematic with the kit's xschemrc. Run it with:
+
+.. code-block:: sh
+
+   make pump CHIP=tag_2ua     # or make pumps for both chips
+
+which writes ``design/<chip>/dickson_<chip>.sch``, ``.sym`` and the LVS netlist ``dickson_<chip>.spice``. All three are generated files and are committed. The schematic places every device on a grid and joins each pin to its net by a label, so it is meant to be read as a netlist rather than as a drawing. ``tests/test_pump.py`` writes the views again and netlists them with xschem, and fails where either differs from the committed files or from the writer's own netlist.
+
+The schematic holds the diode chain, the stage capacitors and the output capacitor as arrays of ``cap_mim_m3_1`` units no larger than 30 um square, and the two driver chains. Each driver chain is a row of inverters of ``nfet_01v8_lvt`` at L = 0.15 um and ``pfet_01v8_lvt`` at L = 0.35 um, fed from VIN, whose final stage has the sizing's widths and whose earlier stages shrink by 3 each until the first stage's nfet is under 6 um. Devices wider than 5 um are drawn as fingers of 5 um or less. PHI1 follows CLK and PHI2 is its complement. One chain takes CLK and the other takes ``clkb``, the output of an inverter four times the size of a chain's first stage. Note that the p-well to deep n-well junctions of the diodes are not in the schematic, since they appear only in the extracted netlist.
+
+The taper of the drawn pre-drivers is 3, while the model charges the drivers' power for a taper of 4. With a taper of 4 and a first-stage ``clkb`` inverter, the tag_2ua chain reached only 0.87 V at ss and -20 C in a 150 us run, because the final stages' input edges were slow and both phases stayed high for about 14 ns in every period. The same chain driven by ideal sources replaying those phase waveforms reached 1.03 V, and by ideal complementary phases 2.88 V. With the ``clkb`` inverter four times larger the chain reached 1.23 V, and with the taper of 3 as well 1.91 V (1.96 V at fs and 2.04 V at sf, both at -20 C). These were exploratory runs of a start-up deck outside the committed benches, and the gap in the model's driver power is listed as ``latvolt:model:driver_taper``.
 
 Benches
 -------

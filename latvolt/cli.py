@@ -2,7 +2,7 @@
 
 import sys
 
-COMMANDS = {"size": "latvolt.sizing"}
+COMMANDS = {"size": "latvolt.sizing", "report": "latvolt.report"}
 
 
 def main(arguments=None):

@@ -1,0 +1,260 @@
+"""Pump netlist, xschem schematic and symbol, written from a sizing."""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .layout.pump_cap import units
+
+PORTS = ("VIN", "CLK", "VOUT", "VSS")
+KIT = "sky130_fd_pr"
+NFET = "nfet_01v8_lvt"
+PFET = "pfet_01v8_lvt"
+MIM = "cap_mim_m3_1"
+
+# Driver devices: lengths, the widest finger, and the first stage's least nfet
+DRIVER_NFET_L = 0.15
+DRIVER_PFET_L = 0.35
+FINGER_MAX = 5.0
+FIRST_NFET_MIN = 2.0
+
+# Taper of the drawn pre-drivers and the size of the clkb inverter against a
+# chain's first stage. The model takes a taper of 4 for the drivers' power, but
+# drawn with 4 the final stages' input edges were too slow at -20 C and the
+# tag_2ua chain settled near 0.9 V at ss; a taper of 3 and a clkb inverter four
+# times the first stage brought it to 1.9 V (doc/pump.md).
+DRAWN_TAPER = 3.0
+FRONT_SCALE = 4.0
+
+# Drawn fields the writer needs from a sizing
+DESIGN_KEYS = ("stages", "device", "diode_w_um", "diode_l_um", "c_stage_pf", "c_out_pf",
+               "driver_nfet_w_um", "driver_pfet_w_um", "driver_taper")
+
+
+class PumpError(Exception):
+    """A sizing that can't be drawn as a pump."""
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    pins: dict
+    w: float = 0.0
+    l: float = 0.0
+    nf: int = 1
+
+    def line(self):
+        nodes = " ".join(self.pins.values())
+        if self.model == MIM:
+            return f"X{self.name} {nodes} {KIT}__{self.model} W={self.w:g} L={self.l:g} MF=1 m=1"
+        return f"X{self.name} {nodes} {KIT}__{self.model} L={self.l:g} W={self.w:g} nf={self.nf}"
+
+
+@dataclass
+class Pump:
+    cell: str
+    source: str
+    design: dict
+    devices: list = field(default_factory=list)
+    stages: dict = field(default_factory=dict)
+
+
+def read_sizing(path):
+    """The design table of a sizing file, every drawn field present and in range."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PumpError(f"{path}: can't read it ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise PumpError(f"{path}: not TOML ({error})") from None
+    sizing, design = data.get("sizing"), data.get("design")
+    if not isinstance(sizing, dict) or not isinstance(design, dict):
+        raise PumpError(f"{path}: needs the tables [sizing] and [design]")
+    if not isinstance(sizing.get("chip"), str) or not sizing["chip"].isidentifier():
+        raise PumpError(f"{path}: sizing.chip must be a name of letters, digits and _")
+    for key in DESIGN_KEYS:
+        if key not in design:
+            raise PumpError(f"{path}: design.{key} is missing")
+    if design["device"] != NFET:
+        raise PumpError(f"{path}: design.device = {design['device']!r}; the writer draws "
+                        f"{NFET} diodes only")
+    if not isinstance(design["stages"], int) or not 2 <= design["stages"] <= 64:
+        raise PumpError(f"{path}: design.stages must be a whole number from 2 to 64")
+    for key in DESIGN_KEYS[2:]:
+        value = design[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise PumpError(f"{path}: design.{key} = {value!r} must be a number above zero")
+    if design["driver_taper"] <= 1:
+        raise PumpError(f"{path}: design.driver_taper must be above 1")
+    return sizing["chip"], design
+
+
+def fingers(width):
+    return max(1, math.ceil(width / FINGER_MAX - 1e-9))
+
+
+def driver_widths(nfet_w, pfet_w, taper):
+    """Stage widths of one phase chain, first stage first, tapered up to the final stage."""
+    count = 1
+    while nfet_w / taper ** count >= FIRST_NFET_MIN:
+        count += 1
+    return [(round(nfet_w / taper ** index, 3), round(max(pfet_w / taper ** index, 0.42), 3))
+            for index in reversed(range(count))]
+
+
+def inverter(name, node_in, node_out, nfet_w, pfet_w):
+    return [Device(f"N{name}", NFET, {"D": node_out, "G": node_in, "S": "VSS", "B": "VSS"},
+                   nfet_w, DRIVER_NFET_L, fingers(nfet_w)),
+            Device(f"P{name}", PFET, {"D": node_out, "G": node_in, "S": "VIN", "B": "VIN"},
+                   pfet_w, DRIVER_PFET_L, fingers(pfet_w))]
+
+
+def capacitor(name, top, bottom, c_pf):
+    count, side, _, _ = units(c_pf)
+    return [Device(f"{name}_{index}", MIM, {"c0": top, "c1": bottom}, side, side)
+            for index in range(1, count + 1)]
+
+
+def build(path, taper=DRAWN_TAPER, front=FRONT_SCALE):
+    """Every device of the pump with its nets."""
+    chip, design = read_sizing(path)
+    pump = Pump(f"dickson_{chip}", str(path), design)
+    widths = driver_widths(design["driver_nfet_w_um"], design["driver_pfet_w_um"],
+                           taper)
+    count = len(widths)
+
+    # Inverted clock for the second chain
+    pump.devices += inverter("CLKB", "CLK", "clkb", *(round(front * w, 3) for w in widths[0]))
+
+    # Phase chains: PHI1 follows CLK, PHI2 is its complement
+    inputs = {"PHI1": "clkb" if count % 2 else "CLK", "PHI2": "CLK" if count % 2 else "clkb"}
+    for phase, start in inputs.items():
+        nodes = [start] + [f"{phase.lower()}_{index}" for index in range(1, count)] + [phase]
+        pump.stages[phase] = nodes[1:]
+        for index, (nfet_w, pfet_w) in enumerate(widths, start=1):
+            pump.devices += inverter(f"{phase}_{index}", nodes[index - 1], nodes[index],
+                                     nfet_w, pfet_w)
+
+    # Diode chain with each isolated p-well on the node that feeds it
+    stages = design["stages"]
+    node = ["VIN"] + [f"n{index}" for index in range(1, stages + 1)] + ["VOUT"]
+    w, l = round(design["diode_w_um"], 3), design["diode_l_um"]
+    for index in range(stages + 1):
+        anode, cathode = node[index], node[index + 1]
+        pump.devices.append(Device(f"D{index}", NFET, {"D": anode, "G": anode, "S": cathode,
+                                                       "B": anode}, w, l, 1))
+
+    # Stage capacitors on alternate phases, and the output capacitor
+    for index in range(1, stages + 1):
+        phase = "PHI1" if index % 2 else "PHI2"
+        pump.devices += capacitor(f"C{index}", node[index], phase, design["c_stage_pf"])
+    pump.devices += capacitor("COUT", "VOUT", "VSS", design["c_out_pf"])
+    return pump
+
+
+def spice(pump):
+    """The pump as a SPICE subcircuit, the form the xschem netlist must match."""
+    lines = [f"* {pump.cell}: generated by latvolt.pump from {pump.source}; do not edit",
+             f".subckt {pump.cell} {' '.join(PORTS)}"]
+    lines += [device.line() for device in pump.devices]
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+# Pin offsets of the kit symbols, at rotation 0
+PIN_OFFSETS = {NFET: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+               PFET: {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
+               MIM: {"c0": (0, -30), "c1": (0, 30)}}
+PORT_SYMBOLS = {"VIN": "iopin.sym", "CLK": "ipin.sym", "VOUT": "iopin.sym", "VSS": "iopin.sym"}
+HEADER = "v {xschem version=3.4.5 file_version=1.2}\n"
+
+
+def device_text(device, x, y, label_index):
+    if device.model == MIM:
+        attributes = f"name={device.name} model={MIM} W={device.w:g} L={device.l:g} MF=1 spiceprefix=X"
+    else:
+        attributes = (f"name={device.name} model={device.model} W={device.w:g} L={device.l:g} "
+                      f"nf={device.nf} mult=1 spiceprefix=X "
+                      "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" "
+                      "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
+                      "as=\"'int((nf+2)/2) * W/nf * 0.29'\" "
+                      "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
+                      "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
+    lines = [f"C {{{KIT}/{device.model}.sym}} {x} {y} 0 0 {{{attributes}}}"]
+    for pin, net in device.pins.items():
+        dx, dy = PIN_OFFSETS[device.model][pin]
+        label_index += 1
+        lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{label_index} lab={net}}}")
+    return lines, label_index
+
+
+def schematic(pump):
+    """xschem schematic: every device on a grid, each pin joined to its net by a label."""
+    lines = [HEADER.rstrip(), "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"T {{{pump.cell}: generated by latvolt.pump from {pump.source}; do not edit}} "
+             "0 -200 0 0 0.4 0.4 {}"]
+    for index, port in enumerate(PORTS):
+        lines.append(f"C {{{PORT_SYMBOLS[port]}}} {index * 120} -100 0 0 {{name=p{index + 1} lab={port}}}")
+    label_index = 0
+    columns = 24
+    for index, device in enumerate(pump.devices):
+        x, y = (index % columns) * 160, (index // columns) * 160
+        text, label_index = device_text(device, x, y, label_index)
+        lines += text
+    return "\n".join(lines) + "\n"
+
+
+def symbol(pump):
+    """xschem symbol of the pump, its pins in port order down the left and right sides."""
+    lines = [HEADER.rstrip(), "G {}",
+             f"K {{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}}",
+             "V {}", "S {}", "E {}",
+             "L 4 -60 -60 60 -60 {}", "L 4 60 -60 60 60 {}", "L 4 60 60 -60 60 {}",
+             "L 4 -60 60 -60 -60 {}"]
+    places = {"VIN": (-80, -40, "inout"), "CLK": (-80, 0, "in"), "VSS": (-80, 40, "inout"),
+              "VOUT": (80, 0, "inout")}
+    for port in PORTS:
+        x, y, direction = places[port]
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction}}}")
+        inner = -60 if x < 0 else 60
+        lines.append(f"L 4 {x} {y} {inner} {y} {{}}")
+        lines.append(f"T {{{port}}} {inner + (5 if x < 0 else -5)} {y - 5} 0 {0 if x < 0 else 1} 0.2 0.2 {{}}")
+    lines.append("T {@symname} 0 -80 0 0 0.3 0.3 {hcenter=true}")
+    lines.append("T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}")
+    return "\n".join(lines) + "\n"
+
+
+def write(path, text):
+    """Write through a temporary file, so a failed run leaves the old file."""
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="latvolt.pump", description=__doc__)
+    parser.add_argument("sizing", help="design/<chip>/sizing.toml")
+    parser.add_argument("--out", help="folder of the views (default: the sizing's folder)")
+    args = parser.parse_args(argv)
+    try:
+        pump = build(args.sizing)
+    except PumpError as error:
+        print(f"latvolt.pump: {error}", file=sys.stderr)
+        return 2
+    out = Path(args.out or Path(args.sizing).parent)
+    out.mkdir(parents=True, exist_ok=True)
+    for suffix, text in ((".sch", schematic(pump)), (".sym", symbol(pump))):
+        write(out / f"{pump.cell}{suffix}", text)
+        print(f"latvolt.pump: wrote {out / (pump.cell + suffix)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+"""Pump schematic writer and its xschem netlist."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from latvolt import pump
+
+ROOT = Path(__file__).resolve().parent.parent
+CHIPS = ("tag_2ua", "tag_1ua")
+CASES = ROOT / "tests" / "cases" / "pump"
+
+
+def netlist_devices(text):
+    """Each X line of a netlist as (name, nodes, model, sizes), continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    devices = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        model_at = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        sizes = dict(word.split("=", 1) for word in words[model_at + 1:] if "=" in word)
+        kept = {key: float(sizes[key]) for key in ("W", "L", "nf") if key in sizes}
+        devices[words[0]] = (tuple(node.upper() for node in words[1:model_at]),
+                             words[model_at], kept)
+    return devices
+
+
+def xschem_netlist(schematic, folder):
+    """Netlist a schematic with the kit's xschemrc into folder."""
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/xschem/xschemrc"
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
+    name = schematic.stem + ".spice"
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
+                    "--tcl", "set undo_type memory", "-o", str(folder), "-N", name,
+                    str(schematic)], check=True, capture_output=True, timeout=120)
+    return (folder / name).read_text()
+
+
+@pytest.mark.parametrize("chip", CHIPS)
+def test_committed_views_match_the_writer(chip, tmp_path):
+    print(f"writing the views of {chip} again")
+    sizing = ROOT / "design" / chip / "sizing.toml"
+    built = pump.build(f"design/{chip}/sizing.toml")
+    assert built.cell == f"dickson_{chip}"
+    assert pump.schematic(built) == (ROOT / "design" / chip / f"dickson_{chip}.sch").read_text()
+    assert pump.symbol(built) == (ROOT / "design" / chip / f"dickson_{chip}.sym").read_text()
+    assert sizing.exists()
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not on PATH")
+@pytest.mark.parametrize("chip", CHIPS)
+def test_xschem_netlist_is_the_pump(chip, tmp_path):
+    print(f"netlisting dickson_{chip} with xschem")
+    built = pump.build(ROOT / "design" / chip / "sizing.toml")
+    fresh = netlist_devices(xschem_netlist(ROOT / "design" / chip / f"dickson_{chip}.sch", tmp_path))
+    committed = netlist_devices((ROOT / "design" / chip / f"dickson_{chip}.spice").read_text())
+    wanted = netlist_devices(pump.spice(built))
+    assert fresh == committed
+    assert fresh == wanted
+    assert len(wanted) == len(built.devices)
+
+
+def test_xschem_is_on_path():
+    assert shutil.which("xschem"), "xschem is needed for the pump's LVS netlist"
+
+
+@pytest.mark.parametrize("chip", CHIPS)
+def test_netlist_ports_and_devices(chip):
+    text = (ROOT / "design" / chip / f"dickson_{chip}.spice").read_text()
+    assert re.search(rf"(?m)^\*\*\.subckt dickson_{chip} VIN CLK VOUT VSS$", text)
+    devices = netlist_devices(text)
+    models = {model for _, model, _ in devices.values()}
+    assert models == {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
+                      "sky130_fd_pr__cap_mim_m3_1"}
+
+    # Every node but the ports is reached by at least two devices
+    counts = {}
+    for nodes, _, _ in devices.values():
+        for node in set(nodes):
+            counts[node] = counts.get(node, 0) + 1
+    lonely = [node for node, count in counts.items() if count < 2 and node not in pump.PORTS]
+    assert not lonely
+
+
+def test_chain_follows_the_sizing():
+    built = pump.build(ROOT / "design" / "tag_2ua" / "sizing.toml")
+    design = built.design
+    diodes = [device for device in built.devices if device.name.startswith("D")]
+    assert len(diodes) == design["stages"] + 1
+    assert diodes[0].pins == {"D": "VIN", "G": "VIN", "S": "n1", "B": "VIN"}
+    assert diodes[-1].pins["S"] == "VOUT"
+
+    # Odd stages on PHI1, even on PHI2, each capacitor's top plate on its node
+    first = [device for device in built.devices if device.name.startswith("C1_")]
+    second = [device for device in built.devices if device.name.startswith("C2_")]
+    assert {device.pins["c1"] for device in first} == {"PHI1"}
+    assert {device.pins["c1"] for device in second} == {"PHI2"}
+    assert {device.pins["c0"] for device in first} == {"n1"}
+
+    # Stage and output capacitance within a unit's rounding of the sizing
+    for prefix, wanted in (("C1_", design["c_stage_pf"]), ("COUT_", design["c_out_pf"])):
+        units = [device for device in built.devices if device.name.startswith(prefix)]
+        total = sum(2.0 * (device.w + 0.15) ** 2 for device in units) / 1000
+        assert total == pytest.approx(wanted, rel=0.01)
+
+
+def test_driver_chains_taper_to_the_final_stage():
+    widths = pump.driver_widths(693.2, 258.072, 4)
+    assert widths[-1] == (693.2, 258.072)
+    assert widths[0][0] >= pump.FIRST_NFET_MIN > widths[0][0] / 4
+    for (small, _), (large, _) in zip(widths, widths[1:]):
+        assert large / small == pytest.approx(4, rel=1e-3)
+
+    built = pump.build(ROOT / "design" / "tag_2ua" / "sizing.toml")
+    assert built.stages["PHI1"][-1] == "PHI1" and built.stages["PHI2"][-1] == "PHI2"
+    drawn = pump.driver_widths(693.2, 258.072, pump.DRAWN_TAPER)
+    assert len(built.stages["PHI1"]) == len(drawn)
+    widths = drawn
+
+    # The final stages drive the phases, fingered no wider than FINGER_MAX
+    final = {device.name: device for device in built.devices}
+    count = len(widths)
+    for phase in ("PHI1", "PHI2"):
+        nfet, pfet = final[f"N{phase}_{count}"], final[f"P{phase}_{count}"]
+        assert nfet.pins["D"] == phase and pfet.pins["D"] == phase
+        assert nfet.w / nfet.nf <= pump.FINGER_MAX and pfet.w / pfet.nf <= pump.FINGER_MAX
+
+
+def test_phases_are_complementary():
+    """An inverter count of each chain, with the clkb inverter, gives PHI1 = CLK and PHI2 = not CLK."""
+    for chip in CHIPS:
+        built = pump.build(ROOT / "design" / chip / "sizing.toml")
+        drive = {}
+        for device in built.devices:
+            if device.model == pump.NFET and not device.name.startswith("D"):
+                drive[device.pins["D"]] = device.pins["G"]
+        for phase, wanted in (("PHI1", 0), ("PHI2", 1)):
+            node, inversions = phase, 0
+            while node != "CLK":
+                node, inversions = drive[node], inversions + 1
+            assert inversions % 2 == wanted, (chip, phase, inversions)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("missing_stages.toml", "design.stages is missing"),
+    ("native_device.toml", "nfet_01v8_lvt diodes only"),
+    ("negative_cap.toml", "design.c_stage_pf"),
+    ("garbled.toml", "not TOML"),
+    ("taper_one.toml", "driver_taper must be above 1"),
+])
+def test_bad_sizing_is_refused(case, words, tmp_path):
+    with pytest.raises(pump.PumpError, match=re.escape(words)):
+        pump.build(CASES / case)
+    assert pump.main([str(CASES / case), "--out", str(tmp_path)]) == 2
+    assert not list(tmp_path.iterdir())
+
+
+def test_missing_sizing_is_refused(tmp_path):
+    with pytest.raises(pump.PumpError, match="can't read it"):
+        pump.build(tmp_path / "absent.toml")

@@ -14,10 +14,10 @@ The drivers, the benches, the pump cells of the two chips (`dickson_tag_2ua`, `d
 
 ## Getting started
 
-You need a machine with the sky130A kit under `$PDK_ROOT` and Magic, Netgen, ngspice, KLayout and `signoff` on the PATH. Two commands do all the set-up:
+You need a machine with the sky130A kit under `$PDK_ROOT` and Magic, Netgen, ngspice, KLayout, xschem and `signoff` on the PATH. Two commands do all the set-up:
 
 ```
-make         # sizes the default chip (tag_2ua) into design/, builds the cells into build/gds
+make         # sizes the default chip (tag_2ua) into design/, writes its pump schematic, builds the cells into build/gds
 make test    # unit tests, short ngspice checks of the tables and the model, and the guard-ring check
 ```
 
@@ -107,6 +107,10 @@ which writes `design/tag_2ua/sizing.toml`: the pick, the model's figures at ever
 | `search` | ranges of `stages`, `c_stage`, `driver_nfet_w` and `driver_pfet_w` |
 
 Every quantity carries its unit, as in `"0.6 V"` or `"60000 um2"`. A missing or unknown key, a wrong unit or type, a quantity that is zero or negative, a limit that differs from the locked table, or a VIN, load or clock that differs from the locked corners stops the reader with a message that names the key and the file, and nothing is written. A spec that no size meets is refused with the row and corner that bind, and nothing is written. How the search works, and the two chips' predicted figures, are in `doc/sizing.md`. `make sizing-sweep` runs the brute-force check of the optimiser.
+
+`make pump CHIP=tag_2ua` (or `make pumps` for both chips) writes the pump's xschem schematic and symbol from its sizing and netlists it with xschem and the kit's xschemrc, into `design/<chip>/dickson_<chip>.sch`, `.sym` and `.spice`. The schematic holds the drivers, the diode chain and every capacitor (`doc/pump.rst`).
+
+`latvolt report build/signoff/pump_2ua/spec/values.csv` prints each row of a signoff run's `spec/values.csv` with its worst corner and its margin to the locked limit, and exits non-zero on a missing or garbled file or a row that the limits name and the file lacks. Only SIGNOFF PASS, the last line of `signoff run`, signs a design off; the report is a reading aid.
 
 ## Checks of the project's own
 
