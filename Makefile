@@ -11,7 +11,7 @@ CHIP ?= tag_2ua
 JOBS ?= 4
 LATVOLT := $(VENV)/bin/latvolt
 
-.PHONY: all size pump pumps cells schematics guard test signoff lock budget tables model-grid \
+.PHONY: all size pump pumps cells schematics guard test signoff lock budget tables model-grid model-grid-drivers \
 	reference-case sizing-sweep clean
 
 all: size pump cells
@@ -85,6 +85,11 @@ tables: $(VENV)/stamp
 model-grid: $(VENV)/stamp
 	$(PY) studies/model_grid/run.py
 	$(PY) studies/model_grid/report.py
+
+# The acceptance grid again with the pump's own drawn drivers
+model-grid-drivers: $(VENV)/stamp
+	$(PY) studies/model_grid_drivers/run.py
+	$(PY) studies/model_grid_drivers/report.py
 
 # The extracted worked case with ideal phases, and the model beside it
 reference-case: cells

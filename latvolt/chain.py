@@ -9,7 +9,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import waveform
+from . import pump, waveform
 from .layout import kit
 from .layout.pump_cap import units
 
@@ -59,6 +59,7 @@ WAVEFORM = "waveform.txt"
 VECTORS = ["v(vout)", "i(vin)", "i(vphi1)", "i(vphi2)"]
 DRIVER_VECTORS = ["v(vout)", "v(phi1)", "v(phi2)", "i(vin)", "i(vdrv)", "i(vup_phi1)",
                   "i(vup_phi2)", "i(vdown_phi1)", "i(vdown_phi2)"]
+CHAIN_VECTORS = DRIVER_VECTORS + ["v(clk)", "i(vclk)"]
 
 # Phase inverters: kit devices and their drawn lengths in um
 DRIVER_NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -229,6 +230,90 @@ def driver_lines(vin, fclk, edge, driver):
     return lines
 
 
+def check_driver_chain(driver_chain):
+    """Final-stage nfet and pfet widths in um, the taper of the pump's phase chains, and the
+    clkb inverter's size against a chain's first stage."""
+    if not isinstance(driver_chain, (tuple, list)) or len(driver_chain) != 4:
+        raise ChainError(f"driver_chain = {driver_chain!r} must be a group of four "
+                         "(nfet_w_um, pfet_w_um, taper, clkb_scale)")
+    labels = ("driver chain nfet width", "driver chain pfet width", "driver chain taper",
+              "driver chain clkb scale")
+    for label, value in zip(labels, driver_chain):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ChainError(f"{label} = {value!r} must be a positive number")
+    if not driver_chain[2] > 1:
+        raise ChainError(f"driver chain taper = {driver_chain[2]!r} must be above 1")
+    return tuple(float(value) for value in driver_chain)
+
+
+def fingered_line(name, drain, gate, source, bulk, model, width, length, fingers):
+    """A kit fet in fingers, its junctions and squares as the pump's xschem netlist gives them."""
+    finger = width / fingers
+    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+    return (f"{name} {drain} {gate} {source} {bulk} {model} w={number(width)} "
+            f"l={number(length)} nf={fingers} ad={number(drains * finger * DIFFUSION)} "
+            f"as={number(sources * finger * DIFFUSION)} "
+            f"pd={number(2 * drains * (finger + DIFFUSION))} "
+            f"ps={number(2 * sources * (finger + DIFFUSION))} nrd={number(DIFFUSION / width)} "
+            f"nrs={number(DIFFUSION / width)} sa=0 sb=0 sd=0")
+
+
+def driver_chain_devices(driver_chain):
+    """The pump's clock inverter and phase chains as (name, drain, gate, source, bulk, model,
+    width, length, fingers), on the deck's nets.
+
+    The topology follows latvolt.pump.build: clkb from an inverter clkb_scale
+    times the first stage, PHI1 following CLK and PHI2 its complement, with no
+    non-overlap gate. The final stages sit on their own 0 V sense sources.
+    """
+    nfet_w, pfet_w, taper, clkb_scale = check_driver_chain(driver_chain)
+    widths = pump.driver_widths(nfet_w, pfet_w, taper)
+    count = len(widths)
+    devices = []
+
+    def add(name, node_in, node_out, stage_widths, supply="vdrv", ground="0"):
+        for device in pump.inverter(name, node_in, node_out, *stage_widths):
+            rail = supply if device.model == pump.PFET else ground
+            devices.append((f"X{device.name}", device.pins["D"], device.pins["G"], rail, rail,
+                            f"{pump.KIT}__{device.model}", device.w, device.l, device.nf))
+
+    # Inverted clock for the second chain
+    add("CLKB", "clk", "clkb", [round(clkb_scale * width, 3) for width in widths[0]])
+
+    # Phase chains, their final stages on the sense sources
+    inputs = {"phi1": "clkb" if count % 2 else "clk", "phi2": "clk" if count % 2 else "clkb"}
+    for phase, start in inputs.items():
+        nodes = [start] + [f"{phase}_{index}" for index in range(1, count)] + [phase]
+        for index, stage_widths in enumerate(widths, start=1):
+            final = index == count
+            add(f"{phase.upper()}_{index}", nodes[index - 1], nodes[index], stage_widths,
+                f"up_{phase}" if final else "vdrv", f"down_{phase}" if final else "0")
+    return devices
+
+
+def driver_chain_lines(vin, fclk, edge, driver_chain):
+    """VIN, the drivers' sense source on it, the ideal CLK and the pump's driver chains.
+
+    The drivers take their supply from VIN through the 0 V source Vdrv, so
+    VIN's power holds theirs and i(vdrv) reads it apart.
+    """
+    devices = driver_chain_devices(driver_chain)
+    nfet_w, pfet_w, taper, clkb_scale = check_driver_chain(driver_chain)
+    period = 1 / fclk
+    timing = f"0 {number(edge)} {number(edge)} {number(period / 2 - edge)} {number(period)}"
+    lines = ["* supply, the drivers' sense source and the ideal clock",
+             f"Vin vin 0 {number(vin)}", "Vdrv vin vdrv 0",
+             f"Vclk clk 0 pulse(0 {number(vin)} {timing})"]
+    for phase in ("phi1", "phi2"):
+        lines.append(f"Vup_{phase} vdrv up_{phase} 0")
+        lines.append(f"Vdown_{phase} down_{phase} 0 0")
+    lines.append(f"* pump driver chains, final stage nfet {number(nfet_w)}/{number(DRIVER_NFET_L)}, "
+                 f"pfet {number(pfet_w)}/{number(DRIVER_PFET_L)}, taper {number(taper)}, "
+                 f"clkb {number(clkb_scale)} times the first stage")
+    lines += [fingered_line(*device) for device in devices]
+    return lines
+
+
 def load_lines(load_current=None, load_resistance=None):
     """Fading current load or resistor on VOUT, behind a sense source."""
     if (load_current is None) == (load_resistance is None):
@@ -248,19 +333,23 @@ def load_lines(load_current=None, load_resistance=None):
     return lines
 
 
-def measure_lines(fclk, run_length, phase_resistance, nodes, driver=None):
+def measure_lines(fclk, run_length, phase_resistance, nodes, driver=None, driver_chain=None):
     """Powers and VOUT over the last 10 us, phase extremes over the last period, node means.
 
     nodes is a list of (figure prefix, vector) pairs. With a driver, the phase
     sources' powers give way to the driver supply's and the input pulses', and
-    each phase is also read at the end of its high and its low half.
+    each phase is also read at the end of its high and its low half. With a
+    driver chain, they give way to CLK's power and the drivers' share of VIN's.
     """
     period = 1 / fclk
     window = f"from={number(run_length - AVERAGE_SPAN)} to={number(run_length)}"
     last = f"from={number(run_length - period)} to={number(run_length)}"
     lines = ["* figures",
              f".meas tran pvin_w avg par('-v(vin)*i(vin)') {window}"]
-    if driver is None:
+    if driver_chain is not None:
+        lines.append(f".meas tran pclk_w avg par('-v(clk)*i(vclk)') {window}")
+        lines.append(f".meas tran pdriver_w avg par('v(vin)*i(vdrv)') {window}")
+    elif driver is None:
         for phase in ("phi1", "phi2"):
             source = phase_source_node(phase, phase_resistance)
             lines.append(f".meas tran p{phase}_w avg par('-v({source})*i(v{phase})') {window}")
@@ -278,6 +367,8 @@ def measure_lines(fclk, run_length, phase_resistance, nodes, driver=None):
         # Read each phase at the input edges that end its halves, PHI1 high in
         # the first half of each period. ngspice refuses a find at the run's
         # last time point, so the low half read is the one ending a period early.
+        # A driver chain's delay moves its halves off the CLK edges, so it gets
+        # no such reads.
         middle, start = number(run_length - period / 2), number(run_length - period)
         for phase, high, low in (("phi1", middle, start), ("phi2", start, middle)):
             lines.append(f".meas tran {phase}_high_end_v find v({phase}) at={high}")
@@ -300,12 +391,20 @@ def control_lines(fclk, run_length, vectors=VECTORS):
 
 
 def assemble(title, section, temp, body, nodes, vin, fclk, edge, phase_resistance,
-             load_current, load_resistance, run_length, driver=None):
+             load_current, load_resistance, run_length, driver=None, driver_chain=None):
     """Whole deck around a chain body: kit, phases, load, figures and control."""
     check_timing(vin, fclk, edge, phase_resistance, run_length)
     lines = [f"* {title}", ""]
     lines += library_lines(section, temp) + [""]
-    if driver is None:
+    vectors = VECTORS if driver is None else DRIVER_VECTORS
+    if driver_chain is not None:
+        if driver is not None:
+            raise ChainError("give the phases a driver or a driver_chain, not both")
+        if phase_resistance > 0:
+            raise ChainError("give the phases a driver_chain or a phase_resistance, not both")
+        lines += driver_chain_lines(vin, fclk, edge, driver_chain) + [""]
+        vectors = CHAIN_VECTORS
+    elif driver is None:
         lines += phase_lines(vin, fclk, edge, phase_resistance) + [""]
     else:
         if phase_resistance > 0:
@@ -313,8 +412,8 @@ def assemble(title, section, temp, body, nodes, vin, fclk, edge, phase_resistanc
         lines += driver_lines(vin, fclk, edge, driver) + [""]
     lines += body + [""]
     lines += load_lines(load_current, load_resistance) + [""]
-    lines += measure_lines(fclk, run_length, phase_resistance, nodes, driver) + [""]
-    lines += control_lines(fclk, run_length, VECTORS if driver is None else DRIVER_VECTORS)
+    lines += measure_lines(fclk, run_length, phase_resistance, nodes, driver, driver_chain) + [""]
+    lines += control_lines(fclk, run_length, vectors)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -331,11 +430,13 @@ def capacitor_lines(label, top, bottom, c_pf):
 def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
          c_out_pf=10.0, section="tt", temp=27, vin=0.6, fclk=10e6, edge=1e-9,
          phase_resistance=0.0, load_current=None, load_resistance=None,
-         run_length=150e-6, pwell_junction=None, driver=None):
+         run_length=150e-6, pwell_junction=None, driver=None, driver_chain=None):
     """Text of an ngspice deck of an N-stage Dickson chain.
 
     The phases are ideal pulses, or with driver = (nfet_w_um, pfet_w_um) each
-    is the output of one inverter on its own supply Vdrv.
+    is the output of one inverter on its own supply Vdrv. With driver_chain =
+    (nfet_w_um, pfet_w_um, taper, clkb_scale) they come from the pump's own
+    tapered driver chains, fed from VIN, behind an ideal CLK.
     """
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
         raise ChainError(f"stages = {stages!r} must be a whole number of 1 or more")
@@ -352,6 +453,8 @@ def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4
             raise ChainError(f"{label} = {value!r} must be a positive number")
     if driver is not None:
         check_driver(driver)
+    if driver_chain is not None:
+        check_driver_chain(driver_chain)
 
     nodes = ["vin"] + [f"n{k}" for k in range(1, stages + 1)] + ["vout"]
     area = DIFFUSION * diode_w
@@ -400,10 +503,14 @@ def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4
              f"{number(fclk / 1e6)} MHz, {load}")
     if driver is not None:
         title += f", inverter phases {number(driver[0])}/{number(driver[1])} um"
+    if driver_chain is not None:
+        title += (f", pump driver chains {number(driver_chain[0])}/{number(driver_chain[1])} um "
+                  f"tapered by {number(driver_chain[2])}, clkb {number(driver_chain[3])} times "
+                  "the first stage")
     return assemble(title, section, temp, body,
                     [(f"n{k}", f"n{k}") for k in range(1, stages + 1)],
                     vin, fclk, edge, phase_resistance, load_current, load_resistance,
-                    run_length, driver)
+                    run_length, driver, driver_chain)
 
 
 def expected_figures(text):
@@ -440,6 +547,17 @@ def log_warnings(log):
                 and "IKR too small" not in text and text not in seen:
             seen.append(text)
     return seen
+
+
+def input_power(figures):
+    """Power into the deck: VIN and both phase sources, VIN with the driver supply and the
+    inverters' input pulses, or VIN and CLK, whose VIN already feeds the driver chains."""
+    if "pclk_w" in figures:
+        return figures["pvin_w"] + figures["pclk_w"]
+    if "pdrv_w" in figures:
+        return (figures["pvin_w"] + figures["pdrv_w"] + figures["pphi1_in_w"]
+                + figures["pphi2_in_w"])
+    return figures["pvin_w"] + figures["pphi1_w"] + figures["pphi2_w"]
 
 
 def run(deck_text, folder):
@@ -497,13 +615,8 @@ def run(deck_text, folder):
                          f"{figures['vout_mean_v']:.6g} V disagree")
     figures.update(startup)
 
-    # Efficiency over the input powers of VIN and both phase sources, or of VIN,
-    # the driver supply and the inverters' input pulses
-    if "pdrv_w" in figures:
-        power_in = (figures["pvin_w"] + figures["pdrv_w"] + figures["pphi1_in_w"]
-                    + figures["pphi2_in_w"])
-    else:
-        power_in = figures["pvin_w"] + figures["pphi1_w"] + figures["pphi2_w"]
+    # Efficiency over the input power
+    power_in = input_power(figures)
     if not power_in > 0:
         raise ChainError(f"{name}: input power {power_in:.4g} W is not positive")
     figures["efficiency_pct"] = 100 * figures["pload_w"] / power_in

@@ -128,8 +128,91 @@ The 200/76 um inverter can't pump at the cold corners, and starting those runs f
 
 The model's efficiency charges a tapered driver chain, whose gate charge the ideal input pulses of these runs give back. The runs therefore do not test the drivers' part of it, which waits for the drivers' own bench.
 
+## The grid on the pump's own drivers
+
+The grid's chains were run again with the phases driven by the drivers that `latvolt.pump` draws for the 2 uA chip, in place of the 1 kOhm resistors. Diodes, capacitors, loads and the run are as in the grid above. An ideal CLK of 0.6 V with 1 ns edges drives the driver chains, and they are fed from VIN.
+
+| parameter | value |
+|---|---|
+| final stage | 693.2/0.15 um nfet, 258.072/0.35 um pfet, from `design/tag_2ua/sizing.toml` |
+| pre-drivers | five stages tapered by 3, the pump's drawn taper (`pump.DRAWN_TAPER`) |
+| CLKB | an inverter four times the first stage (`pump.FRONT_SCALE`), so PHI2's chain is one inverter longer than PHI1's |
+| devices | lvt, in fingers of at most 5 um, with the junctions of the pump's xschem netlist, and no non-overlap gate |
+| efficiency in ngspice | load power over the power of VIN and CLK, so the drivers' own power is counted |
+| model | `Design` with the same final-stage widths, 1 ns edges, no overlap and no wiring |
+
+`chain.deck(..., driver_chain=(nfet_w_um, pfet_w_um, taper, clkb_scale))` writes these decks, and `tests/test_chain_driver.py` holds their drivers equal to `latvolt.pump.build` device by device. The figures come from these commands:
+
+```
+build/venv/bin/python studies/model_grid_drivers/run.py      # 18 ngspice runs, writes studies/model_grid_drivers/results.csv
+build/venv/bin/python studies/model_grid_drivers/report.py   # the model at each point, writes studies/model_grid_drivers/comparison.csv
+```
+
+With `--sizing-taper`, both scripts run and report the chains as the sizing gives them instead, tapered by 4 with a first-stage CLKB inverter, and write `results_sizing_taper.csv` and `comparison_sizing_taper.csv`. Every run of both sets settled by the three-window estimate and printed no ngspice warning.
+
+| N | load | corner | ngspice (V) | model (V) | model with the run's edges and skew (V) | taper 4, ngspice / model (V) |
+|---|---|---|---|---|---|---|
+| 4 | 1 uA | tt, 27 C | 1.181 | 1.165 (-1.3 %) | 1.161 (-1.6 %) | 1.170 / 1.165 (-0.5 %) |
+| 4 | 1 uA | fs, -20 C | 0.817 | 0.847 (+3.7 %) | 0.785 (-3.9 %) | 0.803 / 0.847 (+5.5 %) |
+| 4 | 2 uA | tt, 27 C | 1.028 | 1.015 (-1.2 %) | 1.012 (-1.6 %) | 1.018 / 1.015 (-0.2 %) |
+| 4 | 2 uA | fs, -20 C | 0.667 | 0.703 (+5.5 %) | 0.635 (-4.8 %) | 0.652 / 0.703 (+7.8 %) |
+| 4 | 4 uA | tt, 27 C | 0.802 | 0.792 (-1.2 %) | 0.788 (-1.7 %) | 0.792 / 0.792 (+0.1 %) |
+| 4 | 4 uA | fs, -20 C | 0.438 | 0.479 (+9.6 %) | 0.404 (-7.7 %) | 0.418 / 0.479 (+14.7 %) |
+| 8 | 1 uA | tt, 27 C | 2.090 | 2.063 (-1.3 %) | 2.054 (-1.7 %) | 2.075 / 2.063 (-0.6 %) |
+| 8 | 1 uA | fs, -20 C | 1.402 | 1.476 (+5.3 %) | 1.345 (-4.0 %) | 1.355 / 1.476 (+9.0 %) |
+| 8 | 2 uA | tt, 27 C | 1.802 | 1.775 (-1.5 %) | 1.766 (-1.9 %) | 1.786 / 1.775 (-0.6 %) |
+| 8 | 2 uA | fs, -20 C | 1.108 | 1.187 (+7.2 %) | 1.036 (-6.5 %) | 1.044 / 1.187 (+13.7 %) |
+| 8 | 4 uA | tt, 27 C | 1.359 | 1.331 (-2.0 %) | 1.321 (-2.8 %) | 1.343 / 1.331 (-0.9 %) |
+| 8 | 4 uA | fs, -20 C | 0.605 | 0.726 (+20.1 %) | 0.544 (-10.1 %) | 0.490 / 0.726 (+48.3 %) |
+| 12 | 1 uA | tt, 27 C | 2.992 | 2.958 (-1.2 %) | 2.943 (-1.6 %) | 2.977 / 2.958 (-0.7 %) |
+| 12 | 1 uA | fs, -20 C | 1.963 | 2.092 (+6.6 %) | 1.876 (-4.4 %) | 1.870 / 2.092 (+11.8 %) |
+| 12 | 2 uA | tt, 27 C | 2.562 | 2.527 (-1.4 %) | 2.511 (-2.0 %) | 2.545 / 2.527 (-0.7 %) |
+| 12 | 2 uA | fs, -20 C | 1.480 | 1.644 (+11.1 %) | 1.379 (-6.8 %) | 1.345 / 1.644 (+22.2 %) |
+| 12 | 4 uA | tt, 27 C | 1.894 | 1.855 (-2.1 %) | 1.838 (-3.0 %) | 1.877 / 1.855 (-1.1 %) |
+| 12 | 4 uA | fs, -20 C | 0.607 | 0.925 (+52.4 %) | 0.579 (-4.7 %) | 0.129 / 0.925 (+617.4 %) |
+
+At tt and 27 C the model is within -2.1 to -1.2 % of ngspice at every point, so no tt point misses the 15 % limit. With the sizing's taper of 4 it is within -1.1 to +0.1 % at tt.
+
+At fs and -20 C the model reads 3.7 to 52.4 % high, and past 15 % at 4 uA for N = 8 (+20.1 %) and N = 12 (+52.4 %). The cause is the drivers' timing, which the model does not take from a driver given by its widths. The report reads each phase over the last two periods of its waveform.
+
+| drivers | corner | delay from CLK (ns) | 10-90 % edge (ns) | both phases high (+) or low (-) at a CLK edge (ns) |
+|---|---|---|---|---|
+| drawn, taper 3 | tt, 27 C | 11.3 to 11.7 | 1.2 to 1.7 | +0.7 to +0.9 |
+| drawn, taper 3 | fs, -20 C | 41.7 to 42.7 | 5.1 to 8.0 | -11.4 to -11.0 |
+| sizing, taper 4 | tt, 27 C | 12.1 to 12.5 | 1.8 to 2.1 | +1.4 to +1.5 |
+| sizing, taper 4 | fs, -20 C | 45.7 to 47.6 | 6.4 to 14.6 | +15.7 to +17.8 |
+
+The last column is the longer of the two gaps between the phases' VIN/2 crossings at a CLK edge, positive where the rising phase crosses first, so that both phases are high together. At fs and -20 C, with its slow nfet, the drawn chains leave both phases low for about 11 ns at a CLK edge, and the chains at the sizing's taper hold both high for up to 18 ns. Each edge takes 5 to 8 ns where the model takes 1 ns. Every phase of the drawn drivers reaches its rail within each half. Given the run's edge as `edge_s` and the size of that gap as `overlap_s`, the model reads 3.9 to 10.1 % low at fs and -20 C, so there ngspice lies between the model's two readings at every point. At tt it reads 1.6 to 3.0 % low. The model's drive share is 0.98, 0.87 and 0.74 at fs and -20 C for N = 4, 8 and 12, above the optimiser's 0.7 at every point, and it does not show the timing. With the sizing's taper, N = 12 at 4 uA stalls at 0.129 V at fs and -20 C. Its PHI2 stops 65 mV short of ground, and the model reads 0.925 V there at the same drive share of 0.74.
+
+Each cell of the next table reads ngspice / model, for the drawn drivers.
+
+| N | load | corner | ripple (mV) | efficiency (%) | input power (uW) | t90 own (us) |
+|---|---|---|---|---|---|---|
+| 4 | 1 uA | tt, 27 C | 13.3 / 6.8 | 4.5 / 5.4 | 26.0 / 21.6 | 4.4 / 5.0 |
+| 4 | 1 uA | fs, -20 C | 17.4 / 6.8 | 3.2 / 3.7 | 25.7 / 22.9 | 4.7 / 5.2 |
+| 4 | 2 uA | tt, 27 C | 18.2 / 11.9 | 7.1 / 8.2 | 28.9 / 24.7 | 3.8 / 4.4 |
+| 4 | 2 uA | fs, -20 C | 22.9 / 11.9 | 4.7 / 5.4 | 28.6 / 25.9 | 3.9 / 4.7 |
+| 4 | 4 uA | tt, 27 C | 28.0 / 22.1 | 9.2 / 10.3 | 34.8 / 30.7 | 3.5 / 4.4 |
+| 4 | 4 uA | fs, -20 C | 34.0 / 22.1 | 5.1 / 6.0 | 34.4 / 31.9 | 3.5 / 4.9 |
+| 8 | 1 uA | tt, 27 C | 17.5 / 6.8 | 6.6 / 7.8 | 31.7 / 26.6 | 12.0 / 13.5 |
+| 8 | 1 uA | fs, -20 C | 25.0 / 6.8 | 4.5 / 5.3 | 30.9 / 28.1 | 13.8 / 14.7 |
+| 8 | 2 uA | tt, 27 C | 22.5 / 11.9 | 9.8 / 11.1 | 36.9 / 32.0 | 10.5 / 12.0 |
+| 8 | 2 uA | fs, -20 C | 30.5 / 11.9 | 6.1 / 7.1 | 36.2 / 33.5 | 12.4 / 13.0 |
+| 8 | 4 uA | tt, 27 C | 32.3 / 22.1 | 11.5 / 12.4 | 47.4 / 42.9 | 9.8 / 11.7 |
+| 8 | 4 uA | fs, -20 C | 42.0 / 22.1 | 5.2 / 6.5 | 46.5 / 44.5 | 11.1 / 13.1 |
+| 12 | 1 uA | tt, 27 C | 20.9 / 6.8 | 8.1 / 9.4 | 37.2 / 31.5 | 23.2 / 26.0 |
+| 12 | 1 uA | fs, -20 C | 31.4 / 6.8 | 5.4 / 6.3 | 36.2 / 33.2 | 29.8 / 29.5 |
+| 12 | 2 uA | tt, 27 C | 25.9 / 11.9 | 11.4 / 12.8 | 44.7 / 39.4 | 20.3 / 23.1 |
+| 12 | 2 uA | fs, -20 C | 37.4 / 11.9 | 6.8 / 8.0 | 43.6 / 41.1 | 27.1 / 26.1 |
+| 12 | 4 uA | tt, 27 C | 35.8 / 22.1 | 12.6 / 13.5 | 60.0 / 55.1 | 19.1 / 22.4 |
+| 12 | 4 uA | fs, -20 C | 49.6 / 22.1 | 4.1 / 6.5 | 58.6 / 57.0 | 27.6 / 25.8 |
+
+The drivers draw 93 to 98 % of the input power in ngspice, since the phases' load is charged through them. The model's input power is 8.1 to 16.9 % below ngspice's at tt and 2.8 to 11.0 % below at fs and -20 C, so its efficiency reads 6.6 to 18.7 % high at tt and 15.7 to 56.8 % high at fs and -20 C (relative to ngspice's). Part of the gap is the taper. The model charges 4/3 of the final stage's charge per driver, as a taper of 4 gives, and the six stages drawn at a taper of 3 switch about 3/2. With the sizing's taper the model's input power is 4.1 to 9.1 % low at tt.
+
+The model's ripple is 21 to 67 % below ngspice's at tt and 35 to 78 % below at fs and -20 C. At tt and 1 uA the difference is a spike at each phase edge. Sampled every 5 ns, VOUT spans 6.6 mV at N = 4 and 6.8 mV at N = 12, against the model's 6.8 mV and ngspice's peak-to-peak of 13.3 and 20.9 mV. At fs and -20 C the ripple is large between the edges as well (35.0 mV sampled every 5 ns against 37.4 mV in full at N = 12, 2 uA). The model's t90 against its own settled value is 12 to 25 % longer than ngspice's at tt, and 7 % shorter to 40 % longer at fs and -20 C.
+
 ## What is still open
 
-The plan's acceptance is with real drivers on the grid of three stage counts and three loads. Only the twelve-stage chain at 2 uA has run with real inverters (above), and `latvolt:model:grid` stays in `signoff/pending` until the grid runs with the pump's own drivers. No tt point misses by more than 15 % on the resistor grid, so no point is listed on its own.
+The plan's acceptance grid has run with the pump's own drivers (above) and meets 15 % at tt and 27 C, so no tt point is listed on its own. At fs and -20 C the model reads up to 52 % high because it takes no driver timing, and that finding keeps `latvolt:model:grid` in `signoff/pending`.
 
 The native `nfet_03v3_nvt` chain is the weak spot of the cycle model. Eight stages of 3 pF at 10/0.5 um and 2 uA give 0.83 V in ngspice and 1.21 V in the model, 45 % high. Both are under the 1.6 V row, so the model still keeps the optimiser off the native device there, and without its reverse current the model would read over 4 V. The test `test_native_chain_agrees_with_simulation` holds the 35 % bound that the model misses, and the miss is listed as `latvolt:model:native_chain`.
