@@ -1,0 +1,4 @@
+* Output leakage bench of dickson_tag_1ua
+Xdut VIN CLK VOUT 0 dickson_tag_1ua
+.include "../pump_leakage.sp"
+.end

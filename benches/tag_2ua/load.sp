@@ -1,0 +1,4 @@
+* Load-line bench of dickson_tag_2ua
+Xdut VIN CLK VOUT 0 dickson_tag_2ua
+.include "../pump_load.sp"
+.end

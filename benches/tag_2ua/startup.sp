@@ -1,0 +1,4 @@
+* Start-up bench of dickson_tag_2ua
+Xdut VIN CLK VOUT 0 dickson_tag_2ua
+.include "../pump_startup.sp"
+.end

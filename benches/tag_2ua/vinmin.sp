@@ -1,0 +1,4 @@
+* Lowest-VIN bench of dickson_tag_2ua
+Xdut VIN CLK VOUT 0 dickson_tag_2ua
+.include "../pump_vinmin.sp"
+.end
