@@ -35,7 +35,7 @@ foreach point 1 2 3 4 5 6
   if abs(m3_v - m1_v) lt 0.001*abs(m3_v)
     let settled = m3_v
   else
-    if step1*step2 gt 0
+    if (step1 ne 0) and (step1*step2 ge 0)
       let ratio = step2/step1
       if ratio lt 0.9
         let limit = m3_v + step2*ratio/(1 - ratio)

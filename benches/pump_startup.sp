@@ -28,11 +28,11 @@ meas tran input_w avg input_power from=140u to=150u
 let settled = 0
 let step1 = m2_v - m1_v
 let step2 = m3_v - m2_v
-if abs(m3_v - m1_v) < 0.001*abs(m3_v)
+if abs(m3_v - m1_v) lt 0.001*abs(m3_v)
   let settled = m3_v
   echo "settling: the windows agree within 0.1 %"
 else
-  if step1*step2 le 0
+  if (step1 eq 0) or (step1*step2 lt 0)
     echo "settling: refused, the steps change sign or the first is zero"
   else
     let ratio = step2/step1

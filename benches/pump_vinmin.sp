@@ -1,7 +1,7 @@
 * Dickson pump lowest-VIN bench body
 
-* VIN holds at vdd for 100 us, then ramps down to 0.2 V at 500 us
-Vvin VIN 0 pwl(0 0 1n {vdd} 100u {vdd} 500u 0.2)
+* VIN holds at vdd for 100 us, then ramps down to 0.2 V at 900 us, 0.5 mV/us from 0.6 V
+Vvin VIN 0 pwl(0 0 1n {vdd} 100u {vdd} 900u 0.2)
 
 * Clock of VIN amplitude
 Vunit unit 0 pulse(0 1 0 1n 1n {0.5/fclk - 1n} {1/fclk})
@@ -18,7 +18,7 @@ set num_threads=1
 
 * End the run once VOUT is well under 1 V on the ramp
 stop when time gt 100u when v(vout) lt 0.9
-tran 50n 500u
+tran 50n 900u
 
 * VOUT at the start of the ramp, and the first sample under 1 V after it
 let ramp = time ge 100u

@@ -65,18 +65,27 @@ class Value:
 
 @dataclass(frozen=True)
 class Worst:
+    """The worst value of a row, or only its limit where the file holds no value for it."""
     limit: Limit
-    value: Value
-    sense: str
-    bound: float
-    margin: float
-    count: int
-    passing: bool
+    value: Value | None = None
+    sense: str | None = None
+    bound: float | None = None
+    margin: float | None = None
+    count: int = 0
+    passing: bool = False
 
     @property
     def percent(self):
-        """Margin in percent of the limit, or None for a limit of zero."""
-        return None if self.bound == 0 else self.margin * 100 / abs(self.bound)
+        """Margin in percent of the limit, or None for a limit of zero or a row with no value."""
+        if self.value is None or self.bound == 0:
+            return None
+        return self.margin * 100 / abs(self.bound)
+
+    @property
+    def status(self):
+        if self.value is None:
+            return "no value"
+        return "pass" if self.passing else "fail"
 
 
 def read_limits(path):
@@ -227,19 +236,27 @@ def report(values_path, limits_path):
             raise ReportError(f"{values_path}: line {value.line}: row {value.row} is in "
                               f"{value.unit!r}, the limits give {unit!r}")
         grouped[value.row].append(value)
-    missing = [name for name, found in grouped.items() if not found]
-    if missing:
-        raise ReportError(f"{values_path} lacks the row{'s' * (len(missing) > 1)} "
-                          f"{', '.join(missing)} that {limits_path} names")
 
+    # Keep a row with no value as its limit alone, reported and never passing
     for name, found in grouped.items():
-        check_samples(limits[name], found, values_path)
-    return [worst_of(limits[name], found) for name, found in grouped.items()]
+        if found:
+            check_samples(limits[name], found, values_path)
+    return [worst_of(limits[name], found) if found else Worst(limits[name])
+            for name, found in grouped.items()]
 
 
 def fields(worst, exact=False):
     """One table line, rounded for reading or exact for the CSV file."""
     limit, value = worst.limit, worst.value
+    kind = "stretch" if limit.stretch else "binding"
+
+    # List every side of a row with no value, because no value picks the nearer one
+    if value is None:
+        sides = limit.bounds()
+        bounds = [repr(bound) if exact else f"{bound:.7g}" for _, bound, _ in sides]
+        return [limit.name, kind, "/".join(sense for sense, _, _ in sides), "/".join(bounds),
+                limit.unit, "-", "-", "-", "-", "-", "0", worst.status]
+
     if exact:
         numbers = [repr(worst.bound), repr(value.number), repr(worst.margin),
                    "" if worst.percent is None else repr(worst.percent)]
@@ -247,9 +264,8 @@ def fields(worst, exact=False):
         numbers = [f"{worst.bound:.7g}", f"{value.number:.7g}", f"{worst.margin:+.6g}",
                    "-" if worst.percent is None else f"{worst.percent:+.4g}"]
     bound, number, margin, percent = numbers
-    return [limit.name, "stretch" if limit.stretch else "binding", worst.sense, bound,
-            limit.unit, number, value.where, value.netlist, margin, percent, str(worst.count),
-            "pass" if worst.passing else "fail"]
+    return [limit.name, kind, worst.sense, bound, limit.unit, number, value.where,
+            value.netlist, margin, percent, str(worst.count), worst.status]
 
 
 def table_text(worsts):
@@ -298,8 +314,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="latvolt report",
         description="Worst corner of every spec row of a signoff run, and its margin",
-        epilog="The margin is positive inside the limit. Exit 0 when every binding row "
-               "passes, 1 when one fails, 2 when the files can't be reported.")
+        epilog="The margin is positive inside the limit. A row of the limits that the file "
+               "holds no value for is shown as \"no value\" and fails if it is binding. "
+               "Exit 0 when every binding row passes, 1 when one fails, 2 when the files "
+               "can't be reported.")
     parser.add_argument("values", help="build/signoff/NAME/spec/values.csv")
     parser.add_argument("--limits", help="locked limits file (default signoff/NAME.limits.toml)")
     parser.add_argument("--csv", metavar="FILE", help="also write the table to this CSV file")
@@ -322,8 +340,12 @@ def main(arguments=None):
     binding = [worst for worst in worsts if not worst.limit.stretch]
     failing = [worst.limit.name for worst in binding if not worst.passing]
     stretch = len(worsts) - len(binding)
-    print(f"{len(binding) - len(failing)} of {len(binding)} binding rows pass, "
-          f"{stretch} stretch row{'s' * (stretch != 1)} shown; limits {limits}")
+    empty = sum(worst.value is None for worst in worsts)
+    shown = f"{stretch} stretch row{'s' * (stretch != 1)} shown"
+    if empty:
+        shown += f", {empty} row{'s' * (empty != 1)} with no value"
+    print(f"{len(binding) - len(failing)} of {len(binding)} binding rows pass, {shown}; "
+          f"limits {limits}")
     if failing:
         print(f"failing: {', '.join(failing)}")
     if options.csv:

@@ -132,13 +132,6 @@ def test_rc_charge_t90(tmp_path, tau_us):
     assert close(figures["vout_v"], first_order_mean(2.0, tau_us, 140, 150))
 
 
-def test_rc_charge_45us_fails_startup_row(tmp_path):
-    print("RC charge, tau 45 us: t90 of 103.6 us lies over the 100 us row")
-    figures, _ = run_bench(tmp_path, "startup", "rc_charge", vdd=2.0, iload=0, fclk=1e6,
-                           rc_r=45e3, rc_c=1e-9)
-    assert figures["t90_us"] > 100
-
-
 @pytest.mark.xfail(strict=True, reason="with a 45 us time constant the step ratio is 0.80 and "
                    "the limit lies 4.2 % beyond m3, inside the 5 % reach, so the estimate "
                    "converges to the exact 2 V and t90 reads the true 103.6 us; the estimate "
@@ -286,11 +279,11 @@ def test_load_line(tmp_path):
 # Lowest VIN
 
 def test_vinmin_ramp_through_threshold(tmp_path):
-    print("output of 10 (VIN - 0.35 V) through a 10 us lag on the 1 mV/us ramp")
+    print("output of 10 (VIN - 0.35 V) through a 40 us lag on the 0.5 mV/us ramp")
     figures, log = run_bench(tmp_path, "vinmin", "vin_follower", vdd=0.6, iload=0, fclk=1e6)
 
-    # The lag delays the crossing by 10 us, which the ramp turns into 10 mV
-    expected = 0.45 - 1e-3 * 10
+    # The lag delays the crossing by 40 us, which the ramp turns into 20 mV
+    expected = 0.45 - 0.5e-3 * 40
     print(f"  hand: VIN {expected:.3f} V")
     assert "falls through 1 V" in log
     assert close(figures["vin_min_v"], expected)

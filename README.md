@@ -110,7 +110,15 @@ Every quantity carries its unit, as in `"0.6 V"` or `"60000 um2"`. A missing or 
 
 `make pump CHIP=tag_2ua` (or `make pumps` for both chips) writes the pump's xschem schematic and symbol from its sizing and netlists it with xschem and the kit's xschemrc, into `design/<chip>/dickson_<chip>.sch`, `.sym` and `.spice`. The schematic holds the drivers, the diode chain and every capacitor (`doc/pump.rst`).
 
-`latvolt report build/signoff/pump_2ua/spec/values.csv` prints each row of a signoff run's `spec/values.csv` with its worst corner and its margin to the locked limit, and exits non-zero on a missing or garbled file or a row that the limits name and the file lacks. Only SIGNOFF PASS, the last line of `signoff run`, signs a design off; the report is a reading aid.
+`latvolt report build/signoff/pump_2ua/spec/values.csv` prints each row of a signoff run's `spec/values.csv` with its worst corner and its margin to the locked limit, and `--csv FILE` also writes the table to a file. A row that the limits name and the file holds no value for, such as `area` while the pump has no layout, is printed with `-` for the worst value and margin, a count of 0 and the status `no value`. The exit code tells you the outcome:
+
+| exit | meaning |
+|---|---|
+| 0 | every binding row passes |
+| 1 | a binding row fails or has no value, and the `failing:` line names it |
+| 2 | no report, because a file is missing or garbled, or the file holds a row that the limits don't name, a unit other than the limit's or the wrong number of samples for a row |
+
+A stretch row that fails or has no value is shown and leaves the exit code alone. Only SIGNOFF PASS, the last line of `signoff run`, signs a design off, and the report is a reading aid.
 
 ## Checks of the project's own
 

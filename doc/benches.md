@@ -1,0 +1,194 @@
+# Pump benches
+
+The pump cell `dickson_<chip>` is measured by four testbenches: start-up, load line, output leakage and lowest VIN. Each bench is a small deck per chip under `benches/<chip>/` that instantiates the cell and includes a body shared by both chips:
+
+```
+* Start-up bench of dickson_tag_2ua
+Xdut VIN CLK VOUT 0 dickson_tag_2ua
+.include "../pump_startup.sp"
+.end
+```
+
+The body holds the sources, the load and the measurements. It loads no models and sets no temperature and no `vdd`, `iload` or `fclk`, because signoff supplies them from each corner of `signoff/pump_<chip>.limits.toml`. Every figure is printed as `name = number` in the unit that its name ends with.
+
+| bench | body | analysis | figures |
+|---|---|---|---|
+| startup | `benches/pump_startup.sp` | one 150 us transient | `vout_v`, `ripple_mv`, `t90_us`, `efficiency_pct`, with `settled_v` and `t90_settled_us` |
+| load | `benches/pump_load.sp` | six 150 us transients | `vout_at_<share>_v` and `settled_at_<share>_v` for shares 0x, 0p25x, 0p5x, 1x, 2x and 4x of `iload` |
+| leakage | `benches/pump_leakage.sp` | operating point | `ileak_na` |
+| vinmin | `benches/pump_vinmin.sp` | one transient of up to 900 us | `vin_min_v` |
+
+## Running a bench
+
+You run a bench through signoff, which writes the deck of each corner with the models, the temperature, the parameters and the cell:
+
+```
+signoff sim signoff/pump_2ua.toml startup --corner tt_room --schematic --samples 0 -j 1
+```
+
+Note that without `--samples 0` the command also runs the 40 mismatch samples of the `_mc` rows, spread over every core.
+
+To run a body by hand, write a deck with the `.lib` line of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and a section, a `.temp` line, `.param vdd=0.6 iload=2e-6 fclk=10e6`, the cell's netlist with its `**.subckt` and `**.ends` lines uncommented, and the lines of the per-chip deck. Run it with `ngspice -b` and the kit's `spinit` as `.spiceinit`.
+
+## Stimulus and load
+
+| element | startup and load | leakage | vinmin |
+|---|---|---|---|
+| VIN (`Vvin`) | 0 V, stepping to `{vdd}` in 1 ns at t = 0 | 0 V | `{vdd}` from 1 ns to 100 us, then a linear ramp to 0.2 V at 900 us |
+| CLK | pulse of `{vdd}` from `Vclk`, 50 % duty, 1 ns edges, starting low | 0 V from `Vclk` | VIN times a unit pulse of the same timing (`Bclk`) |
+| load | `Bload` behind the 0 V source `Vload` | none | `Bload` behind `Vload` |
+| VOUT | pump output | held at 1.6 V by `Vhold` | pump output |
+
+The load sinks `{iload}` while VOUT is above 0.1 V and falls linearly to zero at 0 V, so a weak pump is never dragged below ground. Every node starts at 0 V, since the operating point before the transient is taken with VIN and CLK at 0 V. Every run uses one thread and ngspice's own step control. The transient's print step of 50 ns is the only cap on the time step, and the clock edges every 50 ns set the step anyway.
+
+## Start-up bench
+
+| figure | definition |
+|---|---|
+| `vout_v` | mean of VOUT over 140 to 150 us |
+| `ripple_mv` | peak to peak of VOUT over 148 to 150 us |
+| `settled_v` | settled value from the three-window estimate below, 0 where the estimate refuses |
+| `t90_us` | first time VOUT reaches 90 % of `settled_v`, or of 1.6 V where `settled_v` is lower |
+| `t90_settled_us` | first time VOUT reaches 90 % of `settled_v` alone |
+| `efficiency_pct` | mean load power over the mean power delivered by `Vvin` and `Vclk`, both over 140 to 150 us, and 0 where that input power is not positive |
+
+The bench also prints the window means `m1_v`, `m2_v` and `m3_v`, `ripple_v`, and the mean powers `load_w` and `input_w`, and a line beginning `settling:` that says how the settled value was found. A t90 that is never reached reads the run length, 150 us, which fails the 100 us row. t90 is interpolated between the two samples either side of the crossing.
+
+### Settling estimate
+
+A pump that is still rising at 150 us reads a low mean and so a short t90 against it. The bench therefore estimates the settled value from the means m1, m2 and m3 over 120 to 130, 130 to 140 and 140 to 150 us:
+
+1. Where m1 and m3 differ by less than 0.1 % of m3, the settled value is m3.
+2. Otherwise the steps m2 - m1 and m3 - m2 must have the same sign, and their ratio r must be under 0.9.
+3. The settled value is then the geometric limit m3 + (m3 - m2)·r/(1 - r), which is exact for a first-order tail.
+4. Where the steps change sign, the first step is zero, r is 0.9 or more, or the limit lies more than 5 % beyond m3, the estimate refuses. The bench then prints `settled_v = 0` and 150 us for both t90 figures.
+
+For a first-order output the estimate refuses from a time constant of about 47.6 us. A 45 us output gives r = 0.80 and a limit 4.2 % beyond m3, so it reads its exact settled value and its true t90 of 103.6 us, which fails the start-up row by t90 alone. `vout_v` stays the mean of the last 10 us, so a pump that is still rising reads below its settled value (1.5 % below at ss, -20 C, in the settling check below).
+
+## Load bench
+
+The load bench runs the start-up transient six times with the load at 0, 0.25, 0.5, 1, 2 and 4 times `iload`, through `alterparam load_share` and `reset`. `vout_at_<share>_v` is the mean of VOUT over 140 to 150 us of that run, and `settled_at_<share>_v` is the three-window estimate of that run, 0 where it refuses. The shares are written 0x, 0p25x, 0p5x, 1x, 2x and 4x. The bench runs at tt only and feeds the datasheet, so it carries no row.
+
+At no load the output still creeps at 150 us and the estimate refuses, so `vout_at_0x_v` is only a lower bound of the highest VOUT. The datasheet must take its highest VOUT from the bound (N+1)·VIN until a longer no-load run is added.
+
+## Leakage bench
+
+The leakage bench solves one operating point with CLK at 0 V, VIN at 0 V and VOUT held at 1.6 V by `Vhold`. `ileak_na` is the current that `Vhold` drives into the pump's output, so it is positive for current flowing from the output back into the pump.
+
+## Lowest-VIN bench
+
+The lowest-VIN bench holds VIN at `{vdd}` for 100 us while the pump starts, then ramps VIN and the clock amplitude down at 0.5 mV/us from 0.6 V to 0.2 V at 900 us. `vin_min_v` is VIN where VOUT first falls through 1.0 V on the ramp, interpolated between the samples either side. The run stops once VOUT is under 0.9 V on the ramp, since nothing after that is read, so most runs end well before 900 us.
+
+| case | log line begins | `vin_min_v` |
+|---|---|---|
+| VOUT falls through 1 V on the ramp | `vinmin: VOUT falls through 1 V` | VIN at the crossing |
+| VOUT is under 1 V when the ramp starts | `vinmin: VOUT is under 1 V when the ramp starts` | VIN at the ramp start, `{vdd}` (0.6 V, which fails the 0.45 V row) |
+| VOUT never falls under 1 V | `vinmin: VOUT never falls under 1 V` | 0.2 V, the ramp's end, an upper bound of the true figure |
+
+Because VOUT lags the falling input, the ramp reads low, which is the optimistic side of a maximum. The rate of 0.5 mV/us was chosen from the ramp study below. It halves the error of a 1 mV/us ramp for 10 % (fs, -20 C) to 26 % (tt, 27 C) more CPU time. A 0.25 mV/us ramp halves the error again, but at tt it costs 1.6 times as much.
+
+## Known-answer tests
+
+`tests/test_benches.py` runs each committed body on a small stand-in subcircuit with the pump's ports (`tests/cases/benches/`), at tt with the kit's models loaded, and checks each figure within 2 % of its hand answer. The runner writes the `.lib` line from `$PDK_ROOT`, refusing to run where it is unset, and the `.param` line. It fails any run with an ngspice error, a failed measure, a missing figure or a figure that is not a finite number. The readings below come from one run of `PYTHONPATH=. build/venv/bin/python -m pytest tests/test_benches.py -s` (28 passed, 1 expected failure, 138 s), and a second run after the last edit of the bodies passed the same way. No pump netlist enters these runs.
+
+| check | stand-in | hand answer | bench reading |
+|---|---|---|---|
+| first-order charge to 2 V, tau 10 us | `rc_charge` | settled 2 V, t90 23.03 us | 2 V (windows within 0.1 %), 23.026 us |
+| first-order charge to 2 V, tau 20 us | `rc_charge` | settled 2 V, t90 46.05 us | 2 V (geometric limit), 46.052 us |
+| first-order charge to 2 V, tau 45 us | `rc_charge` | settled 2 V, t90 103.62 us | 1.99999 V, 103.615 us |
+| first-order charge to 2 V, tau 60 us | `rc_charge` | refused, limit 9.8 % beyond m3 | `settled_v` 0, t90 150 us |
+| first-order charge to 1 V, tau 20 us | `rc_charge` | t90 150 us (1.44 V never reached), 46.05 us against the settled value | 150 us, 46.052 us |
+| window means with r = 0.899 | `window_levels` | settled 2.08901 V, t90 114.011 us | 2.08905 V, 114.013 us |
+| window means with r = 0.901 | `window_levels` | refused | `settled_v` 0, t90 150 us |
+| limit 4.9 % beyond m3 | `window_levels` | settled 2.098 V, t90 130.000 us | 2.098 V, 130.000 us |
+| limit 5.1 % beyond m3 | `window_levels` | refused | `settled_v` 0, t90 150 us |
+| falling steps, r = 0.5 | `window_levels` | settled 1.99 V, t90 105.872 us | 1.99 V, 105.872 us |
+| steps that change sign | `window_levels` | refused | `settled_v` 0 |
+| steps that grow | `window_levels` | refused | `settled_v` 0 |
+| means within 0.1 % | `window_levels` | settled 2 V (m3), t90 108.081 us | 2 V, 108.081 us |
+| overshoot to 2.5 V falling to 2 V, tau 40 us | `falling_tail` | settled 2 V, t90 7.20 us | 2 V, 7.200 us |
+| 2 uA square wave into 100 pF at 1 MHz | `square_current` | ripple 9.990 mV | 9.987 mV |
+| 10k and 40k divider, 20 uA load, 25k on CLK | `resistor_network` | VOUT 0.640 V, efficiency 22.863 % | 0.640 V, 22.862 % |
+| output fed by no input | `fixed_output` | efficiency 0 | 0 |
+| 100k and 200 pF from 2 V, load 0 to 4 times 2 uA | `rc_charge` | 2.0, 1.95, 1.9, 1.8, 1.6, 1.2 V | settled 2, 1.95001, 1.9, 1.8, 1.6, 1.2 V |
+| 10 (VIN - 0.35 V) through a 40 us lag | `vin_follower` | 0.430 V (0.45 V less 20 mV of lag) | 0.43001 V |
+| output held at 3 V | `fixed_output` | 0.2 V, the ramp's end | 0.2 V |
+| output held at 0.5 V | `fixed_output` | 0.6 V, the ramp's start | 0.6 V |
+| 1.6, 3.2 and 6.4 GOhm to VSS, VIN and CLK | `leakage_paths` | 1.75 nA | 1.75 nA |
+| 0.5 nA pushed out of VOUT | `reverse_current` | -0.5 nA | -0.5 nA |
+| resistor value not a number, resistor without a value | `garbled`, `value_missing` | run fails | fails on the ngspice error |
+| missing stand-in, missing `iload`, unset `PDK_ROOT` | | run fails, nothing written | fails before ngspice runs |
+
+The test `test_rc_charge_45us_reads_unsettled` is kept as a strict expected failure. It asks that a 45 us charge read as unsettled, which the estimate's own rules do not give (see Settling estimate), and it stays in so that the conflict remains visible. The whole file takes about two minutes, nearly all of it the loading of the kit's models, about 5 s a run.
+
+## Checks on the real pump
+
+Both checks run the schematic netlist of `dickson_tag_2ua` that `latvolt.pump` and xschem write from `design/tag_2ua/sizing.toml`. Every figure below comes from netlist `3ec115c64bf4` (the first 12 hex digits of the SHA-256 of its device lines, recorded in each results file). The runs use one thread each and at most three at a time, in `build/benches/`.
+
+### Settling estimate against a 400 us run
+
+`build/venv/bin/python studies/settling_estimate/run.py --corner ss_cold --corner fs_cold` runs the start-up bench as committed and the same circuit for 400 us, whose last three windows give the reference settled value. The sizing model's slowest start-up corner is ss at -20 C (`[worst] startup` of the sizing), and fs at -20 C was run beside it. Results are in `studies/settling_estimate/results.csv`.
+
+| corner | run | m3 (V) | settled value (V) | t90 (us) | CPU (s) |
+|---|---|---|---|---|---|
+| ss, -20 C | bench, 150 us | 1.7463 | 1.7736 | 78.15 | 55 |
+| ss, -20 C | 400 us | 1.7734 | 1.7734 | 78.05 | 131 |
+| fs, -20 C | bench, 150 us | 1.7698 | 1.7949 | 77.02 | 65 |
+| fs, -20 C | 400 us | 1.7954 | 1.7954 | 77.12 | 162 |
+
+The two t90 figures agree within 0.10 us at both corners, against the 2 us asked. Both settled values lie above 1.6 V, so `t90_us` and `t90_settled_us` are equal here.
+
+### Lowest VIN: ramp against bisection
+
+`build/venv/bin/python studies/vinmin_bisection/run.py fs_cold tt_room` runs the ramp at several rates and a bisection with full restarts. Each try of the bisection is a fresh 300 us start-up at a fixed VIN, with the clock at that amplitude, and holds where its three-window settled value (or its last mean, where the estimate refuses) reaches 1.0 V. Three tries run per round, and the bracket is narrowed from 0.30 to 0.60 V until it is under 2 mV. Results are in `studies/vinmin_bisection/results.csv`.
+
+| corner | method | ramp rate (mV/us) | hold (us) | VIN (V) | against bisection (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| fs, -20 C | bisection, 14 tries | | | 0.5901 (fails at 0.5895, holds at 0.5906) | | 1228 |
+| fs, -20 C | ramp | 2 | 100 | 0.5697 | -20.4 | 56 |
+| fs, -20 C | ramp | 1 | 100 | 0.5738 | -16.2 | 62 |
+| fs, -20 C | ramp, as the bench | 0.5 | 100 | 0.5788 | -11.2 | 68 |
+| fs, -20 C | ramp | 0.5 | 150 | 0.5784 | -11.6 | 89 |
+| fs, -20 C | ramp | 0.25 | 100 | 0.5829 | -7.2 | 80 |
+| tt, 27 C | bisection, 14 tries | | | 0.5033 (fails at 0.5027, holds at 0.5039) | | 1273 |
+| tt, 27 C | ramp | 2 | 100 | 0.4630 | -40.3 | 73 |
+| tt, 27 C | ramp | 1 | 100 | 0.4766 | -26.7 | 106 |
+| tt, 27 C | ramp, as the bench | 0.5 | 100 | 0.4891 | -14.3 | 134 |
+| tt, 27 C | ramp | 0.5 | 150 | 0.4891 | -14.3 | 150 |
+| tt, 27 C | ramp | 0.25 | 100 | 0.4958 | -7.5 | 209 |
+
+A longer hold at VIN = 0.6 V changes the reading by 0.4 mV or less, so 100 us is enough. The lowest-VIN row (at most 0.45 V) fails at both corners by either method.
+
+At fs and -20 C a fresh start-up has a cliff. It holds 1.04 V at 0.5906 V but stays near 0.1 V at 0.5859 V, while the slowest ramp still holds 1 V down to 0.5829 V. The study can't tell whether that gap is lag alone or also hysteresis, because the ramp's error still shrinks with the rate. At tt and 27 C VOUT falls smoothly with VIN (0.94 V at 0.5016 V, 1.05 V at 0.5039 V).
+
+## Figures of both chips
+
+`signoff run signoff/pump_2ua.toml --only spec -j 4 --out build/runs/spec_2ua`, and the same for pump_1ua with `-j 3`, ran the start-up, lowest-VIN and leakage benches on the committed schematic netlists at the 15 corners, and the start-up bench in the 40 mismatch samples at tt_room. The worst of each row:
+
+| row | limit | tag_2ua | tag_1ua |
+|---|---|---|---|
+| vout | at least 1.6 V | 1.7463 V at ss_cold | 1.9199 V at fs_cold |
+| efficiency | at least 12 % | 7.4821 % at fs_cold, 5 corners fail | 7.7545 % at fs_hot, 5 corners fail |
+| startup | at most 100 us | 98.94 us at sf_cold | 103.73 us at sf_cold, fails |
+| ripple | at most 40 mV | 14.49 mV at ss_cold | 10.46 mV at sf_cold |
+| vout_mc, efficiency_mc, startup_mc, ripple_mc | as above, 40 samples | every sample passes | every sample passes |
+| vin_min (stretch) | at most 0.45 V | 0.5841 V at ss_cold, 12 corners fail | 0.5729 V at ss_cold, 12 corners fail |
+| leakage (stretch) | at most 1 nA | 0.5518 nA at sf_hot | 0.3533 nA at sf_hot |
+
+Each run took about 24 minutes of wall time (1435 s and 1461 s) with both running side by side on the 8 cores. `studies/pick_schematic/` sets the start-up figures beside the sizing model's at every corner.
+
+At tt and 27 C on tag_2ua the start-up bench gave `vout_v` 3.7221, `ripple_mv` 11.938, `settled_v` 3.7304, `t90_us` 52.111 and `efficiency_pct` 14.982, the leakage bench 0.0109 nA and the lowest-VIN bench 0.48905 V. The load bench carries no row, so `signoff run` does not run it. One run of it at tt and 27 C on tag_2ua (`signoff sim` with the load bench of a throwaway copy of the configuration, before the benches were wired in, 357 s) gave:
+
+| load share | 0x | 0.25x | 0.5x | 1x | 2x | 4x |
+|---|---|---|---|---|---|---|
+| `vout_at_<share>_v` | 6.0707 | 5.1625 | 4.5951 | 3.7221 | 2.1553 | 0.0840 |
+| `settled_at_<share>_v` | 0 (refused) | 5.2429 | 4.6187 | 3.7304 | 2.1590 | 0.0840 |
+
+At four times the load the pump collapses to 0.084 V, where the fading load meets what the chain can deliver. The load bench of tag_1ua has not been run.
+
+## Limits of the benches
+
+- The lowest-VIN ramp reads low by 11 to 14 mV at the corners checked, the optimistic side of its maximum.
+- The no-load point of the load bench does not settle in 150 us, so it gives no highest VOUT for the datasheet.
+- A start-up run of the schematic takes about a minute (55 s at tt, 65 CPU s at fs and -20 C), over the budget's 30 CPU s for an extracted run, and a lowest-VIN run 68 to 134 CPU s.
+- signoff voids a measure of exactly 0 over a window that it reads as a peak to peak, so a stand-in with a flat output would void `ripple_v` under signoff. The stand-in tests run ngspice directly.
