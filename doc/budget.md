@@ -29,6 +29,18 @@ The extracted run costs 18 CPU seconds, within the plan's 30 CPU seconds for one
 
 One 150 us start-up run of the tag_2ua schematic (`design/tag_2ua/dickson_tag_2ua.spice`, 20 stages with both driver chains) at tt and 27 C took 60.6 + 0.7 CPU seconds in one thread, with ngspice's own step control and a 50 ns print step. The deck was an exploratory start-up deck with the same sources and load as the committed start-up bench, run by hand outside signoff; it gave 3.72 V. An earlier run with a 1 ns print step took 81 CPU seconds. The drivers make the run about ten times as costly as the schematic worked case, so the 200 or so transients of CI would take over three CPU hours on the schematic alone, well over the 100 CPU minutes of the budget. The row `latvolt:budget:ci` stays open.
 
+## Whole CI with the benches wired in
+
+With the start-up, lowest-VIN and leakage benches in both pump configurations, `.ci/run` on a clean clone of commit be0e45a took 2075 s of wall time, on the 8-core machine while other simulations shared it. Its `time` lines gave the user CPU time of each `signoff run`:
+
+| configuration | user CPU | system CPU |
+|---|---|---|
+| pump_2ua | 4426 s | 56 s |
+| pump_1ua | 3206 s | 38 s |
+| rom8x8 | 0.9 s | 0.05 s |
+
+The two pump runs took 127 CPU minutes, against the 100 minutes of the budget, before any spec fault is entered. Each pump chip runs 55 start-up transients (15 corners and 40 samples), 15 lowest-VIN ramps and 15 leakage points. On 2 cores the signoff runs alone would take over an hour. The row `latvolt:budget:ci` stays open with these figures.
+
 ## Cross-check of the figures
 
 The schematic run is the second simulation for the extracted one. The extracted chain gives 70 mV less, because the extracted diodes carry their source and drain junction areas, which the schematic leaves out, and the wiring adds capacitance on every pumped node. The chain of `studies/issue7/dickson.sp`, with junction areas but no wiring, gave 0.695 V at tt and 27 C, between the two. The low VOUT itself is expected for this worked case in SKY130. With 1 pF stages, 2 uA and 10 MHz, each stage loses I/(f·C) = 0.2 V to the load, and a diode drop of about 0.3 V leaves under 0.1 V of gain per stage out of the 0.6 V swing, so 0.6 V + 8 × 0.1 V - 0.3 V gives about 1.1 V at most. The 1 pF stages come from the 28 nm FDSOI worked case of *Characterisation and evolution of RF energy harvesting structures on Si and SOI substrates, applied to the power management of microwatt systems* (section 4.3.2), and the pump cells will be sized by the optimiser instead.
