@@ -2,7 +2,6 @@
 """Dickson chains driven by one real inverter per phase."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from latvolt import chain  # noqa: E402
+from studies import chain_studies  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "driver_loop"
@@ -60,49 +60,25 @@ def show(rows):
               f"{float(row['ripple_mv']):>9.2f} {float(row['efficiency_pct']):>6.2f} "
               f"{1e6 * float(row['pdrv_w']):>8.3f} {inputs:>7.3f} {phi1:>15} {phi2:>15} "
               f"{float(row['cpu_s']):>6.1f}")
-        if row["settled_reason"]:
-            print(f"{'':24} not settled: {row['settled_reason']}")
-        if row["warnings"]:
-            print(f"{'':24} ngspice: {row['warnings']}")
+        chain_studies.print_notes(row, 24)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Run the inverter-driven chains")
-    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once, 1 to {JOBS}")
-    parser.add_argument("--only", metavar="NAME", help="rerun one case")
+    chain_studies.add_options(parser, JOBS)
     args = parser.parse_args()
 
     table = cases()
-    if args.only and args.only not in table:
-        sys.exit(f"no case {args.only!r}; the cases are {', '.join(table)}")
-    if not 1 <= args.jobs <= JOBS:
-        sys.exit(f"--jobs {args.jobs} must be 1 to {JOBS}")
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("PDK_ROOT is not set")
-
-    # Write every deck before running any
-    chosen = [args.only] if args.only else list(table)
-    try:
-        decks = {name: deck(table[name]) for name in chosen}
-    except chain.ChainError as error:
-        sys.exit(str(error))
+    chain_studies.check_only(args.only, table)
+    chain_studies.check_jobs(args.jobs, JOBS)
+    decks = chain_studies.write_decks(table, args.only, deck)
 
     results_csv = HERE / "results.csv"
     print(f"running {len(decks)} inverter-driven chains, {args.jobs} at a time", flush=True)
-    results, errors = chain.run_cases(decks, BUILD, args.jobs)
-    if errors:
-        sys.exit(f"{len(errors)} of {len(decks)} runs failed, {results_csv.name} left as it was: "
-                 f"{', '.join(errors)}")
-
-    columns = (["case", "corner", "section", "temp_c", "nfet_w_um", "pfet_w_um"] + FIGURES
-               + [f"n{k}_mean_v" for k in range(1, CHAIN["stages"] + 1)] + ["cpu_s", "warnings"])
-    rows = {name: {"case": name, **table[name], **figures} for name, figures in results.items()}
-    try:
-        written = chain.write_results(results_csv, columns, rows, list(table))
-    except chain.ChainError as error:
-        sys.exit(str(error))
-    print(f"wrote {results_csv}")
-    show(written)
+    columns = chain_studies.result_columns(
+        ["case", "corner", "section", "temp_c", "nfet_w_um", "pfet_w_um"], FIGURES,
+        CHAIN["stages"])
+    show(chain_studies.run_and_write(decks, BUILD, args.jobs, results_csv, columns, table))
 
 
 if __name__ == "__main__":

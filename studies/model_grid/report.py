@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from latvolt import chain, model  # noqa: E402
+from studies import chain_studies  # noqa: E402
+from studies.chain_studies import error  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LIMIT_PCT = 15.0
@@ -17,10 +19,6 @@ COLUMNS = ["case", "stages", "load_ua", "corner", "vout_sim_v", "vout_model_v",
            "error_model_pct", "vout_plan_mean_current_v", "error_plan_mean_current_pct",
            "vout_statement_v", "error_statement_pct", "ripple_sim_mv", "ripple_model_mv",
            "efficiency_sim_pct", "efficiency_model_pct", "t90_own_sim_us", "t90_own_model_us"]
-
-
-def error(value, reference):
-    return 100.0 * (value - reference) / reference
 
 
 def compare(rows, pump):
@@ -63,21 +61,14 @@ def main(argv=None):
     parser.add_argument("--results", default=str(HERE / "results.csv"))
     parser.add_argument("--out", default=str(HERE / "accuracy.csv"))
     args = parser.parse_args(argv)
-    try:
-        rows = chain.read_runs(args.results, 18, "studies/model_grid/run.py")
-    except chain.ChainError as error:
-        raise SystemExit(f"report: {error}") from None
+    rows = chain_studies.read_runs(args.results, 18, "studies/model_grid/run.py")
 
     print("report: evaluating the model at every grid point")
     table = compare(rows, model.load_model())
     chain.write_table(args.out, HEADER, COLUMNS, table)
     print(f"report: wrote {args.out}")
 
-    misses = [line for line in table if line["corner"] == "tt_room"
-              and abs(line["error_model_pct"]) > LIMIT_PCT]
-    print(f"report: {len(misses)} tt_room points miss by more than {LIMIT_PCT:g} %")
-    for line in misses:
-        print(f"  {line['case']}: {line['error_model_pct']:+.1f} %")
+    chain_studies.report_misses(table, LIMIT_PCT)
     return 0
 
 

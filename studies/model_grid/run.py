@@ -2,7 +2,6 @@
 """Schematic Dickson chains over stages, load and corner."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from latvolt import chain  # noqa: E402
+from studies import chain_studies  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "model_grid"
@@ -62,28 +62,17 @@ def show(rows):
 
 def main():
     parser = argparse.ArgumentParser(description="Run the schematic chain grid")
-    parser.add_argument("--jobs", type=int, default=chain.MAX_JOBS,
-                        help=f"ngspice runs at once, 1 to {chain.MAX_JOBS}")
-    parser.add_argument("--only", metavar="NAME", help="rerun one case")
+    chain_studies.add_options(parser, chain.MAX_JOBS)
     parser.add_argument("--junction", choices=list(JUNCTIONS), default="kit_split",
                         help="p-well junction model (default kit_split)")
     args = parser.parse_args()
 
     table = cases()
-    if args.only and args.only not in table:
-        sys.exit(f"no case {args.only!r}; the cases are {', '.join(table)}")
-    if not 1 <= args.jobs <= chain.MAX_JOBS:
-        sys.exit(f"--jobs {args.jobs} must be 1 to {chain.MAX_JOBS}")
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("PDK_ROOT is not set")
+    chain_studies.check_only(args.only, table)
+    chain_studies.check_jobs(args.jobs, chain.MAX_JOBS)
     junction = JUNCTIONS[args.junction]
-
-    # Write every deck before running any
-    chosen = [args.only] if args.only else list(table)
-    try:
-        decks = {name: deck(table[name], junction) for name in chosen}
-    except chain.ChainError as error:
-        sys.exit(str(error))
+    decks = chain_studies.write_decks(table, args.only,
+                                      lambda settings: deck(settings, junction))
 
     # Runs with another junction model go to their own folder and table
     build, results_csv = BUILD, HERE / "results.csv"
@@ -93,22 +82,11 @@ def main():
 
     print(f"running {len(decks)} schematic chains with the {args.junction} junction, "
           f"{args.jobs} at a time", flush=True)
-    results, errors = chain.run_cases(decks, build, args.jobs)
-    if errors:
-        sys.exit(f"{len(errors)} of {len(decks)} runs failed, {results_csv.name} left as it was: "
-                 f"{', '.join(errors)}")
-
-    deepest = max(STAGES)
-    columns = (["case", "stages", "load_ua", "corner", "section", "temp_c", "junction"] + FIGURES
-               + [f"n{k}_mean_v" for k in range(1, deepest + 1)] + ["cpu_s", "warnings"])
-    rows = {name: {"case": name, "junction": args.junction, **table[name], **figures}
-            for name, figures in results.items()}
-    try:
-        written = chain.write_results(results_csv, columns, rows, list(table))
-    except chain.ChainError as error:
-        sys.exit(str(error))
-    print(f"wrote {results_csv}")
-    show(written)
+    columns = chain_studies.result_columns(
+        ["case", "stages", "load_ua", "corner", "section", "temp_c", "junction"], FIGURES,
+        max(STAGES))
+    show(chain_studies.run_and_write(decks, build, args.jobs, results_csv, columns, table,
+                                     {"junction": args.junction}))
 
 
 if __name__ == "__main__":

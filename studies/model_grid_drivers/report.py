@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from latvolt import chain, model, waveform  # noqa: E402
+from studies import chain_studies  # noqa: E402
+from studies.chain_studies import error  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "model_grid_drivers"
@@ -39,10 +41,6 @@ COLUMNS = ["case", "stages", "load_ua", "corner", "vout_sim_v", "vout_model_v",
            "input_power_sim_uw", "input_power_model_uw", "driver_power_sim_uw",
            "t90_own_sim_us", "t90_own_model_us", "drive_share_model", "swing_share_model",
            "delay_ns", "edge_ns", "skew_ns", "overlap_ns", "rail_gap_mv"]
-
-
-def error(value, reference):
-    return 100.0 * (value - reference) / reference
 
 
 def figure(row, name):
@@ -210,10 +208,7 @@ def main(argv=None):
         results = HERE / "results_sizing_taper.csv"
         out = HERE / "comparison_sizing_taper.csv"
         build = BUILD / "sizing_taper"
-    try:
-        rows = chain.read_runs(results, RUNS, "studies/model_grid_drivers/run.py")
-    except chain.ChainError as failure:
-        raise SystemExit(f"report: {failure}") from None
+    rows = chain_studies.read_runs(results, RUNS, "studies/model_grid_drivers/run.py")
     nfet_w, pfet_w, taper, clkb_scale = check_rows(rows)
 
     print(f"report: evaluating the model at every grid point, drivers {nfet_w:g}/{pfet_w:g} um "
@@ -226,11 +221,8 @@ def main(argv=None):
     print(f"report: wrote {out}")
     show(table)
 
-    misses = [line for line in table if line["corner"] == "tt_room"
-              and abs(line["error_model_pct"]) > LIMIT_PCT]
-    print(f"\nreport: {len(misses)} tt_room points miss by more than {LIMIT_PCT:g} %")
-    for line in misses:
-        print(f"  {line['case']}: {line['error_model_pct']:+.1f} %")
+    print()
+    chain_studies.report_misses(table, LIMIT_PCT)
     return 0
 
 

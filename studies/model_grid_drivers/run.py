@@ -2,7 +2,6 @@
 """Grid chains on the pump's own driver chains."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from latvolt import chain, pump  # noqa: E402
+from studies import chain_studies  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "model_grid_drivers"
@@ -79,36 +79,22 @@ def show(rows):
               f"{float(row['efficiency_pct']):>6.2f} {1e6 * float(row['pdriver_w']):>8.3f} "
               f"{1e9 * float(row['pclk_w']):>8.2f} {phi1:>15} {phi2:>15} "
               f"{float(row['cpu_s']):>6.1f}")
-        if row["settled_reason"]:
-            print(f"{'':18} not settled: {row['settled_reason']}")
-        if row["warnings"]:
-            print(f"{'':18} ngspice: {row['warnings']}")
+        chain_studies.print_notes(row, 18)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Run the grid chains on the pump's drivers")
-    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once, 1 to {JOBS}")
-    parser.add_argument("--only", metavar="NAME", help="rerun one case")
+    chain_studies.add_options(parser, JOBS)
     parser.add_argument("--sizing-taper", action="store_true",
                         help="taper the chains as the sizing gives it, with a first-stage clkb "
                              "inverter, instead of as the pump is drawn")
     args = parser.parse_args()
 
-    if not 1 <= args.jobs <= JOBS:
-        sys.exit(f"--jobs {args.jobs} must be 1 to {JOBS}")
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("PDK_ROOT is not set")
+    chain_studies.check_jobs(args.jobs, JOBS)
     driver_chain = drivers(args.sizing_taper)
     table = cases(driver_chain)
-    if args.only and args.only not in table:
-        sys.exit(f"no case {args.only!r}; the cases are {', '.join(table)}")
-
-    # Write every deck before running any
-    chosen = [args.only] if args.only else list(table)
-    try:
-        decks = {name: deck(table[name]) for name in chosen}
-    except chain.ChainError as error:
-        sys.exit(str(error))
+    chain_studies.check_only(args.only, table)
+    decks = chain_studies.write_decks(table, args.only, deck)
 
     # The sizing's taper goes to its own folder and table
     build, results_csv = BUILD, HERE / "results.csv"
@@ -117,22 +103,10 @@ def main():
     print(f"running {len(decks)} chains on driver chains {driver_chain[0]:g}/{driver_chain[1]:g} um "
           f"({SIZING.relative_to(ROOT)}) tapered by {driver_chain[2]:g}, clkb "
           f"{driver_chain[3]:g} times the first stage, {args.jobs} at a time", flush=True)
-    results, errors = chain.run_cases(decks, build, args.jobs)
-    if errors:
-        sys.exit(f"{len(errors)} of {len(decks)} runs failed, {results_csv.name} left as it was: "
-                 f"{', '.join(errors)}")
-
-    deepest = max(STAGES)
-    columns = (["case", "stages", "load_ua", "corner", "section", "temp_c", "nfet_w_um",
-                "pfet_w_um", "taper", "clkb_scale"] + FIGURES
-               + [f"n{k}_mean_v" for k in range(1, deepest + 1)] + ["cpu_s", "warnings"])
-    rows = {name: {"case": name, **table[name], **figures} for name, figures in results.items()}
-    try:
-        written = chain.write_results(results_csv, columns, rows, list(table))
-    except chain.ChainError as error:
-        sys.exit(str(error))
-    print(f"wrote {results_csv}")
-    show(written)
+    columns = chain_studies.result_columns(
+        ["case", "stages", "load_ua", "corner", "section", "temp_c", "nfet_w_um", "pfet_w_um",
+         "taper", "clkb_scale"], FIGURES, max(STAGES))
+    show(chain_studies.run_and_write(decks, build, args.jobs, results_csv, columns, table))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import hashlib
 import os
 import re
 import subprocess
@@ -16,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from latvolt import waveform  # noqa: E402
+from studies import pump_decks  # noqa: E402
+from studies.pump_decks import StudyError  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "benches" / "settling_estimate"
@@ -32,22 +33,8 @@ AGREEMENT_US = 2.0
 # Most ngspice runs at once
 JOBS = 3
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"no such command|undefined parameter|unable to open", re.I)
 COLUMNS = ["corner", "run", "run_us", "vout_v", "m1_v", "m2_v", "m3_v", "settled_v",
            "settled_reason", "t90_us", "t90_settled_us", "cpu_s", "netlist"]
-
-
-class StudyError(Exception):
-    """A corner, a netlist or a run that gave no figures."""
-
-
-def corner_settings(name):
-    """Section, temperature and parameters of a corner of the locked table."""
-    for corner in tomllib.loads(LIMITS.read_text())["corner"]:
-        if corner["name"] == name:
-            return corner
-    raise StudyError(f"{LIMITS}: no corner {name!r}")
 
 
 def slowest_corner():
@@ -56,69 +43,9 @@ def slowest_corner():
     return worst.split("/")[0]
 
 
-def pump_cell(folder):
-    """Write the pump's netlist from its sizing, as a plain subcircuit."""
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    subprocess.run([sys.executable, "-m", "latvolt.pump", str(SIZING), "--out", str(folder)],
-                   check=True, cwd=ROOT, env=environment, stdout=subprocess.DEVNULL)
-    rcfile = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/xschem/xschemrc")
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-                    "--tcl", "set undo_type memory", "-o", str(folder),
-                    "-N", f"dickson_{CHIP}.spice", str(folder / f"dickson_{CHIP}.sch")],
-                   check=True, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-
-    # Uncomment the subcircuit lines and drop the closing .end
-    text = (folder / f"dickson_{CHIP}.spice").read_text()
-    text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", text)
-    text = re.sub(r"(?m)^\.end\s*$", "", text)
-    if f".subckt dickson_{CHIP} VIN CLK VOUT VSS" not in text:
-        raise StudyError(f"netlist of dickson_{CHIP} has no subcircuit with ports VIN CLK VOUT VSS")
-    path = folder / f"dickson_{CHIP}_cell.spice"
-    path.write_text(text)
-    devices = "".join(line + "\n" for line in text.splitlines() if not line.startswith("**"))
-    return path, hashlib.sha256(devices.encode()).hexdigest()[:12]
-
-
-def long_body():
-    """The bench body's sources and load, run for 400 us with the waveform written."""
-    text = BODY.read_text()
-    if text.count(".control") != 1:
-        raise StudyError(f"{BODY}: expected one .control block")
-    circuit = text.split(".control")[0]
-    return circuit + "\n".join([
-        ".control", "set num_threads=1", f"tran 50n {LONG_RUN * 1e6:g}u",
-        "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-        "wrdata waveform.txt v(vout)", ".endc", ""])
-
-
 def deck(cell, corner, body):
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    params = " ".join(f"{name}={value}" for name, value in
-                      [("vdd", corner["vdd"]), *corner["params"].items()])
-    return "\n".join([f"* dickson_{CHIP} start-up at {corner['name']}",
-                      f'.lib "{library}" {corner["process"]}', f".temp {corner['temp']}",
-                      f".param {params}", f'.include "{cell}"',
-                      f"Xdut VIN CLK VOUT 0 dickson_{CHIP}", body, ".end", ""])
-
-
-def run(folder, text):
-    """Run ngspice -b in its own folder; return the log and the CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    spinit = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/ngspice/spinit")
-    (folder / ".spiceinit").write_text(spinit.read_text())
-    (folder / "deck.sp").write_text(text)
-    with open(folder / "deck.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    log = (folder / "deck.log").read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise StudyError(f"{folder}: ngspice exit {os.waitstatus_to_exitcode(status)}")
-    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
-    if bad:
-        raise StudyError(f"{folder}: {bad[0]}")
-    return log, usage.ru_utime + usage.ru_stime
+    return pump_decks.deck(f"dickson_{CHIP} start-up at {corner['name']}", cell, CHIP, corner,
+                           corner["vdd"], body)
 
 
 def figures(log):
@@ -135,8 +62,8 @@ def figures(log):
 
 def bench_row(name, cell):
     """The committed bench body at its own 150 us."""
-    corner = corner_settings(name)
-    log, cpu = run(BUILD / name / "bench", deck(cell, corner, f'.include "{BODY}"'))
+    corner = pump_decks.corner_settings(LIMITS, name)
+    log, cpu = pump_decks.run(BUILD / name / "bench", deck(cell, corner, f'.include "{BODY}"'))
     found = figures(log)
     needed = ["vout_v", "m1_v", "m2_v", "m3_v", "settled_v", "t90_us", "t90_settled_us"]
     missing = [figure for figure in needed if figure not in found]
@@ -154,10 +81,10 @@ def bench_row(name, cell):
 
 def long_row(name, cell):
     """A 400 us run, its last three windows giving the reference settled value."""
-    corner = corner_settings(name)
+    corner = pump_decks.corner_settings(LIMITS, name)
     folder = BUILD / name / "long"
-    _, cpu = run(folder, deck(cell, corner, long_body()))
-    time, vout = waveform.read_wrdata(folder / "waveform.txt", ["time", "v(vout)"])
+    _, cpu = pump_decks.run(folder, deck(cell, corner, pump_decks.waveform_body(BODY, LONG_RUN)))
+    time, vout = waveform.read_wrdata(folder / pump_decks.WAVEFORM, ["time", "v(vout)"])
     result = waveform.startup_figures(time, vout, LONG_RUN)
     row = {"corner": name, "run": "long", "run_us": LONG_RUN * 1e6, "cpu_s": cpu,
            "vout_v": result["vout_v"], "m1_v": result["m1_v"], "m2_v": result["m2_v"],
@@ -185,9 +112,9 @@ def main(argv=None):
 
     try:
         for name in names:
-            corner_settings(name)
+            pump_decks.corner_settings(LIMITS, name)
         print(f"writing the dickson_{CHIP} netlist", flush=True)
-        cell, netlist = pump_cell(BUILD / "cell")
+        cell, netlist = pump_decks.pump_cell(SIZING, CHIP, BUILD / "cell")
         print(f"  netlist {netlist}", flush=True)
 
         # Run the bench and the long run of every corner

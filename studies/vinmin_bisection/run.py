@@ -3,12 +3,10 @@
 
 import argparse
 import csv
-import hashlib
 import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from latvolt import waveform  # noqa: E402
+from studies import pump_decks  # noqa: E402
+from studies.pump_decks import StudyError  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "benches" / "vinmin_bisection"
@@ -39,48 +39,9 @@ RESOLUTION_V = 0.002
 # Most ngspice runs at once
 JOBS = 3
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"interrupted due to error|no such command|undefined parameter|"
-                    r"unable to open", re.I)
 COLUMNS = ["corner", "kind", "hold_us", "ramp_end_us", "rate_mv_per_us", "vin_v", "vout_v",
            "settled_v", "settled_reason", "holds", "vin_min_v", "run_end_us", "cpu_s",
            "netlist"]
-
-
-class StudyError(Exception):
-    """A corner, a netlist or a run that gave no figures."""
-
-
-def corner_settings(name):
-    """Section, temperature and parameters of a corner of the locked table."""
-    for corner in tomllib.loads(LIMITS.read_text())["corner"]:
-        if corner["name"] == name:
-            return corner
-    raise StudyError(f"{LIMITS}: no corner {name!r}")
-
-
-def pump_cell(folder):
-    """Write the pump's netlist from its sizing, as a plain subcircuit."""
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    subprocess.run([sys.executable, "-m", "latvolt.pump", str(SIZING), "--out", str(folder)],
-                   check=True, cwd=ROOT, env=environment, stdout=subprocess.DEVNULL)
-    rcfile = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/xschem/xschemrc")
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-                    "--tcl", "set undo_type memory", "-o", str(folder),
-                    "-N", f"dickson_{CHIP}.spice", str(folder / f"dickson_{CHIP}.sch")],
-                   check=True, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-
-    # Uncomment the subcircuit lines and drop the closing .end
-    text = (folder / f"dickson_{CHIP}.spice").read_text()
-    text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", text)
-    text = re.sub(r"(?m)^\.end\s*$", "", text)
-    if f".subckt dickson_{CHIP} VIN CLK VOUT VSS" not in text:
-        raise StudyError(f"netlist of dickson_{CHIP} has no subcircuit with ports VIN CLK VOUT VSS")
-    path = folder / f"dickson_{CHIP}_cell.spice"
-    path.write_text(text)
-    devices = "".join(line + "\n" for line in text.splitlines() if not line.startswith("**"))
-    return path, hashlib.sha256(devices.encode()).hexdigest()[:12]
 
 
 def replace(text, old, new, count):
@@ -100,50 +61,17 @@ def ramp_body(hold_us, end_us):
     return replace(text, f"tran 50n {end}u", f"tran 50n {end_us}u", 1)
 
 
-def try_body():
-    """The start-up body's sources and load, run for 300 us with the waveform written."""
-    text = STARTUP_BODY.read_text()
-    if text.count(".control") != 1:
-        raise StudyError(f"{STARTUP_BODY}: expected one .control block")
-    return text.split(".control")[0] + "\n".join([
-        ".control", "set num_threads=1", f"tran 50n {TRY_RUN * 1e6:g}u",
-        "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-        "wrdata waveform.txt v(vout)", ".endc", ""])
-
-
-def deck(cell, corner, body_path, vdd):
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    params = " ".join(f"{name}={value}" for name, value in
-                      [("vdd", f"{vdd:.6g}"), *corner["params"].items()])
-    return "\n".join([f"* dickson_{CHIP} at {corner['name']}",
-                      f'.lib "{library}" {corner["process"]}', f".temp {corner['temp']}",
-                      f".param {params}", f'.include "{cell}"',
-                      f"Xdut VIN CLK VOUT 0 dickson_{CHIP}", f'.include "{body_path}"',
-                      ".end", ""])
-
-
 def run(folder, body, cell, corner, vdd):
-    """Run ngspice -b in its own folder; return the log and the CPU seconds."""
+    """Write the body beside its deck and run both in ngspice."""
     folder.mkdir(parents=True, exist_ok=True)
-    spinit = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/ngspice/spinit")
-    (folder / ".spiceinit").write_text(spinit.read_text())
     (folder / "body.sp").write_text(body)
-    (folder / "deck.sp").write_text(deck(cell, corner, folder / "body.sp", vdd))
-    with open(folder / "deck.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    log = (folder / "deck.log").read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise StudyError(f"{folder}: ngspice exit {os.waitstatus_to_exitcode(status)}")
-    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
-    if bad:
-        raise StudyError(f"{folder}: {bad[0]}")
-    return log, usage.ru_utime + usage.ru_stime
+    text = pump_decks.deck(f"dickson_{CHIP} at {corner['name']}", cell, CHIP, corner,
+                           f"{vdd:.6g}", f'.include "{folder / "body.sp"}"')
+    return pump_decks.run(folder, text)
 
 
 def ramp_row(name, cell, hold_us, end_us):
-    corner = corner_settings(name)
+    corner = pump_decks.corner_settings(LIMITS, name)
     folder = BUILD / name / f"ramp_{hold_us}_{end_us}"
     log, cpu = run(folder, ramp_body(hold_us, end_us), cell, corner, corner["vdd"])
     found = re.findall(r"(?m)^vin_min_v = (\S+)$", log)
@@ -163,10 +91,10 @@ def ramp_row(name, cell, hold_us, end_us):
 
 def try_row(name, cell, vin):
     """A fresh start-up at fixed VIN; it holds where its settled value reaches 1.0 V."""
-    corner = corner_settings(name)
+    corner = pump_decks.corner_settings(LIMITS, name)
     folder = BUILD / name / f"try_{vin * 1e3:.1f}mV"
-    _, cpu = run(folder, try_body(), cell, corner, vin)
-    time, vout = waveform.read_wrdata(folder / "waveform.txt", ["time", "v(vout)"])
+    _, cpu = run(folder, pump_decks.waveform_body(STARTUP_BODY, TRY_RUN), cell, corner, vin)
+    time, vout = waveform.read_wrdata(folder / pump_decks.WAVEFORM, ["time", "v(vout)"])
     result = waveform.startup_figures(time, vout, TRY_RUN)
 
     # Judge by the settled value, or by the last mean where the tail does not converge
@@ -214,9 +142,9 @@ def main(argv=None):
     rows = []
     try:
         for name in args.corners:
-            corner_settings(name)
+            pump_decks.corner_settings(LIMITS, name)
         print(f"writing the dickson_{CHIP} netlist", flush=True)
-        cell, netlist = pump_cell(BUILD / "cell")
+        cell, netlist = pump_decks.pump_cell(SIZING, CHIP, BUILD / "cell")
         print(f"  netlist {netlist}; {JOBS} runs at a time", flush=True)
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             for name in args.corners:
