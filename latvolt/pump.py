@@ -29,6 +29,12 @@ FIRST_NFET_MIN = 2.0
 DRAWN_TAPER = 3.0
 FRONT_SCALE = 4.0
 
+# Width of the final pfets against the sizing's. In the sf section the lvt pfet
+# is slow, and at sf -20 C the sized pfet (2.1 kOhm on) charged the stage
+# capacitors of its phase with a time constant near 29 ns, so tag_1ua started
+# in 103.7 us; 1.25 times wider it starts in 84.1 us (studies/sfcold_startup).
+FINAL_PFET_SCALE = 1.25
+
 # Drawn fields the writer needs from a sizing
 DESIGN_KEYS = ("stages", "device", "diode_w_um", "diode_l_um", "c_stage_pf", "c_out_pf",
                "driver_nfet_w_um", "driver_pfet_w_um", "driver_taper")
@@ -122,16 +128,19 @@ def capacitor(name, top, bottom, c_pf):
             for index in range(1, count + 1)]
 
 
-def build(path, taper=DRAWN_TAPER, front=FRONT_SCALE):
+def build(path, taper=DRAWN_TAPER, front=FRONT_SCALE, final_pfet=FINAL_PFET_SCALE):
     """Every device of the pump with its nets."""
     chip, design = read_sizing(path)
     pump = Pump(f"dickson_{chip}", str(path), design)
     widths = driver_widths(design["driver_nfet_w_um"], design["driver_pfet_w_um"],
                            taper)
+    first = widths[0]
+    nfet_w, pfet_w = widths[-1]
+    widths[-1] = (nfet_w, round(final_pfet * pfet_w, 3))
     count = len(widths)
 
     # Inverted clock for the second chain
-    pump.devices += inverter("CLKB", "CLK", "clkb", *(round(front * w, 3) for w in widths[0]))
+    pump.devices += inverter("CLKB", "CLK", "clkb", *(round(front * w, 3) for w in first))
 
     # Phase chains: PHI1 follows CLK, PHI2 is its complement
     inputs = {"PHI1": "clkb" if count % 2 else "CLK", "PHI2": "CLK" if count % 2 else "clkb"}

@@ -132,6 +132,28 @@ def test_driver_chains_taper_to_the_final_stage():
         assert nfet.w / nfet.nf <= pump.FINGER_MAX and pfet.w / pfet.nf <= pump.FINGER_MAX
 
 
+def test_only_the_final_pfets_are_widened():
+    print("tag_2ua: final pfets 1.25 times the sizing's, every other driver device as tapered")
+    assert pump.FINAL_PFET_SCALE == 1.25
+    widths = pump.driver_widths(693.2, 258.072, pump.DRAWN_TAPER)
+    built = {device.name: device
+             for device in pump.build(ROOT / "design" / "tag_2ua" / "sizing.toml").devices}
+    count = len(widths)
+    for phase in ("PHI1", "PHI2"):
+        assert built[f"P{phase}_{count}"].w == pytest.approx(1.25 * 258.072, abs=1e-3)
+        assert built[f"N{phase}_{count}"].w == pytest.approx(693.2)
+        for index, (nfet_w, pfet_w) in enumerate(widths[:-1], start=1):
+            assert built[f"N{phase}_{index}"].w == nfet_w
+            assert built[f"P{phase}_{index}"].w == pfet_w
+
+    # The clkb inverter follows the first stage, whatever the final scale
+    assert built["NCLKB"].w == pytest.approx(pump.FRONT_SCALE * widths[0][0], abs=1e-3)
+    assert built["PCLKB"].w == pytest.approx(pump.FRONT_SCALE * widths[0][1], abs=1e-3)
+    plain = {device.name: device for device in
+             pump.build(ROOT / "design" / "tag_2ua" / "sizing.toml", final_pfet=1.0).devices}
+    assert plain[f"PPHI1_{count}"].w == 258.072
+
+
 def test_phases_are_complementary():
     """An inverter count of each chain, with the clkb inverter, gives PHI1 = CLK and PHI2 = not CLK."""
     for chip in CHIPS:

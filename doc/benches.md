@@ -123,7 +123,7 @@ The test `test_rc_charge_45us_reads_unsettled` is kept as a strict expected fail
 
 ## Checks on the real pump
 
-Both checks run the schematic netlist of `dickson_tag_2ua` that `latvolt.pump` and xschem write from `design/tag_2ua/sizing.toml`. Every figure below comes from netlist `3ec115c64bf4` (the first 12 hex digits of the SHA-256 of its device lines, recorded in each results file). The runs use one thread each and at most three at a time, in `build/benches/`.
+Both checks run the schematic netlist of `dickson_tag_2ua` that `latvolt.pump` and xschem write from `design/tag_2ua/sizing.toml`. Every figure below comes from netlist `3ec115c64bf4` (the first 12 hex digits of the SHA-256 of its device lines, recorded in each results file), drawn before the final pfets were widened. The runs use one thread each and at most three at a time, in `build/benches/`.
 
 ### Settling estimate against a 400 us run
 
@@ -163,21 +163,21 @@ At fs and -20 C a fresh start-up has a cliff. It holds 1.04 V at 0.5906 V but st
 
 ## Figures of both chips
 
-`signoff run signoff/pump_2ua.toml --only spec -j 4 --out build/runs/spec_2ua`, and the same for pump_1ua with `-j 3`, ran the start-up, lowest-VIN and leakage benches on the committed schematic netlists at the 15 corners, and the start-up bench in the 40 mismatch samples at tt_room. The worst of each row:
+`signoff run signoff/pump_2ua.toml --only spec -j 3 --out build/runs/spec2_2ua`, and the same for pump_1ua into `build/runs/spec2_1ua`, ran the start-up, lowest-VIN and leakage benches on the committed schematic netlists at the 15 corners, and the start-up bench in the 40 mismatch samples at tt_room. The worst of each row:
 
 | row | limit | tag_2ua | tag_1ua |
 |---|---|---|---|
-| vout | at least 1.6 V | 1.7463 V at ss_cold | 1.9199 V at fs_cold |
-| efficiency | at least 12 % | 7.4821 % at fs_cold, 5 corners fail | 7.7545 % at fs_hot, 5 corners fail |
-| startup | at most 100 us | 98.94 us at sf_cold | 103.73 us at sf_cold, fails |
-| ripple | at most 40 mV | 14.49 mV at ss_cold | 10.46 mV at sf_cold |
+| vout | at least 1.6 V | 1.8003 V at fs_cold | 1.9194 V at fs_cold |
+| efficiency | at least 12 % | 7.4028 % at fs_hot, 5 corners fail | 7.1594 % at fs_hot, 4 corners fail |
+| startup | at most 100 us | 90.64 us at sf_cold | 84.13 us at sf_cold |
+| ripple | at most 40 mV | 14.43 mV at ss_cold | 8.75 mV at sf_cold |
 | vout_mc, efficiency_mc, startup_mc, ripple_mc | as above, 40 samples | every sample passes | every sample passes |
-| vin_min (stretch) | at most 0.45 V | 0.5841 V at ss_cold, 12 corners fail | 0.5729 V at ss_cold, 12 corners fail |
+| vin_min (stretch) | at most 0.45 V | 0.5836 V at ss_cold, 12 corners fail | 0.5727 V at ss_cold, 11 corners fail |
 | leakage (stretch) | at most 1 nA | 0.5518 nA at sf_hot | 0.3533 nA at sf_hot |
 
-Each run took about 24 minutes of wall time (1435 s and 1461 s) with both running side by side on the 8 cores. `studies/pick_schematic/` sets the start-up figures beside the sizing model's at every corner.
+The runs took 1562 s and 1246 s of wall time, side by side on the 8 cores with other work. The first runs of the benches (`--out build/runs/spec_2ua` and `spec_1ua`), on the netlists drawn before the final pfets were widened, gave t90 at sf_cold of 98.94 us (tag_2ua) and 103.73 us (tag_1ua, failing the row), and efficiency worsts of 7.4821 % (tag_2ua, fs_cold) and 7.7545 % (tag_1ua, fs_hot). `studies/pick_schematic/` sets the start-up figures beside the sizing model's at every corner.
 
-At tt and 27 C on tag_2ua the start-up bench gave `vout_v` 3.7221, `ripple_mv` 11.938, `settled_v` 3.7304, `t90_us` 52.111 and `efficiency_pct` 14.982, the leakage bench 0.0109 nA and the lowest-VIN bench 0.48905 V. The load bench carries no row, so `signoff run` does not run it. One run of it at tt and 27 C on tag_2ua (`signoff sim` with the load bench of a throwaway copy of the configuration, before the benches were wired in, 357 s) gave:
+At tt and 27 C on tag_2ua the start-up bench gave `vout_v` 3.7348, `ripple_mv` 11.998, `settled_v` 3.7471, `t90_us` 52.111 and `efficiency_pct` 14.824, the leakage bench 0.0109 nA and the lowest-VIN bench 0.48815 V. The load bench carries no row, so `signoff run` does not run it. One run of it at tt and 27 C on tag_2ua (`signoff sim` with the load bench of a throwaway copy of the configuration, before the benches were wired in and the final pfets widened, 357 s) gave:
 
 | load share | 0x | 0.25x | 0.5x | 1x | 2x | 4x |
 |---|---|---|---|---|---|---|
