@@ -124,7 +124,9 @@ def test_chain_deck_holds_the_pumps_drivers(taper, clkb_scale):
     print(f"driver chain deck against latvolt.pump's build of the 2 uA sizing, taper {taper}, "
           f"clkb {clkb_scale} times the first stage")
     _, design = pump.read_sizing(SIZING)
-    built = pump.build(SIZING, taper=taper, front=clkb_scale)
+
+    # The grid's chain keeps the final pfets at the sizing's width, as the grid was run
+    built = pump.build(SIZING, taper=taper, front=clkb_scale, final_pfet=1.0)
     driver_chain = (design["driver_nfet_w_um"], design["driver_pfet_w_um"], taper, clkb_scale)
     fets = driver_fets(chain_deck(driver_chain))
     wanted = [device for device in built.devices

@@ -130,7 +130,7 @@ The model's efficiency charges a tapered driver chain, whose gate charge the ide
 
 ## The grid on the pump's own drivers
 
-The grid's chains were run again with the phases driven by the drivers that `latvolt.pump` draws for the 2 uA chip, in place of the 1 kOhm resistors. Diodes, capacitors, loads and the run are as in the grid above. An ideal CLK of 0.6 V with 1 ns edges drives the driver chains, and they are fed from VIN.
+The grid's chains were run again with the phases driven by the drivers that `latvolt.pump` draws for the 2 uA chip, in place of the 1 kOhm resistors. Diodes, capacitors, loads and the run are as in the grid above. An ideal CLK of 0.6 V with 1 ns edges drives the driver chains, and they are fed from VIN. The grid was run before the pump's final pfets were drawn 1.25 times the sizing's width (`doc/pump.rst`), so its chains keep the final pfets at the sizing's width and have not been run again with the wider ones.
 
 | parameter | value |
 |---|---|
