@@ -39,7 +39,6 @@ VIAS = ["via1", "via2", "via3"]
 
 # Half the cut spacing, rounded up, in um
 VIA_JOIN = {"via1": 0.09, "via2": 0.11, "via3": 0.11}
-SIDES = ["left", "bottom", "right", "top"]
 
 
 class InputError(Exception):
@@ -116,25 +115,83 @@ def enclosing(ring, target):
     return found
 
 
-def sides(cuts, box):
-    """Sides of a box that hold at least one cut.
+def hole_box(polygon, target):
+    """Bounding box of the holes of a ring polygon that hold the target."""
+    box = db.Box()
+    for hole in db.Region(polygon).holes().interacting(target).each():
+        box += hole.bbox()
+    return box
 
-    A cut belongs to the side whose triangle, between the box centre
-    and that edge, holds the cut's centre.
+
+def strips(ring, hole):
+    """Strip of each side of a ring, as a box.
+
+    A strip runs along one edge of the hole and reaches out to the
+    nearest point off the ring, so a side's strip holds neither the
+    corners nor tap drawn out past the ring's own width.
     """
-    found = set()
-    if box.empty():
-        return found
-    centre = box.center()
-    for polygon in cuts.each():
-        point = polygon.bbox().center()
-        across = (point.x - centre.x) / max(box.width(), 1)
-        up = (point.y - centre.y) / max(box.height(), 1)
-        if abs(across) >= abs(up):
-            found.add("right" if across > 0 else "left")
+    outer = ring.bbox()
+
+    # Reach one unit past the ring, so that every span holds a point off it
+    spans = {
+        "left": db.Box(outer.left - 1, hole.bottom, hole.left, hole.top),
+        "bottom": db.Box(hole.left, outer.bottom - 1, hole.right, hole.bottom),
+        "right": db.Box(hole.right, hole.bottom, outer.right + 1, hole.top),
+        "top": db.Box(hole.left, hole.top, hole.right, outer.top + 1),
+    }
+    found = {}
+    for side, span in spans.items():
+        off = (db.Region(span) - ring).bbox()
+        if side == "left":
+            found[side] = db.Box(off.right, hole.bottom, hole.left, hole.top)
+        elif side == "bottom":
+            found[side] = db.Box(hole.left, off.top, hole.right, hole.bottom)
+        elif side == "right":
+            found[side] = db.Box(hole.right, hole.bottom, off.left, hole.top)
         else:
-            found.add("top" if up > 0 else "bottom")
+            found[side] = db.Box(hole.left, hole.top, hole.right, off.bottom)
     return found
+
+
+def ring_contacts(polygon, target, shapes):
+    """Sides of one ring lacking each kind of contact, and the ring's mcons.
+
+    A cut counts only where it lies wholly on the ring's own tap and
+    within one side's strip.
+    """
+    ring = db.Region(polygon)
+    licons = shapes["licon"].inside(ring).inside(shapes["li1"])
+    li1 = shapes["li1"].interacting(licons)
+    mcons = shapes["mcon"].inside(ring).inside(li1).inside(shapes["met1"])
+    lacking = {"licon": [], "mcon with met1": []}
+    for side, strip in strips(ring, hole_box(polygon, target)).items():
+        area = db.Region(strip)
+        for name, cuts in (("licon", licons), ("mcon with met1", mcons)):
+            if cuts.inside(area).is_empty():
+                lacking[name].append(side)
+    return lacking, mcons
+
+
+def contacted(rings, target, shapes, ring_name, part):
+    """Contact faults of a ring around the target, and that ring's mcons.
+
+    Any one ring with contacts on every side will do. Otherwise the
+    innermost ring's faults are given.
+    """
+    polygons = sorted(rings.each(), key=lambda polygon: hole_box(polygon, target).area())
+    results = [ring_contacts(polygon, target, shapes) for polygon in polygons]
+    for lacking, mcons in results:
+        if not any(lacking.values()):
+            return [], mcons
+
+    # Name the lacking sides of the innermost ring
+    lacking, mcons = results[0]
+    faults = []
+    for name, sides in lacking.items():
+        if sides:
+            plural = "s" if len(sides) > 1 else ""
+            faults.append((part, f"no {name} on the {ring_name}'s {', '.join(sides)} side{plural}"))
+    return faults, mcons
 
 
 def net_labels(seed, shapes, labels):
@@ -176,20 +233,18 @@ def check(dnw, shapes, labels, tie=None):
     ring = enclosing(shapes["ntap"], pwell)
     if ring.is_empty():
         missing.append(("N+ tap ring", "no continuous N+ tap ring around the p-well"))
-        ring = shapes["ntap"].interacting(outline)
-    elif not (ring - nwell).is_empty():
-        missing.append(("N+ tap ring", "N+ tap ring is partly off the n-well"))
 
-    # Check licon and mcon with met1 on every side of the tap ring
-    licons = shapes["licon"].inside(ring).inside(shapes["li1"])
-    li1 = shapes["li1"].interacting(licons)
-    mcons = shapes["mcon"].inside(li1).inside(shapes["met1"])
-    for name, cuts in (("licon", licons), ("mcon with met1", mcons)):
-        lacking = [side for side in SIDES if side not in sides(cuts, ring.bbox())]
-        if lacking:
-            plural = "s" if len(lacking) > 1 else ""
-            missing.append(("tap contacts",
-                            f"no {name} on the N+ tap ring's {', '.join(lacking)} side{plural}"))
+        # Walk the tie from the tap on the edge, since a broken ring has no sides
+        loose = shapes["ntap"].interacting(outline)
+        li1 = shapes["li1"].interacting(shapes["licon"].inside(loose))
+        mcons = shapes["mcon"].inside(loose).inside(li1).inside(shapes["met1"])
+    else:
+        if not (ring - nwell).is_empty():
+            missing.append(("N+ tap ring", "N+ tap ring is partly off the n-well"))
+
+        # Check licon and mcon with met1 on every side of the tap ring
+        faults, mcons = contacted(ring, pwell, shapes, "N+ tap ring", "tap contacts")
+        missing += faults
 
     # Check the ring met1 reaches a labelled net
     metal = shapes["met1"].interacting(mcons)
@@ -208,9 +263,14 @@ def check(dnw, shapes, labels, tie=None):
 
     # Check the P+ substrate ring around the deep n-well and its n-well
     well = dnw | nwell.interacting(dnw)
-    if enclosing(shapes["ptap"] - dnw, well).is_empty():
+    rings = enclosing(shapes["ptap"] - dnw, well)
+    if rings.is_empty():
         missing.append(("substrate ring", "no closed P+ substrate ring around the n-well ring"))
-    return missing
+        return missing
+
+    # Check licon and mcon with met1 on every side of the substrate ring
+    faults, _ = contacted(rings, well, shapes, "P+ substrate ring", "substrate contacts")
+    return missing + faults
 
 
 def main(argv=None):

@@ -78,7 +78,9 @@ def build(path, origins=((0, 0),), label="VOUT", label_metal="met1"):
         _ring(cell, "tap", dnw, 1.69, 1.4)
         _ring(cell, "psdm", dnw, 1.815, 1.275)
         _ring(cell, "li1", dnw, 1.69, 1.4)
+        _ring(cell, "met1", dnw, 1.69, 1.4)
         _cuts(cell, "licon", dnw, 1.545, 0.34)
+        _cuts(cell, "mcon", dnw, 1.545, 0.36)
     layout.write(str(path))
     return path
 

@@ -122,7 +122,7 @@ A stretch row that fails or has no value is shown and leaves the exit code alone
 
 ## Checks of the project's own
 
-`rules/dnw_guard.py` checks every deep n-well in a GDS: a closed n-well ring, a continuous N+ tap on it with contacts up to met1 on every side, a labelled net on that met1 (`--tie VOUT` names it), a P+ tie in the enclosed p-well, and a closed P+ substrate ring outside. It prints a line for each deep n-well and for each missing part, and exits non-zero on any missing part or an unreadable file:
+`rules/dnw_guard.py` checks every deep n-well in a GDS: a closed n-well ring, a continuous N+ tap on it, a labelled net on that tap's met1 (`--tie VOUT` names it), a P+ tie in the enclosed p-well, and a closed P+ substrate ring outside. The N+ tap and the substrate ring must each have licon and mcon with met1 on all four sides. A cut counts for a side only where it lies wholly on that ring's own tap, along the side's inner edge and within the ring's width. Cuts in a corner, beside the ring or on tap drawn out past it are not counted. One substrate ring can enclose several deep n-wells and serves each of them, and where several rings enclose a deep n-well, one ring contacted on every side is enough. The check prints a line for each deep n-well and for each missing part, and exits non-zero on any missing part or an unreadable file:
 
 ```
 build/venv/bin/python rules/dnw_guard.py build/gds/dickson_ref.gds --tie VOUT --expect 9
