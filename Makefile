@@ -107,8 +107,10 @@ sizing-sweep: $(VENV)/stamp
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# CPU time of one extracted dickson_ref start-up run with ideal phases
+# CPU time of one extracted dickson_ref start-up run with ideal phases. The
+# deck's .lib line names $PDK_ROOT, which ngspice fills in from the environment.
 budget: cells
+	@test -n "$(PDK_ROOT)" || { echo "make budget: PDK_ROOT is not set"; exit 1; }
 	signoff extract signoff/pump_2ua.toml dickson_ref
 	cd studies/budget && /usr/bin/time -f "cpu_user_s=%U cpu_sys_s=%S" \
 	  ngspice -b dickson_ref_ideal.sp

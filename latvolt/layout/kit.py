@@ -134,7 +134,9 @@ def pin(cell, metal, name, left, bottom, right, top):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set, so the sky130A Magic set-up can't be found")
     if not Path(root, MAGICRC).is_file():
         raise LayoutError(f"no sky130A Magic set-up under PDK_ROOT={root}")
     return root

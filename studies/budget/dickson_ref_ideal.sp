@@ -1,6 +1,7 @@
 * dickson_ref start-up with ideal phases, extracted netlist
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ngspice reads PDK_ROOT from the environment and stops if it is unset
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/extracted/dickson_ref.spice
 .temp 27
 

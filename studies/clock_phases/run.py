@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Issue 7 timing study
+# Clock phase timing study
 
 import argparse
 import json
@@ -13,8 +13,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-BUILD = ROOT / "build" / "studies" / "issue7"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+BUILD = ROOT / "build" / "studies" / "clock_phases"
 
 # Inverter sizes in um, the pfet at the shortest lvt length that the kit models.
 # w5 has its two delays close at tt and 27 C.
@@ -158,13 +157,21 @@ def print_chains(results):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run the issue 7 timing study")
+    parser = argparse.ArgumentParser(description="Run the clock phase timing study")
     parser.add_argument("part", nargs="?", choices=["inverter", "chain", "all"], default="all")
     args = parser.parse_args()
 
+    # Refuse to run without the kit
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("run.py: PDK_ROOT is not set, so the sky130A models can't be found")
+    spinit = Path(root, "sky130A", "libs.tech", "ngspice", "spinit")
+    if not spinit.is_file():
+        sys.exit(f"run.py: no ngspice start-up file at {spinit}, check PDK_ROOT")
+
     # Use the kit's ngspice start-up file in the run folder
     BUILD.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit", BUILD / ".spiceinit")
+    shutil.copy(spinit, BUILD / ".spiceinit")
     store = BUILD / "results.json"
     results = json.loads(store.read_text()) if store.exists() else {}
 

@@ -1,6 +1,7 @@
 Dickson chain with ideal phases, 8 stages at 0.6 V
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ngspice reads PDK_ROOT from the environment and stops if it is unset
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .options num_threads=1
 

@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
 """Write one pump-with-drivers deck: python3 gen.py name corner temp [key=value ...]"""
+import os
 import sys
+
+# Refuse without the kit, which ngspice finds through $PDK_ROOT when the deck runs
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("gen.py: PDK_ROOT is not set, so the sky130A models can't be found")
 
 name, corner, temp = sys.argv[1:4]
 opt = dict(vin=0.6, fclk=10e6, duty=0.5, iload=2e-6, cstage="3p", cout="10p",
@@ -14,7 +19,7 @@ vin = float(opt["vin"]); tstop = float(opt["tstop"]); per = 1/float(opt["fclk"])
 duty = float(opt["duty"])
 
 lines = [f"{name}: Dickson chain with complementary inverter-chain drivers", "",
-         f".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
+         f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
          f".temp {temp}", ".options num_threads=1", "",
          ".subckt inv in out vdd vss size=1",
          f"Xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w={{{opt['unit_n']}*size}} l=0.15 ad={{0.29*{opt['unit_n']}*size}} as={{0.29*{opt['unit_n']}*size}} pd={{2*({opt['unit_n']}*size+0.29)}} ps={{2*({opt['unit_n']}*size+0.29)}}",

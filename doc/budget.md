@@ -43,4 +43,4 @@ The two pump runs took 127 CPU minutes, against the 100 minutes of the budget, b
 
 ## Cross-check of the figures
 
-The schematic run is the second simulation for the extracted one. The extracted chain gives 70 mV less, because the extracted diodes carry their source and drain junction areas, which the schematic leaves out, and the wiring adds capacitance on every pumped node. The chain of `studies/issue7/dickson.sp`, with junction areas but no wiring, gave 0.695 V at tt and 27 C, between the two. The low VOUT itself is expected for this worked case in SKY130. With 1 pF stages, 2 uA and 10 MHz, each stage loses I/(f·C) = 0.2 V to the load, and a diode drop of about 0.3 V leaves under 0.1 V of gain per stage out of the 0.6 V swing, so 0.6 V + 8 × 0.1 V - 0.3 V gives about 1.1 V at most. The 1 pF stages come from the 28 nm FDSOI worked case of *Characterisation and evolution of RF energy harvesting structures on Si and SOI substrates, applied to the power management of microwatt systems* (section 4.3.2), and the pump cells will be sized by the optimiser instead.
+The schematic run is the second simulation for the extracted one. The extracted chain gives 70 mV less, because the extracted diodes carry their source and drain junction areas, which the schematic leaves out, and the wiring adds capacitance on every pumped node. The chain of `studies/clock_phases/dickson.sp`, with junction areas but no wiring, gave 0.695 V at tt and 27 C, between the two. The low VOUT itself is expected for this worked case in SKY130. With 1 pF stages, 2 uA and 10 MHz, each stage loses I/(f·C) = 0.2 V to the load, and a diode drop of about 0.3 V leaves under 0.1 V of gain per stage out of the 0.6 V swing, so 0.6 V + 8 × 0.1 V - 0.3 V gives about 1.1 V at most. The 1 pF stages come from the 28 nm FDSOI worked case of *Characterisation and evolution of RF energy harvesting structures on Si and SOI substrates, applied to the power management of microwatt systems* (section 4.3.2), and the pump cells will be sized by the optimiser instead.

@@ -1,19 +1,16 @@
-# Issue 7 study results
+# Clock phase timing at the cold corners
 
-Three cases from issue 7 were checked here. Cases 1 and 3 were run, and case 2 was judged by reading the ROM read path as it is planned, since the ROM is not built. Every run is at schematic level with the sky130A models, one thread per ngspice run and at most four runs at once.
+This study checks the plan's clock path, one gate delay of non-overlap with dead time and edges held to 3 ns at fs and sf, -20 C, against simulation. Every run is at schematic level with the sky130A models, one thread per ngspice run and at most four runs at once.
 
-You can repeat the runs from the project's root:
+You can repeat the runs from the project's root, with `PDK_ROOT` set:
 
 ```
-python3 studies/issue7/run.py          # inverter decks, then chain decks (about 5.5 CPU minutes)
-python3 studies/issue7/settling.py     # settling check on a first-order output
+python3 studies/clock_phases/run.py          # inverter decks, then chain decks (about 5.5 CPU minutes)
 ```
 
-`run.py` copies the kit's ngspice start-up file into `build/studies/issue7/`, writes each corner's deck there from `inverter.sp` or `dickson.sp`, and leaves the logs and `results.json` beside them. Both committed decks run as they are at tt and 27 C.
+`run.py` copies the kit's ngspice start-up file into `build/studies/clock_phases/`, writes each corner's deck there from `inverter.sp` or `dickson.sp`, and leaves the logs and `results.json` beside them. It stops if `PDK_ROOT` is not set. Both committed decks run as they are at tt and 27 C, because ngspice fills in the `$PDK_ROOT` of their `.lib` lines from the environment.
 
-## Case 1: phase timing at the cold corners
-
-### Inverter driving its twin
+## Inverter driving its twin
 
 Deck `inverter.sp`: a shaping inverter, the inverter under test, its twin as the load and the twin's own load, all at VIN = 0.6 V. Delays are taken between 50 % crossings of the input and output of the inverter under test, edges between 10 % and 90 %. Drain and source areas assume 0.29 um of diffusion beyond the gate.
 
@@ -34,7 +31,7 @@ The `w1` means come within 0.5 ns of the figures in the plan (1.2, 11.8 and 8.3 
 
 Neither size keeps both edges under 3 ns at both fs and sf, -20 C. `w1` misses at fs (72.8 ns fall), and `w5` misses at fs (8.05 ns fall) and at sf (5.50 ns rise). The NAND gate of a non-overlap generator was not simulated.
 
-### Dickson chain with ideal phases
+## Dickson chain with ideal phases
 
 Deck `dickson.sp`: eight stages of ideal capacitors, a 10 pF output capacitor, nine `nfet_01v8_lvt` diodes at W/L = 10/0.5 with the body on the node that feeds each one, VIN = 0.6 V, 10 MHz, a 2 uA load that fades to zero below 0.1 V, and 100 us runs from 0 V. Dead time is the gap between the 50 % crossings of the falling and the rising phase, and a negative gap is an overlap. The pulse sources' ramps are the 10-90 % edges over 0.8.
 
@@ -59,26 +56,4 @@ VOUT is the mean of the last 10 us. Every run is settled: the means over 80 to 9
 
 In (i) no diode conducts backwards measurably. The channel current, taken from each diode's drain current signed by the voltage across it, carries at most 0.003 aC backwards per period at fs and -20 C (0.35 aC at tt and 27 C) against 202 fC forwards. The current at the diode's terminal swings back by up to 4.0 fC per period in every run, with or without dead time. Since the channel carries almost none of it, that charge moves through the diode's own junction and gate capacitance.
 
-Verdict: the case holds. A 3 ns limit on edges at fs and sf and -20 C is not met even by an inverter driving its twin, and the dead time buys nothing, because the diodes block without it. Complementary phases with 1 ns edges gave the highest VOUT, and the edges cost more than the dead time (2 mV for the 2.72 ns dead time against 47 mV for the `w5` edges, 3 pF at fs and -20 C).
-
-## Case 2: address change during evaluate
-
-Not simulated, since the ROM is not built. By the read path as planned, a word line that rises while CLK is low discharges the bit lines of the new word, and the bit lines that the first word discharged stay low. The precharge devices are off while CLK is low, and a keeper only holds a line that is still high, because its sense inverter turns it off once the line falls. DOUT then reads the OR of both words, and it is 0x00 whenever CLK is high, since every bit line is precharged high. The case holds. The rule is written into `doc/rom8x8.rst`.
-
-## Case 3: start-up settling check
-
-`settling.py` takes a first-order output, 1 - exp(-t/tau), and compares the means of the last two 10 us windows as the startup bench will.
-
-| figure | value |
-|---|---|
-| true t90 at tau = 35 us | 80.6 us |
-| step between 130-140 us and 140-150 us at tau = 35 us | 0.535 % |
-| largest tau passing 0.2 % in a 150 us run | 26.7 us (t90 61.4 us) |
-| largest tau passing 0.2 % in a 200 us run | 39.1 us (t90 89.9 us) |
-| largest tau passing 0.2 % in a 250 us run | 52.5 us (t90 121.0 us) |
-| step at the t90 limit (tau = 43.43 us), 150 us run | 0.955 % |
-| slowest pump passing both the check and the t90 row, 250 us run | tau = 44.1 us (true t90 101.5 us) |
-| t90 read at tau = 45 us, 150, 200 and 250 us runs | 89.8, 98.6 and 101.9 us (true 103.6 us) |
-| CPU time of 250 us against 150 us | 1.67 times |
-
-Verdict: the case holds. With the 0.2 % check, a 150 us run rejects every pump slower than tau = 26.7 us, so the t90 row is in effect 61 us and not 100 us. The plan's reading of 98.6 us for a 45 us pump is that of a 200 us run. A 150 us run reads 89.8 us.
+Verdict: the plan's limit can't be met and is not needed. A 3 ns limit on edges at fs and sf and -20 C is not met even by an inverter driving its twin, and the dead time buys nothing, because the diodes block without it. Complementary phases with 1 ns edges gave the highest VOUT, and the edges cost more than the dead time (2 mV for the 2.72 ns dead time against 47 mV for the `w5` edges, 3 pF at fs and -20 C).
