@@ -21,12 +21,12 @@ Findings R1 to R10
      - The startup corners and samples, a vinmin bisection of about seven transients per corner and the spec faults came to about 380 transients, some 760 CPU minutes. That is far past a 60-minute CI on 2 cores.
      - high
      - vinmin is one transient with a slow VIN ramp, checked once outside CI against a bisection. The startup run lasts 150 us with ngspice's own step control and a settling check. Simulation gets 100 CPU minutes, and the fallback is a short steady-state run from the model's node voltages.
-     - ``doc/budget.md`` gives the first figure, the CPU time of one extracted ``dickson_ref`` transient (``make budget``). The whole CI time waits for the benches (``latvolt:budget:ci``), and the ramp against the bisection waits for the vinmin bench (``latvolt:study:vinmin_bisection``).
+     - ``doc/budget.md`` gives the first figure, the CPU time of one extracted ``dickson_ref`` transient (``make budget``). With the benches wired in, the signoff runs of both pump chips took 127 CPU minutes on a clean clone, over the budget (``doc/budget.md``, ``latvolt:budget:ci``). The vinmin ramp against a bisection with full restarts is in ``studies/vinmin_bisection/`` (``doc/benches.md``): the ramp reads 11 to 14 mV low.
    * - R2
      - Drivers at a tenth of their size lowered VOUT to 0.80 V, yet t90 rose only to 24 us because it was taken against the faulted run's own final value. With weaker drivers still, the ideal load pulled VOUT below ground.
      - high
      - t90 is taken against the settled value, or against 1.6 V where the settled value is lower, and a run that never gets there prints its own length. The load fades to zero below 0.1 V.
-     - Fault ``drivers_tenth`` on pump_2ua, caught by spec:vout and spec:startup (``latvolt:fault:drivers_tenth``). The startup bench's t90 against a known RC charge (``latvolt:case:bench_known_answers``).
+     - Fault ``drivers_tenth`` on pump_2ua, caught by spec:vout and spec:startup (``latvolt:fault:drivers_tenth``). The startup bench's t90 against known RC charges in ``tests/test_benches.py``.
    * - R3
      - A quarter-size output capacitor gave about 45 mV of ripple at 2 uA but 22 to 27 mV at 1 uA, under the 40 mV limit. The output diode conducts for much of the period, so I/(f·Cout) overstates the ripple about twofold.
      - high for 1 uA
@@ -36,12 +36,12 @@ Findings R1 to R10
      - The final value was the mean of a fixed window, so a pump still rising read a short t90 (98.6 us against a true 103.6 us for a 45 us time constant in a 200 us run). The no-load output at ff 85 C was still rising at 500 us.
      - medium
      - The startup bench compares the means over 130 to 140 us and 140 to 150 us and fails past 0.2 %. The datasheet's highest VOUT comes from a settled no-load run and the bound (N + 1)·VIN.
-     - The startup bench's settling check, ``benches/pump_startup.sp`` (``latvolt:case:settling_check``), whose limit is reopened by issue 7 case 3 below. The load bench's settled no-load point (``latvolt:case:vout_highest``).
+     - The startup bench's settling estimate in ``benches/pump_startup.sp``, which replaced the two-window check after the settling check case below (S3). The load bench's settled no-load point (``latvolt:case:vout_highest``).
    * - R5
      - A dead time set by delay chains at tt grows about tenfold at the cold corners, and each diode must then pass its charge in a shorter window. A 13-stage test chain fell from 1.66 V to 1.06 V at ss -20 C with 29 ns of dead time and 10 ns edges.
      - high
-     - The plan's fix, one gate delay of non-overlap with dead time and edges held to 3 ns at fs and sf -20 C, can't be met (issue 7 case 1). It is replaced by complementary phases with no dead time, an edge limit taken from simulated drivers into the model's conduction share d, and vout and efficiency checked at ss, fs and sf -20 C before layout. The rule is in ``doc/pump.rst``.
-     - The driver bench (``latvolt:case:driver_timing``). Issue 7 case 1's runs, ``python3 studies/issue7/run.py``.
+     - The plan's fix, one gate delay of non-overlap with dead time and edges held to 3 ns at fs and sf -20 C, can't be met (the phase timing case below). It is replaced by complementary phases with no dead time, an edge limit taken from simulated drivers into the model's conduction share d, and vout and efficiency checked at ss, fs and sf -20 C before layout. The rule is in ``doc/pump.rst``.
+     - The driver bench (``latvolt:case:driver_timing``). The phase timing runs, ``python3 studies/clock_phases/run.py``.
    * - R6
      - The native ``nfet_03v3_nvt`` drops only 5 mV at 4 uA, so a forward-only model predicts about 4.6 V at N = 8. It also passes 160 uA backwards at 0.8 V, and the chain gave 0.82 V.
      - high
@@ -51,12 +51,12 @@ Findings R1 to R10
      - Driver size appeared only as area, so the optimiser shrank the drivers to their bound, where a 10 um pull-down passes 5.8 uA against the 22 uA a phase must carry at fs -20 C. Drivers large enough, with the p-well junctions on the pumped nodes, brought efficiency to 10 to 12 %, under the 12 % row.
      - high
      - The model has the driver's delivered swing a from tabulated on-resistance, Cp includes the p-well junctions, and efficiency counts f·VIN²·(N·Cb + N·Cp + Cdrv). The model's pick is simulated with real drivers at the cold corners before layout.
-     - ``tables/driver_ron.csv`` and ``tables/pwell_junction.csv`` feed a and Cp. The model grid against ngspice through a 1 kOhm stand-in is within 3.4 % at tt (``doc/model_accuracy.md``). With real drivers it waits for the drivers (``latvolt:model:grid``). The pre-layout run of the model's pick at ss, fs and sf -20 C (``latvolt:case:pick_prelayout``).
+     - ``tables/driver_ron.csv`` and ``tables/pwell_junction.csv`` feed a and Cp. The model grid against ngspice through a 1 kOhm stand-in is within 3.4 % at tt (``doc/model_accuracy.md``). With real drivers it waits for the drivers (``latvolt:model:grid``). The model's picks with their drawn drivers on the schematic at all 15 corners by signoff, beside the model (``studies/pick_schematic/``, ``latvolt:model:pick_corners``).
    * - R8
      - In sky130A the slow nfet is in ``fs`` and the slow pfet in ``sf``, so a capacitance-low crossing at ss -20 C missed the chain's worst corner. At fs -20 C with capacitance low a 12-stage chain lost about 0.2 V more than CI would see.
      - medium
      - The crossings run at fs and sf -20 C with capacitance low, and the model's worst corner of each row includes the low capacitance.
-     - The start-up crossings outside CI (``latvolt:study:crossings``). ``tests/test_model.py::test_low_capacitance_corner_is_worse``, where the worst VOUT of a 12-stage chain over fs_cold and tt_room, each at both capacitance corners, is fs_cold with the capacitance low. Issue 7's inverter runs show the same order, with the lvt nfet's falling edge at 72.8 ns at fs -20 C against 26.9 ns at ss -20 C (``python3 studies/issue7/run.py``).
+     - The start-up crossings outside CI (``latvolt:study:crossings``). ``tests/test_model.py::test_low_capacitance_corner_is_worse``, where the worst VOUT of a 12-stage chain over fs_cold and tt_room, each at both capacitance corners, is fs_cold with the capacitance low. The inverter runs of the phase timing case show the same order, with the lvt nfet's falling edge at 72.8 ns at fs -20 C against 26.9 ns at ss -20 C (``python3 studies/clock_phases/run.py``).
    * - R9
      - In the all-zeros and walking-one codes most output bits never switch, so an access measure on them finds nothing and voids the run with its bit_errors. Letting those measures fail quietly would let a wrong read at 1.0 V pass.
      - medium
@@ -68,40 +68,40 @@ Findings R1 to R10
      - Both ROM ratios are computed at all 15 corners and at 1.0, 1.6 and 1.95 V, and the worst sets the size.
      - The ROM sizing's ratio test (``latvolt:case:keeper_ratio``) and ``rom8x8:spec:read_high_supply``.
 
-Cases from issue 7
-------------------
+Further cases from the plan
+---------------------------
 
-Issue 7 raised three further cases by reading the plan. Case 7.1 was simulated and case 7.3 calculated, and case 7.2 was judged by reading, since the ROM is not built. All three held. You find the decks, the scripts and their figures in ``studies/issue7/``.
+Three further cases were raised by reading the plan. The phase timing case was simulated and the settling check case calculated, and the address change case was judged by reading, since the ROM is not built. All three held. You find the phase timing decks, script and figures in ``studies/clock_phases/`` and the settling calculation in ``studies/settling_check/``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 27 8 30 30
+   :widths: 12 25 8 27 28
 
    * - Case
      - Failing case
      - Severity
      - Fix, or reason for none
      - Test or run
-   * - 7.1
+   * - Phase timing
      - The 3 ns limit on dead time and edges at fs and sf -20 C can't be met. An lvt inverter driving its twin at 0.6 V already has an 8.05 ns falling edge at fs and a 5.50 ns rising edge at sf (nfet 5/0.15 um, pfet 2/0.35 um), and a 72.8 ns falling edge at fs with the nfet at 1/0.15 um.
      - high
      - No non-overlap generator. The diodes block by themselves, passing at most 0.003 aC backwards per period against 202 fC forwards with complementary phases at fs -20 C, and the complementary phases gave the highest VOUT (1.020 V against 0.995 V with 3 ns of dead time, 3 pF stages). The drivers' rule is in ``doc/pump.rst``.
-     - ``python3 studies/issue7/run.py``. The driver bench (``latvolt:case:driver_timing``) and the pre-layout run at ss, fs and sf -20 C (``latvolt:case:pick_prelayout``).
-   * - 7.2
-     - An address change while CLK is low selects a second word. Its cells discharge further bit lines, nothing recharges them before CLK rises, and DOUT reads the OR of both words.
+     - ``python3 studies/clock_phases/run.py``. The driver bench (``studies/drivers/``, ``latvolt:case:driver_timing``) and the picks on the schematic at all 15 corners (``studies/pick_schematic/``).
+   * - Address change
+     - An address change while CLK is low selects a second word. Its cells discharge further bit lines, nothing recharges them before CLK rises, and DOUT reads the OR of both words. The keepers can't restore them, because each keeper's sense inverter turns it off once its line falls.
      - medium
      - A must be stable while CLK is low and settled through the decoder before CLK falls. DOUT is valid from the access time after CLK falls until CLK rises. The rule is in ``doc/rom8x8.rst``, with latching A and DOUT left as an option for the ROM's own issue.
      - Not simulated, because the ROM is not built. The read bench, which changes A only while CLK is high (``latvolt:case:rom_address_stable``).
-   * - 7.3
+   * - Settling check
      - The 0.2 % settling check in a 150 us run rejects every first-order pump slower than a 26.7 us time constant (t90 61.4 us). A 35 us pump meets the 100 us row with a t90 of 80.6 us, but its two window means differ by 0.535 %.
      - medium
      - None chosen yet. The options (a 250 us run at 1.67 times the CPU time, a 0.955 % threshold, an exponential fit of the final value, or steady-state rows from the model's node voltages) are in ``doc/pump.rst``, and the choice belongs to the benches' issue.
-     - ``python3 studies/issue7/settling.py``. The startup bench's settling check (``latvolt:case:settling_check``).
+     - ``python3 studies/settling_check/settling.py``. The startup bench's three-window estimate (S3), checked against a 400 us run in ``studies/settling_estimate/``.
 
 Design review of the driver change
 ----------------------------------
 
-Case 7.1 changes the plan's clock path, so the change went through a separate review that saw only the specification rows and the proposed rule: complementary phases from two tapered ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` inverter chains, no non-overlap generator, and an edge rule of "each phase settles within the half period" at ss, fs and sf, -20 C. The review ran 17 schematic decks of an eight-stage chain (3 pF ideal stage capacitors, 10 pF output, 2 uA, diodes at 10/0.5 um) with two driver sizings on their own 0.6 V supply, so that driver power is counted. Sizing A has a unit inverter of n 1/0.15 um and p 2/0.35 um, tapered 1, 4, 16 and 64. Sizing B has a unit of n 5/0.15 um and p 2/0.35 um, tapered 1, 4 and 16. The generator, the results and the commands are in ``studies/driver_review/``. No sizing reached 1.6 V at any corner, so the figures compare timing rules and do not test the rows. The rule in ``doc/pump.rst`` was amended with each finding below.
+The fix of the phase timing case changes the plan's clock path, so the change went through a separate review that saw only the specification rows and the proposed rule: complementary phases from two tapered ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` inverter chains, no non-overlap generator, and an edge rule of "each phase settles within the half period" at ss, fs and sf, -20 C. The review ran 17 schematic decks of an eight-stage chain (3 pF ideal stage capacitors, 10 pF output, 2 uA, diodes at 10/0.5 um) with two driver sizings on their own 0.6 V supply, so that driver power is counted. Sizing A has a unit inverter of n 1/0.15 um and p 2/0.35 um, tapered 1, 4, 16 and 64. Sizing B has a unit of n 5/0.15 um and p 2/0.35 um, tapered 1, 4 and 16. The generator, the results and the commands are in ``studies/driver_chains/``. No sizing reached 1.6 V at any corner, so the figures compare timing rules and do not test the rows. The rule in ``doc/pump.rst`` was amended with each finding below.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ Case 7.1 changes the plan's clock path, so the change went through a separate re
      - "Settles within the half period" passes drivers that kill the pump. Sizing B toggled at ss, sf and fs -20 C but gave VOUT of 0.050 to 0.057 V, with PHI1 swinging only 0.06 to 0.58 V at ss and PHI2 kicked down to -0.09 V at sf. Sizing A's front stages did not toggle at all at ss and fs -20 C.
      - high
      - Every stage of both chains must bring its phase within 2 % of VIN of each rail within the shorter clock phase, at ss, fs and sf -20 C, with the whole load.
-     - The driver bench's swing check at the cold corners (``latvolt:case:driver_swing``), and the pre-layout run of the model's pick (``latvolt:case:pick_prelayout``).
+     - The driver bench's swing check at the cold corners (``latvolt:case:driver_swing``), and the picks on the schematic at all 15 corners (``studies/pick_schematic/``).
    * - D3
      - Driver power is highest at ff 85 C, which the pre-layout check did not visit. Sizing A drew 22.7 uW there (16.1 % at 1.93 V, about 13.4 % scaled to 1.6 V), and 7.9 uW of leakage with the clock stopped.
      - medium to high
@@ -270,3 +270,43 @@ The spec reader, the optimiser and model version 2 (loop resistance near the rai
      - low
      - The committed sizing must hold all 15 corners. Both chips have a fixed clock, so the second case does not arise for them.
      - ``tests/test_sizing.py::test_committed_sizing_matches_model``.
+
+Second review, S1 to S5
+-----------------------
+
+The plan was fixed after a second review of the plan and the specification, whose cases were each run at one corner. The rows below give the project's test or run for each, and the ``signoff/pending`` row where a part is not built or not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - Dead time and edges of 3 ns are shorter than one gate delay in the cold. An lvt inverter driving its twin at 0.6 V falls in 8.05 ns at fs -20 C and rises in 5.50 ns at sf -20 C, so the 3 ns limit can't be met and a non-overlap gate only adds delay.
+     - high
+     - Complementary phases with no non-overlap gate. Every driver stage must swing within 2 % of each rail at ss, fs and sf -20 C, the both-high and both-low time enters the conduction share, and the pick is run with real drivers before layout.
+     - The driver bench ``benches/<chip>/drivers.sp`` at the 15 corners, both duties and in 10 mismatch samples at ss -20 C (``studies/drivers/``, ``latvolt:case:driver_swing``). The picks on the schematic at all 15 corners by signoff (``studies/pick_schematic/``). The conduction share does not yet take the drivers' timing (``latvolt:case:driver_timing``), and the 3 ns limit stays listed as out of reach (``latvolt:drivers:edges_3ns``).
+   * - S2
+     - An address change while CLK is low corrupts the word. With the checkerboard code and A stepping from 0 to 1 while CLK is low, DOUT reads 0xFF instead of 0xAA.
+     - medium
+     - The port table requires A to be stable while CLK is low and gives DOUT's valid window. The read bench holds A that way.
+     - Not run, because the ROM is not built (``latvolt:case:rom_address_stable``).
+   * - S3
+     - The two-window settling check fails pumps that meet the start-up row. A first-order output with a 35 us time constant has a t90 of 80.6 us, but its means over 130 to 140 and 140 to 150 us differ by 0.535 %.
+     - medium
+     - The settled value is the geometric limit of three 10 us window means, refused where the tail does not converge or the limit lies more than 5 % beyond the last mean, and checked once against a 400 us run.
+     - ``tests/test_benches.py`` on known first-order charges (10, 20, 45 and 60 us) and window cases either side of each limit. ``studies/settling_estimate/``: at ss and fs -20 C the bench's t90 lies within 0.10 us of a 400 us run. The issue's 45 us case, which converges under this rule, is a listed miss (``latvolt:case:settling_45us``).
+   * - S4
+     - The plan's 45 us example reads 98.6 us only in a 200 us run (89.8 us in the 150 us run), and eight stages of 3 pF give 1.02 V at fs -20 C even with ideal phases.
+     - low
+     - The plan's example and its table of settled chains at the cold corners were corrected.
+     - ``python3 studies/settling_check/settling.py`` for the example, and ``python3 studies/clock_phases/run.py`` for the eight-stage chain at fs -20 C.
+   * - S5
+     - Drivers strong enough for the cold corners eat the efficiency margin. Final stages of 320/0.15 and 256/0.35 um swing fully but draw about 20 uW against 1.6 to 2.7 uW delivered, so efficiency is 7 to 13 %.
+     - high
+     - The drivers are sized for the slowest edge that still completes the swing, and the model charges their switched capacitance to efficiency at every corner. Charge sharing between the phases is the next step where 12 % is still missed.
+     - The model's driver power from ``tables/driver_charge.csv`` (``latvolt:model:driver_power``). On the schematic the efficiency row fails at fs 85 C for both chips, 7.40 % (tag_2ua) and 7.16 % (tag_1ua), listed with every failing corner (``pump_2ua:spec:efficiency/schematic``, ``pump_1ua:spec:efficiency/schematic``, ``latvolt:sizing:efficiency``).

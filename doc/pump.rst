@@ -51,7 +51,7 @@ Clock drivers
 
 The clock path is fed from VIN and uses ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` only, because the standard devices barely turn on at 0.6 V at the slow corners. No kit standard cell is used. A tapered inverter chain per phase drives the bottom plates, and PHI2 is the complement of PHI1. There is no non-overlap generator and no designed dead time.
 
-A diode-connected transistor blocks by itself when the phases reverse. The dead time that keeps the MOS switches of a switched-capacitor circuit from closing together (*Energy sizing of energy-autonomous ultra-compact sensor networks*, section 5.4.7) therefore only shortens each diode's conduction window here. With complementary ideal phases and 1 ns edges, an eight-stage chain at fs and -20 C passed at most 0.003 aC backwards per period through any diode channel against 202 fC forwards, and it gave a higher VOUT than any timing with dead time (``python3 studies/issue7/run.py``).
+A diode-connected transistor blocks by itself when the phases reverse. The dead time that keeps the MOS switches of a switched-capacitor circuit from closing together (*Energy sizing of energy-autonomous ultra-compact sensor networks*, section 5.4.7) therefore only shortens each diode's conduction window here. With complementary ideal phases and 1 ns edges, an eight-stage chain at fs and -20 C passed at most 0.003 aC backwards per period through any diode channel against 202 fC forwards, and it gave a higher VOUT than any timing with dead time (``python3 studies/clock_phases/run.py``).
 
 The phase edges cost more than the dead time, and they can't be held to a few nanoseconds at the cold corners. An ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` inverter driving its twin at 0.6 V gave these delays and 10-90 % edges, with the pfet at 2/0.35 um (the kit's shortest lvt pfet) and the nfet at 5/0.15 um:
 
@@ -90,7 +90,7 @@ The phase edges cost more than the dead time, and they can't be held to a few na
      - 1.77
      - 3.01
 
-With the nfet at 1/0.15 um the falling edge at fs and -20 C is 72.8 ns, longer than the 50 ns half period at 10 MHz. In the same eight-stage chain with 3 pF stages at fs and -20 C, VOUT was 1.020 V with 1 ns edges and no dead time, 0.995 V with 3 ns of dead time and 3 ns edges, and 0.971 V with the 5/0.15 um inverter's edges and one gate delay of dead time. Dropping that dead time gained 2 mV and a 2 ns overlap cost 9 mV, so a small overlap between the real phases needs no correction. These figures come from ``python3 studies/issue7/run.py``, and you find its decks and results in ``studies/issue7/``.
+With the nfet at 1/0.15 um the falling edge at fs and -20 C is 72.8 ns, longer than the 50 ns half period at 10 MHz. In the same eight-stage chain with 3 pF stages at fs and -20 C, VOUT was 1.020 V with 1 ns edges and no dead time, 0.995 V with 3 ns of dead time and 3 ns edges, and 0.971 V with the 5/0.15 um inverter's edges and one gate delay of dead time. Dropping that dead time gained 2 mV and a 2 ns overlap cost 9 mV, so a small overlap between the real phases needs no correction. These figures come from ``python3 studies/clock_phases/run.py``, and you find its decks and results in ``studies/clock_phases/``.
 
 The drivers are therefore built to this rule, as amended by the design review of the change (``doc/design_review.rst``):
 
@@ -169,25 +169,8 @@ Each bench's measurements are checked once against a circuit whose answer is kno
 Settling check
 ~~~~~~~~~~~~~~
 
-The startup bench compares the mean of VOUT over 130 to 140 us with the mean over 140 to 150 us, and prints failing figures when they differ by more than 0.2 %. Without the check, a pump that is still rising reads a low settled value and so a short t90. A first-order output with a 45 us time constant has a true t90 of 103.6 us but reads 89.8 us in a 150 us run.
+The check first planned compared the mean of VOUT over 130 to 140 us with the mean over 140 to 150 us, and printed failing figures when they differed by more than 0.2 %. Without the check, a pump that is still rising reads a low settled value and so a short t90. A first-order output with a 45 us time constant has a true t90 of 103.6 us but reads 89.8 us in a 150 us run.
 
-Note that the check as written also rejects good pumps. For a first-order output the largest time constant that passes is 26.7 us, a t90 of 61.4 us, so the 100 us row acts as a 61 us row. A pump with a 35 us time constant has a t90 of 80.6 us and meets the row, but its two means differ by 0.535 %. These figures come from ``python3 studies/issue7/settling.py``.
+That check also rejects good pumps. For a first-order output the largest time constant that passes is 26.7 us, a t90 of 61.4 us, so the 100 us row acts as a 61 us row. A pump with a 35 us time constant has a t90 of 80.6 us and meets the row, but its two means differ by 0.535 %. These figures come from ``python3 studies/settling_check/settling.py``.
 
-The fix is chosen in the benches' own issue. The options are:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 66
-
-   * - Option
-     - Effect on a first-order output
-   * - run for 250 us, windows 230 to 240 and 240 to 250 us
-     - passes time constants up to 52.5 us. The slowest pump that passes both the check and the row has a true t90 of 101.5 us. Every startup run costs 1.67 times as much CPU time, and ``doc/budget.md`` gives the cost of one run.
-   * - keep 150 us and raise the threshold to 0.955 %, the step of a pump whose t90 is exactly 100 us
-     - passes exactly the pumps that meet the row. ``vout_v`` of the slowest passing pump reads 3.6 % under its final value.
-   * - keep 150 us and estimate the final value from three window means with an exponential fit
-     - exact for a first-order output. It must be checked on real start-up curves, which are not first-order near t = 0.
-   * - measure the steady-state rows in a short run that starts from the model's node voltages, and keep the long run for t90 only
-     - leaves the settling of ``vout_v`` to the model's starting point and still needs one of the rules above for t90
-
-Until that choice is made, the check is listed in ``signoff/pending`` as ``latvolt:case:settling_check``.
+The bench therefore uses the three-window estimate of the settled value instead, with the rules and the known-answer tests given in ``doc/benches.md``. It was checked once against a 400 us run at ss and fs -20 C, where the two t90 figures agree within 0.10 us (``studies/settling_estimate/``).
