@@ -1,0 +1,215 @@
+# Clock-driver study
+
+Each pump cell `dickson_<chip>` makes its two phases with two tapered inverter chains of `nfet_01v8_lvt` (L = 0.15 um) and `pfet_01v8_lvt` (L = 0.35 um), fed from VIN (0.6 V) and clocked at 10 MHz with no non-overlap gate. `latvolt/pump.py` writes the chains from `design/<chip>/sizing.toml`. The final stage has the sizing's widths, each earlier stage is three times smaller, and the chain that does not take CLK takes `clkb`, the output of an inverter four times a chain's first stage.
+
+| chip | diode stages N | bottom plates per phase | stages per chain | final nfet / pfet (um) | chain fed by CLK |
+|---|---|---|---|---|---|
+| tag_2ua | 20 | 10 | 6 | 693.2 / 258.1 | PHI1 |
+| tag_1ua | 18 | 9 | 5 | 356.5 / 132.7 | PHI2 |
+
+This study runs the driver bench (`benches/<chip>/drivers.sp`, written by `latvolt/driverbench.py`) through `signoff sim` and judges the swing rule. At ss, fs and sf, -20 C, and at 50 % and 40 % CLK duty, every stage of both chains must come within 2 % of VIN of each rail. The bench measures this as each node's worst closest approach to either rail over each of the last four of 2000 clock periods, so a gap under 2 % shows that the band is reached, not how long the node stays in it. The trial decks described below also print the time each phase spends inside the band.
+
+Every figure in this document is for the schematic netlists of commit `cc1ec42` (digests `d6c4477ea80c` for tag_2ua and `014436e9fc5a` for tag_1ua), where the final pfets have the sizing's width. Since then `latvolt/pump.py` draws the final pfets 1.25 times the sizing's width (`FINAL_PFET_SCALE`). The committed netlists with that change were not run, so the study must be run again on them.
+
+## Running the study
+
+You run every script from the project's root with the project's Python. `--chip` picks one chip (`run.py` and `power.py` take both by default, `fix_trials.py` takes tag_2ua), `--jobs` sets the number of ngspice runs at once for the two new scripts (at most 3), `run.py --only corners` or `--only mismatch` runs one half, and `fix_trials.py --trial NAME --bench drivers` runs one trial on one bench.
+
+```
+PYTHONPATH=. build/venv/bin/python studies/drivers/run.py --chip tag_1ua
+PYTHONPATH=. build/venv/bin/python studies/drivers/fix_trials.py --chip tag_2ua
+PYTHONPATH=. build/venv/bin/python studies/drivers/power.py --chip tag_2ua
+```
+
+| script | runs | writes |
+|---|---|---|
+| `run.py` | the driver bench at the 15 corners, then 10 mismatch samples at ss_cold, three ngspice runs at once | `<chip>.csv`, `<chip>_mismatch.csv` |
+| `fix_trials.py` | the driver bench with each stage's gap split into its low and high rail at ss_cold, fs_cold and sf_cold, and the power bench at tt_room and fs_hot, on each trial's own netlist | `fix_gaps_<chip>.csv`, `fix_power_<chip>.csv` |
+| `power.py` | the power bench `power_<chip>.sp` at the 15 corners | `power_<chip>.csv`, `power_<chip>.sp` |
+
+`run.py` refuses a bench deck that differs from what `latvolt.driverbench` writes from the sizing, a `signoff sim` that exits with an error, a run log with an ngspice error, a missing, garbled or non-finite figure, a missing corner or sample, and a pump netlist that changed while it ran. `fix_trials.py` and `power.py` write a copy of `signoff/pump_<chip>.toml` in `build/drivers_fix/` or `build/drivers_power/` that points at their own netlist and decks, so signoff adds the models, corners and cells as it does for the committed benches. `fix_trials.py` refuses to run unless its netlist of the unchanged design matches the baseline netlist device for device, and `--reuse` takes a run's earlier log only where that run's cell netlist is the trial's.
+
+## Swing rule at the cold corners
+
+The rows come from `studies/drivers/run.py` (tag_1ua in this study, tag_2ua from the earlier run that wrote `tag_2ua.csv`), and the rail from `fix_trials.py --trial drawn`, whose gaps equal the bench's to the last digit.
+
+| chip | corner | duty | worst stage | rail missed | gap (% of VIN) | rule |
+|---|---|---|---|---|---|---|
+| tag_2ua | ss_cold | 50 % | PHI2 (PHI1 2.14) | high | 2.15 | fails |
+| tag_2ua | ss_cold | 40 % | PHI1 | high | 5.08 | fails |
+| tag_2ua | fs_cold | 50 % | none | | 0.00 | holds |
+| tag_2ua | fs_cold | 40 % | phi1_1 | low | 3.25 | fails |
+| tag_2ua | sf_cold | 50 % | PHI1 | low | 0.16 | holds |
+| tag_2ua | sf_cold | 40 % | PHI2 | low | 0.26 | holds |
+| tag_1ua | ss_cold | 50 % | PHI2 | high | 1.49 | holds |
+| tag_1ua | ss_cold | 40 % | PHI2 | low | 1.55 | holds |
+| tag_1ua | fs_cold | 50 % | PHI2 | low | 0.80 | holds |
+| tag_1ua | fs_cold | 40 % | PHI2 | low | 2.14 | fails |
+| tag_1ua | sf_cold | 50 % | PHI2 (PHI1 2.79) | high | 3.87 | fails |
+| tag_1ua | sf_cold | 40 % | PHI1 (PHI2 2.10) | high | 5.89 | fails |
+
+## Edges and overlap at every corner
+
+The longest edge is the longest of the four 10-90 % edges of PHI1 and PHI2. Both high and both low are the time per period that both phases spend above, or below, VIN/2. The tables come from `tag_2ua.csv` and from `run.py --chip tag_1ua`.
+
+tag_2ua:
+
+| corner | longest edge, 50 % (ns) | both high, 50 % (ns) | both low, 50 % (ns) | longest edge, 40 % (ns) | both high, 40 % (ns) | both low, 40 % (ns) |
+|---|---|---|---|---|---|---|
+| tt_room | 1.5 | 0.9 | 0.5 | 1.4 | 0.9 | 0.5 |
+| tt_cold | 2.6 | 0.0 | 3.9 | 2.6 | 0.0 | 4.0 |
+| tt_hot | 1.0 | 1.2 | 0.0 | 0.9 | 1.2 | 0.0 |
+| ss_room | 2.7 | 0.3 | 3.0 | 2.7 | 0.3 | 2.9 |
+| ss_cold | 7.2 | 0.0 | 17.1 | 11.7 | 0.0 | 17.1 |
+| ss_hot | 1.6 | 1.1 | 0.5 | 1.6 | 1.1 | 0.5 |
+| ff_room | 0.8 | 1.2 | 0.0 | 0.8 | 1.2 | 0.0 |
+| ff_cold | 1.1 | 0.8 | 0.3 | 1.1 | 0.8 | 0.3 |
+| ff_hot | 0.7 | 1.2 | 0.0 | 0.7 | 1.2 | 0.0 |
+| sf_room | 1.6 | 5.8 | 0.0 | 1.6 | 5.8 | 0.0 |
+| sf_cold | 19.9 | 19.8 | 0.0 | 22.8 | 19.9 | 0.0 |
+| sf_hot | 0.8 | 2.5 | 0.0 | 0.8 | 2.6 | 0.0 |
+| fs_room | 3.0 | 0.0 | 3.5 | 3.0 | 0.0 | 3.5 |
+| fs_cold | 8.7 | 0.0 | 18.1 | 15.2 | 0.0 | 18.9 |
+| fs_hot | 1.6 | 0.8 | 0.4 | 1.6 | 0.8 | 0.4 |
+
+tag_1ua:
+
+| corner | longest edge, 50 % (ns) | both high, 50 % (ns) | both low, 50 % (ns) | longest edge, 40 % (ns) | both high, 40 % (ns) | both low, 40 % (ns) |
+|---|---|---|---|---|---|---|
+| tt_room | 1.4 | 0.4 | 0.8 | 1.4 | 0.4 | 0.8 |
+| tt_cold | 2.7 | 1.2 | 1.1 | 2.6 | 1.2 | 1.1 |
+| tt_hot | 1.0 | 0.2 | 0.6 | 1.1 | 0.3 | 0.6 |
+| ss_room | 3.2 | 1.8 | 1.3 | 3.1 | 1.7 | 1.2 |
+| ss_cold | 8.0 | 6.2 | 0.7 | 9.0 | 6.5 | 0.8 |
+| ss_hot | 1.6 | 0.6 | 0.9 | 1.6 | 0.6 | 0.9 |
+| ff_room | 0.8 | 0.1 | 0.5 | 0.8 | 0.1 | 0.5 |
+| ff_cold | 1.1 | 0.2 | 0.8 | 1.1 | 0.2 | 0.8 |
+| ff_hot | 0.7 | 0.1 | 0.4 | 0.7 | 0.1 | 0.4 |
+| sf_room | 2.2 | 0.0 | 2.2 | 2.3 | 0.0 | 2.2 |
+| sf_cold | 18.2 | 0.6 | 4.0 | 22.6 | 0.4 | 3.9 |
+| sf_hot | 1.1 | 0.0 | 1.4 | 1.1 | 0.0 | 1.4 |
+| fs_room | 2.4 | 5.0 | 0.0 | 2.4 | 5.0 | 0.0 |
+| fs_cold | 8.9 | 12.3 | 0.0 | 13.0 | 12.4 | 0.0 |
+| fs_hot | 1.5 | 2.4 | 0.0 | 1.5 | 2.4 | 0.0 |
+
+The skew between the chains has opposite signs in the two chips, because their chains differ in parity. In tag_2ua both phases are low together at ss and fs and high together at sf, and in tag_1ua the reverse.
+
+## Mismatch at ss -20 C
+
+Ten samples at ss_cold, from `tag_2ua_mismatch.csv` and `run.py --chip tag_1ua`:
+
+| chip | duty | worst gap (% of VIN) | samples over 2 % | longest edge (ns) | both high (ns) | both low (ns) |
+|---|---|---|---|---|---|---|
+| tag_2ua | 50 % | 1.67 to 4.50 | 9 of 10 | 7.5 to 11.1 | 0.0 to 5.4 | 1.4 to 28.9 |
+| tag_2ua | 40 % | 3.35 to 99.56 | 10 of 10 | 10.0 to 50.0 | 0.0 to 5.3 | 1.6 to 49.1 |
+| tag_1ua | 50 % | 0.66 to 2.38 | 2 of 10 | 6.9 to 8.3 | 1.6 to 10.4 | 0.0 to 9.7 |
+| tag_1ua | 40 % | 1.16 to 4.00 | 1 of 10 | 7.8 to 10.8 | 1.6 to 10.6 | 0.0 to 9.6 |
+
+In tag_2ua samples 2 and 4 at 40 % duty, the PHI1 chain stops swinging. The gap grows along the chain, from phi1_3 (5.4 and 13.1 %) through phi1_5 (61 and 100 %) to PHI1 (98 %), and both phases stay low for 47 to 49 ns of every period. An edge of 50.0 ns in the table is the bench's value for a phase that never swings.
+
+## Why the rule fails
+
+The trial decks add the time each phase spends within 2 % of each rail and the 10-90 % edges of each final stage's input. In the kit's continuous corner files that signoff includes, the lvt nfet is the slower device of the pair at fs (threshold +27 mV and mobility -5 %, against +155 mV toward zero and +10 % for the lvt pfet) and the lvt pfet is the slower one at sf and ss. The simulated edges agree, with slow falls at fs and slow rises at sf. Each failure is at the rail that the corner's slower device drives to, in a phase that the skew between the chains shortens.
+
+| chip | corner, duty | stage, rail | cause |
+|---|---|---|---|
+| tag_2ua | ss_cold, 50 and 40 % | PHI1 and PHI2, high | The final pfet is too weak for its 10 bottom plates and the pumped charge. Neither phase enters the top band (0 ns), while each spends 20 to 42 ns in the bottom band. The phases rise 17 ns after the other phase falls, because the final stages' inputs fall in 11 to 12 ns, so at 40 % duty PHI1's high phase is about 22 ns long. |
+| tag_2ua | fs_cold, 40 % | phi1_1, low | The first stage of the CLK-fed chain is too slow. Its nfet (2.85/0.15 um) discharges the second stage, three times its size, and reaches 30 mV only as CLK falls after 39 ns (waveform of an exploratory deck in `build/drivers_fix/probe/`). At 50 % duty it has 49 ns and passes. |
+| tag_1ua | sf_cold, 50 and 40 % | PHI1 and PHI2, high | The final pfet is too weak at sf. The phases rise in 15 to 23 ns and never enter the top band, and the 4 ns both-low time shortens the high phase further. tag_2ua passes at sf_cold because its skew there is both-high, which lengthens the high phases. |
+| tag_1ua | fs_cold, 40 % | PHI2, low | The final nfet is too weak at fs. PHI2 is low only while CLK is high (39 ns at 40 % duty) and falls 12.4 ns after PHI1 rises (both high), and it never enters the bottom band (0 ns), while at 50 % duty it does (9.3 ns). |
+| tag_2ua | ss_cold with mismatch, 40 % | PHI1 chain, all from phi1_3 on | The pre-drivers are too slow for a 39 ns pulse. At ss -20 C the final stages' input edges are already 8 to 12 ns without mismatch, and in two samples the mismatch between rise and fall delays eats the short pulse along the chain until it vanishes. |
+
+## Fix trials
+
+`fix_trials.py` writes each trial's netlist from a copy of the sizing in `build/drivers_fix/<chip>/<trial>/` and runs it through a copy of the signoff configuration. The trial `drawn` is the design as committed, and three fixes were tried on tag_2ua:
+
+| trial | change | driver gate area (um2) |
+|---|---|---|
+| drawn | none | 585.3 |
+| ratio | every pfet of both chains 1.3 times wider, the nfets narrower so that the final stage keeps its gate area | 585.3 |
+| pfet | every pfet of both chains 1.5 times wider, the nfets as drawn | 721.4 |
+| pfet_first | as pfet, and each chain's first stage, with the `clkb` inverter, twice as wide | 727.3 |
+
+Worst gap of each trial in % of VIN, with its stage and rail (`fix_trials.py --chip tag_2ua`, in `fix_gaps_tag_2ua.csv`):
+
+| trial | ss_cold, 50 % | ss_cold, 40 % | fs_cold, 50 % | fs_cold, 40 % | sf_cold, 50 % | sf_cold, 40 % |
+|---|---|---|---|---|---|---|
+| drawn | 2.15 PHI2 high | 5.08 PHI1 high | 0.00 | 3.25 phi1_1 low | 0.16 PHI1 low | 0.26 PHI2 low |
+| ratio | 1.88 PHI1 high | 5.16 PHI1 high | 7.45 phi1_1 low | 17.42 phi1_1 low | 0.00 | 0.00 |
+| pfet | 1.57 PHI1 high | 5.33 PHI1 high | 1.12 phi1_1 low | 8.92 phi1_1 low | 0.00 | 1.99 PHI1 high |
+| pfet_first | 0.99 PHI1 high | 2.18 PHI1 high | 0.71 PHI1 low | 0.37 PHI1 low | 1.32 PHI2 high | 2.47 PHI1 high |
+
+Both-high or both-low time of each trial in ns, at 50 % duty (40 % differs by at most 2.5 ns):
+
+| trial | ss_cold | fs_cold | sf_cold |
+|---|---|---|---|
+| drawn | 17.1 both low | 18.2 both low | 19.8 both high |
+| ratio | 19.9 both low | 16.5 both low | 9.0 both high |
+| pfet | 25.0 both low | 20.1 both low | 6.9 both high |
+| pfet_first | 12.6 both low | 5.1 both low | 3.8 both low |
+
+Power of the drivers at 50 % duty, measured as in the power section below (`fix_power_tag_2ua.csv`):
+
+| trial | switching, tt_room (uW) | leakage, tt_room (uW) | switching, fs_hot (uW) | leakage, fs_hot (uW) | VOUT, tt_room (V) |
+|---|---|---|---|---|---|
+| drawn | 19.00 | 0.121 | 20.99 | 42.3 | 3.708 |
+| ratio | 16.62 | 0.160 | 18.39 | 55.0 | 3.701 |
+| pfet | 21.31 | 0.177 | 23.81 | 62.8 | 3.731 |
+| pfet_first | 21.45 | 0.178 | 23.07 | 63.2 | 3.732 |
+
+Wider pfets alone close the high-rail gap at 50 % duty but lengthen the both-low time, so the 40 % gaps stay above 5 %, and narrower nfets starve the first stage at fs. Widening each chain's first stage and `clkb` as well shortens the skew at every cold corner (from 25.0 to 12.6 ns at ss_cold against `pfet`) and clears the first-stage gap at fs_cold.
+
+The trials `pfet` and `pfet_first` were also run on tag_1ua (`fix_trials.py --chip tag_1ua --trial pfet --trial pfet_first`, in `fix_gaps_tag_1ua.csv` and `fix_power_tag_1ua.csv`). `ratio` was not, because it starved the first stage at fs in tag_2ua. The power of the drawn design comes from `power_tag_1ua.csv`, whose bench and netlist are the same.
+
+| trial | gate area (um2) | ss_cold, 50 % | ss_cold, 40 % | fs_cold, 50 % | fs_cold, 40 % | sf_cold, 50 % | sf_cold, 40 % |
+|---|---|---|---|---|---|---|---|
+| drawn | 303.5 | 1.49 PHI2 high | 1.55 PHI2 low | 0.80 PHI2 low | 2.14 PHI2 low | 3.87 PHI2 high | 5.89 PHI1 high |
+| pfet | 374.0 | 0.53 PHI2 low | 1.20 PHI2 low | 0.83 PHI2 low | 2.26 PHI2 low | 1.14 PHI2 high | 1.86 PHI1 high |
+| pfet_first | 383.1 | 0.72 PHI2 high | 1.07 PHI2 low | 0.64 PHI1 low | 1.51 PHI2 low | 1.05 PHI2 high | 1.68 PHI1 high |
+
+The power of these trials on tag_1ua is in `fix_power_tag_1ua.csv` and is not tabulated here.
+
+In tag_1ua, `pfet_first` brings every cold case under 2 %, and it cuts the fs_cold both-high time from 12.3 to 4.0 ns. `pfet` alone clears sf_cold but leaves fs_cold at 40 % duty at 2.26 %.
+
+The best fix for both chips is `pfet_first`. In tag_2ua it passes four of the six cold cases and leaves PHI1's 39 ns high phase at 2.18 % (ss_cold) and 2.47 % (sf_cold), where the skew is still both-low. It costs 13 % more switching power at tt_room (2.45 uW), 10 % at fs_hot, and 49 % more leakage at fs_hot (20.9 uW), with 24 % more driver gate area. In `latvolt/pump.py` it needs two changes in `build()`, relative to commit `cc1ec42`:
+
+```
+widths = driver_widths(design["driver_nfet_w_um"], 1.5 * design["driver_pfet_w_um"], taper)
+widths[0] = tuple(round(2 * w, 3) for w in widths[0])
+```
+
+The `clkb` inverter then follows at four times the new first stage. Note that this scales every pfet of the chains, not only the final one as the pending `FINAL_PFET_SCALE` does, and that the first stage has to grow for the fs_cold case whatever the pfet width.
+
+## Driver power
+
+The power bench `power_<chip>.sp` (written by `power.py` from the sizing) takes the drivers' leakage from two operating points, with CLK held low and then held high, and averages them. It then clocks the pump at 50 % duty for 2000 periods and averages over the last four. The drivers' draw is VIN's current less the channel current of the first diode `D0`, the only other path from VIN. Part of that draw is charge that the phases push into their stage capacitors, which the model counts as the pump's input and its switched capacitance, not as driver power, so it is taken out. The current from each phase node into its capacitors is summed, and VIN times its positive part is the power pushed into the pump. Switching power is the draw less that power and less the leakage. The CLK source itself supplies about 0.02 uW to the first stages, which is not counted. The model's figures are `driver_switching_uw` and `driver_leakage_uw` at `[corner."<corner>/typical"]` of `design/<chip>/sizing.toml`.
+
+tag_2ua, from `power.py --chip tag_2ua` (`power_tag_2ua.csv`):
+
+| corner | switching (uW) | model (uW) | measured / model | leakage (uW) | model (uW) | measured / model | pushed into the pump (uW) | VOUT (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_room | 19.00 | 15.76 | 1.21 | 0.121 | 0.173 | 0.70 | 29.1 | 3.71 |
+| tt_cold | 17.29 | 14.81 | 1.17 | 0.00278 | 0.00502 | 0.55 | 28.9 | 2.98 |
+| tt_hot | 20.20 | 17.00 | 1.19 | 2.8 | 3.3 | 0.85 | 29.2 | 4.49 |
+| ss_room | 17.90 | 15.42 | 1.16 | 0.00765 | 0.0117 | 0.66 | 29.3 | 3.14 |
+| ss_cold | 16.08 | 14.68 | 1.09 | 0.000104 | 0.000283 | 0.37 | 28.3 | 1.79 |
+| ss_hot | 19.64 | 16.54 | 1.19 | 0.319 | 0.396 | 0.81 | 29.5 | 4.03 |
+| ff_room | 19.48 | 16.26 | 1.20 | 1.69 | 2.25 | 0.75 | 28.8 | 4.16 |
+| ff_cold | 18.64 | 15.22 | 1.23 | 0.0776 | 0.127 | 0.61 | 28.6 | 3.52 |
+| ff_hot | 20.57 | 17.50 | 1.18 | 19 | 21.3 | 0.89 | 29.2 | 4.93 |
+| sf_room | 16.84 | 14.60 | 1.15 | 0.00448 | 0.00557 | 0.80 | 28.2 | 4.16 |
+| sf_cold | 15.74 | 14.02 | 1.12 | 0.000115 | 0.000225 | 0.51 | 27.4 | 2.46 |
+| sf_hot | 18.17 | 15.57 | 1.17 | 0.151 | 0.179 | 0.85 | 28.6 | 5.06 |
+| fs_room | 19.29 | 17.37 | 1.11 | 5.6 | 7.12 | 0.79 | 29.6 | 2.97 |
+| fs_cold | 16.70 | 16.30 | 1.02 | 0.409 | 0.635 | 0.64 | 29.0 | 1.84 |
+| fs_hot | 20.99 | 18.63 | 1.13 | 42.3 | 46.5 | 0.91 | 29.7 | 3.79 |
+
+The measured switching power is 2 to 23 % above the model's, 17 % at the median. The model charges the chain for a taper of 4 (4/3 of the final stage's charge) while the drawn taper is 3 (3/2), which alone makes it 12.5 % low. The rest was not split out here. It includes the current that flows through both devices of a stage during its input edge, which the model does not take. The leakage is 37 to 91 % of the model's, so the model is conservative there, most of all at the cold corners where the leakage is below 0.5 uW anyway.
+
+Note that the draw still fell by 2.2 to 4.0 % between periods 996 to 1000 and 1996 to 2000 at the sf corners (`settle_pct`), against at most 2.0 % elsewhere.
+
+The same comparison for tag_1ua (`power.py --chip tag_1ua`) was not finished when this document was committed.
+
+## What was not run
+
+The study ran on the schematic only, without extracted parasitics, and at VIN 0.6 V only. The wider final pfets now committed were not run. The tag_2ua corner and mismatch tables were not run again, because the bench deck had not changed since they were written. Their netlist was not recorded, but the `drawn` trial on the netlists of `cc1ec42` reproduces their cold-corner gaps exactly. The fix trials ran without mismatch and only at the three cold corners, tt_room and fs_hot, `ratio` was not run on tag_1ua, and no trial was run for the remaining 40 % gaps of tag_2ua. VOUT and efficiency with the fixed drivers were not measured beyond the power bench's VOUT, and the run-length comparison (`run.py --only length`) was not run. The waveform of the fs_cold first stage comes from an exploratory deck in `build/drivers_fix/probe/`, which is not part of the study's scripts.
