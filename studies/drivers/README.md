@@ -167,9 +167,13 @@ The trials `pfet` and `pfet_first` were also run on tag_1ua (`fix_trials.py --ch
 | pfet | 374.0 | 0.53 PHI2 low | 1.20 PHI2 low | 0.83 PHI2 low | 2.26 PHI2 low | 1.14 PHI2 high | 1.86 PHI1 high |
 | pfet_first | 383.1 | 0.72 PHI2 high | 1.07 PHI2 low | 0.64 PHI1 low | 1.51 PHI2 low | 1.05 PHI2 high | 1.68 PHI1 high |
 
-The power of these trials on tag_1ua is in `fix_power_tag_1ua.csv` and is not tabulated here.
+| trial | switching, tt_room (uW) | leakage, tt_room (uW) | switching, fs_hot (uW) | leakage, fs_hot (uW) | VOUT, tt_room (V) |
+|---|---|---|---|---|---|
+| drawn | 9.81 | 0.064 | 10.08 | 22.1 | 3.572 |
+| pfet | 10.98 | 0.097 | 11.00 | 33.1 | 3.587 |
+| pfet_first | 11.13 | 0.098 | 11.79 | 33.8 | 3.587 |
 
-In tag_1ua, `pfet_first` brings every cold case under 2 %, and it cuts the fs_cold both-high time from 12.3 to 4.0 ns. `pfet` alone clears sf_cold but leaves fs_cold at 40 % duty at 2.26 %.
+In tag_1ua, `pfet_first` brings every cold case under 2 %, and it cuts the fs_cold both-high time from 12.3 to 4.0 ns. It costs 13 % more switching power at tt_room, 17 % at fs_hot and 53 % more leakage at fs_hot (11.7 uW), with 26 % more driver gate area. `pfet` alone clears sf_cold but leaves fs_cold at 40 % duty at 2.26 %.
 
 The best fix for both chips is `pfet_first`. In tag_2ua it passes four of the six cold cases and leaves PHI1's 39 ns high phase at 2.18 % (ss_cold) and 2.47 % (sf_cold), where the skew is still both-low. It costs 13 % more switching power at tt_room (2.45 uW), 10 % at fs_hot, and 49 % more leakage at fs_hot (20.9 uW), with 24 % more driver gate area. In `latvolt/pump.py` it needs two changes in `build()`, relative to commit `cc1ec42`:
 
@@ -178,7 +182,7 @@ widths = driver_widths(design["driver_nfet_w_um"], 1.5 * design["driver_pfet_w_u
 widths[0] = tuple(round(2 * w, 3) for w in widths[0])
 ```
 
-The `clkb` inverter then follows at four times the new first stage. Note that this scales every pfet of the chains, not only the final one as the pending `FINAL_PFET_SCALE` does, and that the first stage has to grow for the fs_cold case whatever the pfet width.
+The `clkb` inverter then follows at four times the new first stage. Note that this scales every pfet of the chains, not only the final one as `FINAL_PFET_SCALE` does, and that the first stage has to grow for the fs_cold case whatever the pfet width.
 
 ## Driver power
 
@@ -208,7 +212,27 @@ The measured switching power is 2 to 23 % above the model's, 17 % at the median.
 
 Note that the draw still fell by 2.2 to 4.0 % between periods 996 to 1000 and 1996 to 2000 at the sf corners (`settle_pct`), against at most 2.0 % elsewhere.
 
-The same comparison for tag_1ua (`power.py --chip tag_1ua`) was not finished when this document was committed.
+tag_1ua, from `power.py --chip tag_1ua` (`power_tag_1ua.csv`):
+
+| corner | switching (uW) | model (uW) | measured / model | leakage (uW) | model (uW) | measured / model | pushed into the pump (uW) | VOUT (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_room | 9.81 | 8.10 | 1.21 | 0.0638 | 0.0892 | 0.72 | 13.7 | 3.57 |
+| tt_cold | 9.06 | 7.62 | 1.19 | 0.00149 | 0.00258 | 0.58 | 13.6 | 2.93 |
+| tt_hot | 10.67 | 8.74 | 1.22 | 1.46 | 1.7 | 0.86 | 13.8 | 4.30 |
+| ss_room | 9.27 | 7.93 | 1.17 | 0.00404 | 0.00599 | 0.67 | 13.8 | 3.07 |
+| ss_cold | 8.53 | 7.55 | 1.13 | 5.78e-05 | 0.000146 | 0.40 | 13.5 | 2.00 |
+| ss_hot | 10.16 | 8.51 | 1.20 | 0.167 | 0.204 | 0.82 | 14.0 | 3.88 |
+| ff_room | 10.32 | 8.36 | 1.24 | 0.886 | 1.16 | 0.77 | 13.6 | 3.99 |
+| ff_cold | 9.64 | 7.83 | 1.23 | 0.0413 | 0.0655 | 0.63 | 13.4 | 3.40 |
+| ff_hot | 11.29 | 9.00 | 1.25 | 9.92 | 11 | 0.90 | 13.6 | 4.71 |
+| sf_room | 9.04 | 7.51 | 1.20 | 0.00235 | 0.00287 | 0.82 | 13.1 | 4.04 |
+| sf_cold | 8.48 | 7.21 | 1.18 | 6.19e-05 | 0.000116 | 0.53 | 12.8 | 2.73 |
+| sf_hot | 9.62 | 8.01 | 1.20 | 0.0789 | 0.0919 | 0.86 | 13.4 | 4.84 |
+| fs_room | 9.49 | 8.93 | 1.06 | 2.94 | 3.66 | 0.80 | 13.8 | 2.88 |
+| fs_cold | 8.81 | 8.38 | 1.05 | 0.216 | 0.327 | 0.66 | 13.6 | 1.96 |
+| fs_hot | 10.08 | 9.58 | 1.05 | 22.1 | 23.9 | 0.92 | 14.0 | 3.64 |
+
+In tag_1ua the switching power is 5 to 25 % above the model's (20 % at the median) and the leakage 40 to 92 % of it. Its draw was less settled at 2000 periods, falling by 1.2 to 5.5 % over the second half of the run and by 2 % or more at 12 of the 15 corners, most at sf_cold. A longer run was not made, so you should read the tag_1ua figures as good to a few percent.
 
 ## What was not run
 
