@@ -15,6 +15,7 @@ from .layout.pump_cap import units
 
 SECTIONS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh")
 DEVICES = ("nfet_01v8_lvt", "nfet_03v3_nvt")
+LVT, NATIVE = DEVICES
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 JUNCTIONS = (None, "kit", "kit_split")
@@ -333,10 +334,12 @@ def load_lines(load_current=None, load_resistance=None):
     return lines
 
 
-def measure_lines(fclk, run_length, phase_resistance, nodes, driver=None, driver_chain=None):
+def measure_lines(fclk, run_length, phase_resistance, nodes, driver=None, driver_chain=None,
+                  peaks=False):
     """Powers and VOUT over the last 10 us, phase extremes over the last period, node means.
 
-    nodes is a list of (figure prefix, vector) pairs. With a driver, the phase
+    nodes is a list of (figure prefix, vector) pairs. With peaks, every node
+    and VOUT also get their maximum over the last 10 us. With a driver, the phase
     sources' powers give way to the driver supply's and the input pulses', and
     each phase is also read at the end of its high and its low half. With a
     driver chain, they give way to CLK's power and the drivers' share of VIN's.
@@ -375,6 +378,9 @@ def measure_lines(fclk, run_length, phase_resistance, nodes, driver=None, driver
             lines.append(f".meas tran {phase}_low_end_v find v({phase}) at={low}")
     for prefix, vector in nodes:
         lines.append(f".meas tran {prefix}_mean_v avg v({vector}) {window}")
+    if peaks:
+        for prefix, vector in nodes + [("vout", "vout")]:
+            lines.append(f".meas tran {prefix}_peak_v max v({vector}) {window}")
     return lines
 
 
@@ -391,7 +397,8 @@ def control_lines(fclk, run_length, vectors=VECTORS):
 
 
 def assemble(title, section, temp, body, nodes, vin, fclk, edge, phase_resistance,
-             load_current, load_resistance, run_length, driver=None, driver_chain=None):
+             load_current, load_resistance, run_length, driver=None, driver_chain=None,
+             peaks=False):
     """Whole deck around a chain body: kit, phases, load, figures and control."""
     check_timing(vin, fclk, edge, phase_resistance, run_length)
     lines = [f"* {title}", ""]
@@ -412,7 +419,8 @@ def assemble(title, section, temp, body, nodes, vin, fclk, edge, phase_resistanc
         lines += driver_lines(vin, fclk, edge, driver) + [""]
     lines += body + [""]
     lines += load_lines(load_current, load_resistance) + [""]
-    lines += measure_lines(fclk, run_length, phase_resistance, nodes, driver, driver_chain) + [""]
+    lines += measure_lines(fclk, run_length, phase_resistance, nodes, driver, driver_chain,
+                           peaks) + [""]
     lines += control_lines(fclk, run_length, vectors)
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -427,16 +435,48 @@ def capacitor_lines(label, top, bottom, c_pf):
             for index in range(1, count + 1)]
 
 
+def check_natives(stages, device, natives, native_w, native_l, pwell_junction):
+    """Refuse a native count, a native size or a lower device that the deck can't draw."""
+    count = stages + 1
+    if isinstance(natives, bool) or not isinstance(natives, int) or not 0 <= natives <= count:
+        raise ChainError(f"natives = {natives!r} must be a whole number from 0 to {count}, "
+                         f"the diodes of {stages} stages")
+    for label, value in (("native_w", native_w), ("native_l", native_l)):
+        if value is None and natives == 0:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ChainError(f"{label} = {value!r} must be a positive number "
+                             f"for {natives} native diodes")
+    if natives > 0 and device != LVT:
+        raise ChainError(f"the diodes below the native ones must be {LVT}, not {device}")
+    if natives == count and pwell_junction:
+        raise ChainError(f"pwell_junction {pwell_junction!r} needs an {LVT} diode, "
+                         f"and all {count} diodes are native")
+
+
+def native_peaks(stages, natives):
+    """Peak figures of the pumped nodes that the top natives diodes touch, VOUT last."""
+    nodes = ["vin"] + [f"n{k}" for k in range(1, stages + 1)] + ["vout"]
+    touched = nodes[max(1, stages + 1 - natives):] if natives > 0 else []
+    return [f"{node}_peak_v" for node in touched]
+
+
 def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
          c_out_pf=10.0, section="tt", temp=27, vin=0.6, fclk=10e6, edge=1e-9,
          phase_resistance=0.0, load_current=None, load_resistance=None,
-         run_length=150e-6, pwell_junction=None, driver=None, driver_chain=None):
+         run_length=150e-6, pwell_junction=None, driver=None, driver_chain=None,
+         natives=0, native_w=None, native_l=None, peaks=False):
     """Text of an ngspice deck of an N-stage Dickson chain.
 
     The phases are ideal pulses, or with driver = (nfet_w_um, pfet_w_um) each
     is the output of one inverter on its own supply Vdrv. With driver_chain =
     (nfet_w_um, pfet_w_um, taper, clkb_scale) they come from the pump's own
     tapered driver chains, fed from VIN, behind an ideal CLK.
+
+    The top natives diodes, the output diode counted, are nfet_03v3_nvt at
+    native_w/native_l um with the body on VSS, above lvt diodes. Such a deck
+    measures the peak of every pumped node and VOUT, as peaks=True does for
+    any other; native_peaks names the figures the native diodes touch.
     """
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
         raise ChainError(f"stages = {stages!r} must be a whole number of 1 or more")
@@ -455,10 +495,12 @@ def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4
         check_driver(driver)
     if driver_chain is not None:
         check_driver_chain(driver_chain)
+    check_natives(stages, device, natives, native_w, native_l, pwell_junction)
+    if not isinstance(peaks, bool):
+        raise ChainError(f"peaks = {peaks!r} must be True or False")
 
     nodes = ["vin"] + [f"n{k}" for k in range(1, stages + 1)] + ["vout"]
-    area = DIFFUSION * diode_w
-    perimeter = 2 * (diode_w + DIFFUSION)
+    lower = stages + 1 - natives
     well_area = (diode_l + PWELL_GROWTH_L) * (diode_w + PWELL_GROWTH_W)
     well_perimeter = 2 * (diode_l + diode_w + PWELL_GROWTH_L + PWELL_GROWTH_W)
 
@@ -466,19 +508,20 @@ def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4
     body = ["* diodes"]
     for k in range(stages + 1):
         anode, cathode = nodes[k], nodes[k + 1]
-        bulk = anode if device == "nfet_01v8_lvt" else "0"
-        body.append(f"XD{k} {anode} {anode} {cathode} {bulk} sky130_fd_pr__{device} "
-                    f"w={number(diode_w)} l={number(diode_l)} ad={number(area)} "
-                    f"as={number(area)} pd={number(perimeter)} ps={number(perimeter)}")
+        model, width, length = (device, diode_w, diode_l) if k < lower else \
+            (NATIVE, native_w, native_l)
+        bulk = anode if model == LVT else "0"
+        body.append(device_line(f"XD{k}", anode, anode, cathode, bulk, f"sky130_fd_pr__{model}",
+                                width, length))
 
-    # Isolated p-well to deep n-well, the deep n-well tied to VOUT
+    # Isolated p-well to deep n-well under the lvt diodes, the deep n-well tied to VOUT
     if pwell_junction:
         model = PW2DN
         if pwell_junction == "kit_split":
             body += junction_split_lines()
             model = PW2DN_SPLIT
         body.append("* p-well junctions")
-        for k in range(stages + 1):
+        for k in range(lower):
             body.append(f"XJ{k} {nodes[k]} vout {model} area={number(well_area)} "
                         f"perim={number(well_perimeter)}")
 
@@ -498,9 +541,14 @@ def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4
         load = f"{number(load_current * 1e6)} uA"
     else:
         load = f"{number(load_resistance / 1e3)} kOhm"
-    title = (f"Dickson chain, {stages} stages of {number(c_stage_pf)} pF, {device} "
-             f"{number(diode_w)}/{number(diode_l)}, {section} {number(temp)} C, "
-             f"{number(fclk / 1e6)} MHz, {load}")
+    diodes = f"{device} {number(diode_w)}/{number(diode_l)}"
+    native = f"{NATIVE} {number(native_w or 0)}/{number(native_l or 0)}"
+    if natives == stages + 1:
+        diodes = f"all {natives} diodes native {native}"
+    elif natives > 0:
+        diodes += f" with the top {natives} diodes native {native}"
+    title = (f"Dickson chain, {stages} stages of {number(c_stage_pf)} pF, {diodes}, "
+             f"{section} {number(temp)} C, {number(fclk / 1e6)} MHz, {load}")
     if driver is not None:
         title += f", inverter phases {number(driver[0])}/{number(driver[1])} um"
     if driver_chain is not None:
@@ -510,7 +558,7 @@ def deck(stages, device="nfet_01v8_lvt", diode_w=30.0, diode_l=0.5, c_stage_pf=4
     return assemble(title, section, temp, body,
                     [(f"n{k}", f"n{k}") for k in range(1, stages + 1)],
                     vin, fclk, edge, phase_resistance, load_current, load_resistance,
-                    run_length, driver, driver_chain)
+                    run_length, driver, driver_chain, peaks or natives > 0)
 
 
 def expected_figures(text):

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from . import tables as table_files
 
-VERSION = "2"
+VERSION = "3"
 
 LVT = "nfet_01v8_lvt"
 NVT = "nfet_03v3_nvt"
@@ -94,6 +94,36 @@ class Design:
     pwell_junction: bool = True
     reverse_current: bool = True
     drop_at_mean_current: bool = False
+    natives: int = 0
+    native_w: float = 0.0
+    native_l: float = 0.6
+
+
+@dataclass(frozen=True)
+class Diode:
+    """One diode of the chain: its device, width and length in um."""
+
+    device: str
+    w: float
+    l: float
+
+
+def diodes(design):
+    """Every diode of the chain from VIN, the output diode last.
+
+    An lvt chain takes native diodes for its top `natives` diodes, the output
+    diode counted. A chain given as native has every diode native.
+    """
+    count = design.stages + 1
+    lower = Diode(design.device, design.diode_w, design.diode_l)
+    if design.natives <= 0:
+        return [lower] * count
+    top = Diode(NVT, design.native_w, design.native_l)
+    return [lower] * (count - design.natives) + [top] * design.natives
+
+
+def has_natives(design):
+    return design.device == NVT or design.natives > 0
 
 
 @dataclass(frozen=True)
@@ -119,6 +149,7 @@ class Result:
     ripple_mv: float
     efficiency_pct: float
     nodes_v: list = field(default_factory=list)
+    native_peak_v: float = 0.0
     forward_a: list = field(default_factory=list)
     reverse_a: list = field(default_factory=list)
     drops_v: list = field(default_factory=list)
@@ -177,6 +208,8 @@ class Devices:
         if key not in self._curves:
             columns = self.data[name]
             mask = (columns["corner"] == corner) & np.isclose(columns["length_um"], length)
+            if not mask.any():
+                raise ModelError(f"{name} has no curve at {corner}, L {length:g} um")
             self._curves[key] = np.unique(columns["source_v"][mask])
         return self._curves[key]
 
@@ -328,6 +361,18 @@ def _check_design(design, devices):
     if not low <= design.diode_w <= high:
         raise ModelError(f"{design.device}: W {design.diode_w:g} um is outside the tables' "
                          f"{low:g} to {high:g} um")
+    if isinstance(design.natives, bool) or not isinstance(design.natives, int) \
+            or not 0 <= design.natives <= design.stages + 1:
+        raise ModelError(f"natives = {design.natives!r} must be a whole number from 0 to "
+                         f"{design.stages + 1}, the diodes of the chain")
+    if design.natives:
+        if design.device != LVT:
+            raise ModelError(f"native diodes go on top of an {LVT} chain, not {design.device}")
+        low, high = WIDTH_RANGE[NVT]
+        if not low <= design.native_w <= high:
+            raise ModelError(f"{NVT}: W {design.native_w:g} um is outside the tables' "
+                             f"{low:g} to {high:g} um")
+        devices._check_length(NVT, design.native_l)
     for name in ("c_stage_pf", "c_out_pf"):
         if getattr(design, name) <= 0:
             raise ModelError(f"{name} must be positive")
@@ -365,7 +410,7 @@ def _solve_increasing(function, low, high, steps=60):
                   maxiter=steps)
 
 
-def _reverse_charge(devices, design, corner, reverse_v, source_v, loop_f, window_s):
+def _reverse_charge(devices, design, diode, corner, reverse_v, source_v, loop_f, window_s):
     """Charge one diode passes backwards in its off window.
 
     A leaky diode empties the loop of capacitors it bridges, so the charge
@@ -373,8 +418,7 @@ def _reverse_charge(devices, design, corner, reverse_v, source_v, loop_f, window
     """
     if reverse_v <= 0 or not design.reverse_current:
         return 0.0, 0.0
-    current = devices.reverse(design.device, corner, design.diode_l, reverse_v,
-                              source_v) * design.diode_w
+    current = devices.reverse(diode.device, corner, diode.l, reverse_v, source_v) * diode.w
     if current <= 0:
         return 0.0, 0.0
     ceiling = loop_f * reverse_v
@@ -464,16 +508,16 @@ class Model:
         self.devices = devices
         self._transfers = OrderedDict()
 
-    def transfers(self, design, corner, loop, window, resistance, reverse=False):
+    def transfers(self, diode, corner, loop, window, resistance, reverse=False):
         """Transfer of each tabulated source level, with the levels."""
         devices = self.devices
-        if design.device == LVT:
+        if diode.device == LVT:
             name = "lvt_reverse" if reverse else "lvt_forward"
             levels = np.array([0.0])
         else:
             name = "nvt_reverse" if reverse else "nvt_forward"
-            levels = devices._levels(name, corner, design.diode_l)
-        key = (name, corner, design.diode_l, design.diode_w, round(loop * 1e18),
+            levels = devices._levels(name, corner, diode.l)
+        key = (name, corner, diode.l, diode.w, round(loop * 1e18),
                round(window * 1e15), round(resistance, 3))
         if key in self._transfers:
             self._transfers.move_to_end(key)
@@ -481,8 +525,8 @@ class Model:
         column = "reverse_v" if reverse else "drop_v"
         built = []
         for level in levels:
-            voltages, currents = devices._curve(name, corner, design.diode_l, level, column)
-            built.append(Transfer(voltages, currents, design.diode_w, loop, window,
+            voltages, currents = devices._curve(name, corner, diode.l, level, column)
+            built.append(Transfer(voltages, currents, diode.w, loop, window,
                                   resistance, name, corner, linear=reverse))
         self._transfers[key] = (levels, built)
 
@@ -504,8 +548,8 @@ class Model:
         weight = (sources - levels[upper - 1]) / (levels[upper] - levels[upper - 1])
         return upper, weight
 
-    def end_excess(self, design, corner, loop, window, resistance, charge, source_v):
-        levels, built = self.transfers(design, corner, loop, window, resistance)
+    def end_excess(self, diode, corner, loop, window, resistance, charge, source_v):
+        levels, built = self.transfers(diode, corner, loop, window, resistance)
         if len(levels) == 1:
             return built[0].end_excess(charge)
         upper, weight = self._weights(levels, [source_v], built[0].table, corner)
@@ -513,8 +557,8 @@ class Model:
         high = built[upper[0]].end_excess(charge)
         return low + weight[0] * (high - low)
 
-    def passed(self, design, corner, loop, window, resistance, excess, sources, reverse=False):
-        levels, built = self.transfers(design, corner, loop, window, resistance, reverse)
+    def passed(self, diode, corner, loop, window, resistance, excess, sources, reverse=False):
+        levels, built = self.transfers(diode, corner, loop, window, resistance, reverse)
         if len(levels) == 1:
             return built[0].charge(excess)
         upper, weight = self._weights(levels, sources, built[0].table, corner)
@@ -553,14 +597,20 @@ class Model:
         if design.wiring:
             stage += WIRE_COUPLING_F
         nodes = nodes if nodes is not None else [0.0] * design.stages
-        area, perimeter = pwell_geometry(design.diode_w, design.diode_l)
+        chain = diodes(design)
         strays = []
-        for node_v in nodes:
-            stray = devices.node_cap(design.device, corner, design.diode_l,
-                                     max(node_v, 0.0)) * design.diode_w
+
+        # Each node takes half the tabulated node capacitance of the diode below
+        # it and half of the one above, and the p-well of an lvt diode it feeds
+        for index, node_v in enumerate(nodes, start=1):
+            stray = sum(0.5 * devices.node_cap(diode.device, corner, diode.l,
+                                               max(node_v, 0.0)) * diode.w
+                        for diode in chain[index - 1:index + 1])
             if design.wiring:
                 stray += WIRE_STRAY_F
-            if design.pwell_junction and design.device == LVT:
+            feeding = chain[index]
+            if design.pwell_junction and feeding.device == LVT:
+                area, perimeter = pwell_geometry(feeding.w, feeding.l)
                 reverse = max((vout if vout is not None else node_v) - node_v, 0.0)
                 stray += devices.pwell_cap(corner, reverse, area, perimeter)
             strays.append(stray)
@@ -572,18 +622,22 @@ class Model:
 
         An lvt diode's capacitance lies between its anode and its cathode, and
         the nodes on either side swing the other way, so it loads the swing
-        twice. The end nodes have VIN or VOUT on one side, so they count it 1.5
-        times.
+        twice: each node takes half of it once more for every lvt diode that
+        joins it to another pumped node. VIN and VOUT do not swing, so the end
+        nodes take it from one side only.
         """
-        factors = [1.0] * design.stages
-        if design.device == LVT and design.stages > 1:
-            factors = [2.0] * design.stages
-            factors[0] = factors[-1] = 1.5
-        coupling = 0.0
-        if design.device == LVT:
-            coupling = self.devices.node_cap(LVT, corner, design.diode_l) * design.diode_w
-        return [swing_share * load.vin * stage / (stage + stray + (factor - 1) * coupling)
-                for stray, factor in zip(strays, factors)]
+        chain = diodes(design)
+        couplings = [self.devices.node_cap(LVT, corner, diode.l) * diode.w
+                     if diode.device == LVT else 0.0 for diode in chain]
+        swings = []
+        for index, stray in enumerate(strays, start=1):
+            extra = 0.0
+            if index > 1:
+                extra += 0.5 * couplings[index - 1]
+            if index < design.stages:
+                extra += 0.5 * couplings[index]
+            swings.append(swing_share * load.vin * stage / (stage + stray + extra))
+        return swings
 
     def _chain(self, design, load, corner, current, stage, output, strays, bottom):
         """Node voltages stage by stage from VIN for one load current."""
@@ -599,7 +653,7 @@ class Model:
         swings = self.swings(design, load, corner, stage, strays, swing_share)
 
 
-        width, length = design.diode_w, design.diode_l
+        chain = diodes(design)
         stages = design.stages
         nodes, forwards, reverses, drops = [], [], [], []
         caps = [math.inf] + [total] * stages + [output]
@@ -613,16 +667,16 @@ class Model:
             gain = (feed_swing + next_swing) / 2
 
             def terms(step, index=index, loop=loop, feed_swing=feed_swing,
-                      next_swing=next_swing, gain=gain, mean_v=mean_v):
-                charge, leak = _reverse_charge(devices, design, corner, step + gain,
+                      next_swing=next_swing, gain=gain, mean_v=mean_v, diode=chain[index]):
+                charge, leak = _reverse_charge(devices, design, diode, corner, step + gain,
                                                max(mean_v - feed_swing / 2, 0.0), loop, window)
                 forward = current + charge / period
                 source = max(mean_v + step - next_swing / 2, 0.0)
                 if design.drop_at_mean_current:
-                    drop = devices.drop(design.device, corner, length,
-                                        forward / share / width, source)
+                    drop = devices.drop(diode.device, corner, diode.l,
+                                        forward / share / diode.w, source)
                 else:
-                    drop = self.end_excess(design, corner, loop, window, resistance,
+                    drop = self.end_excess(diode, corner, loop, window, resistance,
                                            forward * period, source)
                 droop = forward * period / caps[index] if index > 0 else 0.0
                 return step - (gain - drop - droop), forward, leak, drop
@@ -657,7 +711,11 @@ class Model:
         if (load.current_a is None) == (load.resistor_ohm is None):
             raise ModelError("give the load as a current or as a resistor, not both")
 
-        if design.device == NVT and design.reverse_current and cycles:
+        # With no load the steady state is where each diode passes back what it passes
+        # forward, which the equation solves for at once and the cycle model creeps to
+        # over tens of thousands of periods, so the equation stands there
+        no_load = load.current_a == 0
+        if has_natives(design) and design.reverse_current and cycles and not no_load:
             return self._evaluate_cycles(design, load, corner, cap_corner)
 
         # Stray capacitance depends on the node voltages, so solve twice
@@ -693,8 +751,12 @@ class Model:
                             swing_share, vout, nodes, current, forwards, reverses, drops, method)
 
     def _result(self, design, load, corner, cap_corner, capacitances, swing_share, vout, nodes,
-                current, forwards, reverses, drops, method):
-        """Ripple and efficiency of a solved chain, with its figures."""
+                current, forwards, reverses, drops, method, peaks=None):
+        """Ripple and efficiency of a solved chain, with its figures.
+
+        The cycle model gives each node's peak over its last period, which
+        stands for the steady-state estimate of mean plus half the swing.
+        """
         stage, output, strays, bottom = capacitances
         stray = float(np.mean(strays))
         swings = self.swings(design, load, corner, stage, strays, swing_share)
@@ -713,6 +775,7 @@ class Model:
                       efficiency_pct=efficiency, nodes_v=nodes, forward_a=forwards,
                       reverse_a=reverses, drops_v=drops, method=method,
                       stress_v=device_stress(design, load.vin, vout, nodes, swings),
+                      native_peak_v=native_peak(design, vout, nodes, swings, peaks),
                       drive_share=self.drive_share(design, load, corner, bottom))
 
     def driver_power(self, design, load, corner):
@@ -766,8 +829,9 @@ class Model:
         """
         period = 1.0 / load.fclk
         window = conduction_share(design, load) * period
-        coupling = 0.5 * self.devices.node_cap(design.device, corner, design.diode_l,
-                                               max(last_node, 0.0)) * design.diode_w
+        last = diodes(design)[-1]
+        coupling = 0.5 * self.devices.node_cap(last.device, corner, last.l,
+                                               max(last_node, 0.0)) * last.w
         return current * (period - window) / output + swing * coupling / (output + coupling)
 
     def _evaluate_cycles(self, design, load, corner, cap_corner, vout=None, nodes=None):
@@ -784,9 +848,9 @@ class Model:
                                                               vout, nodes)
             stray = float(np.mean(strays))
             swing_share = _swing_share(design, load, stage, stray, bottom, edge_ohm)
-            _, outputs, volts, passed, returned = self._run_cycles(
+            _, outputs, volts, passed, returned, highest = self._run_cycles(
                 design, load, corner, stage, output, strays, swing_share, 0.0, settle=True)
-            vout, nodes = float(outputs[-1]), [float(value) for value in volts[1:-1]]
+            vout, nodes = float(volts[-1]), [float(value) for value in volts[1:-1]]
         if load.current_a is not None:
             current = load.current_a * min(1.0, max(0.0, vout / 0.1))
         else:
@@ -794,7 +858,8 @@ class Model:
         forwards = [float(value) * load.fclk for value in passed]
         reverses = [float(value) * load.fclk for value in returned]
         return self._result(design, load, corner, cap_corner, (stage, output, strays, bottom),
-                            swing_share, vout, nodes, current, forwards, reverses, [], "cycles")
+                            swing_share, vout, nodes, current, forwards, reverses, [], "cycles",
+                            peaks=[float(value) for value in highest[1:]])
 
     def _resistive(self, design, load, corner, stage, output, strays, bottom):
         """Chain solved for the current that its own output drives into the resistor."""
@@ -817,6 +882,9 @@ class Model:
     def statement_of_work(self, design, load, corner, cap_corner="typical"):
         """(N+1)·VIN - N·Vd - N·I/(f·C), with Vd at the same conduction current."""
         _check_design(design, self.devices)
+        if design.natives:
+            raise ModelError("the statement of work's form takes one diode device, and this "
+                             f"chain has {design.natives} native diodes on top")
         share = conduction_share(design, load)
         current = load.current_a
         if current is None:
@@ -855,14 +923,22 @@ class Model:
                          + [0.0])
 
         # Leaky diodes need several steps a half period, sound ones one
-        steps = 1 if design.device == LVT else 8
+        steps = 8 if has_natives(design) else 1
         window = share * period / steps
         caps = np.array([math.inf] + [total] * stages + [output])
         loops = [_series(caps[index], caps[index + 1]) for index in range(stages + 1)]
         resistance = self.driver_resistance(design, load, corner)[1]
+        # Diodes that share no node step together: the even ones, then the odd ones
+        # from the voltages the even ones leave. Stepping neighbours at once from the
+        # same voltages lets both empty their shared node and the nodes overshoot.
+        chain = diodes(design)
         groups = {}
         for index, loop in enumerate(loops):
-            groups.setdefault(round(loop * 1e18), (loop, []))[1].append(index)
+            diode = chain[index]
+            key = (index % 2, round(loop * 1e18), diode)
+            groups.setdefault(key, (index % 2, loop, diode, []))[3].append(index)
+        groups = [(parity, loop, diode, np.array(members))
+                  for parity, loop, diode, members in groups.values()]
 
         # Clock sign of each node in the first half period, VIN and VOUT unswung
         sign = np.array([0.0] + [(-1.0) ** index for index in range(1, stages + 1)] + [0.0])
@@ -873,28 +949,33 @@ class Model:
         for cycle in range(limit):
             passed = np.zeros(stages + 1)
             returned = np.zeros(stages + 1)
+            highest = np.full(stages + 2, -math.inf)
+            ends = []
             for half in (0, 1):
                 phase = sign * (1 if half else -1) * swing / 2
                 for _ in range(steps):
-                    now = volts + phase
-                    difference = now[:-1] - now[1:]
-                    charge = np.zeros(stages + 1)
-                    for loop, members in groups.values():
-                        members = np.array(members)
-                        ahead = difference[members]
-                        on, back = ahead > 0, ahead < 0
-                        if on.any():
-                            charge[members[on]] = self.passed(
-                                design, corner, loop, window, resistance, ahead[on],
-                                np.maximum(now[members[on] + 1], 0.0))
-                        if back.any() and design.reverse_current:
-                            charge[members[back]] = -self.passed(
-                                design, corner, loop, window, resistance, -ahead[back],
-                                np.maximum(now[members[back]], 0.0), reverse=True)
-                    volts[1:-1] -= charge[1:] / caps[1:-1]
-                    volts[1:] += charge / caps[1:]
-                    passed += np.maximum(charge, 0.0)
-                    returned += np.maximum(-charge, 0.0)
+                    for turn in (0, 1):
+                        now = volts + phase
+                        highest = np.maximum(highest, now)
+                        difference = now[:-1] - now[1:]
+                        charge = np.zeros(stages + 1)
+                        for parity, loop, diode, members in groups:
+                            if parity != turn:
+                                continue
+                            ahead = difference[members]
+                            on, back = ahead > 0, ahead < 0
+                            if on.any():
+                                charge[members[on]] = self.passed(
+                                    diode, corner, loop, window, resistance, ahead[on],
+                                    np.maximum(now[members[on] + 1], 0.0))
+                            if back.any() and design.reverse_current:
+                                charge[members[back]] = -self.passed(
+                                    diode, corner, loop, window, resistance, -ahead[back],
+                                    np.maximum(now[members[back]], 0.0), reverse=True)
+                        volts[1:-1] -= charge[1:] / caps[1:-1]
+                        volts[1:] += charge / caps[1:]
+                        passed += np.maximum(charge, 0.0)
+                        returned += np.maximum(-charge, 0.0)
 
                     # Load over the step, fading below 0.1 V
                     if load.current_a is not None:
@@ -902,6 +983,8 @@ class Model:
                     else:
                         drawn = max(volts[-1], 0.0) / load.resistor_ohm
                     volts[-1] -= drawn * period / 2 / steps / output
+                highest = np.maximum(highest, volts + phase)
+                ends.append(volts.copy())
             times.append((cycle + 1) * period)
             outputs.append(volts[-1])
             if settle and cycle >= 400 and cycle % 200 == 0 \
@@ -910,15 +993,20 @@ class Model:
         else:
             if settle:
                 raise ModelError(f"cycle model at {corner} did not settle in {max_cycles} periods")
-        return np.array(times), np.array(outputs), volts, passed, returned
+        # A node's mean over the period lies between its values at the ends of the halves
+        means = (ends[0] + ends[1]) / 2
+        return np.array(times), np.array(outputs), means, passed, returned, highest
 
-    def startup(self, design, load, corner, cap_corner="typical", stop_s=150e-6, floor=1.6):
+    def startup(self, design, load, corner, cap_corner="typical", stop_s=150e-6, floor=1.6,
+                settled=None):
         """Start-up from every node at 0 V, and t90 against the steady-state output.
 
         t90 is taken against the steady-state model's VOUT, and against the
         higher of it and the floor, each the run length where it never gets there.
+        A caller that has the steady-state VOUT already may give it as settled.
         """
-        settled = self.evaluate(design, load, corner, cap_corner).vout_v
+        if settled is None:
+            settled = self.evaluate(design, load, corner, cap_corner).vout_v
         times, outputs, *_ = self.cycles(design, load, corner, cap_corner, stop_s)
 
         # A start-up that never gets there reads the run length, as the bench prints it
@@ -943,6 +1031,22 @@ def device_stress(design, vin, vout, nodes, swings):
     if design.device == NVT:
         stress = max(stress, max(peaks))
     return stress
+
+
+def native_peak(design, vout, nodes, swings, peaks=None):
+    """Highest node peak over VSS at a native diode's terminals, 0 where there is none.
+
+    peaks, where given, are the pumped nodes' and VOUT's own peaks, else each
+    node peaks at its mean plus half its swing.
+    """
+    if not has_natives(design):
+        return 0.0
+    chain = diodes(design)
+    if peaks is None:
+        peaks = [node + swing / 2 for node, swing in zip(nodes, swings)] + [vout]
+    first = next(index for index, diode in enumerate(chain) if diode.device == NVT)
+    # Diode k joins node k (VIN for k = 0) to node k + 1
+    return max(peaks[max(first - 1, 0):])
 
 
 def driver_area(nfet_w_um, pfet_w_um):
@@ -988,9 +1092,10 @@ def area_um2(design, driver_um2=0.0, floorplan="row"):
         return ((columns * side + (columns - 1) * UNIT_SPACE)
                 * (rows * side + (rows - 1) * UNIT_SPACE))
 
-    diode = (design.diode_l + CELL_GROW_L) * (design.diode_w + CELL_GROW_W)
+    # A native diode's cell is taken as large as an lvt one's, though it has no deep n-well
+    cells = sum((diode.l + CELL_GROW_L) * (diode.w + CELL_GROW_W) for diode in diodes(design))
     arrays = design.stages * array(design.c_stage_pf) + array(design.c_out_pf)
-    devices = (design.stages + 1) * diode + driver_um2
+    devices = cells + driver_um2
     if floorplan == "row":
         return ROUTING_FACTOR * (arrays + devices)
     if floorplan == "dense":
@@ -1008,5 +1113,5 @@ def load_model(folder="tables", limits="signoff/pump_2ua.limits.toml"):
     return Model(Devices.load(folder, limits))
 
 
-__all__ = ["Design", "Load", "Model", "ModelError", "Devices", "worst", "corner_results",
+__all__ = ["Design", "Diode", "diodes", "has_natives", "native_peak", "Load", "Model", "ModelError", "Devices", "worst", "corner_results",
            "area_um2", "device_stress", "driver_area", "load_model", "pwell_geometry", "conduction_share", "replace", "VERSION"]

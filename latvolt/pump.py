@@ -12,6 +12,7 @@ from .layout.pump_cap import units
 PORTS = ("VIN", "CLK", "VOUT", "VSS")
 KIT = "sky130_fd_pr"
 NFET = "nfet_01v8_lvt"
+NATIVE = "nfet_03v3_nvt"
 PFET = "pfet_01v8_lvt"
 MIM = "cap_mim_m3_1"
 
@@ -38,6 +39,14 @@ FINAL_PFET_SCALE = 1.25
 # Drawn fields the writer needs from a sizing
 DESIGN_KEYS = ("stages", "device", "diode_w_um", "diode_l_um", "c_stage_pf", "c_out_pf",
                "driver_nfet_w_um", "driver_pfet_w_um", "driver_taper")
+
+# Native diodes at the top of the chain, needed only where native_diodes > 0
+NATIVE_KEYS = ("native_device", "native_w_um", "native_l_um")
+
+# Drawn lengths the kit's nfet_03v3_nvt takes. Its model bins span 0.5 to
+# 0.908 um, and ngspice finds no model for a length outside them.
+NATIVE_L_MIN = 0.5
+NATIVE_L_MAX = 0.908
 
 
 class PumpError(Exception):
@@ -99,7 +108,36 @@ def read_sizing(path):
             raise PumpError(f"{path}: design.{key} = {value!r} must be a number above zero")
     if design["driver_taper"] <= 1:
         raise PumpError(f"{path}: design.driver_taper must be above 1")
+    check_natives(path, design)
     return sizing["chip"], design
+
+
+def check_natives(path, design):
+    """The native diode keys of a design: a count in range, and the device drawn where any is."""
+    count, top = design.get("native_diodes", 0), design["stages"] + 1
+    if isinstance(count, bool) or not isinstance(count, int):
+        raise PumpError(f"{path}: design.native_diodes = {count!r} must be a whole number")
+    if not 0 <= count <= top:
+        raise PumpError(f"{path}: design.native_diodes = {count} is out of range; it must be "
+                        f"from 0 to stages + 1 = {top}")
+    if count > 0:
+        for key in NATIVE_KEYS:
+            if key not in design:
+                raise PumpError(f"{path}: design.{key} is missing; it is needed with "
+                                f"native_diodes = {count}")
+
+    # Check the keys present even with no native diode
+    if "native_device" in design and design["native_device"] != NATIVE:
+        raise PumpError(f"{path}: design.native_device = {design['native_device']!r}; the "
+                        f"writer draws {NATIVE} native diodes only")
+    for key in NATIVE_KEYS[1:]:
+        value = design.get(key, 1.0)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise PumpError(f"{path}: design.{key} = {value!r} must be a number above zero")
+    length = design.get("native_l_um", NATIVE_L_MIN)
+    if not NATIVE_L_MIN <= length <= NATIVE_L_MAX:
+        raise PumpError(f"{path}: design.native_l_um = {length!r} is outside the lengths the "
+                        f"kit's {NATIVE} takes ({NATIVE_L_MIN} to {NATIVE_L_MAX} um)")
 
 
 def fingers(width):
@@ -151,14 +189,22 @@ def build(path, taper=DRAWN_TAPER, front=FRONT_SCALE, final_pfet=FINAL_PFET_SCAL
             pump.devices += inverter(f"{phase}_{index}", nodes[index - 1], nodes[index],
                                      nfet_w, pfet_w)
 
-    # Diode chain with each isolated p-well on the node that feeds it
+    # Diode chain: lvt diodes with each isolated p-well on the node that feeds
+    # it, then the top native_diodes as native devices with the body on VSS
     stages = design["stages"]
     node = ["VIN"] + [f"n{index}" for index in range(1, stages + 1)] + ["VOUT"]
     w, l = round(design["diode_w_um"], 3), design["diode_l_um"]
+    first_native = stages + 1 - design.get("native_diodes", 0)
     for index in range(stages + 1):
         anode, cathode = node[index], node[index + 1]
-        pump.devices.append(Device(f"D{index}", NFET, {"D": anode, "G": anode, "S": cathode,
-                                                       "B": anode}, w, l, 1))
+        if index < first_native:
+            pump.devices.append(Device(f"D{index}", NFET, {"D": anode, "G": anode,
+                                                           "S": cathode, "B": anode}, w, l, 1))
+        else:
+            pump.devices.append(Device(f"D{index}", NATIVE, {"D": anode, "G": anode,
+                                                             "S": cathode, "B": "VSS"},
+                                       round(design["native_w_um"], 3),
+                                       design["native_l_um"], 1))
 
     # Stage capacitors on alternate phases, and the output capacitor
     for index in range(1, stages + 1):
@@ -179,6 +225,7 @@ def spice(pump):
 
 # Pin offsets of the kit symbols, at rotation 0
 PIN_OFFSETS = {NFET: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+               NATIVE: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
                PFET: {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
                MIM: {"c0": (0, -30), "c1": (0, 30)}}
 PORT_SYMBOLS = {"VIN": "iopin.sym", "CLK": "ipin.sym", "VOUT": "iopin.sym", "VSS": "iopin.sym"}

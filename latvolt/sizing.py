@@ -41,6 +41,9 @@ CHECKS = 120
 # Start-up run of the model, as the bench runs it
 RUN_LENGTH_S = 150e-6
 
+# A pair with no load, where a native diode's nodes peak highest
+OPEN = "/open"
+
 
 class SizingError(Exception):
     """A spec that can't be sized, with the row and corner that bind."""
@@ -51,6 +54,8 @@ class Candidate:
     device: str
     length: float
     stages: int
+    natives: int = 0
+    native_length: float | None = None
     feasible: bool = False
     area_um2: float = math.inf
     variables: dict = field(default_factory=dict)
@@ -62,7 +67,14 @@ class Candidate:
 
     @property
     def name(self):
-        return f"{self.device} L {self.length:g} um, N {self.stages}"
+        text = f"{self.device} L {self.length:g} um, N {self.stages}"
+        if self.natives:
+            text += f", top {self.natives} {pump_model.NVT} L {self.native_length:g} um"
+        return text
+
+    @property
+    def job(self):
+        return self.device, self.length, self.stages, self.natives, self.native_length
 
 
 def row_targets(spec):
@@ -92,39 +104,61 @@ def slack(sense, value, target):
     return 1 - value / target
 
 
-def result_slacks(result, targets, device, unmet=None):
-    """Slack of each steady-state row, the device rating and the drive at one result.
+def result_slacks(result, targets, device, unmet=None, natives=0, open_pair=False):
+    """Slack of each steady-state row, the device ratings and the drive at one result.
 
-    A result the model could not give misses every one, so the list keeps its
-    length for the optimiser.
+    A chain with native diodes also holds their nodes' peak to the native
+    rating, and at a pair with no load that is the only figure taken. A result
+    the model could not give misses every one, so the list keeps its length for
+    the optimiser. The native tables stop at the rating, so a chain whose
+    native sources climb past it has no result and misses.
     """
+    if open_pair:
+        value = FAILED if result is None else slack(
+            "max", result.native_peak_v, pump_model.DEVICE_RATING_V[pump_model.NVT])
+        return [("native_rating_open", value)]
     names = [name for name in STEADY if name in targets and name != unmet]
+    names += ["device_rating"] + (["native_rating"] if natives else []) + ["driver_drive"]
     if result is None:
-        return [(name, FAILED) for name in names + ["device_rating", "driver_drive"]]
+        return [(name, FAILED) for name in names]
     out = []
-    for name in names:
+    for name in names[:-2 - bool(natives)]:
         sense, target, _ = targets[name]
         out.append((name, slack(sense, getattr(result, FIGURES[name]), target)))
     out.append(("device_rating",
                 slack("max", result.stress_v, pump_model.DEVICE_RATING_V[device])))
+    if natives:
+        out.append(("native_rating", slack("max", result.native_peak_v,
+                                           pump_model.DEVICE_RATING_V[pump_model.NVT])))
     out.append(("driver_drive", slack("min", result.drive_share, pump_model.DRIVE_SHARE_MIN)))
     return out
+
+
+def is_open(pair):
+    return pair.endswith(OPEN)
 
 
 class Problem:
     """One device, length and stage count, with its continuous variables."""
 
     def __init__(self, spec, pump, device, length, stages, pairs, targets, unmet=None,
-                 cycles=False):
+                 cycles=False, natives=0, native_length=None):
         self.spec, self.pump, self.cycles = spec, pump, cycles
         self.device, self.length, self.stages = device, length, stages
-        self.pairs, self.targets, self.unmet = pairs, targets, unmet
+        self.natives, self.native_length = natives, native_length
+        self.targets, self.unmet = targets, unmet
+
+        # A chain with native diodes is also held to their rating with no load
+        self.pairs = list(pairs) + ([pair + OPEN for pair in pairs] if natives else [])
         width = spec.devices[device]["w_um"]
         self.bounds = [width, spec.c_stage_pf, spec.driver_nfet_w_um, spec.driver_pfet_w_um]
         self.names = ["diode_w_um", "c_stage_pf", "driver_nfet_w_um", "driver_pfet_w_um"]
         if spec.fclk_free:
             self.bounds.append(spec.fclk_hz)
             self.names.append("fclk_hz")
+        if natives:
+            self.bounds.append(spec.devices[pump_model.NVT]["w_um"])
+            self.names.append("native_w_um")
         self.log_bounds = [(math.log(low), math.log(high)) for low, high in self.bounds]
         self.cache = {}
         self.evaluations = 0
@@ -137,15 +171,23 @@ class Problem:
 
     def design(self, values):
         nfet, pfet = values["driver_nfet_w_um"], values["driver_pfet_w_um"]
+        natives = {}
+        if self.natives:
+            natives = {"natives": self.natives, "native_w": values["native_w_um"],
+                       "native_l": self.native_length}
         return pump_model.Design(
             stages=self.stages, diode_w=values["diode_w_um"], diode_l=self.length,
             c_stage_pf=values["c_stage_pf"], c_out_pf=self.spec.c_out_pf, device=self.device,
-            driver_nfet_w_um=nfet, driver_pfet_w_um=pfet)
+            driver_nfet_w_um=nfet, driver_pfet_w_um=pfet, **natives)
 
-    def load(self, values):
+    def load(self, values, open_pair=False):
         return pump_model.Load(vin=self.spec.vin_v,
                                fclk=values.get("fclk_hz", self.spec.fclk_hz[0]),
-                               current_a=self.spec.load_a)
+                               current_a=0.0 if open_pair else self.spec.load_a)
+
+    def pair_slacks(self, x, pair):
+        return result_slacks(self.result(x, pair), self.targets, self.device, self.unmet,
+                             self.natives, is_open(pair))
 
     def area(self, values):
         design = self.design(values)
@@ -157,20 +199,23 @@ class Problem:
         key = (tuple(round(value, 9) for value in x), pair)
         if key not in self.cache:
             values = self.values(x)
-            corner, cap = pair.split("/")
+            corner, cap = pair.split("/")[:2]
             self.evaluations += 1
+            # With no load the steady state is where each diode passes back what it
+            # passes forward, which the equation solves for at once and the cycle model
+            # creeps to over tens of thousands of periods, so it takes the equation
             try:
-                self.cache[key] = self.pump.evaluate(self.design(values), self.load(values),
-                                                     corner, cap, cycles=self.cycles)
+                self.cache[key] = self.pump.evaluate(self.design(values),
+                                                     self.load(values, is_open(pair)),
+                                                     corner, cap,
+                                                     cycles=self.cycles and not is_open(pair))
             except (pump_model.ModelError, LayoutError):
                 self.cache[key] = None
         return self.cache[key]
 
     def slacks(self, x, pairs):
         """Slack of every steady-state row, the device rating and the drive at each pair."""
-        out = [value for pair in pairs
-               for _, value in result_slacks(self.result(x, pair), self.targets, self.device,
-                                             self.unmet)]
+        out = [value for pair in pairs for _, value in self.pair_slacks(x, pair)]
         if "area" in self.targets and self.unmet != "area":
             sense, target, _ = self.targets["area"]
             out.append(slack(sense, self.area(self.values(x)), target))
@@ -181,6 +226,8 @@ class Problem:
         sense = self.targets[self.unmet][0]
         figures = []
         for pair in pairs:
+            if is_open(pair):
+                continue
             result = self.result(x, pair)
             figures.append(getattr(result, FIGURES[self.unmet]) if result else None)
         if any(value is None for value in figures):
@@ -206,46 +253,132 @@ class Problem:
         """Worst pair of each row, as the worst-corner pick makes it."""
         rows = {}
         for pair in pairs:
-            for name, value in result_slacks(self.result(x, pair), self.targets, self.device,
-                                             self.unmet):
+            for name, value in self.pair_slacks(x, pair):
                 rows.setdefault(name, {})[pair] = value
-        return {pump_model.worst(figures, "min")[0] for figures in rows.values()}
+        worst = {pump_model.worst(figures, "min")[0] for figures in rows.values()}
+
+        # The unmet row is the objective, so its worst pair is held too
+        if self.unmet is not None:
+            sense = self.targets[self.unmet][0]
+            figures = {pair: getattr(self.result(x, pair), FIGURES[self.unmet])
+                       for pair in pairs if not is_open(pair) and self.result(x, pair)}
+            if figures:
+                worst.add(pump_model.worst(figures, sense)[0])
+        return worst
+
+    def _bound(self, name):
+        return self.log_bounds[self.names.index(name)]
+
+    def _point(self, **chosen):
+        """A point in log space, each variable at its top unless chosen."""
+        return np.array([chosen.get(name, high)
+                         for name, (_, high) in zip(self.names, self.log_bounds)])
 
     def screens(self):
         """Strong points of the screen: largest stages and drivers, the diode at its
-        widest and two thirds up, the clock at the middle and the top of its range."""
-        points = []
-        for width in (self.log_bounds[0][1],
-                      (self.log_bounds[0][0] + 2 * self.log_bounds[0][1]) / 3):
-            clocks = [None]
-            if len(self.log_bounds) > 4:
-                clocks = [sum(self.log_bounds[4]) / 2, self.log_bounds[4][1]]
-            for clock in clocks:
-                point = [width] + [high for _, high in self.log_bounds[1:4]]
-                if clock is not None:
-                    point.append(clock)
-                points.append(np.array(point))
-        return points
+        widest and two thirds up, the clock at the middle and the top of its range,
+        and native diodes at a third and at the top of their range."""
+        low, high = self._bound("diode_w_um")
+        clocks = [{}]
+        if "fclk_hz" in self.names:
+            low_f, high_f = self._bound("fclk_hz")
+            clocks = [{"fclk_hz": (low_f + high_f) / 2}, {"fclk_hz": high_f}]
+        natives = [{}]
+        if "native_w_um" in self.names:
+            low_n, high_n = self._bound("native_w_um")
+            natives = [{"native_w_um": (2 * low_n + high_n) / 3}, {"native_w_um": high_n}]
+        return [self._point(diode_w_um=width, **clock, **native)
+                for width in (high, (low + 2 * high) / 3) for clock in clocks
+                for native in natives]
+
+    def weakest(self):
+        """Point where a chain with no load climbs least: the smallest stage capacitor
+        and drivers and the widest diodes, whose stray capacitance takes most of
+        each swing and whose reverse current is largest."""
+        chosen = {"c_stage_pf": self._bound("c_stage_pf")[0],
+                  "driver_nfet_w_um": self._bound("driver_nfet_w_um")[0],
+                  "driver_pfet_w_um": self._bound("driver_pfet_w_um")[0]}
+        if "fclk_hz" in self.names:
+            chosen["fclk_hz"] = self._bound("fclk_hz")[0]
+        return self._point(**chosen)
+
+    def strongest(self):
+        """The largest stage capacitor and drivers and the widest diodes, at the
+        lowest clock where it is free, as the weakest point takes it."""
+        chosen = {}
+        if "fclk_hz" in self.names:
+            chosen["fclk_hz"] = self._bound("fclk_hz")[0]
+        return self._point(**chosen)
 
     def starts(self):
         """Fixed starts in log space: the middle of the box, its strong corner, and
         strong drivers on small stages, since the area jumps where the stage
-        capacitor takes another row of units."""
-        middle = [(low + high) / 2 for low, high in self.log_bounds]
-        strong = [high for _, high in self.log_bounds]
-        strong[0] = (self.log_bounds[0][0] + 2 * self.log_bounds[0][1]) / 3
-        if len(strong) > 4:
-            strong[4] = middle[4]
-        small = list(strong)
-        small[1] = (2 * self.log_bounds[1][0] + self.log_bounds[1][1]) / 3
-        return [np.array(middle), np.array(strong), np.array(small)]
+        capacitor takes another row of units. Native diodes start at a third of
+        their range in the strong starts, since wide ones leak at the hot corners."""
+        middle = np.array([(low + high) / 2 for low, high in self.log_bounds])
+        low, high = self._bound("diode_w_um")
+        chosen = {"diode_w_um": (low + 2 * high) / 3}
+        if "fclk_hz" in self.names:
+            chosen["fclk_hz"] = sum(self._bound("fclk_hz")) / 2
+        if "native_w_um" in self.names:
+            low_n, high_n = self._bound("native_w_um")
+            chosen["native_w_um"] = (2 * low_n + high_n) / 3
+        strong = self._point(**chosen)
+        low_c, high_c = self._bound("c_stage_pf")
+        small = self._point(**chosen, c_stage_pf=(2 * low_c + high_c) / 3)
+        return [middle, strong, small]
 
 
 def screen_order(pair):
-    """Pairs where chains leak or stall first: sf hot, fs cold, ff hot, ss cold, then the rest."""
-    corner, cap = pair.split("/")
+    """Pairs where chains leak or stall first: sf hot, fs cold, ff hot, ss cold, then the
+    rest, each pair with no load after its loaded one."""
+    corner, cap = pair.split("/")[:2]
     first = {"sf_hot": 0, "fs_cold": 1, "ff_hot": 2, "ss_cold": 3}
     return (first.get(corner, len(first)), cap != "low", pair)
+
+
+# Steps along the line from the weakest point to the strong one in the native screen
+LINE_STEPS = 6
+
+
+def line_screen(problem):
+    """Note and shortfall where no point on the line from the weakest point to the
+    strongest meets both VOUT at its target and the native rating with no load.
+
+    Along the line the stage capacitor and the drivers grow from their least to
+    their greatest, with both diodes at their widest. VOUT and the no-load peak
+    both grow with them, so a chain that can't meet the two together on the line
+    is taken to meet them nowhere. Each point stops at its first miss, the cold
+    pairs with no load first, where native diodes leak least.
+    """
+    weak, strong = problem.weakest(), problem.strongest()
+    opened = sorted((pair for pair in problem.pairs if is_open(pair)), key=cold_first)
+    loaded = sorted((pair for pair in problem.pairs if not is_open(pair)), key=screen_order)
+    checks = [(pair, "native_rating_open") for pair in opened]
+    if "vout" in problem.targets and problem.unmet != "vout":
+        checks += [(pair, "vout") for pair in loaded]
+    misses = []
+    for step in range(LINE_STEPS):
+        point = weak + (strong - weak) * step / (LINE_STEPS - 1)
+        miss = None
+        for pair, row in checks:
+            value = dict(problem.pair_slacks(point, pair))[row]
+            if value < -TOLERANCE:
+                miss = (value, row, pair)
+                break
+        if miss is None:
+            return None
+        misses.append(miss)
+    value, row, pair = max(misses)
+    note = (f"no point from the weakest to the strongest meets VOUT and the native "
+            f"rating with no load together; the closest misses {row} at {pair}")
+    return note, (row, pair, value)
+
+
+def cold_first(pair):
+    """Pairs at -20 C first, then 27 C, then 85 C, in name order within each."""
+    order = {"cold": 0, "room": 1, "hot": 2}
+    return (order.get(pair.split("/")[0].rsplit("_", 1)[-1], len(order)), pair)
 
 
 def startup_figures(problem, x, pairs):
@@ -255,25 +388,32 @@ def startup_figures(problem, x, pairs):
     floor = problem.spec.limits["vout"].value if "vout" in problem.spec.limits else 0.0
     figures = {}
     for pair in pairs:
+        if is_open(pair):
+            continue
         corner, cap = pair.split("/")
+        settled = problem.result(x, pair)
         try:
             run = problem.pump.startup(design, load, corner, cap, stop_s=RUN_LENGTH_S,
-                                       floor=floor)
+                                       floor=floor,
+                                       settled=settled.vout_v if settled else None)
             figures[pair] = run["t90_s"] * 1e6
         except pump_model.ModelError:
             figures[pair] = None
     return figures
 
 
-def size_candidate(spec, pump, device, length, stages, pairs, unmet=None):
-    """Least area (or best unmet figure) of one device, length and stage count.
+def size_candidate(spec, pump, device, length, stages, pairs, unmet=None, natives=0,
+                   native_length=None):
+    """Least area (or best unmet figure) of one device, length, stage count and
+    number and length of native diodes on top.
 
     The search runs on the model's equation, without the cycle model, so a
     leaky chain's figures are coarse until check() runs on the pick.
     """
     targets = row_targets(spec)
-    problem = Problem(spec, pump, device, length, stages, pairs, targets, unmet)
-    candidate = Candidate(device, length, stages)
+    problem = Problem(spec, pump, device, length, stages, pairs, targets, unmet,
+                      natives=natives, native_length=native_length)
+    candidate = Candidate(device, length, stages, natives, native_length)
 
     # Screen with the strong starts: a chain that can't reach its output at any of
     # them won't. The cold and hot pairs go first, so a stalled chain stops early.
@@ -298,19 +438,28 @@ def size_candidate(spec, pump, device, length, stages, pairs, unmet=None):
             candidate.evaluations = problem.evaluations
             return candidate
 
+    # Screen native diodes by their rating with no load, which the chain meets more
+    # easily the weaker it is, while VOUT needs strength
+    if natives:
+        miss = line_screen(problem)
+        if miss is not None:
+            candidate.note, candidate.shortfall = miss
+            candidate.evaluations = problem.evaluations
+            return candidate
+
     best = None
     for start in problem.starts():
-        active = problem.worst_pairs(start, pairs)
+        active = problem.worst_pairs(start, problem.pairs)
         x = start
         for _ in range(ROUNDS):
             x = problem.solve(x, sorted(active))
-            added = problem.worst_pairs(x, pairs) - active
+            added = problem.worst_pairs(x, problem.pairs) - active
             if not added:
                 break
             active |= added
-        margins = problem.slacks(x, pairs)
+        margins = problem.slacks(x, problem.pairs)
         lowest = float(margins.min()) if len(margins) else 0.0
-        score = problem.objective(x, pairs)
+        score = problem.objective(x, problem.pairs)
         key = (lowest < -TOLERANCE, score if lowest >= -TOLERANCE else -lowest)
         if best is None or key < best[0]:
             best = (key, x)
@@ -326,6 +475,8 @@ def record(candidate, problem, x):
     candidate.area_um2 = problem.area(values)
     figures = {}
     for pair in pairs:
+        if is_open(pair):
+            continue
         result = problem.result(x, pair)
         figures[pair] = None
         if result:
@@ -337,6 +488,12 @@ def record(candidate, problem, x):
                              "drive_share": result.drive_share,
                              "driver_switching_uw": switching * 1e6,
                              "driver_leakage_uw": leakage * 1e6, "method": result.method}
+            if problem.natives:
+                figures[pair]["native_peak_v"] = result.native_peak_v
+                opened = problem.result(x, pair + OPEN)
+                if opened:
+                    figures[pair]["native_peak_open_v"] = opened.native_peak_v
+                    figures[pair]["vout_open_v"] = opened.vout_v
     candidate.figures = figures
     candidate.shortfall = shortfall(problem, x, pairs)
     candidate.feasible = candidate.shortfall[2] >= -TOLERANCE
@@ -349,14 +506,14 @@ def check(spec, pump, candidate, pairs, startup=True):
     """The candidate again with the cycle model where the equation ran leaky, and its start-up."""
     targets = row_targets(spec)
     problem = Problem(spec, pump, candidate.device, candidate.length, candidate.stages, pairs,
-                      targets, spec.unmet, cycles=True)
+                      targets, spec.unmet, cycles=True, natives=candidate.natives,
+                      native_length=candidate.native_length)
     x = np.log([candidate.variables[name] for name in problem.names])
-    checked = Candidate(candidate.device, candidate.length, candidate.stages)
+    checked = Candidate(*candidate.job)
 
     # Stop at the first pair that misses, the leaky and stalling pairs first
-    for pair in sorted(pairs, key=screen_order):
-        misses = [(value, name) for name, value in
-                  result_slacks(problem.result(x, pair), targets, problem.device, spec.unmet)
+    for pair in sorted(problem.pairs, key=screen_order):
+        misses = [(value, name) for name, value in problem.pair_slacks(x, pair)
                   if value < -TOLERANCE]
         if misses:
             value, name = min(misses)
@@ -383,8 +540,7 @@ def check(spec, pump, candidate, pairs, startup=True):
 def shortfall(problem, x, pairs):
     """Row, pair and slack of the largest miss, or of the least slack where all hold."""
     entries = [(value, name, pair) for pair in sorted(pairs)
-               for name, value in result_slacks(problem.result(x, pair), problem.targets,
-                                                problem.device, problem.unmet)]
+               for name, value in problem.pair_slacks(x, pair)]
     if "area" in problem.targets and problem.unmet != "area":
         sense, target, _ = problem.targets["area"]
         entries.append((slack(sense, problem.area(problem.values(x)), target), "area", "-"))
@@ -403,8 +559,9 @@ def _work(arguments):
     spec_path, limits_path, job, pairs, unmet = arguments
     spec = spec_file.load(spec_path)
     pump = _pump(limits_path)
-    device, length, stages = job
-    return size_candidate(spec, pump, device, length, stages, pairs, unmet)
+    device, length, stages, natives, native_length = job
+    return size_candidate(spec, pump, device, length, stages, pairs, unmet, natives,
+                          native_length)
 
 
 _PUMPS = {}
@@ -421,6 +578,26 @@ def pairs_of(corners):
     return [f"{corner}/{cap}" for corner in sorted(corners) for cap in CAP_CORNERS]
 
 
+def jobs_of(spec):
+    """Every chain of the spec's ranges: the lower device and length, the stage count,
+    and the number and length of native diodes on top (0 to N + 1, the output diode
+    counted), where the spec allows the native device beside another one."""
+    lower = sorted(device for device in spec.devices if device != pump_model.NVT)
+    if not lower:
+        lower = [pump_model.NVT]
+    native_lengths = (spec.devices[pump_model.NVT]["l_um"]
+                      if pump_model.NVT in spec.devices and lower != [pump_model.NVT] else [])
+    jobs = []
+    for device in lower:
+        for length in spec.devices[device]["l_um"]:
+            for stages in range(spec.stages[0], spec.stages[1] + 1):
+                jobs.append((device, length, stages, 0, None))
+                jobs += [(device, length, stages, natives, native_length)
+                         for natives in range(1, stages + 2)
+                         for native_length in native_lengths]
+    return jobs
+
+
 def search(spec, corners=None, jobs=1, log=print, startup=True):
     """Every candidate of the spec's ranges, sized, and the pick."""
     unmet = spec.unmet
@@ -434,10 +611,7 @@ def search(spec, corners=None, jobs=1, log=print, startup=True):
     if unmet is not None and unmet not in targets:
         raise SizingError(f"{spec.path}: unmet row {unmet} has no figure in the model")
     pairs = pairs_of(corners)
-    jobs_list = [(device, length, stages)
-                 for device in sorted(spec.devices)
-                 for length in spec.devices[device]["l_um"]
-                 for stages in range(spec.stages[0], spec.stages[1] + 1)]
+    jobs_list = jobs_of(spec)
     log(f"sizing {spec.chip}: {len(jobs_list)} candidates at {len(pairs)} corner pairs, "
         f"{jobs} at once")
     arguments = [(str(spec.path), str(spec.limits_path), job, pairs, unmet)
@@ -565,7 +739,12 @@ def sizing_text(spec, chosen, pairs, unmet, command, corners_given):
               f"driver_nfet_w_um = {toml_value(nfet)}",
               f"driver_pfet_w_um = {toml_value(pfet)}",
               f"driver_taper = {toml_value(pump_model.TAPER)}",
-              f"area_um2 = {toml_value(chosen.area_um2)}"]
+              f"native_diodes = {chosen.natives}"]
+    if chosen.natives:
+        lines += [f"native_device = {toml_value(pump_model.NVT)}",
+                  f"native_w_um = {toml_value(values['native_w_um'])}",
+                  f"native_l_um = {toml_value(chosen.native_length)}"]
+    lines.append(f"area_um2 = {toml_value(chosen.area_um2)}")
 
     # Worst pair of each row
     lines += ["", "# worst corner of each binding row, and the target the margin sets", "[worst]"]
@@ -581,6 +760,8 @@ def sizing_text(spec, chosen, pairs, unmet, command, corners_given):
         pair, value = pump_model.worst(figures, sense)
         lines.append(f"{name} = {{corner = {toml_value(pair)}, value = {toml_value(value)}, "
                      f"{sense} = {toml_value(limit)}, target = {toml_value(target)}}}")
+    if chosen.natives:
+        lines += native_peak_lines(chosen, pairs)
     for name, limit in spec.binding().items():
         if name.endswith("_mc"):
             lines.append(f"# {name}: the model has no mismatch, so it is held by "
@@ -593,6 +774,21 @@ def sizing_text(spec, chosen, pairs, unmet, command, corners_given):
         for key, value in figures.items():
             lines.append(f"{key} = {toml_value(value)}")
     return "\n".join(lines) + "\n"
+
+
+def native_peak_lines(chosen, pairs):
+    """Worst native peak at the load and with no load against the native rating."""
+    rating = pump_model.DEVICE_RATING_V[pump_model.NVT]
+    lines = []
+    for name, key in (("native_peak", "native_peak_v"),
+                      ("native_peak_open", "native_peak_open_v")):
+        figures = {pair: chosen.figures[pair][key] for pair in pairs
+                   if chosen.figures[pair] is not None and key in chosen.figures[pair]}
+        if figures:
+            pair, value = pump_model.worst(figures, "max")
+            lines.append(f"{name} = {{corner = {toml_value(pair)}, value = {toml_value(value)}, "
+                         f"max = {toml_value(rating)}}}")
+    return lines
 
 
 def write(path, text):

@@ -83,10 +83,10 @@ class Sweep:
 class Grid:
     lvt_lengths: tuple = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0)
     nvt_lengths: tuple = (0.5, 0.6, 0.9)
-    source_levels: tuple = (0.0, 0.5, 1.0, 2.0, 3.0, 4.0, 5.0)
+    source_levels: tuple = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.3)
     drops: Sweep = Sweep(0.02, 0.80, 0.02)
     low_drops: Sweep | None = Sweep(0.002, 0.018, 0.002)
-    high_drops: Sweep | None = Sweep(0.85, 1.40, 0.05)
+    high_drops: Sweep | None = Sweep(0.85, 2.00, 0.05)
     reverses: Sweep = Sweep(0.0, 1.6, 0.1)
     pwell_reverses: tuple = tuple(0.5 * step for step in range(17))
     supplies: Sweep = Sweep(0.40, 0.70, 0.05)

@@ -87,18 +87,24 @@ def test_reverse_current_lowers_output(pump):
 
     nvt = model.replace(lvt, device=model.NVT, pwell_junction=False)
     with_leak = pump.evaluate(nvt, load, "tt_room").vout_v
-    without = pump.evaluate(model.replace(nvt, reverse_current=False), load, "tt_room").vout_v
-    print(f"  nvt: {with_leak:.4f} V with reverse current, {without:.4f} V without")
-    assert with_leak < 1.6 < without
+    print(f"  nvt: {with_leak:.4f} V with reverse current")
+    assert with_leak < 1.6
+
+    # Without it the chain climbs past the native tables' last source level
+    with pytest.raises(model.ModelError, match=r"nvt_forward at tt_room: source voltage "
+                                               r"3\.\d+ is outside the table's 0 to 3\.3"):
+        pump.evaluate(model.replace(nvt, reverse_current=False), load, "tt_room")
 
 
 @pytest.mark.parametrize("query, message", [
     (lambda d: d.drop(model.LVT, "tt_room", 0.5, 1.0), "current per um"),
     (lambda d: d.drop(model.LVT, "tt_room", 0.5, 1e-30), "current per um"),
-    (lambda d: d.forward(model.LVT, "tt_room", 0.5, 1.41), "drop 1.41"),
+    (lambda d: d.forward(model.LVT, "tt_room", 0.5, 2.01), "drop 2.01"),
     (lambda d: d.forward(model.LVT, "tt_room", 0.5, 0.0019), "drop 0.0019"),
     (lambda d: d.reverse(model.LVT, "tt_room", 0.5, 1.61), "reverse voltage 1.61"),
-    (lambda d: d.reverse(model.NVT, "tt_room", 0.5, 0.5, 5.01), "source voltage 5.01"),
+    (lambda d: d.reverse(model.NVT, "tt_room", 0.5, 0.5, 3.31), "source voltage 3.31"),
+    (lambda d: d.drop(model.NVT, "tt_room", 0.6, 1e-6, 3.301), "source voltage 3.301"),
+    (lambda d: d.forward(model.NVT, "tt_room", 0.6, 0.2, 3.31), "outside the table's 0 to 3.3"),
     (lambda d: d.drop(model.NVT, "tt_room", 0.5, 1e-6, -0.01), "source voltage -0.01"),
     (lambda d: d.pwell_cap("tt_room", 8.01, 1.0, 1.0), "reverse voltage 8.01"),
     (lambda d: d.ron(model.LVT, "tt_room", 0.71), "supply 0.71"),
@@ -290,12 +296,10 @@ def test_native_chain_under_limit(pump, native_chain):
     assert forward_only.vout_v > 1.6
 
 
-@pytest.mark.xfail(reason="listed miss latvolt:model:native_chain: the cycle model reads "
-                          "the leaky chain about 45 % high", strict=True)
 def test_native_chain_agrees_with_simulation(native_chain):
-    print("the nfet_03v3_nvt chain's VOUT within 35 % of its simulation")
+    print("the nfet_03v3_nvt chain's VOUT within 15 % of its simulation, the grid's bound")
     result, figures = native_chain
-    assert result.vout_v == pytest.approx(figures["vout_v"], rel=0.35)
+    assert result.vout_v == pytest.approx(figures["vout_v"], rel=0.15)
 
 
 def committed(path):

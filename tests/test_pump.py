@@ -186,3 +186,135 @@ def test_bad_sizing_is_refused(case, words, tmp_path):
 def test_missing_sizing_is_refused(tmp_path):
     with pytest.raises(pump.PumpError, match="can't read it"):
         pump.build(tmp_path / "absent.toml")
+
+
+NATIVES = CASES / "sizing_natives.toml"
+
+
+def natives_variant(path, replace=None, drop=()):
+    """The native test sizing with some design lines replaced or dropped, written to path."""
+    replace = replace or {}
+    lines = []
+    for line in NATIVES.read_text().splitlines():
+        key = line.split("=", 1)[0].strip()
+        if key in drop:
+            continue
+        lines.append(f"{key} = {replace[key]}" if key in replace else line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def diodes(built):
+    return [device for device in built.devices if device.name.startswith("D")]
+
+
+def test_native_diodes_are_the_top_of_the_chain():
+    print("natives_8: D6 to D8 native with the body on VSS, D0 to D5 lvt with the p-well on the anode")
+    built = pump.build(NATIVES)
+    chain = diodes(built)
+    assert [device.name for device in chain] == [f"D{index}" for index in range(9)]
+    node = ["VIN"] + [f"n{index}" for index in range(1, 9)] + ["VOUT"]
+    for index, device in enumerate(chain):
+        anode, cathode = node[index], node[index + 1]
+        if index < 6:
+            assert device.model == pump.NFET
+            assert device.pins == {"D": anode, "G": anode, "S": cathode, "B": anode}
+            assert (device.w, device.l) == (21.766, 0.5)
+        else:
+            assert device.model == pump.NATIVE
+            assert device.pins == {"D": anode, "G": anode, "S": cathode, "B": "VSS"}
+            assert (device.w, device.l) == (5, 0.6)
+        assert device.nf == 1
+
+
+def test_native_width_is_rounded_like_the_lvt_width(tmp_path):
+    built = pump.build(natives_variant(tmp_path / "sizing.toml", {"native_w_um": 5.12345}))
+    assert {device.w for device in diodes(built) if device.model == pump.NATIVE} == {5.123}
+
+
+def test_no_native_diode_draws_as_before(tmp_path):
+    print("natives_8 with native_diodes = 0 and with no native keys: the same lvt chain")
+    none = pump.build(natives_variant(tmp_path / "none.toml", {"native_diodes": 0}))
+    absent = pump.build(natives_variant(tmp_path / "absent.toml",
+                                        drop=("native_diodes",) + pump.NATIVE_KEYS))
+    assert {device.model for device in diodes(none)} == {pump.NFET}
+    assert none.devices == absent.devices
+    assert pump.schematic(none).replace("none.toml", "absent.toml") == pump.schematic(absent)
+
+    # Only the diodes differ from the native chain
+    native = pump.build(NATIVES)
+    changed = [device.name for device, other in zip(native.devices, none.devices)
+               if device != other]
+    assert changed == ["D6", "D7", "D8"]
+
+
+def test_every_diode_native(tmp_path):
+    print("natives_8 with native_diodes = stages + 1 = 9: every diode native, D0 from VIN")
+    built = pump.build(natives_variant(tmp_path / "sizing.toml", {"native_diodes": 9}))
+    chain = diodes(built)
+    assert {device.model for device in chain} == {pump.NATIVE}
+    assert {device.pins["B"] for device in chain} == {"VSS"}
+    assert chain[0].pins == {"D": "VIN", "G": "VIN", "S": "n1", "B": "VSS"}
+    assert chain[-1].pins["S"] == "VOUT"
+
+
+def test_one_native_diode_is_the_output_diode(tmp_path):
+    chain = diodes(pump.build(natives_variant(tmp_path / "sizing.toml", {"native_diodes": 1})))
+    assert [device.name for device in chain if device.model == pump.NATIVE] == ["D8"]
+    assert chain[-1].pins == {"D": "n8", "G": "n8", "S": "VOUT", "B": "VSS"}
+
+
+@pytest.mark.parametrize("replace, drop, words", [
+    ({"native_diodes": 10}, (), "design.native_diodes = 10 is out of range"),
+    ({"native_diodes": -1}, (), "design.native_diodes = -1 is out of range"),
+    ({"native_diodes": 3.0}, (), "design.native_diodes = 3.0 must be a whole number"),
+    ({"native_diodes": '"3"'}, (), "design.native_diodes = '3' must be a whole number"),
+    ({"native_diodes": "true"}, (), "design.native_diodes = True must be a whole number"),
+    ({}, ("native_w_um",), "design.native_w_um is missing"),
+    ({}, ("native_l_um",), "design.native_l_um is missing"),
+    ({}, ("native_device",), "design.native_device is missing"),
+    ({"native_device": '"nfet_01v8_lvt"'}, (), "design.native_device = 'nfet_01v8_lvt'"),
+    ({"native_device": '"nfet_05v0_nvt"'}, (), "design.native_device = 'nfet_05v0_nvt'"),
+    ({"native_w_um": 0}, (), "design.native_w_um = 0 must be a number above zero"),
+    ({"native_w_um": -5}, (), "design.native_w_um = -5 must be a number above zero"),
+    ({"native_w_um": '"5"'}, (), "design.native_w_um = '5' must be a number above zero"),
+    ({"native_l_um": 0}, (), "design.native_l_um = 0 must be a number above zero"),
+    ({"native_l_um": 0.499}, (), "design.native_l_um = 0.499 is outside the lengths"),
+    ({"native_l_um": 0.909}, (), "design.native_l_um = 0.909 is outside the lengths"),
+    ({"native_diodes": 0, "native_l_um": 0.499}, (), "design.native_l_um = 0.499 is outside"),
+    ({"native_diodes": 0, "native_device": '"nfet_01v8"'}, (),
+     "design.native_device = 'nfet_01v8'"),
+])
+def test_bad_native_keys_are_refused(replace, drop, words, tmp_path):
+    path = natives_variant(tmp_path / "sizing.toml", replace, drop)
+    print(f"refusing {replace or ''} {'without ' + ', '.join(drop) if drop else ''}".strip())
+    with pytest.raises(pump.PumpError, match=re.escape(words)):
+        pump.build(path)
+    out = tmp_path / "views"
+    assert pump.main([str(path), "--out", str(out)]) == 2
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("length", [pump.NATIVE_L_MIN, pump.NATIVE_L_MAX])
+def test_native_length_limits_are_drawn(length, tmp_path):
+    built = pump.build(natives_variant(tmp_path / "sizing.toml", {"native_l_um": length}))
+    assert {device.l for device in diodes(built) if device.model == pump.NATIVE} == {length}
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not on PATH")
+@pytest.mark.parametrize("count", [3, 9])
+def test_xschem_netlist_of_native_diodes_is_the_pump(count, tmp_path):
+    print(f"netlisting natives_8 with {count} native diodes with xschem")
+    sizing = NATIVES
+    if count != 3:
+        sizing = natives_variant(tmp_path / "sizing.toml", {"native_diodes": count})
+    built = pump.build(sizing)
+    assert pump.main([str(sizing), "--out", str(tmp_path)]) == 0
+    fresh = netlist_devices(xschem_netlist(tmp_path / f"{built.cell}.sch", tmp_path))
+    wanted = netlist_devices(pump.spice(built))
+    assert fresh == wanted
+    assert len(wanted) == len(built.devices)
+    natives = {name: nodes for name, (nodes, model, _) in fresh.items()
+               if model == f"sky130_fd_pr__{pump.NATIVE}"}
+    assert sorted(natives) == sorted(f"XD{index}" for index in range(9 - count, 9))
+    assert {nodes[3] for nodes in natives.values()} == {"VSS"}

@@ -155,7 +155,7 @@ def test_native_device_refused_for_its_reverse_current(tmp_path, monkeypatch):
     text = RELAXED.read_text()
     for old, new in (('[devices.nfet_01v8_lvt]\nw = ["10 um", "60 um"]\nl = ["0.5 um"]',
                       '[devices.nfet_03v3_nvt]\nw = ["10 um", "20 um"]\nl = ["0.5 um"]'),
-                     ("stages = [12, 13]", "stages = [8, 8]"),
+                     ("stages = [12, 13]", "stages = [4, 4]"),
                      ('c_stage = ["1 pF", "6 pF"]', 'c_stage = ["0.5 pF", "3 pF"]')):
         assert old in text
         text = text.replace(old, new)
@@ -201,11 +201,16 @@ def test_committed_sizing_matches_model(chip):
     assert parsed["sizing"]["model_version"] == model.VERSION
     assert len(parsed["sizing"]["corners"]) == 15 and len(parsed["corner"]) == 30
     chosen = parsed["design"]
+    natives = {}
+    if chosen["native_diodes"]:
+        assert chosen["native_device"] == model.NVT
+        natives = {"natives": chosen["native_diodes"], "native_w": chosen["native_w_um"],
+                   "native_l": chosen["native_l_um"]}
     design = model.Design(stages=chosen["stages"], diode_w=chosen["diode_w_um"],
                           diode_l=chosen["diode_l_um"], c_stage_pf=chosen["c_stage_pf"],
                           c_out_pf=chosen["c_out_pf"], device=chosen["device"],
                           driver_nfet_w_um=chosen["driver_nfet_w_um"],
-                          driver_pfet_w_um=chosen["driver_pfet_w_um"])
+                          driver_pfet_w_um=chosen["driver_pfet_w_um"], **natives)
     data = spec.load(ROOT / "specs" / f"{chip}.toml")
     pump = model.load_model(limits=data.limits_path)
     load = model.Load(vin=data.vin_v, fclk=chosen["fclk_hz"], current_a=data.load_a)
@@ -240,16 +245,16 @@ def test_sweep_comparison(chip):
 
 
 def test_native_over_voltage_refused():
-    print("M3: a native chain whose gates stand 4 V over their body misses the device rating")
+    print("M3: a native chain whose nodes climb past 3.3 V over their body misses the rating")
     pump = model.load_model()
     design = model.Design(stages=12, diode_w=10.0, diode_l=0.6, c_stage_pf=4.0,
                           device=model.NVT)
-    result = pump.evaluate(design, model.Load(), "sf_hot")
-    slacks = dict(sizing.result_slacks(result, {}, model.NVT))
-    print(f"  VOUT {result.vout_v:.2f} V, highest device voltage {result.stress_v:.2f} V "
-          f"against {model.DEVICE_RATING_V[model.NVT]} V")
-    assert result.stress_v > 4.0
-    assert slacks["device_rating"] < -0.2
+    with pytest.raises(model.ModelError, match=r"source voltage 3\.3\d* is outside the "
+                                               r"table's 0 to 3\.3") as caught:
+        pump.evaluate(design, model.Load(), "fs_cold")
+    print(f"  {caught.value}")
+    slacks = dict(sizing.result_slacks(None, {}, model.NVT))
+    assert slacks["device_rating"] == sizing.FAILED
 
 
 def test_screen_takes_the_widest_diode():

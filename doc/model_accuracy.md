@@ -215,4 +215,46 @@ The model's ripple is 21 to 67 % below ngspice's at tt and 35 to 78 % below at f
 
 The plan's acceptance grid has run with the pump's own drivers (above) and meets 15 % at tt and 27 C, so no tt point is listed on its own. At fs and -20 C the model reads up to 52 % high because it takes no driver timing, and that finding keeps `latvolt:model:grid` in `signoff/pending`.
 
-The native `nfet_03v3_nvt` chain is the weak spot of the cycle model. Eight stages of 3 pF at 10/0.5 um and 2 uA give 0.83 V in ngspice and 1.21 V in the model, 45 % high. Both are under the 1.6 V row, so the model still keeps the optimiser off the native device there, and without its reverse current the model would read over 4 V. The test `test_native_chain_agrees_with_simulation` holds the 35 % bound that the model misses, and the miss is listed as `latvolt:model:native_chain`.
+The native chain's 45 % miss is mended (below), and the rows that still miss are listed under `latvolt:model:native_grid`.
+
+## Chains with native diodes on top
+
+Model version 3 takes a device, width and length per diode: `nfet_01v8_lvt` diodes from VIN up with the p-well on the anode, and the top k diodes (the output diode counted) `nfet_03v3_nvt` with the body on VSS, read from `tables/nvt_*.csv` at their node's source level (`natives`, `native_w` and `native_l` in `model.Design`). Each pumped node takes half the tabulated node capacitance of the diode below it and half of the one above, the p-well junction of the lvt diode it feeds, and half the coupling of each lvt diode that joins it to another pumped node. The native tables stop at a source level of 3.3 V, the device's rating, so a query past it is refused, and `make tables` was run again for that. Their forward sweep now reaches a 2.0 V drop (it stopped at 1.4 V), since a native chain's first periods from 0 V put more than 1.4 V across some diodes at sf 85 C.
+
+### The native miss
+
+The cycle model read eight native stages (10/0.5 um, 3 pF, 2 uA, tt 27 C) at 1.213 V against ngspice's 0.831 V. A run with a 0 V probe on each diode (`studies/native_grid/native8_charges.csv`) showed every diode passing 1.05 to 1.53 pC forward and 0.85 to 1.33 pC back each period, four to seven times the 200 fC it nets, and the model's node means alternating between odd and even nodes where ngspice's rise steadily. The cycle model stepped every diode at once from the same node voltages, so two neighbours each emptied their shared node as if the other were not there, and with this much charge moving the nodes overshot. It now steps the even diodes, then the odd ones from the voltages the even ones leave, since diodes two apart share no node. A node's mean is taken between its values at the ends of the two halves, and its peak is the highest value it reaches in the last period. With that the eight stages read 0.826 V (-0.6 %), and `test_native_chain_agrees_with_simulation` holds them within 15 %.
+
+With no load the model takes the equation for every chain. The steady state there is where each diode passes back what it passes forward, which the equation solves for at once while the cycle model creeps to it over tens of thousands of periods.
+
+### The native grid
+
+`studies/native_grid/run.py --jobs 3` ran ngspice on the chains of the plan's native grid, every deck written by `latvolt.chain.deck` beside the kit's spinit, with ideal phases, no wiring and no p-well junctions, over 150 us. `studies/native_grid/report.py` set model version 3 beside each (`comparison.csv`).
+
+| chain | corner | VOUT ngspice / model (V) | efficiency ngspice / model (%) | native peak ngspice / model (V) |
+|---|---|---|---|---|
+| 8 native stages 10/0.5 um, 3 pF, 1 ns edges | tt 27 C | 0.831 / 0.826 (-0.6 %) | 1.86 / 2.61 (+40.3 %) | 1.242 / 1.414 (+13.9 %) |
+| same | fs -20 C | 3.663 / refused | 19.6 / - | 3.874 / - |
+| same | sf 85 C | 0.647 / 0.616 (-4.8 %) | 1.43 / 2.07 (+44.3 %) | 1.036 / 1.249 (+20.5 %) |
+| 10 stages, lvt 30/0.5 um, 4 pF, 2 natives 5/0.6 um, 3 ns edges | fs -20 C | 1.804 / 1.796 (-0.4 %) | 19.1 / 20.4 (+6.6 %) | 2.191 / 2.179 |
+| same | sf 85 C | 3.073 / 3.026 (-1.5 %) | 33.7 / 34.0 (+1.0 %) | 3.394 / 3.348 |
+| 2 natives 20 um | fs -20 C | 1.895 / 1.886 (-0.5 %) | 20.0 / 21.3 (+6.6 %) | 2.234 / 2.223 |
+| same | sf 85 C | 3.178 / 3.136 (-1.3 %) | 34.5 / 34.9 (+1.3 %) | 3.446 / 3.403 |
+| 3 natives 5 um | fs -20 C | 1.906 / 1.904 (-0.1 %) | 20.6 / 21.8 (+6.1 %) | 2.302 / 2.298 |
+| same | sf 85 C | 3.134 / 3.094 (-1.3 %) | 34.8 / 35.1 (+1.1 %) | 3.460 / 3.421 |
+| 3 natives 20 um | fs -20 C | 2.035 / 2.027 (-0.4 %) | 21.7 / 23.0 (+5.9 %) | 2.387 / 2.382 |
+| same | sf 85 C | 3.282 / 3.245 (-1.1 %) | 35.5 / 36.1 (+1.6 %) | 3.558 / 3.520 |
+| 4 natives 5 um | fs -20 C | 2.009 / 2.010 (+0.1 %) | 22.1 / 23.3 (+5.4 %) | 2.415 / 2.418 |
+| same | sf 85 C | 3.206 / 3.174 (-1.0 %) | 35.8 / 36.3 (+1.2 %) | 3.538 / 3.507 |
+| 4 natives 20 um | fs -20 C | 2.173 / 2.175 (+0.1 %) | 23.5 / 24.8 (+5.7 %) | 2.537 / 2.540 |
+| same | sf 85 C | 3.391 / refused | 36.1 / - | 3.675 / - |
+| 6 stages, 3 natives 5 um | fs -20 C | 1.478 / 1.482 (+0.3 %) | 26.3 / 27.5 (+4.6 %) | 1.832 / 1.837 |
+| same | sf 85 C | 2.257 / 2.231 (-1.1 %) | 34.3 / 37.0 (+7.9 %) | 2.514 / 2.488 |
+| 7 stages, 3 natives 5 um | fs -20 C | 1.584 / 1.586 (+0.1 %) | 24.3 / 25.5 (+5.1 %) | 1.949 / 1.950 |
+| same | sf 85 C | 2.487 / 2.460 (-1.1 %) | 36.2 / 37.4 (+3.2 %) | 2.761 / 2.736 |
+
+On every chain with lvt diodes below the natives the model is within 1.6 % on VOUT, 8 % on efficiency and 1.4 % on the native peak. Where it refuses, a native source passes the tables' 3.3 V, and ngspice puts a native node over 3.3 V there as well (3.67 to 3.87 V), so the refusal reads as a missed rating. Each no-load run at sf 85 C (every chain above) is refused by the model, and ngspice's native peak there is 3.316 to 4.801 V after 150 us and still rising 0.4 to 0.6 % each 10 us, so all of them miss the rating. The all-native chain misses 15 % on efficiency at tt 27 C (+40 %) and sf 85 C (+44 %) and on the peak at sf 85 C (+21 %), where its efficiency is under 3 %. The split stepping makes the even diodes carry more charge than the odd ones in the model (1.74 against 0.78 pC forward at tt), where ngspice gives every diode about 1.5 pC, which is the likely source. These three figures stay listed (`latvolt:model:native_grid`). The picks are checked with the cycle model at every corner and run on the schematic (`doc/sizing.md`).
+
+### The shared study
+
+`python3 ../shared/studies/hybrid_chain.py 8` was run once (`studies/native_grid/hybrid_chain_rerun.txt`, 2 min 8 s on this machine). It printed the plan's figures to the digit: 1.725 V and 36.8 % for six stages with three natives at 5 um at fs -20 C, 2.378 V and 32.3 % for ten stages with four at fs -20 C. Its decks run ngspice in a folder with no `.spiceinit`, so the kit's models run without its `ngbehavior=hsa` setting. `studies/native_grid/spinit_check.py` ran three of its decks both ways: 2.378 V becomes 2.034 V, 3.558 V becomes 3.217 V and 1.725 V becomes 1.492 V, within 1.3 % of the project's own decks (2.009, 3.206 and 1.478 V), so the shared study reads 11 to 17 % high. The plan's figures that rest on it are high by as much, which is listed as `latvolt:shared:hybrid_chain_spinit`.
