@@ -310,3 +310,103 @@ The plan was fixed after a second review of the plan and the specification, whos
      - high
      - The drivers are sized for the slowest edge that still completes the swing, and the model charges their switched capacitance to efficiency at every corner. Charge sharing between the phases is the next step where 12 % is still missed.
      - The model's driver power from ``tables/driver_charge.csv`` (``latvolt:model:driver_power``). On the schematic the efficiency row fails at fs 85 C for both chips, 7.40 % (tag_2ua) and 7.16 % (tag_1ua), listed with every failing corner (``pump_2ua:spec:efficiency/schematic``, ``pump_1ua:spec:efficiency/schematic``, ``latvolt:sizing:efficiency``).
+
+Third review, T1 to T4
+----------------------
+
+The plan's third review moved the chain to a diode chosen per stage. The rows below give the project's test or run for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - Efficiency is out of reach of an all-lvt chain: both chips, sized to meet every other row, read 6.62 % (tag_2ua) and 6.20 % (tag_1ua) in the model, since 18 to 20 lvt stages cap the chain at about 14 % before the drivers.
+     - high
+     - The search takes lvt diodes from VIN up and 0 to N+1 native ``nfet_03v3_nvt`` diodes on top, their number, width and length being variables (``latvolt/sizing.py``), and both chips are sized again.
+     - ``latvolt size specs/<chip>.toml --jobs 4`` and the picks on the schematic at seven corners (``studies/native_picks/``, ``doc/sizing.md``). Where the row is still missed, ``latvolt:sizing:efficiency`` keeps its figure.
+   * - T2
+     - The native diodes pass their 3.3 V rating at the hot corners and with no load: ten stages with four natives at 5 um peak 3.80 V at sf 85 C and 2 uA.
+     - high
+     - Every native diode's nodes are held to 3.3 V at every corner pair, at the load and with no load, in the search; the native tables stop at a source level of 3.3 V and a query past it is refused.
+     - ``tests/test_native_chain.py``: ``test_native_rating_either_side`` (3.299 and 3.301 V, loaded and with no load), ``test_no_load_pairs_only_with_natives``, ``test_native_table_past_its_rating_refused``, ``test_screen_drops_a_long_native_chain``. The no-load run of each pick at sf 85 C (``studies/native_picks/``).
+   * - T3
+     - The driver pfets' leakage binds efficiency at fs 85 C: 23.9 uW against 3.22 uW delivered for the first tag_1ua pick.
+     - high
+     - Not mended here: the drivers' three attempts are the next issue. The new picks swing less capacitance, so their drivers are smaller.
+     - The power split of each pick at seven corners (``studies/native_picks/``, ``doc/sizing.md``); ``latvolt:model:driver_power`` and ``latvolt:sizing:efficiency`` stay listed.
+   * - T4
+     - The model read native chains 45 % high and the grid had no native chain and no sf 85 C point.
+     - medium
+     - The cycle model steps even and odd diodes apart (``doc/model_accuracy.md``), and the grid adds eight native stages and chains with two to four natives at 5 and 20 um at fs -20 C and sf 85 C.
+     - ``tests/test_model.py::test_native_chain_agrees_with_simulation`` (0.826 against 0.831 V, within 15 %), ``studies/native_grid/`` (``comparison.csv``), ``tests/test_native_chain.py::test_cycle_model_steps_neighbours_apart``. The all-native chain's efficiency and peak misses are listed (``latvolt:model:native_grid``).
+
+Review of the per-stage chain
+-----------------------------
+
+The change above (the model's diode per stage, the native rating with no load and the search over the natives' number, width and length) went through a review by a separate helper that saw only the issue, the plan's paragraphs and the change. It ran about 60 one-thread ngspice decks of chains with ideal phases and 3 ns edges, with and without the kit's ``.spiceinit``, and model probes, and no signoff bench, driver or Monte Carlo sample. Its decks and scripts stayed in its run folder and are not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - L 0.6 um is the edge of two of the kit's native model bins, which disagree there: at 1 V on the anode, 1.8 V on the cathode, sf 85 C and 10 um the device passes 36.1 uA at L 0.5999 um and 6.0 uA at 0.61 um. At exactly 0.6 um the kit's ``.spiceinit`` takes the upper bin, as the tables do; without it the lower, 5.7 to 78 times leakier. The shared study ran without it, so its six-stage chain reads 1.725 V at fs -20 C where signoff's setting gives 1.492 V.
+     - high
+     - Both spec files leave 0.6 um out of the native lengths, so the search takes 0.5 or 0.9 um. The tables still hold 0.6 um, and lengths clear of the edge (0.65, 0.7 um) are not tabulated.
+     - ``studies/native_grid/spinit_check.py`` (the shared study's decks both ways). The test the review proposes, a DC point at L·(1 ± 0.001) within 2 % of the point at L for every tabulated length, is not written; listed as ``latvolt:model:native_bin_edge``.
+   * - P2
+     - The no-load peak is far from settled at 150 us: six stages with three natives at 5/0.6 um read 3.331 V at sf 85 C after 150 us, 3.611 V after 1 ms and 3.816 V after 10 ms.
+     - high
+     - With no load the model takes the equation, whose steady state is the settled one, and the search holds the rating against it. The schematic's no-load run of each pick is long but not settled, so it reads as a lower bound.
+     - ``tests/test_native_chain.py::test_no_load_takes_the_equation``; the no-load run of each pick at sf 85 C (``studies/native_picks/``). Settled no-load runs at all 15 corners are not run (``latvolt:case:native_peak_settled``).
+   * - P3
+     - With a settled no-load peak the rating leaves almost no design: the highest steady state is about 0.6 + 0.594·N V, so six stages fail, five sit on the limit (3.282 V settled) and four are safe, and the best four-stage chain gives 1.631 V at fs -20 C with ideal phases.
+     - high
+     - Kept as the plan states it; the search finds what the rating leaves, and the picks show it (``doc/sizing.md``). The bound is the plan's, beyond the kit's circuit-check rule of Vgs and Vds, and choosing another (the kit's rule, the 5 V native or a clamp) is a plan decision.
+     - The search's log and picks (``doc/sizing.md``); ``latvolt:case:native_rating_bound``.
+   * - P4
+     - The model's efficiency left out the charge that the phases resupply for what each diode passes back: four stages with five natives at 15/0.9 um read 33.2 % in the model against 23.2 % in ngspice at sf 85 C, with VOUT within 0.4 %.
+     - high
+     - Mended: the input power counts, for each node, its own diode's forward charge and what the diode below passes back. The model now reads 22.6 % on that chain. The searches were started again on the mended model.
+     - ``tests/test_native_chain.py::test_efficiency_counts_the_returned_charge`` (by hand, and 38 % higher without the returned charge); ``studies/native_grid/comparison.csv`` compares efficiency as well as VOUT.
+   * - P5
+     - The model's no-load peak reads 43 mV under a settled ngspice run (3.239 against 3.282 V for five stages with three natives at 15/0.9 um, sf 85 C), and the rating has no margin.
+     - medium
+     - Not mended; the spec's margin applies to the rows, not to the rating.
+     - Listed as ``latvolt:model:native_peak_margin``.
+   * - P6
+     - Reverse current was interpolated linearly between source levels, 1.16 to 2.28 times high at the midpoints of the 0.5 V grid, which lowers the no-load peak and passes the rating too easily.
+     - medium
+     - Mended: the reverse current and the reverse charge are read on their logarithm between levels where both levels carry current.
+     - ``tests/test_native_chain.py::test_reverse_current_between_levels_on_a_logarithm``.
+   * - P7
+     - A chain past 3.3 V with no load gives the search a flat -1 with no slope to follow.
+     - medium
+     - Not mended. The line screen drops the chains that can't meet VOUT and the rating together, so SLSQP meets the cliff only near the feasible edge.
+     - ``tests/test_native_chain.py::test_screen_drops_a_long_native_chain``; listed as ``latvolt:sizing:native_slope``.
+   * - P8
+     - The shared study's decks draw no source and drain diffusion, 0.7 to 2.7 efficiency points high.
+     - low
+     - The project's grid writes its decks with ``latvolt.chain.deck``, which draws them.
+     - ``studies/native_grid/run.py``.
+   * - P9
+     - In start-up the lowest node falls to -0.45 V, under the native tables' 0 V floor, which the model clamps.
+     - low
+     - Kept; start-up reaches 1.44 V within 5 us in the review's runs, far inside the 100 us row.
+     - The start-up bench of each pick at fs -20 C (``studies/native_picks/``).
+   * - P10
+     - Corner names and mismatch of the native.
+     - low
+     - Held: sf is the leakiest section for the native and fs the weakest, the search's screen takes sf_hot first, and the kit gives the native threshold mismatch in its mismatch sections.
+     - None needed.

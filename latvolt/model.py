@@ -236,7 +236,8 @@ class Devices:
         name = f"nvt_{kind}"
         low, high, weight = self._bracket(name, corner, length, source_v)
         value_low, value_high = (read(name, corner, length, level) for level in (low, high))
-        if logarithmic:
+        # A curve with no current at this point, as a reverse curve at 0 V, is read linearly
+        if logarithmic and value_low > 0 and value_high > 0:
             return math.exp(math.log(value_low) + weight * (math.log(value_high)
                                                             - math.log(value_low)))
         return value_low + weight * (value_high - value_low)
@@ -267,7 +268,8 @@ class Devices:
     def reverse(self, device, corner, length, reverse_v, source_v=0.0):
         """Reverse current per um at Vgs = 0."""
         return self._on_levels(device, corner, length, source_v, "reverse",
-                               lambda *curve: self._reverse_on(*curve, reverse_v))
+                               lambda *curve: self._reverse_on(*curve, reverse_v),
+                               logarithmic=True)
 
     def _reverse_on(self, name, corner, length, source_v, reverse_v):
         voltages, currents = self._curve(name, corner, length, source_v, "reverse_v")
@@ -564,7 +566,17 @@ class Model:
         upper, weight = self._weights(levels, sources, built[0].table, corner)
         per_level = np.array([transfer.charge(excess) for transfer in built])
         columns = np.arange(len(excess))
-        return per_level[upper - 1, columns] * (1 - weight) + per_level[upper, columns] * weight
+        low, high = per_level[upper - 1, columns], per_level[upper, columns]
+        linear = low * (1 - weight) + high * weight
+        if not reverse:
+            return linear
+
+        # Reverse current falls about exponentially with the source level, so its
+        # charge is read between the levels on a logarithm where both carry some
+        both = (low > 0) & (high > 0)
+        geometric = np.exp(np.log(np.where(both, low, 1.0)) * (1 - weight)
+                           + np.log(np.where(both, high, 1.0)) * weight)
+        return np.where(both, geometric, linear)
 
     def driver_resistance(self, design, load, corner):
         """Resistance of the slower phase edge, and the resistance in each diode's loop.
@@ -763,9 +775,13 @@ class Model:
         ripple = self.ripple(design, load, corner, current, output, swings[-1], nodes[-1])
 
         # Efficiency: charge from VIN and both phases, the switched capacitance and
-        # the drivers' own charge and leakage
+        # the drivers' own charge and leakage. In its high half node k gives up its
+        # own diode's forward charge and the charge that flows back through the
+        # diode below it, and its phase resupplies both and gets none back. In the
+        # steady state a diode passes back what it passes forward beyond the load.
         switched = design.stages * (bottom + _series(stage, stray)) + design.driver_cap_f
-        power_in = load.vin * (current + sum(forwards[1:]))
+        returned = sum(max(forward - current, 0.0) for forward in forwards[:-1])
+        power_in = load.vin * (current + sum(forwards[1:]) + returned)
         power_in += load.fclk * load.vin ** 2 * switched
         power_in += sum(self.driver_power(design, load, corner))
         efficiency = 100 * current * vout / power_in if vout > 0 else 0.0

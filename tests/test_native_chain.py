@@ -242,3 +242,41 @@ def test_no_load_takes_the_equation(pump):
           f" 2 uA {loaded.vout_v:.3f} V")
     assert opened.method == "equation"
     assert opened.native_peak_v > opened.vout_v > loaded.vout_v
+
+
+def test_efficiency_counts_the_returned_charge(pump):
+    print("the phases resupply what each diode passes back, by hand from the model's charges")
+    design = model.Design(stages=2, diode_w=20.0, diode_l=0.5, c_stage_pf=2.0, natives=2,
+                          native_w=30.0, native_l=0.9, wiring=False, pwell_junction=False)
+    load = model.Load()
+    result = pump.evaluate(design, load, "sf_hot", cycles=False)
+    forwards = result.forward_a
+
+    # Node k's phase gives diode k's forward charge and what diode k - 1 passes back
+    returned = [forward - load.current_a for forward in forwards[:-1]]
+    stage, _, strays, bottom = pump.capacitances(design, "sf_hot", "typical", result.vout_v,
+                                                 result.nodes_v)
+    stray = sum(strays) / len(strays)
+    switched = 2 * (bottom + stage * stray / (stage + stray))
+    power = (0.6 * (load.current_a + sum(forwards[1:]) + sum(returned))
+             + load.fclk * 0.6 ** 2 * switched)
+    by_hand = 100 * load.current_a * result.vout_v / power
+    without = 100 * load.current_a * result.vout_v / (power - 0.6 * sum(returned))
+    print(f"  diodes pass back {', '.join(f'{value * 1e9:.1f}' for value in returned)} nA; "
+          f"{result.efficiency_pct:.3f} % model, {by_hand:.3f} % by hand, {without:.3f} % "
+          "without the returned charge")
+    assert returned[1] > 0.05 * load.current_a
+    assert result.efficiency_pct == pytest.approx(by_hand, rel=1e-3)
+    assert without > 1.02 * by_hand
+
+
+@pytest.mark.parametrize("corner", ["fs_cold", "sf_hot"])
+def test_reverse_current_between_levels_on_a_logarithm(pump, corner):
+    print("reverse current between two source levels is read on its logarithm, since it falls "
+          "about exponentially with the level")
+    devices = pump.devices
+    low, high = (devices.reverse(model.NVT, corner, 0.9, 0.8, level) for level in (1.0, 1.5))
+    middle = devices.reverse(model.NVT, corner, 0.9, 0.8, 1.25)
+    print(f"  {low:.3e}, {middle:.3e}, {high:.3e} A/um at 1, 1.25 and 1.5 V")
+    assert high < 0.8 * low
+    assert middle == pytest.approx(math.sqrt(low * high), rel=1e-9)

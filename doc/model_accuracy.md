@@ -223,37 +223,37 @@ Model version 3 takes a device, width and length per diode: `nfet_01v8_lvt` diod
 
 ### The native miss
 
-The cycle model read eight native stages (10/0.5 um, 3 pF, 2 uA, tt 27 C) at 1.213 V against ngspice's 0.831 V. A run with a 0 V probe on each diode (`studies/native_grid/native8_charges.csv`) showed every diode passing 1.05 to 1.53 pC forward and 0.85 to 1.33 pC back each period, four to seven times the 200 fC it nets, and the model's node means alternating between odd and even nodes where ngspice's rise steadily. The cycle model stepped every diode at once from the same node voltages, so two neighbours each emptied their shared node as if the other were not there, and with this much charge moving the nodes overshot. It now steps the even diodes, then the odd ones from the voltages the even ones leave, since diodes two apart share no node. A node's mean is taken between its values at the ends of the two halves, and its peak is the highest value it reaches in the last period. With that the eight stages read 0.826 V (-0.6 %), and `test_native_chain_agrees_with_simulation` holds them within 15 %.
+The cycle model read eight native stages (10/0.5 um, 3 pF, 2 uA, tt 27 C) at 1.213 V against ngspice's 0.831 V. A run with a 0 V probe on each diode (`studies/native_grid/native8_charges.csv`) showed every diode passing 1.05 to 1.53 pC forward and 0.85 to 1.33 pC back each period, four to seven times the 200 fC it nets, and the model's node means alternating between odd and even nodes where ngspice's rise steadily. The cycle model stepped every diode at once from the same node voltages, so two neighbours each emptied their shared node as if the other were not there, and with this much charge moving the nodes overshot. It now steps the even diodes, then the odd ones from the voltages the even ones leave, since diodes two apart share no node. A node's mean is taken between its values at the ends of the two halves, and its peak is the highest value it reaches in the last period. With that the eight stages read 0.831 V against 0.831 V, and `test_native_chain_agrees_with_simulation` holds them within 15 %.
 
 With no load the model takes the equation for every chain. The steady state there is where each diode passes back what it passes forward, which the equation solves for at once while the cycle model creeps to it over tens of thousands of periods.
 
 ### The native grid
 
-`studies/native_grid/run.py --jobs 3` ran ngspice on the chains of the plan's native grid, every deck written by `latvolt.chain.deck` beside the kit's spinit, with ideal phases, no wiring and no p-well junctions, over 150 us. `studies/native_grid/report.py` set model version 3 beside each (`comparison.csv`).
+`studies/native_grid/run.py --jobs 3` ran ngspice on the chains of the plan's native grid, every deck written by `latvolt.chain.deck` beside the kit's spinit, with ideal phases, no wiring and no p-well junctions, over 150 us. `studies/native_grid/report.py` set model version 3 beside each (`comparison.csv`), with the returned charge in the efficiency and the reverse current read on its logarithm between source levels (`doc/design_review.rst`, P4 and P6).
 
 | chain | corner | VOUT ngspice / model (V) | efficiency ngspice / model (%) | native peak ngspice / model (V) |
 |---|---|---|---|---|
-| 8 native stages 10/0.5 um, 3 pF, 1 ns edges | tt 27 C | 0.831 / 0.826 (-0.6 %) | 1.86 / 2.61 (+40.3 %) | 1.242 / 1.414 (+13.9 %) |
+| 8 native stages 10/0.5 um, 3 pF, 1 ns edges | tt 27 C | 0.831 / 0.831 (0.0 %) | 1.86 / 1.44 (-22.8 %) | 1.242 / 1.418 (+14.2 %) |
 | same | fs -20 C | 3.663 / refused | 19.6 / - | 3.874 / - |
-| same | sf 85 C | 0.647 / 0.616 (-4.8 %) | 1.43 / 2.07 (+44.3 %) | 1.036 / 1.249 (+20.5 %) |
+| same | sf 85 C | 0.647 / 0.616 (-4.8 %) | 1.43 / 1.16 (-19.2 %) | 1.036 / 1.249 (+20.6 %) |
 | 10 stages, lvt 30/0.5 um, 4 pF, 2 natives 5/0.6 um, 3 ns edges | fs -20 C | 1.804 / 1.796 (-0.4 %) | 19.1 / 20.4 (+6.6 %) | 2.191 / 2.179 |
-| same | sf 85 C | 3.073 / 3.026 (-1.5 %) | 33.7 / 34.0 (+1.0 %) | 3.394 / 3.348 |
+| same | sf 85 C | 3.073 / 3.026 (-1.5 %) | 33.7 / 34.0 (+0.9 %) | 3.394 / 3.348 |
 | 2 natives 20 um | fs -20 C | 1.895 / 1.886 (-0.5 %) | 20.0 / 21.3 (+6.6 %) | 2.234 / 2.223 |
-| same | sf 85 C | 3.178 / 3.136 (-1.3 %) | 34.5 / 34.9 (+1.3 %) | 3.446 / 3.403 |
+| same | sf 85 C | 3.178 / 3.137 (-1.3 %) | 34.5 / 34.9 (+1.1 %) | 3.446 / 3.403 |
 | 3 natives 5 um | fs -20 C | 1.906 / 1.904 (-0.1 %) | 20.6 / 21.8 (+6.1 %) | 2.302 / 2.298 |
-| same | sf 85 C | 3.134 / 3.094 (-1.3 %) | 34.8 / 35.1 (+1.1 %) | 3.460 / 3.421 |
+| same | sf 85 C | 3.134 / 3.094 (-1.3 %) | 34.8 / 35.1 (+0.8 %) | 3.460 / 3.421 |
 | 3 natives 20 um | fs -20 C | 2.035 / 2.027 (-0.4 %) | 21.7 / 23.0 (+5.9 %) | 2.387 / 2.382 |
-| same | sf 85 C | 3.282 / 3.245 (-1.1 %) | 35.5 / 36.1 (+1.6 %) | 3.558 / 3.520 |
+| same | sf 85 C | 3.282 / 3.247 (-1.1 %) | 35.5 / 35.8 (+0.7 %) | 3.558 / 3.522 |
 | 4 natives 5 um | fs -20 C | 2.009 / 2.010 (+0.1 %) | 22.1 / 23.3 (+5.4 %) | 2.415 / 2.418 |
-| same | sf 85 C | 3.206 / 3.174 (-1.0 %) | 35.8 / 36.3 (+1.2 %) | 3.538 / 3.507 |
+| same | sf 85 C | 3.206 / 3.175 (-1.0 %) | 35.8 / 36.1 (+0.8 %) | 3.538 / 3.509 |
 | 4 natives 20 um | fs -20 C | 2.173 / 2.175 (+0.1 %) | 23.5 / 24.8 (+5.7 %) | 2.537 / 2.540 |
 | same | sf 85 C | 3.391 / refused | 36.1 / - | 3.675 / - |
 | 6 stages, 3 natives 5 um | fs -20 C | 1.478 / 1.482 (+0.3 %) | 26.3 / 27.5 (+4.6 %) | 1.832 / 1.837 |
-| same | sf 85 C | 2.257 / 2.231 (-1.1 %) | 34.3 / 37.0 (+7.9 %) | 2.514 / 2.488 |
+| same | sf 85 C | 2.257 / 2.236 (-0.9 %) | 34.3 / 34.3 (-0.1 %) | 2.514 / 2.491 |
 | 7 stages, 3 natives 5 um | fs -20 C | 1.584 / 1.586 (+0.1 %) | 24.3 / 25.5 (+5.1 %) | 1.949 / 1.950 |
-| same | sf 85 C | 2.487 / 2.460 (-1.1 %) | 36.2 / 37.4 (+3.2 %) | 2.761 / 2.736 |
+| same | sf 85 C | 2.487 / 2.466 (-0.9 %) | 36.2 / 36.4 (+0.5 %) | 2.761 / 2.742 |
 
-On every chain with lvt diodes below the natives the model is within 1.6 % on VOUT, 8 % on efficiency and 1.4 % on the native peak. Where it refuses, a native source passes the tables' 3.3 V, and ngspice puts a native node over 3.3 V there as well (3.67 to 3.87 V), so the refusal reads as a missed rating. Each no-load run at sf 85 C (every chain above) is refused by the model, and ngspice's native peak there is 3.316 to 4.801 V after 150 us and still rising 0.4 to 0.6 % each 10 us, so all of them miss the rating. The all-native chain misses 15 % on efficiency at tt 27 C (+40 %) and sf 85 C (+44 %) and on the peak at sf 85 C (+21 %), where its efficiency is under 3 %. The split stepping makes the even diodes carry more charge than the odd ones in the model (1.74 against 0.78 pC forward at tt), where ngspice gives every diode about 1.5 pC, which is the likely source. These three figures stay listed (`latvolt:model:native_grid`). The picks are checked with the cycle model at every corner and run on the schematic (`doc/sizing.md`).
+On every chain with lvt diodes below the natives the model is within 1.6 % on VOUT, -0.1 to +6.6 % on efficiency and 1.4 % on the native peak. Where it refuses, a native source passes the tables' 3.3 V, and ngspice puts a native node over 3.3 V there as well (3.67 to 3.87 V), so the refusal reads as a missed rating. Each no-load run at sf 85 C (every chain above) is refused by the model, and ngspice's native peak there is 3.316 to 4.801 V after 150 us and still rising 0.4 to 0.6 % each 10 us, so all of them miss the rating. The all-native chain misses 15 % on efficiency at tt 27 C (-22.8 %) and sf 85 C (-19.2 %) and on the peak at sf 85 C (+20.6 %), where its efficiency is under 2 %. The split stepping makes the even diodes carry more charge than the odd ones in the model (1.75 against 0.97 pC forward at tt), where ngspice gives every diode about 1.5 pC, which is the likely source. These three figures stay listed (`latvolt:model:native_grid`). The picks are checked with the cycle model at every corner and run on the schematic (`doc/sizing.md`).
 
 ### The shared study
 

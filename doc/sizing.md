@@ -1,6 +1,6 @@
 # Sizing
 
-`latvolt size` picks a chip's pump from its spec file: the diode device and length, the stage count N, the diode width, the stage capacitance and the final widths of the two phase drivers. It takes the least modelled area that meets every binding row at every corner of the locked table, at the typical and the low capacitance corner, with the spec file's margin taken off each limit. The clock is a variable too where the spec file gives it as a range. The result goes to `design/<chip>/sizing.toml`, which is the only input of the generators that follow.
+`latvolt size` picks a chip's pump from its spec file: the stage count N, the lvt diodes' width and length, the number of native diodes on top with their width and length, the stage capacitance and the final widths of the two phase drivers. It takes the least modelled area that meets every binding row at every corner of the locked table, at the typical and the low capacitance corner, with the spec file's margin taken off each limit. Where the spec names a row unmet, it takes the best worst-corner figure of that row instead. The clock is a variable too where the spec file gives it as a range. The result goes to `design/<chip>/sizing.toml`, which is the only input of the generators that follow.
 
 ```
 build/venv/bin/latvolt size specs/tag_2ua.toml --jobs 4
@@ -8,23 +8,25 @@ build/venv/bin/latvolt size specs/tag_2ua.toml --jobs 4
 
 ## The search
 
-The device, the length and N are discrete, so the search loops over every combination that the spec file allows (170 for the two chips: seven lvt lengths and three native lengths, N from 4 to 20). For each, `scipy.optimize.minimize` with SLSQP moves the logarithms of the diode width, the stage capacitance and the two driver widths inside their ranges. The constraints are the slack of each row against its target at a set of corner pairs (corner and capacitance corner). The set starts with the worst pair of each row at the starting point and grows by the worst pair of each row at the result, in up to four rounds, until no pair outside the set is worse. Besides the rows, every pair must keep each diode within its voltage rating (1.8 V for `nfet_01v8_lvt`, 3.3 V for `nfet_03v3_nvt`, body included) and a drive share of 0.7 or more (`doc/model_accuracy.md`).
+The chain runs `nfet_01v8_lvt` diodes from VIN up and k native `nfet_03v3_nvt` diodes at the top, k from 0 to N+1 with the output diode counted (the plan's per-stage choice). The lower device and its length, N, k and the native length are discrete, so the search loops over every combination that the spec file allows (459 a chip: the lvt length 0.5 um, N from 4 to 20, and for each N every k from 1 to N+1 at the native lengths 0.5 and 0.9 um, besides k = 0). For each, `scipy.optimize.minimize` with SLSQP moves the logarithms of the lvt width, the stage capacitance, the two driver widths and, where k > 0, the native width inside their ranges. The constraints are the slack of each row against its target at a set of corner pairs (corner and capacitance corner). The set starts with the worst pair of each row and of the unmet row at the starting point and grows by the worst pair of each at the result, in up to four rounds, until no pair outside the set is worse. Besides the rows, every pair must keep each diode within its voltage rating (1.8 V for `nfet_01v8_lvt` across its terminals) and a drive share of 0.7 or more (`doc/model_accuracy.md`).
 
-Three fixed starts are tried: the middle of the box, its strong corner (largest stage capacitance and drivers, the diode width two thirds of the way up), and strong drivers with small stages, because the area jumps where a stage capacitor takes another row of units. No start is random. A count bounds every loop: 60 SLSQP iterations, four rounds, and at most 120 candidates checked at the end.
+A chain with native diodes is also held at every pair with no load (the pair's name ends in `/open`): every native diode's nodes must peak at 3.3 V or less over VSS, the body, both at the load and with no load. With no load the model takes its equation, whose steady state is where each diode passes back what it passes forward; the cycle model creeps to that over tens of thousands of periods. The native tables stop at a source level of 3.3 V, so a chain whose native sources climb past it has no result there and misses.
 
-Before SLSQP runs, strong points are evaluated at every pair, the cold slow-nfet and hot pairs first: the largest stages and drivers with the diode at its widest and at two thirds of its range (and a free clock at the middle and the top of its range). A candidate whose output misses its target at every one of them is dropped with the pair, since a smaller chain reaches less. Where VOUT is the unmet row, no candidate is dropped this way.
+Three fixed starts are tried: the middle of the box, its strong corner (largest stage capacitance and drivers, the lvt width two thirds of the way up, the native width a third of the way up), and strong drivers with small stages, because the area jumps where a stage capacitor takes another row of units. No start is random. A count bounds every loop: 60 SLSQP iterations, four rounds, and at most 120 candidates checked at the end.
 
-The search evaluates the model's equation without its cycle model, which takes tens of seconds for a leaky chain. The candidates that meet every row on the equation are then ranked, and the best are evaluated again with the full model and its start-up at every pair, as many at once as the search runs processes. The best-ranked candidate that still meets every row is the pick. A native chain whose reverse current the equation understates is caught there: on the test spec of `tests/test_sizing.py` an eight-stage native chain met every row on the equation but read an efficiency 72.5 % under its target with the cycle model, and the spec was refused.
+Before SLSQP runs, two screens drop candidates that can't meet the rows. The first evaluates strong points at every pair, the cold slow-nfet and hot pairs first: the largest stages and drivers with the lvt diode at its widest and at two thirds of its range, and the native diode at a third and at the top of its range. A candidate whose output misses its target at every one of them is dropped, since a smaller chain reaches less. Where VOUT is the unmet row, no candidate is dropped this way. The second, for chains with native diodes, steps in six steps from the weakest point (the least stage capacitor and drivers, both diodes at their widest) to the strongest, and drops the candidate where no step meets both VOUT at its target at every pair and the native rating with no load at every pair, the -20 C pairs first. VOUT and the no-load peak both grow along the line, so a chain that can't meet the two together there is taken to meet them nowhere; this is a screen, not a proof (`tests/test_native_chain.py::test_screen_drops_a_long_native_chain`).
+
+The search evaluates the model's equation without its cycle model. The candidates that meet every row on the equation are then ranked, and the best are evaluated again with the full model (the cycle model for every leaky or native chain) and its start-up at every pair, as many at once as the search runs processes. The best-ranked candidate that still meets every row is the pick.
 
 A spec that no candidate meets is refused with the closest candidate, the row and the pair that bind, and the shortfall, and nothing is written.
 
 ## Spec files
 
-`specs/tag_2ua.toml` and `specs/tag_1ua.toml` hold the operating point of the locked tables (VIN 0.6 V, 10 MHz, 2 or 1 uA, 10 pF), every row of the locked table in its own unit, a margin of 10 %, both diode devices at every tabulated length, and N from 4 to 20, stage capacitors from 0.5 to 10 pF and final driver widths from 10 to 2000 um. The margin is taken off every modelled limit: VOUT must reach 1.76 V, ripple stay under 36 mV, t90 under 90 us and the area under 54,000 um2. The mismatch rows are held by their corner rows at tt_room, because the model has no mismatch. The stretch rows are not modelled.
+`specs/tag_2ua.toml` and `specs/tag_1ua.toml` hold the operating point of the locked tables (VIN 0.6 V, 10 MHz, 2 or 1 uA, 10 pF), every row of the locked table in its own unit, a margin of 10 %, the lvt diode at L 0.5 um and the native diode at L 0.5 and 0.9 um, and N from 4 to 20, stage capacitors from 0.5 to 10 pF and final driver widths from 10 to 2000 um. The margin is taken off every modelled limit: VOUT must reach 1.76 V, ripple stay under 36 mV, t90 under 90 us and the area under 54,000 um2. The mismatch rows are held by their corner rows at tt_room, because the model has no mismatch. The stretch rows are not modelled. The lvt length is held at 0.5 um, the length that both all-lvt searches over all seven tabulated lengths picked (model version 2), so that the search over the native diodes stays within its time. The native length leaves out 0.6 um, the edge of two of the kit's model bins (`doc/design_review.rst`, P1).
 
 ## The model under the search
 
-The optimiser uses the model of `doc/model_accuracy.md` at version 2, which differs from version 1 as follows. Each is covered by a test in `tests/test_model.py`.
+The optimiser uses the model of `doc/model_accuracy.md` at version 3. Version 2 differed from version 1 as follows, each covered by a test in `tests/test_model.py`.
 
 | change | reason |
 |---|---|
@@ -33,6 +35,17 @@ The optimiser uses the model of `doc/model_accuracy.md` at version 2, which diff
 | the drivers' switching and leakage power per corner from `tables/driver_charge.csv`, with a taper of 4 | efficiency must count every driver stage; the lvt pfet leaks 34 to 225 nA per um at the fs and ff hot corners |
 | the device voltage rating | a native chain can put 4 V between its gate and body (model review M3) |
 | the dense floorplan's area, 1.5 times the MIM arrays | the plan's floorplan places the diodes and drivers under the arrays at about 0.8 um2 per fF; the single-row factor of dickson_ref would charge 2.1 times every cell |
+
+Version 3 differs from version 2 as follows, each covered by a test in `tests/test_native_chain.py` or `tests/test_model.py`.
+
+| change | reason |
+|---|---|
+| a device, width and length per diode: native diodes on top of the lvt chain, each node's stray capacitance from the diodes on either side | the plan's per-stage chain (T1) |
+| the native tables stop at a source level of 3.3 V, and the forward tables reach a 2.0 V drop | the native's rating (T2); a native chain's first periods put more than 1.4 V across some diodes |
+| the cycle model steps the even diodes and then the odd ones, and takes each node's mean and peak over its last period | stepping neighbours from the same voltages made the nodes overshoot, and eight native stages read 45 % high (T4); now 0.6 % low |
+| with no load the equation gives the steady state | the cycle model creeps there over tens of thousands of periods (review P2, P7) |
+| the phases resupply what each diode passes back | the efficiency of native chains read 10 points high at sf 85 C (review P4) |
+| reverse current read on its logarithm between source levels | linear reading was 1.2 to 2.3 times high (review P6) |
 
 ## The two chips
 

@@ -86,7 +86,7 @@ swings 0.103 V.
 `native8_charge_comparison.csv` (from `report.py`) sets these beside the cycle model's `forward_a` and
 `reverse_a`. The cycle model of version 3 steps the even diodes and then the odd ones, and its node means
 rise along the chain as ngspice's do (0.634 to 0.804 V against 0.617 to 0.816 V). Per diode its charges
-alternate: the even diodes pass about 1.74 pC forward and the odd ones about 0.78 pC, with the same 200 fC
+alternate: the even diodes pass about 1.75 pC forward and the odd ones about 0.97 pC, with the same 200 fC
 net, where ngspice gives every diode about 1.5 pC.
 
 ## Against the model
@@ -97,15 +97,16 @@ stages, 3 ns otherwise). The lower chains are given as `natives`, `native_w` and
 native stages as `device=nfet_03v3_nvt`, as the fixture gives them. The peak compared is the highest peak of
 a node that a native diode touches in ngspice against the model's `native_peak_v`. The figures below are from
 `report.py` run on model version 3 as committed with this study (the split cycle stepping, the native tables
-to 3.3 V and the forward tables to a 2.0 V drop).
+to 3.3 V, the forward tables to a 2.0 V drop, the returned charge in the efficiency and the
+reverse current read on its logarithm between source levels).
 
 From `comparison.csv` (`report.py`):
 
 - The 15 loaded chains with lvt diodes under the natives that the model evaluates agree in VOUT within
-  1.6 % (fs_cold -0.5 % to +0.3 %, sf_hot -1.5 % to -1.0 %). The model reads the efficiency 1.0 % to 7.9 %
-  high and the native peak within 1.4 %.
-- `native8_tt_room` reads 0.826 V against 0.831 V (-0.6 %), and `native8_sf_hot` 0.616 V against 0.647 V
-  (-4.8 %). Their efficiencies (under 3 %) read 40 % and 44 % high, and the sf_hot peak 21 % high.
+  1.6 % (fs_cold -0.5 % to +0.3 %, sf_hot -1.5 % to -0.9 %). The model reads the efficiency -0.1 % to
+  +6.6 % off and the native peak within 1.4 %.
+- `native8_tt_room` reads 0.831 V against 0.831 V, and `native8_sf_hot` 0.616 V against 0.647 V
+  (-4.8 %). Their efficiencies (under 2 %) read 23 % and 19 % low, and the sf_hot peak 21 % high.
 - The model refuses 11 rows: every no-load run, `n10_4x20um_sf_hot` and `native8_fs_cold`. In each a native
   diode's source passes the native tables' 3.3 V, and ngspice puts a native node over 3.3 V in every one of
   them (3.32 V to 4.80 V).
