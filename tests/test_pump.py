@@ -76,8 +76,12 @@ def test_netlist_ports_and_devices(chip):
     assert re.search(rf"(?m)^\*\*\.subckt dickson_{chip} VIN CLK VOUT VSS$", text)
     devices = netlist_devices(text)
     models = {model for _, model, _ in devices.values()}
-    assert models == {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
-                      "sky130_fd_pr__cap_mim_m3_1"}
+    design = pump.read_sizing(ROOT / "design" / chip / "sizing.toml")[1]
+    wanted = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
+              "sky130_fd_pr__cap_mim_m3_1"}
+    if design.get("native_diodes", 0):
+        wanted.add("sky130_fd_pr__nfet_03v3_nvt")
+    assert models == wanted
 
     # Every node but the ports is reached by at least two devices
     counts = {}
@@ -93,7 +97,8 @@ def test_chain_follows_the_sizing():
     design = built.design
     diodes = [device for device in built.devices if device.name.startswith("D")]
     assert len(diodes) == design["stages"] + 1
-    assert diodes[0].pins == {"D": "VIN", "G": "VIN", "S": "n1", "B": "VIN"}
+    body = "VSS" if design.get("native_diodes", 0) == design["stages"] + 1 else "VIN"
+    assert diodes[0].pins == {"D": "VIN", "G": "VIN", "S": "n1", "B": body}
     assert diodes[-1].pins["S"] == "VOUT"
 
     # Odd stages on PHI1, even on PHI2, each capacitor's top plate on its node
@@ -110,16 +115,22 @@ def test_chain_follows_the_sizing():
         assert total == pytest.approx(wanted, rel=0.01)
 
 
+def final_widths(chip="tag_2ua"):
+    design = pump.read_sizing(ROOT / "design" / chip / "sizing.toml")[1]
+    return round(design["driver_nfet_w_um"], 3), round(design["driver_pfet_w_um"], 3)
+
+
 def test_driver_chains_taper_to_the_final_stage():
-    widths = pump.driver_widths(693.2, 258.072, 4)
-    assert widths[-1] == (693.2, 258.072)
+    nfet_w, pfet_w = final_widths()
+    widths = pump.driver_widths(nfet_w, pfet_w, 4)
+    assert widths[-1] == (nfet_w, pfet_w)
     assert widths[0][0] >= pump.FIRST_NFET_MIN > widths[0][0] / 4
     for (small, _), (large, _) in zip(widths, widths[1:]):
         assert large / small == pytest.approx(4, rel=1e-3)
 
     built = pump.build(ROOT / "design" / "tag_2ua" / "sizing.toml")
     assert built.stages["PHI1"][-1] == "PHI1" and built.stages["PHI2"][-1] == "PHI2"
-    drawn = pump.driver_widths(693.2, 258.072, pump.DRAWN_TAPER)
+    drawn = pump.driver_widths(*final_widths(), pump.DRAWN_TAPER)
     assert len(built.stages["PHI1"]) == len(drawn)
     widths = drawn
 
@@ -135,13 +146,14 @@ def test_driver_chains_taper_to_the_final_stage():
 def test_only_the_final_pfets_are_widened():
     print("tag_2ua: final pfets 1.25 times the sizing's, every other driver device as tapered")
     assert pump.FINAL_PFET_SCALE == 1.25
-    widths = pump.driver_widths(693.2, 258.072, pump.DRAWN_TAPER)
+    nfet_final, pfet_final = final_widths()
+    widths = pump.driver_widths(nfet_final, pfet_final, pump.DRAWN_TAPER)
     built = {device.name: device
              for device in pump.build(ROOT / "design" / "tag_2ua" / "sizing.toml").devices}
     count = len(widths)
     for phase in ("PHI1", "PHI2"):
-        assert built[f"P{phase}_{count}"].w == pytest.approx(1.25 * 258.072, abs=1e-3)
-        assert built[f"N{phase}_{count}"].w == pytest.approx(693.2)
+        assert built[f"P{phase}_{count}"].w == pytest.approx(1.25 * pfet_final, abs=1e-3)
+        assert built[f"N{phase}_{count}"].w == pytest.approx(nfet_final)
         for index, (nfet_w, pfet_w) in enumerate(widths[:-1], start=1):
             assert built[f"N{phase}_{index}"].w == nfet_w
             assert built[f"P{phase}_{index}"].w == pfet_w
@@ -151,7 +163,7 @@ def test_only_the_final_pfets_are_widened():
     assert built["PCLKB"].w == pytest.approx(pump.FRONT_SCALE * widths[0][1], abs=1e-3)
     plain = {device.name: device for device in
              pump.build(ROOT / "design" / "tag_2ua" / "sizing.toml", final_pfet=1.0).devices}
-    assert plain[f"PPHI1_{count}"].w == 258.072
+    assert plain[f"PPHI1_{count}"].w == pfet_final
 
 
 def test_phases_are_complementary():

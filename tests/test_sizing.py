@@ -223,11 +223,7 @@ def test_committed_sizing_matches_model(chip):
         assert value == pytest.approx(parsed["worst"][name]["value"], rel=1e-4)
 
 
-@pytest.mark.parametrize("chip", [
-    pytest.param("tag_2ua", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss latvolt:sizing:sweep_tag_2ua: a swept native chain "
-        "reads 7.29 % against the optimiser's 6.62 %")),
-    "tag_1ua"])
+@pytest.mark.parametrize("chip", ["tag_2ua", "tag_1ua"])
 def test_sweep_comparison(chip):
     print(f"{chip}: the optimiser's figure within 5 % of the brute-force sweep's best")
     path = ROOT / "studies/sizing_sweep/comparison.csv"
