@@ -46,7 +46,7 @@ Findings R1 to R10
      - The native ``nfet_03v3_nvt`` drops only 5 mV at 4 uA, so a forward-only model predicts about 4.6 V at N = 8. It also passes 160 uA backwards at 0.8 V, and the chain gave 0.82 V.
      - high
      - Reverse current at Vgs = 0 is tabulated per corner for both devices and charged to every diode in the model. The optimiser takes the native device only where the model with that loss meets every row.
-     - ``tables/lvt_reverse.csv`` and ``tables/nvt_reverse.csv``, and ``tests/test_model.py::test_native_chain_under_limit``: an eight-stage native chain reads 1.21 V in the model and 0.83 V in ngspice, both under 1.6 V, where the forward-only model reads over 4 V. The model's 45 % error there is a listed miss (``latvolt:model:native_chain``).
+     - ``tables/lvt_reverse.csv`` and ``tables/nvt_reverse.csv``, and ``tests/test_model.py::test_native_chain_under_limit``: an eight-stage native chain reads 1.21 V in the model and 0.83 V in ngspice, both under 1.6 V, where the forward-only model reads over 4 V. The model's 45 % error there was a listed miss, mended in model version 3 (T4 below).
    * - R7
      - Driver size appeared only as area, so the optimiser shrank the drivers to their bound, where a 10 um pull-down passes 5.8 uA against the 22 uA a phase must carry at fs -20 C. Drivers large enough, with the p-well junctions on the pumped nodes, brought efficiency to 10 to 12 %, under the 12 % row.
      - high
@@ -193,7 +193,7 @@ The sizing model departs from the plan in how it reads the diode drop, the drive
      - Ties go to the first sorted name on both senses, and a start-up that never gets there reads the run length, as the bench prints it.
      - ``tests/test_model.py::test_worst_tie_and_bad_input`` and ``test_startup_never_reached_reads_run_length``.
 
-The review found that the end-of-window drop, the loop resistance for a resistor stand-in, the native chain at L 0.6 and 0.9 um (within 2.6 % of ngspice at tt, fs -20 C and sf 85 C), the ripple and the order-independence of the worst pick held on its runs. At L 0.5 um the native chain's 45 % miss (``latvolt:model:native_chain``) can't pass a design, because the model's efficiency there stays under 5 %.
+The review found that the end-of-window drop, the loop resistance for a resistor stand-in, the native chain at L 0.6 and 0.9 um (within 2.6 % of ngspice at tt, fs -20 C and sf 85 C), the ripple and the order-independence of the worst pick held on its runs. At L 0.5 um the native chain's 45 % miss (``latvolt:model:native_chain``, mended in model version 3, T4 below) can't pass a design, because the model's efficiency there stays under 5 %.
 
 
 Review of the sizing tool
@@ -214,7 +214,7 @@ The spec reader, the optimiser and model version 2 (loop resistance near the rai
      - With ``unmet = "efficiency"`` in the chip specs, ``latvolt size`` writes a sizing that misses the 12 % row and exits 0. Without it the same spec is refused.
      - high
      - Kept on purpose. No size in the spec's ranges meets the efficiency row (``doc/sizing.md``), and the generators that follow need a sizing. The spec file states the row, the limit stays the locked one, ``sizing.toml`` lists it under ``unmet``, the command prints an ``UNMET`` line with the figure and corner, and ``signoff/pending`` keeps the row open with the best figure.
-     - ``tests/test_spec.py::test_unmet_row_reads``; the row ``latvolt:sizing:efficiency``.
+     - ``tests/test_spec.py::test_unmet_row_reads``; the row ``latvolt:model:efficiency_low_cap``, which replaced ``latvolt:sizing:efficiency`` once the per-stage picks met the row on the schematic.
    * - O2
      - ``specs/tag_2ua.toml`` could name any locked table, such as the tests' relaxed one with a 5 % efficiency row, and was accepted.
      - high
@@ -254,7 +254,7 @@ The spec reader, the optimiser and model version 2 (loop resistance near the rai
      - A native chain is sized on the equation, which reads it far better than the cycle model (N = 8 at tt: 1.726 V and 5.97 % against 0.954 V and 1.51 %), so a native size that would meet the rows at another width is never searched for.
      - medium
      - Not mended. The cycle model takes tens of seconds a point, too slow for the search. Every pick is checked with the cycle model, so no native chain is picked on the equation's figures.
-     - Listed as ``latvolt:sizing:native_equation``. ``tests/test_sizing.py::test_native_device_refused_for_its_reverse_current``.
+     - Was listed as ``latvolt:sizing:native_equation``; since model version 3 every pick is checked with the cycle model at every pair, and both picks are native chains that passed it. ``tests/test_sizing.py::test_native_device_refused_for_its_reverse_current``.
    * - O10
      - The sweep reused the optimiser's constraint code, so an error there would pass in both.
      - medium
@@ -309,7 +309,7 @@ The plan was fixed after a second review of the plan and the specification, whos
      - Drivers strong enough for the cold corners eat the efficiency margin. Final stages of 320/0.15 and 256/0.35 um swing fully but draw about 20 uW against 1.6 to 2.7 uW delivered, so efficiency is 7 to 13 %.
      - high
      - The drivers are sized for the slowest edge that still completes the swing, and the model charges their switched capacitance to efficiency at every corner. Charge sharing between the phases is the next step where 12 % is still missed.
-     - The model's driver power from ``tables/driver_charge.csv`` (``latvolt:model:driver_power``). On the schematic the efficiency row fails at fs 85 C for both chips, 7.40 % (tag_2ua) and 7.16 % (tag_1ua), listed with every failing corner (``pump_2ua:spec:efficiency/schematic``, ``pump_1ua:spec:efficiency/schematic``, ``latvolt:sizing:efficiency``).
+     - The model's driver power from ``tables/driver_charge.csv`` (``latvolt:model:driver_power``). The all-lvt picks failed the efficiency row on the schematic at fs 85 C (7.40 % and 7.16 %). The per-stage picks meet it at all 15 corners at typical capacitance (13.29 % and 12.78 % at worst, sf 85 C); the model still reads them under 12 % there (``latvolt:model:efficiency_low_cap``).
 
 Third review, T1 to T4
 ----------------------
@@ -329,7 +329,7 @@ The plan's third review moved the chain to a diode chosen per stage. The rows be
      - Efficiency is out of reach of an all-lvt chain: both chips, sized to meet every other row, read 6.62 % (tag_2ua) and 6.20 % (tag_1ua) in the model, since 18 to 20 lvt stages cap the chain at about 14 % before the drivers.
      - high
      - The search takes lvt diodes from VIN up and 0 to N+1 native ``nfet_03v3_nvt`` diodes on top, their number, width and length being variables (``latvolt/sizing.py``), and both chips are sized again.
-     - ``latvolt size specs/<chip>.toml --jobs 4`` and the picks on the schematic at seven corners (``studies/native_picks/``, ``doc/sizing.md``). Where the row is still missed, ``latvolt:sizing:efficiency`` keeps its figure.
+     - ``latvolt size specs/<chip>.toml --jobs 4`` and the picks on the schematic at seven corners (``studies/native_picks/``, ``doc/sizing.md``). ``signoff run signoff/pump_<chip>.toml --only spec`` meets the row at all 15 corners and in the 40 samples; the model's shortfall at the low capacitance corner is listed (``latvolt:model:efficiency_low_cap``).
    * - T2
      - The native diodes pass their 3.3 V rating at the hot corners and with no load: ten stages with four natives at 5 um peak 3.80 V at sf 85 C and 2 uA.
      - high
@@ -339,7 +339,7 @@ The plan's third review moved the chain to a diode chosen per stage. The rows be
      - The driver pfets' leakage binds efficiency at fs 85 C: 23.9 uW against 3.22 uW delivered for the first tag_1ua pick.
      - high
      - Not mended here: the drivers' three attempts are the next issue. The new picks swing less capacitance, so their drivers are smaller.
-     - The power split of each pick at seven corners (``studies/native_picks/``, ``doc/sizing.md``); ``latvolt:model:driver_power`` and ``latvolt:sizing:efficiency`` stay listed.
+     - The power split of each pick at seven corners (``studies/native_picks/``, ``doc/sizing.md``); ``latvolt:model:driver_power`` stays listed.
    * - T4
      - The model read native chains 45 % high and the grid had no native chain and no sf 85 C point.
      - medium

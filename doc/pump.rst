@@ -1,7 +1,7 @@
 Dickson charge pump
 ===================
 
-The pump raises the harvested input VIN, 0.6 V at the specification point, to the supply VOUT of a sensor tag. It is one cell per chip, ``dickson_tag_2ua`` or ``dickson_tag_1ua``, drawn whole with its clock drivers, its diode chain, its stage capacitors and a 10 pF output capacitor. The chain is the Dickson structure of *Characterisation and evolution of RF energy harvesting structures on Si and SOI substrates, applied to the power management of microwatt systems* (section 3.3.2.2, equation 21), built from diode-connected ``nfet_01v8_lvt`` devices and MIM capacitors in sky130A. The sizing tool picks the stage count N, the diode width and length, the stage capacitance, the driver size and, where the spec file leaves it free, the clock frequency.
+The pump raises the harvested input VIN, 0.6 V at the specification point, to the supply VOUT of a sensor tag. It is one cell per chip, ``dickson_tag_2ua`` or ``dickson_tag_1ua``, drawn whole with its clock drivers, its diode chain, its stage capacitors and a 10 pF output capacitor. The chain is the Dickson structure of *Characterisation and evolution of RF energy harvesting structures on Si and SOI substrates, applied to the power management of microwatt systems* (section 3.3.2.2, equation 21), built from diode-connected ``nfet_01v8_lvt`` and native ``nfet_03v3_nvt`` devices and MIM capacitors in sky130A. The sizing tool picks the stage count N, the diodes' devices, widths and lengths per stage, the stage capacitance, the driver size and, where the spec file leaves it free, the clock frequency.
 
 The chain's cells exist now: ``pump_diode``, ``pump_cap`` and the eight-stage worked case ``dickson_ref``. Each chip's pump also has a schematic with its drivers, written from its sizing (see Schematic below). The layouts of the two pump cells are not drawn yet, the benches are not yet run by signoff, and their rows are listed in ``signoff/pending``.
 
@@ -42,7 +42,7 @@ Each diode is an ``nfet_01v8_lvt`` with gate and drain on node k and source on n
 
 Every deep n-well and its n-well ring are tied to VOUT, so in steady state every p-well to deep n-well junction is reverse-biased. During start-up these junctions conduct from the inner nodes into VOUT, which only helps the output rise. The p-well junction is part of its node's stray capacitance, so the p-well is drawn no larger than the device and its tie need.
 
-A native ``nfet_03v3_nvt`` diode in the substrate is also in the model's tables. Its threshold is near zero, so it conducts backwards as well, and the optimiser takes it only where the model, charging every diode with its reverse current, meets every row.
+The diode is chosen per stage: lvt diodes from VIN up, and the top k diodes (the output diode counted, k from 0 to N + 1) native ``nfet_03v3_nvt`` devices at their own width and length, with gate and drain on node k, source on node k + 1 and body on VSS, in the substrate with no deep n-well. The native device drops 0.2 to 0.3 V where the lvt one drops 0.41 to 0.45 V at the cold corners, but its threshold is near zero, so it conducts backwards as well, and its grounded body puts each terminal up to its node's peak over the body. Every native diode's nodes are held to 3.3 V over VSS at every corner, at the load and with no load (``doc/sizing.md``). Both chips' current picks are five stages with all six diodes native at L 0.9 um, so they draw no lvt diode and no deep n-well in the chain.
 
 Note that the corner sections of this kit are named against the usual sense: ``fs`` holds the slow nfet and the fast pfet, and ``sf`` the fast nfet and the slow pfet. The chain is weakest at fs and -20 C.
 
