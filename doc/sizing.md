@@ -90,6 +90,20 @@ The native rating binds the stage count: with no load the chain climbs to nearly
 
 These are the datasheet's highest VOUT with no load as the model gives it. The model's settled no-load peak read 43 mV under a settled ngspice run on the review's five-stage chain (`latvolt:model:native_peak_margin`), which leaves 140 to 180 mV at the worst corner. The schematic's no-load run at sf 85 C is below.
 
+## The shared study beside the project's decks
+
+The plan's per-stage figures come from the shared study `hybrid_chain.py`. It was run once with `python3 ../shared/studies/hybrid_chain.py 8` (its output in `studies/native_grid/hybrid_chain_rerun.txt`), and the project's own decks of the same chains with `PYTHONPATH=. build/venv/bin/python studies/native_grid/run.py --jobs 3` (`studies/native_grid/results.csv`). Both use ideal phases with 3 ns edges, 4 pF stages, 30/0.5 um lvt diodes, natives at 5/0.6 um, 2 uA and 150 us; the project's decks add the MIM units' bottom plates and the diodes' drawn diffusion, and run beside the kit's spinit.
+
+| chain | hybrid_chain.py, fs -20 C | project's decks, fs -20 C | hybrid_chain.py, sf 85 C | project's decks, sf 85 C | no load at sf 85 C, top node: hybrid_chain.py / project's |
+|---|---|---|---|---|---|
+| 10 stages, 2 natives | 2.032 V, 26.9 % | 1.804 V, 19.1 % | 3.305 V, 41.2 % | 3.073 V, 33.7 % | 4.81 / 4.68 V |
+| 10 stages, 3 natives | 2.206 V, 29.6 % | 1.906 V, 20.6 % | 3.434 V, 39.7 % | 3.134 V, 34.8 % | 4.88 / 4.69 V |
+| 10 stages, 4 natives | 2.378 V, 32.3 % | 2.009 V, 22.1 % | 3.558 V, 37.0 % | 3.206 V, 35.8 % | 4.95 / 4.71 V |
+| 6 stages, 3 natives | 1.725 V, 36.8 % | 1.478 V, 26.3 % | 2.283 V, 19.8 % | 2.257 V, 34.3 % | 3.33 / 3.32 V |
+| 7 stages, 3 natives | 1.845 V, 34.4 % | 1.584 V, 24.3 % | 2.601 V, 25.6 % | 2.487 V, 36.2 % | 3.75 / 3.70 V |
+
+The shared study runs ngspice with no `.spiceinit`, and at L 0.6 um exactly the kit's native model then takes the leakier of two bins (`doc/design_review.rst`, P1). Run with the kit's spinit its decks land within 1.3 % of the project's (`studies/native_grid/spinit_check.csv`), so its figures, and the plan's table drawn from them, read 11 to 17 % high at fs -20 C (`latvolt:shared:hybrid_chain_spinit`). The project's efficiency counts the bottom plates as well. Neither no-load run had settled at 150 us.
+
 ## Efficiency
 
 No size in the spec's ranges meets the 12 % efficiency row at every corner in the model, so both spec files still name it `unmet`. The per-stage chain lifts the best worst-corner figure from 6.62 % to 10.83 % (tag_2ua) and from 6.20 % to 10.47 % (tag_1ua). At the cold corners the model now reads 25 to 29 %; the worst corner has moved to sf 85 C, where the native diodes pass most charge back.
@@ -119,7 +133,49 @@ The row was attempted as follows.
 | ngspice, twelve stages with one inverter per phase driven by ideal pulses, whose gate charge the pulses give back | `studies/driver_loop/` | 8.6 to 10.6 % at fs, ss and sf -20 C |
 | the diode chosen per stage, native diodes on top (model version 3) | `latvolt size` of both chips | 10.83 % (tag_2ua), 10.47 % (tag_1ua), both at sf_hot/low |
 
-SCHEMATIC_SECTION
+## The picks on the schematic
+
+Both picks were run on their generated schematic with their drivers. `signoff run signoff/pump_<chip>.toml --only spec -j 2 --out build/runs/spec3_<chip>` ran the start-up, lowest-VIN and leakage benches at all 15 corners and the start-up bench in the 40 mismatch samples, at typical capacitance, since no corner of the locked table sets the capacitors. `studies/native_picks/run.py` ran the start-up bench through `signoff sim` at the seven corners of the issue, a power bench that splits the input power, and a no-load run at sf 85 C, and set the model's figures (`sizing.toml`, typical capacitance) beside them (`studies/native_picks/<chip>.csv`, README there).
+
+Every binding row is met on the schematic at all 15 corners and in the 40 samples:
+
+| row | limit | tag_2ua worst | tag_1ua worst |
+|---|---|---|---|
+| vout | 1.6 V min | 1.695 V at fs_cold | 1.769 V at fs_cold |
+| efficiency | 12 % min | 13.29 % at sf_hot | 12.78 % at sf_hot |
+| startup (t90) | 100 us max | 11.04 us at fs_cold | 13.05 us at fs_cold |
+| ripple | 40 mV max | 12.62 mV at sf_hot | 6.05 mV at sf_hot |
+| efficiency in the 40 samples at tt_room | 12 % min | 29.16 % | 28.44 % |
+
+The schematic beside the model at the seven corners, typical capacitance (schematic / model):
+
+| corner | tag_2ua VOUT (V) | tag_2ua efficiency (%) | tag_2ua t90 (us) | tag_1ua VOUT (V) | tag_1ua efficiency (%) | tag_1ua t90 (us) |
+|---|---|---|---|---|---|---|
+| ss -20 C | 1.827 / 1.890 | 28.78 / 28.48 | 9.2 / 6.3 | 1.863 / 1.895 | 28.50 / 27.45 | 12.9 / 10.0 |
+| fs -20 C | 1.695 / 1.799 | 25.37 / 26.04 | 11.0 / 5.9 | 1.769 / 1.803 | 25.20 / 25.10 | 13.0 / 9.5 |
+| sf -20 C | 2.045 / 2.157 | 29.13 / 28.59 | 8.9 / 7.0 | 2.119 / 2.163 | 28.97 / 27.56 | 12.3 / 11.1 |
+| tt 27 C | 2.226 / 2.220 | 29.42 / 29.37 | 5.2 / 5.6 | 2.233 / 2.223 | 28.71 / 28.27 | 8.5 / 8.9 |
+| ff 85 C | 2.299 / 2.307 | 14.78 / 15.02 | 5.4 / 6.1 | 2.305 / 2.311 | 14.07 / 14.44 | 8.9 / 9.8 |
+| sf 85 C | 2.075 / 2.057 | 13.29 / 11.79 | 6.0 / 7.4 | 2.078 / 2.066 | 12.78 / 11.36 | 10.2 / 11.8 |
+| fs 85 C | 2.171 / 2.190 | 14.46 / 15.09 | 5.2 / 5.6 | 2.181 / 2.194 | 13.38 / 14.52 | 8.6 / 8.9 |
+
+The model reads VOUT from -0.9 to +6.1 % off the schematic (highest at fs -20 C, where the drivers' phases are slowest), efficiency from -11.3 to +8.6 %, and t90 from -47 to +23 %. Its efficiency at sf 85 C is 11 % under the schematic, so the chips meet the row on the schematic where the model says they miss it (`latvolt:model:efficiency_low_cap`). The hot corners bind: at sf 85 C the native diodes pass charge back, and at fs 85 C the drivers' lvt pfets leak 14.2 uW (tag_2ua) and 8.0 uW (tag_1ua) against 4.3 and 2.2 uW delivered.
+
+The power split of the power bench, in uW (`studies/native_picks/<chip>.csv`; the chain takes VIN times the first diode's current plus the charge the phases push into the stage capacitors; the parts sum to the power bench's input within -0.55 to +0.21 % at every corner, the hand sum the issue asks for):
+
+| corner | tag_2ua chain | drivers switching | drivers leaking | tag_1ua chain | drivers switching | drivers leaking |
+|---|---|---|---|---|---|---|
+| ss -20 C | 7.90 | 4.75 | 4.26 | 4.02 | 2.51 | 3.24 |
+| fs -20 C | 7.90 | 5.30 | 0.15 | 4.00 | 2.87 | 0.09 |
+| sf -20 C | 9.78 | 4.24 | 3.77 | 5.08 | 2.17 | 2.34 |
+| tt 27 C | 9.98 | 5.06 | 0.04 | 5.06 | 2.65 | 0.03 |
+| ff 85 C | 21.96 | 2.64 | 6.40 | 11.35 | 1.29 | 3.69 |
+| sf 85 C | 32.24 | -1.03 | 0.05 | 16.88 | -0.67 | 0.03 |
+| fs 85 C | 10.22 | 5.44 | 14.19 | 5.19 | 2.98 | 8.03 |
+
+The model's driver power at the same corners is 3.9 to 5.2 uW switching (tag_2ua) and under 0.2 uW leaking except at ff and fs 85 C (5.9 and 12.9 uW). Two parts of the measured split do not stand as the drivers' own: at sf 85 C the switching part is negative, since the chain's pushed charge there exceeds the drivers' draw less their leakage, and at ss and sf -20 C the part measured with the clock held (3.8 to 4.3 uW for tag_2ua) is far above the kit's off current, which the model reads at under 0.01 uW. So the split between the chain and the drivers is not settled at those corners, though the totals agree with the start-up bench; this is listed as `latvolt:case:native_power_split` for the drivers' issue, which makes the split its measure.
+
+With no load at sf 85 C the pump was clocked for 400 us: VOUT settled at 2.568 V (tag_2ua) and 2.555 V (tag_1ua), the native diodes' highest node (n5) peaking at 2.665 and 2.678 V and moving 0.001 and 0.007 mV in the last 10 us. The model's settled no-load peak at that corner is 2.872 and 2.856 V, 7.8 and 6.7 % over the schematic. The no-load run at the other corners, where the model's peak is highest (3.117 V at ss -20 C), was not run (`latvolt:case:native_peak_settled`).
 
 ## Check against a brute-force sweep
 
