@@ -161,19 +161,19 @@ The schematic beside the model at the seven corners, typical capacitance (schema
 
 The model reads VOUT from -0.9 to +6.1 % off the schematic (highest at fs -20 C, where the drivers' phases are slowest), efficiency from -11.3 to +8.6 %, and t90 from -47 to +23 %. Its efficiency at sf 85 C is 11 % under the schematic, so the chips meet the row on the schematic where the model says they miss it (`latvolt:model:efficiency_low_cap`). The hot corners bind: at sf 85 C the native diodes pass charge back, and at fs 85 C the drivers' lvt pfets leak 14.2 uW (tag_2ua) and 8.0 uW (tag_1ua) against 4.3 and 2.2 uW delivered.
 
-The power split of the power bench, in uW (`studies/native_picks/<chip>.csv`; the chain takes VIN times the first diode's current plus the charge the phases push into the stage capacitors; the parts sum to the power bench's input within -0.55 to +0.21 % at every corner, the hand sum the issue asks for):
+The power split of the power bench, in uW, measured beside the model's (`studies/native_picks/<chip>.csv`). The chain takes VIN times the first diode's current plus the charge the phases push into the stage capacitors; the drivers' switching is their draw less that pushed charge and their leakage; the leakage is their draw with the clock held low and held high. At tag_2ua tt 27 C the chain's 9.498 uW, 5.541 uW switching, 0.043 uW leaking and 0.015 uW at the clock input sum to 15.098 uW against the start-up bench's 15.135 uW (-0.25 %), and at every corner of both chips the parts sum within -0.55 to +0.21 % of it, the hand sum the issue asks for.
 
-| corner | tag_2ua chain | drivers switching | drivers leaking | tag_1ua chain | drivers switching | drivers leaking |
-|---|---|---|---|---|---|---|
-| ss -20 C | 7.90 | 4.75 | 4.26 | 4.02 | 2.51 | 3.24 |
-| fs -20 C | 7.90 | 5.30 | 0.15 | 4.00 | 2.87 | 0.09 |
-| sf -20 C | 9.78 | 4.24 | 3.77 | 5.08 | 2.17 | 2.34 |
-| tt 27 C | 9.98 | 5.06 | 0.04 | 5.06 | 2.65 | 0.03 |
-| ff 85 C | 21.96 | 2.64 | 6.40 | 11.35 | 1.29 | 3.69 |
-| sf 85 C | 32.24 | -1.03 | 0.05 | 16.88 | -0.67 | 0.03 |
-| fs 85 C | 10.22 | 5.44 | 14.19 | 5.19 | 2.98 | 8.03 |
+| corner | tag_2ua chain | model | switching | model | leaking | model | tag_1ua chain | model | switching | model | leaking | model |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss -20 C | 7.87 | 9.20 | 4.77 | 4.08 | 0.00004 | 0.00008 | 4.01 | 4.78 | 2.52 | 2.12 | 0.00003 | 0.00004 |
+| fs -20 C | 7.90 | 9.11 | 5.31 | 4.53 | 0.148 | 0.176 | 4.00 | 4.74 | 2.88 | 2.36 | 0.095 | 0.092 |
+| sf -20 C | 9.28 | 11.20 | 4.73 | 3.89 | 0.00004 | 0.00006 | 4.74 | 5.82 | 2.51 | 2.03 | 0.00002 | 0.00003 |
+| tt 27 C | 9.50 | 10.69 | 5.54 | 4.38 | 0.043 | 0.048 | 4.81 | 5.56 | 2.91 | 2.28 | 0.028 | 0.025 |
+| ff 85 C | 18.04 | 19.93 | 6.55 | 4.86 | 6.40 | 5.92 | 9.26 | 10.39 | 3.38 | 2.53 | 3.69 | 3.08 |
+| sf 85 C | 25.68 | 30.52 | 5.53 | 4.33 | 0.049 | 0.050 | 13.33 | 15.91 | 2.88 | 2.25 | 0.031 | 0.026 |
+| fs 85 C | 9.66 | 10.95 | 6.00 | 5.17 | 14.19 | 12.91 | 4.91 | 5.70 | 3.26 | 2.69 | 8.03 | 6.72 |
 
-The model's driver power at the same corners is 3.9 to 5.2 uW switching (tag_2ua) and under 0.2 uW leaking except at ff and fs 85 C (5.9 and 12.9 uW). Two parts of the measured split do not stand as the drivers' own: at sf 85 C the switching part is negative, since the chain's pushed charge there exceeds the drivers' draw less their leakage, and at ss and sf -20 C the part measured with the clock held (3.8 to 4.3 uW for tag_2ua) is far above the kit's off current, which the model reads at under 0.01 uW. So the split between the chain and the drivers is not settled at those corners, though the totals agree with the start-up bench; this is listed as `latvolt:case:native_power_split` for the drivers' issue, which makes the split its measure.
+The model's chain power is 10 to 23 % over the schematic's, and its drivers' switching 16 to 35 % under it (the taper of 4 against the drawn 3 and the 1.25 times wider final pfets, `latvolt:model:driver_taper`). The first diode's current in this split takes its sign from the diode's terminals: ngspice gives a device conducting backwards a positive drain current, so `studies/drivers/power.py`, which reads it as printed, would have put -1.03 uW of switching at sf 85 C on these native chains. On the all-lvt netlists it ran on, the error stays under 0.03 uW (`latvolt:case:power_first_diode_sign`).
 
 With no load at sf 85 C the pump was clocked for 400 us: VOUT settled at 2.568 V (tag_2ua) and 2.555 V (tag_1ua), the native diodes' highest node (n5) peaking at 2.665 and 2.678 V and moving 0.001 and 0.007 mV in the last 10 us. The model's settled no-load peak at that corner is 2.872 and 2.856 V, 7.8 and 6.7 % over the schematic. The no-load run at the other corners, where the model's peak is highest (3.117 V at ss -20 C), was not run (`latvolt:case:native_peak_settled`).
 
