@@ -21,7 +21,7 @@ Findings R1 to R10
      - The startup corners and samples, a vinmin bisection of about seven transients per corner and the spec faults came to about 380 transients, some 760 CPU minutes. That is far past a 60-minute CI on 2 cores.
      - high
      - vinmin is one transient with a slow VIN ramp, checked once outside CI against a bisection. The startup run lasts 150 us with ngspice's own step control and a settling check. Simulation gets 100 CPU minutes, and the fallback is a short steady-state run from the model's node voltages.
-     - ``doc/budget.md`` gives the first figure, the CPU time of one extracted ``dickson_ref`` transient (``make budget``). With the benches wired in, the signoff runs of both pump chips took 127 CPU minutes on a clean clone, over the budget (``doc/budget.md``, ``latvolt:budget:ci``). The vinmin ramp against a bisection with full restarts is in ``studies/vinmin_bisection/`` (``doc/benches.md``): the ramp reads 11 to 14 mV low.
+     - ``doc/budget.md`` gives the first figure, the CPU time of one extracted ``dickson_ref`` transient (``make budget``). With the benches wired in, the signoff runs of both pump chips took 127 CPU minutes on a clean clone, over the budget; with the five-stage native picks they took 59.8 CPU minutes (``doc/budget.md``), and the faults and extracted runs are still to come. The vinmin ramp against a bisection with full restarts is in ``studies/vinmin_bisection/`` (``doc/benches.md``): the ramp reads 11 to 14 mV low.
    * - R2
      - Drivers at a tenth of their size lowered VOUT to 0.80 V, yet t90 rose only to 24 us because it was taken against the faulted run's own final value. With weaker drivers still, the ideal load pulled VOUT below ground.
      - high

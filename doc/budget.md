@@ -39,7 +39,19 @@ With the start-up, lowest-VIN and leakage benches in both pump configurations, `
 | pump_1ua | 3206 s | 38 s |
 | rom8x8 | 0.9 s | 0.05 s |
 
-The two pump runs took 127 CPU minutes, against the 100 minutes of the budget, before any spec fault is entered. Each pump chip runs 55 start-up transients (15 corners and 40 samples), 15 lowest-VIN ramps and 15 leakage points. On 2 cores the signoff runs alone would take over an hour. The row `latvolt:budget:ci` stays open with these figures.
+The two pump runs took 127 CPU minutes, against the 100 minutes of the budget, before any spec fault is entered. Each pump chip runs 55 start-up transients (15 corners and 40 samples), 15 lowest-VIN ramps and 15 leakage points. On 2 cores the signoff runs alone would take over an hour. The row `latvolt:budget:ci` stayed open with these figures until the per-stage picks (below).
+
+## Whole CI with the five-stage native picks
+
+With both chips sized again to five stages of native diodes (`doc/sizing.md`), `.ci/run` on a clean clone of commit 4409841 took 1127 s of wall time on the same machine, shared with other runs. Its `time` lines gave:
+
+| configuration | user CPU | system CPU |
+|---|---|---|
+| pump_2ua | 1996 s | 33 s |
+| pump_1ua | 1590 s | 24 s |
+| rom8x8 | 1.6 s | 0.1 s |
+
+The two pump runs took 59.8 CPU minutes, within the budget of 100, since each pump now has five stages and drivers a quarter the width of the all-lvt picks'. The spec faults and the extracted runs are not in CI yet (`signoff/pending`), so the budget must be measured again when they are.
 
 ## Cross-check of the figures
 
