@@ -52,12 +52,7 @@ def contact_lines(ring, sides, number=1, kinds=("licon", "mcon with met1")):
 # Layout editing
 
 def load(path, cell):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell)
-    if top is None:
-        raise ValueError(f"{path} has no cell {cell}")
-    return layout, top
+    return mutate._read(path, cell)
 
 
 def take(layout, top, name):

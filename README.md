@@ -61,7 +61,7 @@ The devices come from the kit's Magic device generators (`latvolt/layout/devices
 
 | table | contents |
 |---|---|
-| `lvt_forward.csv`, `nvt_forward.csv` | forward current per um of width against drop, 2 mV to 1.4 V, at each length the model bins allow (the native device also at source levels from 0 to 5 V) |
+| `lvt_forward.csv`, `nvt_forward.csv` | forward current per um of width against drop, 2 mV to 2.0 V, at each length the model bins allow (the native device also at source levels from 0 to 3.3 V, its rating) |
 | `lvt_reverse.csv`, `nvt_reverse.csv` | reverse current per um at Vgs = 0 against reverse voltage, 0 to 1.6 V |
 | `diode_cap.csv` | small-signal capacitance of one pumped node per um of diode width |
 | `pwell_junction.csv` | p-well to deep n-well junction capacitance per um2 and per um against reverse bias |
