@@ -34,21 +34,21 @@ def replaced(text, old, new):
 
 def test_log_figures_read():
     print("start-up log: echoed and measured figures")
-    figures = study.read_log(case("startup.log"), study.STARTUP_FIGURES, "startup.log")
+    figures = study.read_log(case("startup_log.txt"), study.STARTUP_FIGURES, "startup.log")
     assert figures == {"vout_v": 2.5, "efficiency_pct": 12.5, "t90_us": 40.0,
                        "input_w": 4e-05, "load_w": 5e-06}
 
 
 def test_log_leaves_other_lines():
     print("a log line of a figure not asked for is passed over")
-    figures = study.read_log(case("startup.log"), ("vout_v",), "startup.log")
+    figures = study.read_log(case("startup_log.txt"), ("vout_v",), "startup.log")
     assert figures == {"vout_v": 2.5}
 
 
 @pytest.mark.parametrize("name", study.STARTUP_FIGURES)
 def test_missing_log_figure_fails(name):
     print(f"start-up log without {name}")
-    text = "\n".join(line for line in case("startup.log").splitlines()
+    text = "\n".join(line for line in case("startup_log.txt").splitlines()
                      if not line.startswith(name + " "))
     with pytest.raises(study.StudyError, match=f"no {name}"):
         study.read_log(text, study.STARTUP_FIGURES, "startup.log")
@@ -63,20 +63,20 @@ def test_missing_log_figure_fails(name):
 ])
 def test_garbled_log_line_fails(old, new):
     print(f"garbled: {new!r}")
-    text = replaced(case("startup.log"), old, new)
+    text = replaced(case("startup_log.txt"), old, new)
     with pytest.raises(study.StudyError, match="garbled"):
         study.read_log(text, study.STARTUP_FIGURES, "startup.log")
 
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
 def test_non_finite_log_figure_fails(value):
-    text = replaced(case("startup.log"), "t90_us = 40", f"t90_us = {value}")
+    text = replaced(case("startup_log.txt"), "t90_us = 40", f"t90_us = {value}")
     with pytest.raises(study.StudyError, match="not a finite number"):
         study.read_log(text, study.STARTUP_FIGURES, "startup.log")
 
 
 def test_figure_given_twice_fails():
-    text = case("startup.log") + "vout_v = 2.6\n"
+    text = case("startup_log.txt") + "vout_v = 2.6\n"
     with pytest.raises(study.StudyError, match="given twice"):
         study.read_log(text, study.STARTUP_FIGURES, "startup.log")
 
@@ -87,11 +87,11 @@ def test_figure_given_twice_fails():
 def test_ngspice_error_fails(line):
     print(f"log with {line!r}")
     with pytest.raises(study.StudyError, match="ngspice reported"):
-        study.read_log(case("power.log") + line + "\n", POWER_NAMES, "power.log")
+        study.read_log(case("power_log.txt") + line + "\n", POWER_NAMES, "power.log")
 
 
 def test_startup_against_values_file():
-    figures = study.startup_figures(case("startup.log"), CASES / "values.csv", "sf_hot",
+    figures = study.startup_figures(case("startup_log.txt"), CASES / "values.csv", "sf_hot",
                                     "startup.log")
     assert figures["vout_v"] == 2.5 and figures["input_w"] == 4e-05
 
@@ -101,14 +101,14 @@ def test_startup_unlike_values_file_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(replaced(case("values.csv"), "vout,sf_hot,2.5,", "vout,sf_hot,2.6,"))
     with pytest.raises(study.StudyError, match="records vout = 2.6"):
-        study.startup_figures(case("startup.log"), values, "sf_hot", "startup.log")
+        study.startup_figures(case("startup_log.txt"), values, "sf_hot", "startup.log")
 
 
 def test_startup_values_file_without_row_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(replaced(case("values.csv"), "startup,sf_hot,40,us,schematic\n", ""))
     with pytest.raises(study.StudyError, match="no startup at sf_hot"):
-        study.startup_figures(case("startup.log"), values, "sf_hot", "startup.log")
+        study.startup_figures(case("startup_log.txt"), values, "sf_hot", "startup.log")
 
 
 # Nodes and the highest peak
@@ -217,8 +217,8 @@ def test_error_sense_both_orders():
 
 
 def corner_table():
-    startup = study.read_log(case("startup.log"), study.STARTUP_FIGURES, "startup.log")
-    bench = study.read_log(case("power.log"), POWER_NAMES, "power.log")
+    startup = study.read_log(case("startup_log.txt"), study.STARTUP_FIGURES, "startup.log")
+    bench = study.read_log(case("power_log.txt"), POWER_NAMES, "power.log")
     model = study.model_figures(SIZING, "sf_hot", 2, 2e-6)
     rows = study.corner_lines("sf_hot", startup, bench, model, 4, 2)
     return {row["figure"]: row for row in rows}
@@ -251,7 +251,7 @@ def test_corner_against_model():
 
 
 def test_power_log_without_peak_fails():
-    text = "\n".join(line for line in case("power.log").splitlines()
+    text = "\n".join(line for line in case("power_log.txt").splitlines()
                      if not line.startswith("peak_n3_v"))
     with pytest.raises(study.StudyError, match="no peak_n3_v"):
         study.read_log(text, POWER_NAMES, "power.log")
@@ -259,7 +259,7 @@ def test_power_log_without_peak_fails():
 
 def test_no_load_by_hand():
     print("no-load case: VOUT, drift and the rated nodes' highest peak")
-    figures = study.read_log(case("noload.log"), study.open_figures(4), "noload.log")
+    figures = study.read_log(case("noload_log.txt"), study.open_figures(4), "noload.log")
     model = study.model_figures(SIZING, "sf_hot", 2, 2e-6)
     table = {row["figure"]: row for row in study.open_lines("sf_hot", figures, model, 4, 2)}
     assert table["vout_open_v"]["schematic"] == 3.03
@@ -272,7 +272,7 @@ def test_no_load_by_hand():
 
 
 def test_no_load_without_natives_takes_top_node():
-    figures = study.read_log(case("noload.log"), study.open_figures(4), "noload.log")
+    figures = study.read_log(case("noload_log.txt"), study.open_figures(4), "noload.log")
     model = study.model_figures(SIZING, "sf_hot", 0, 2e-6)
     table = {row["figure"]: row for row in study.open_lines("sf_hot", figures, model, 4, 0)}
     assert table["native_peak_open_v"]["schematic"] == 3.29
@@ -280,7 +280,7 @@ def test_no_load_without_natives_takes_top_node():
 
 
 def test_no_load_log_without_node_fails():
-    text = "\n".join(line for line in case("noload.log").splitlines()
+    text = "\n".join(line for line in case("noload_log.txt").splitlines()
                      if not line.startswith("peak_n2_late_v"))
     with pytest.raises(study.StudyError, match="no peak_n2_late_v"):
         study.read_log(text, study.open_figures(4), "noload.log")
