@@ -201,14 +201,11 @@ class Problem:
             values = self.values(x)
             corner, cap = pair.split("/")[:2]
             self.evaluations += 1
-            # With no load the steady state is where each diode passes back what it
-            # passes forward, which the equation solves for at once and the cycle model
-            # creeps to over tens of thousands of periods, so it takes the equation
+            # With no load the model takes its equation itself, whatever cycles asks
             try:
                 self.cache[key] = self.pump.evaluate(self.design(values),
                                                      self.load(values, is_open(pair)),
-                                                     corner, cap,
-                                                     cycles=self.cycles and not is_open(pair))
+                                                     corner, cap, cycles=self.cycles)
             except (pump_model.ModelError, LayoutError):
                 self.cache[key] = None
         return self.cache[key]
