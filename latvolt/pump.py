@@ -16,6 +16,9 @@ NATIVE = "nfet_03v3_nvt"
 PFET = "pfet_01v8_lvt"
 MIM = "cap_mim_m3_1"
 
+# Pfets the final driver stages may take: the kit's 1.8 V pfets of each threshold
+FINAL_PFETS = ("pfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt")
+
 # Driver devices: lengths, the widest finger, and the first stage's least nfet
 DRIVER_NFET_L = 0.15
 DRIVER_PFET_L = 0.35
@@ -39,6 +42,15 @@ FINAL_PFET_SCALE = 1.25
 # Drawn fields the writer needs from a sizing
 DESIGN_KEYS = ("stages", "device", "diode_w_um", "diode_l_um", "c_stage_pf", "c_out_pf",
                "driver_nfet_w_um", "driver_pfet_w_um", "driver_taper")
+
+# Keys of the optional [drivers] table of a sizing file: how the drivers are
+# drawn around the sizing's final widths. Each key missing takes the drawing's
+# default, so a sizing with no [drivers] table draws the pump as before.
+DRIVER_KEYS = ("taper", "stages", "front", "final_pfet", "final_pfet_l_um",
+               "final_pfet_stack", "final_pfet_scale")
+FINAL_PFET_L_RANGE = (0.35, 4.0)
+FINAL_PFET_STACKS = (1, 2)
+DRIVER_STAGES_RANGE = (1, 8)
 
 # Native diodes at the top of the chain, needed only where native_diodes > 0
 NATIVE_KEYS = ("native_device", "native_w_um", "native_l_um")
@@ -70,12 +82,25 @@ class Device:
 
 
 @dataclass
+class Drivers:
+    """How the two phase chains are drawn around the sizing's final widths."""
+    taper: float = DRAWN_TAPER
+    stages: int = 0  # 0: as many as keep the first nfet at FIRST_NFET_MIN or over
+    front: float = FRONT_SCALE
+    final_pfet: str = PFET
+    final_pfet_l_um: float = DRIVER_PFET_L
+    final_pfet_stack: int = 1
+    final_pfet_scale: float = FINAL_PFET_SCALE
+
+
+@dataclass
 class Pump:
     cell: str
     source: str
     design: dict
     devices: list = field(default_factory=list)
     stages: dict = field(default_factory=dict)
+    drivers: Drivers = field(default_factory=Drivers)
 
 
 def read_sizing(path):
@@ -112,6 +137,43 @@ def read_sizing(path):
     return sizing["chip"], design
 
 
+def read_drivers(path):
+    """The [drivers] table of a sizing file, each key checked; defaults where it is absent."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text()).get("drivers", {})
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PumpError(f"{path}: can't read it ({error})") from None
+    if not isinstance(table, dict):
+        raise PumpError(f"{path}: drivers must be a table")
+    unknown = sorted(set(table) - set(DRIVER_KEYS))
+    if unknown:
+        raise PumpError(f"{path}: drivers.{unknown[0]} is not a driver key; the keys are "
+                        f"{', '.join(DRIVER_KEYS)}")
+    for key in ("taper", "front", "final_pfet_l_um", "final_pfet_scale"):
+        value = table.get(key, 1.0)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise PumpError(f"{path}: drivers.{key} = {value!r} must be a number above zero")
+    for key, allowed in (("stages", range(DRIVER_STAGES_RANGE[0], DRIVER_STAGES_RANGE[1] + 1)),
+                         ("final_pfet_stack", FINAL_PFET_STACKS)):
+        value = table.get(key, allowed[0])
+        if isinstance(value, bool) or not isinstance(value, int) or value not in allowed:
+            raise PumpError(f"{path}: drivers.{key} = {value!r} must be a whole number from "
+                            f"{allowed[0]} to {allowed[-1]}")
+    if table.get("taper", DRAWN_TAPER) <= 1:
+        raise PumpError(f"{path}: drivers.taper must be above 1")
+    if table.get("final_pfet", PFET) not in FINAL_PFETS:
+        raise PumpError(f"{path}: drivers.final_pfet = {table['final_pfet']!r}; the writer "
+                        f"draws {', '.join(FINAL_PFETS)}")
+    low, high = FINAL_PFET_L_RANGE
+    if not low <= table.get("final_pfet_l_um", DRIVER_PFET_L) <= high:
+        raise PumpError(f"{path}: drivers.final_pfet_l_um = {table['final_pfet_l_um']!r} is "
+                        f"outside {low} to {high} um")
+    return Drivers(**{key: float(value) if isinstance(value, int) and key not in
+                      ("stages", "final_pfet_stack") else value
+                      for key, value in table.items()})
+
+
 def check_natives(path, design):
     """The native diode keys of a design: a count in range, and the device drawn where any is."""
     count, top = design.get("native_diodes", 0), design["stages"] + 1
@@ -144,20 +206,49 @@ def fingers(width):
     return max(1, math.ceil(width / FINGER_MAX - 1e-9))
 
 
-def driver_widths(nfet_w, pfet_w, taper):
-    """Stage widths of one phase chain, first stage first, tapered up to the final stage."""
-    count = 1
-    while nfet_w / taper ** count >= FIRST_NFET_MIN:
-        count += 1
+def driver_widths(nfet_w, pfet_w, taper, stages=0):
+    """Stage widths of one phase chain, first stage first, tapered up to the final stage.
+
+    With stages 0 the chain has as many stages as keep its first nfet at
+    FIRST_NFET_MIN or wider; otherwise it has the stages given.
+    """
+    count = stages
+    if not count:
+        count = 1
+        while nfet_w / taper ** count >= FIRST_NFET_MIN:
+            count += 1
     return [(round(nfet_w / taper ** index, 3), round(max(pfet_w / taper ** index, 0.42), 3))
             for index in reversed(range(count))]
 
 
-def inverter(name, node_in, node_out, nfet_w, pfet_w):
-    return [Device(f"N{name}", NFET, {"D": node_out, "G": node_in, "S": "VSS", "B": "VSS"},
-                   nfet_w, DRIVER_NFET_L, fingers(nfet_w)),
-            Device(f"P{name}", PFET, {"D": node_out, "G": node_in, "S": "VIN", "B": "VIN"},
-                   pfet_w, DRIVER_PFET_L, fingers(pfet_w))]
+def drawn_widths(nfet_w, pfet_w, drivers):
+    """Widths of the clkb inverter and of each phase chain's stages as drawn.
+
+    The chain tapers from the sizing's final widths; the final pfet is drawn at
+    final_pfet_scale times the sizing's width, and the clkb inverter at front
+    times the chain's first stage.
+    """
+    widths = driver_widths(nfet_w, pfet_w, drivers.taper, drivers.stages)
+    first = widths[0]
+    last_nfet, last_pfet = widths[-1]
+    widths[-1] = (last_nfet, round(drivers.final_pfet_scale * last_pfet, 3))
+    return tuple(round(drivers.front * w, 3) for w in first), widths
+
+
+def inverter(name, node_in, node_out, nfet_w, pfet_w, pfet=PFET, pfet_l=DRIVER_PFET_L,
+             stack=1):
+    """An inverter; a stack of two puts two pfets of the width given in series."""
+    devices = [Device(f"N{name}", NFET, {"D": node_out, "G": node_in, "S": "VSS", "B": "VSS"},
+                      nfet_w, DRIVER_NFET_L, fingers(nfet_w))]
+    if stack == 1:
+        return devices + [Device(f"P{name}", pfet, {"D": node_out, "G": node_in, "S": "VIN",
+                                                     "B": "VIN"}, pfet_w, pfet_l,
+                                 fingers(pfet_w))]
+    middle = f"{node_out.lower()}_stack"
+    return devices + [Device(f"P{name}A", pfet, {"D": middle, "G": node_in, "S": "VIN",
+                                                  "B": "VIN"}, pfet_w, pfet_l, fingers(pfet_w)),
+                      Device(f"P{name}B", pfet, {"D": node_out, "G": node_in, "S": middle,
+                                                  "B": "VIN"}, pfet_w, pfet_l, fingers(pfet_w))]
 
 
 def capacitor(name, top, bottom, c_pf):
@@ -166,19 +257,25 @@ def capacitor(name, top, bottom, c_pf):
             for index in range(1, count + 1)]
 
 
-def build(path, taper=DRAWN_TAPER, front=FRONT_SCALE, final_pfet=FINAL_PFET_SCALE):
-    """Every device of the pump with its nets."""
+def build(path, taper=None, front=None, final_pfet=None):
+    """Every device of the pump with its nets.
+
+    The drivers are drawn as the sizing's [drivers] table says, or with the
+    drawing's defaults; taper, front and final_pfet (the final pfet's scale)
+    given here take the place of the table's.
+    """
     chip, design = read_sizing(path)
-    pump = Pump(f"dickson_{chip}", str(path), design)
-    widths = driver_widths(design["driver_nfet_w_um"], design["driver_pfet_w_um"],
-                           taper)
-    first = widths[0]
-    nfet_w, pfet_w = widths[-1]
-    widths[-1] = (nfet_w, round(final_pfet * pfet_w, 3))
+    drivers = read_drivers(path)
+    for key, value in (("taper", taper), ("front", front), ("final_pfet_scale", final_pfet)):
+        if value is not None:
+            setattr(drivers, key, value)
+    pump = Pump(f"dickson_{chip}", str(path), design, drivers=drivers)
+    front, widths = drawn_widths(design["driver_nfet_w_um"], design["driver_pfet_w_um"],
+                                 drivers)
     count = len(widths)
 
     # Inverted clock for the second chain
-    pump.devices += inverter("CLKB", "CLK", "clkb", *(round(front * w, 3) for w in first))
+    pump.devices += inverter("CLKB", "CLK", "clkb", *front)
 
     # Phase chains: PHI1 follows CLK, PHI2 is its complement
     inputs = {"PHI1": "clkb" if count % 2 else "CLK", "PHI2": "CLK" if count % 2 else "clkb"}
@@ -186,8 +283,11 @@ def build(path, taper=DRAWN_TAPER, front=FRONT_SCALE, final_pfet=FINAL_PFET_SCAL
         nodes = [start] + [f"{phase.lower()}_{index}" for index in range(1, count)] + [phase]
         pump.stages[phase] = nodes[1:]
         for index, (nfet_w, pfet_w) in enumerate(widths, start=1):
+            final = {} if index < count else {
+                "pfet": drivers.final_pfet, "pfet_l": drivers.final_pfet_l_um,
+                "stack": drivers.final_pfet_stack}
             pump.devices += inverter(f"{phase}_{index}", nodes[index - 1], nodes[index],
-                                     nfet_w, pfet_w)
+                                     nfet_w, pfet_w, **final)
 
     # Diode chain: lvt diodes with each isolated p-well on the node that feeds
     # it, then the top native_diodes as native devices with the body on VSS
@@ -226,8 +326,9 @@ def spice(pump):
 # Pin offsets of the kit symbols, at rotation 0
 PIN_OFFSETS = {NFET: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
                NATIVE: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-               PFET: {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
                MIM: {"c0": (0, -30), "c1": (0, 30)}}
+PIN_OFFSETS.update({model: {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
+                    for model in FINAL_PFETS})
 PORT_SYMBOLS = {"VIN": "iopin.sym", "CLK": "ipin.sym", "VOUT": "iopin.sym", "VSS": "iopin.sym"}
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\n"
 

@@ -330,3 +330,50 @@ def test_xschem_netlist_of_native_diodes_is_the_pump(count, tmp_path):
                if model == f"sky130_fd_pr__{pump.NATIVE}"}
     assert sorted(natives) == sorted(f"XD{index}" for index in range(9 - count, 9))
     assert {nodes[3] for nodes in natives.values()} == {"VSS"}
+
+
+def drivers_sizing(tmp_path, table):
+    path = tmp_path / "sizing.toml"
+    path.write_text((ROOT / "design" / "tag_2ua" / "sizing.toml").read_text() + "\n[drivers]\n"
+                    + table)
+    return path
+
+
+def test_drivers_table_draws_the_final_pfets_and_the_chain(tmp_path):
+    print("a [drivers] table sets the chain's taper and count and the final pfets")
+    built = pump.build(drivers_sizing(tmp_path, 'taper = 4.0\nstages = 3\nfinal_pfet = '
+                                                '"pfet_01v8"\nfinal_pfet_l_um = 0.5\n'
+                                                'final_pfet_stack = 2\nfinal_pfet_scale = 2.0\n'))
+    devices = {device.name: device for device in built.devices}
+    assert built.stages["PHI1"] == ["phi1_1", "phi1_2", "PHI1"]
+    sized = built.design["driver_pfet_w_um"]
+    upper, lower = devices["PPHI1_3A"], devices["PPHI1_3B"]
+    assert upper.model == lower.model == "pfet_01v8"
+    assert upper.w == lower.w == pytest.approx(2.0 * sized, abs=1e-3) and upper.l == 0.5
+    assert upper.pins["S"] == "VIN" and upper.pins["D"] == lower.pins["S"] == "phi1_stack"
+    assert lower.pins["D"] == "PHI1"
+    assert devices["PPHI1_2"].model == pump.PFET
+    assert devices["PPHI1_2"].w == pytest.approx(max(sized / 4, 0.42), abs=1e-3)
+
+
+def test_no_drivers_table_draws_as_before():
+    built = pump.build(ROOT / "design" / "tag_2ua" / "sizing.toml")
+    assert built.drivers == pump.Drivers()
+    assert built.drivers.taper == pump.DRAWN_TAPER
+
+
+@pytest.mark.parametrize("table, match", [
+    ("tapper = 3.0\n", "drivers.tapper is not a driver key"),
+    ("taper = 1.0\n", "above 1"),
+    ("taper = 0.0\n", "above zero"),
+    ("stages = 9\n", "drivers.stages"),
+    ("stages = 2.5\n", "drivers.stages"),
+    ("final_pfet_stack = 3\n", "drivers.final_pfet_stack"),
+    ('final_pfet = "pfet_nokit"\n', "drivers.final_pfet"),
+    ("final_pfet_l_um = 0.34\n", "outside 0.35 to 4"),
+    ("final_pfet_l_um = 4.01\n", "outside 0.35 to 4"),
+    ('final_pfet_scale = "2"\n', "drivers.final_pfet_scale"),
+])
+def test_drivers_table_refuses_bad_keys(tmp_path, table, match):
+    with pytest.raises(pump.PumpError, match=match):
+        pump.build(drivers_sizing(tmp_path, table))
