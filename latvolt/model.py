@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from . import tables as table_files
 
-VERSION = "3"
+VERSION = "4"
 
 LVT = "nfet_01v8_lvt"
 NVT = "nfet_03v3_nvt"
@@ -50,10 +50,9 @@ LEAK_LIMIT = 0.01
 # Transfers kept for reuse, the oldest dropped first
 TRANSFER_CACHE = 2000
 
-# Clock drivers: each phase is a chain of inverters tapered by TAPER up to the
-# final stage that the design gives by its widths
+# Clock drivers: each phase is a chain of inverters tapered up to the final
+# stage that the design gives by its widths, drawn as latvolt.pump draws it
 PFET = "pfet_01v8_lvt"
-TAPER = 4.0
 
 # Least share of VIN that a phase edge must reach into its conducting load at
 # the high capacitance corner. The real-driver chains of studies/driver_loop,
@@ -97,6 +96,7 @@ class Design:
     natives: int = 0
     native_w: float = 0.0
     native_l: float = 0.6
+    drivers: object = None  # latvolt.pump.Drivers; None takes the pump writer's defaults
 
 
 @dataclass(frozen=True)
@@ -797,22 +797,21 @@ class Model:
     def driver_power(self, design, load, corner):
         """Switching and leakage power of both phase drivers, in W.
 
-        Each driver is a chain of inverters tapered by TAPER up to its final
-        stage, so every stage's gate and drain charge sums to TAPER/(TAPER - 1)
-        times the final stage's. One device of each inverter is off at a time,
-        half the period each.
+        The drivers are taken as latvolt.pump draws them from the design's final
+        widths: the clkb inverter and both tapered chains, the final pfet at its
+        drawn width (drawn_driver_widths). Every device's gate and drain charge
+        is switched once a period, and one device of each inverter is off at a
+        time, half the period each.
         """
         if design.driver_nfet_w_um <= 0:
             return 0.0, 0.0
-        taper = TAPER / (TAPER - 1)
         charge, leakage = 0.0, 0.0
-        for device, width in ((LVT, design.driver_nfet_w_um), (PFET, design.driver_pfet_w_um)):
+        for device, width in zip((LVT, PFET), drawn_driver_widths(design)):
             per_volt = sum(self.devices.charge(device, corner, load.vin, kind)
                            for kind in ("gate_c_per_um", "drain_c_per_um"))
             charge += per_volt * load.vin * width
             leakage += self.devices.charge(device, corner, load.vin, "off_a_per_um") * width / 2
-        chains = 2 * taper
-        return chains * load.fclk * load.vin * charge, chains * load.vin * leakage
+        return load.fclk * load.vin * charge, load.vin * leakage
 
     def drive_share(self, design, load, corner, bottom):
         """Share of VIN that a phase edge reaches with every diode on its phase conducting.
@@ -1065,9 +1064,29 @@ def native_peak(design, vout, nodes, swings, peaks=None):
     return max(peaks[max(first - 1, 0):])
 
 
-def driver_area(nfet_w_um, pfet_w_um):
-    """Drawn area of both phase drivers in um2, the tapered stages included."""
-    return 2 * DRIVER_AREA_PER_UM * (nfet_w_um + pfet_w_um) * TAPER / (TAPER - 1)
+def drawn_driver_widths(design):
+    """Total nfet and pfet width of the clock path as latvolt.pump draws it, in um.
+
+    The clkb inverter and both phase chains count, each chain tapered down from
+    the design's final widths with its final pfet at the drawn scale. The
+    model's driver tables hold the lvt devices at the drivers' lengths only, so
+    a final pfet of another kind, length or stack is refused.
+    """
+    from .pump import DRIVER_PFET_L, Drivers, drawn_widths
+    drivers = design.drivers or Drivers()
+    if (drivers.final_pfet, drivers.final_pfet_l_um, drivers.final_pfet_stack) != (
+            PFET, DRIVER_PFET_L, 1):
+        raise ModelError(f"the driver tables hold {PFET} at L {DRIVER_PFET_L} um only, not a "
+                         f"final pfet {drivers.final_pfet} at L {drivers.final_pfet_l_um} um "
+                         f"in a stack of {drivers.final_pfet_stack}")
+    front, chain = drawn_widths(design.driver_nfet_w_um, design.driver_pfet_w_um, drivers)
+    return (front[0] + 2 * sum(nfet for nfet, _ in chain),
+            front[1] + 2 * sum(pfet for _, pfet in chain))
+
+
+def driver_area(design):
+    """Drawn area of both phase drivers and the clkb inverter in um2."""
+    return DRIVER_AREA_PER_UM * sum(drawn_driver_widths(design))
 
 
 def corner_results(model, design, load, corners, cap_corners=("typical", "low")):
@@ -1130,4 +1149,4 @@ def load_model(folder="tables", limits="signoff/pump_2ua.limits.toml"):
 
 
 __all__ = ["Design", "Diode", "diodes", "has_natives", "native_peak", "Load", "Model", "ModelError", "Devices", "worst", "corner_results",
-           "area_um2", "device_stress", "driver_area", "load_model", "pwell_geometry", "conduction_share", "replace", "VERSION"]
+           "area_um2", "device_stress", "driver_area", "drawn_driver_widths", "load_model", "pwell_geometry", "conduction_share", "replace", "VERSION"]

@@ -2,7 +2,9 @@
 
 import math
 import os
+import hashlib
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -64,12 +66,15 @@ class Candidate:
     evaluations: int = 0
     note: str = ""
     unmet_figure: float | None = None
+    origin: str = ""
 
     @property
     def name(self):
         text = f"{self.device} L {self.length:g} um, N {self.stages}"
         if self.natives:
             text += f", top {self.natives} {pump_model.NVT} L {self.native_length:g} um"
+        if self.origin:
+            text += f" ({self.origin})"
         return text
 
     @property
@@ -191,7 +196,7 @@ class Problem:
 
     def area(self, values):
         design = self.design(values)
-        drivers = pump_model.driver_area(design.driver_nfet_w_um, design.driver_pfet_w_um)
+        drivers = pump_model.driver_area(design)
         return pump_model.area_um2(design, drivers, floorplan="dense")
 
     def result(self, x, pair):
@@ -506,7 +511,7 @@ def check(spec, pump, candidate, pairs, startup=True):
                       targets, spec.unmet, cycles=True, natives=candidate.natives,
                       native_length=candidate.native_length)
     x = np.log([candidate.variables[name] for name in problem.names])
-    checked = Candidate(*candidate.job)
+    checked = Candidate(*candidate.job, origin=candidate.origin)
 
     # Stop at the first pair that misses, the leaky and stalling pairs first
     for pair in sorted(problem.pairs, key=screen_order):
@@ -595,8 +600,94 @@ def jobs_of(spec):
     return jobs
 
 
-def search(spec, corners=None, jobs=1, log=print, startup=True):
-    """Every candidate of the spec's ranges, sized, and the pick."""
+# Relative slack on the spec's ranges when a written design is read back, since
+# sizing files keep six significant digits
+READ_BACK = 1e-6
+
+
+def read_drawn(spec, path):
+    """The chain and variables of an earlier sizing file, checked before any search runs.
+
+    Returns (job, values, origin), or (None, None, reason) where the file is absent
+    or its design lies outside the spec's ranges. A file that can't be read, of
+    another chip, with a [drivers] table or with a variable of the wrong type is
+    refused with its path and key.
+    """
+    from .pump import PumpError, read_sizing
+    path = Path(path)
+    if not path.exists():
+        return None, None, f"no file {path}"
+    try:
+        chip, design = read_sizing(path)
+        data = tomllib.loads(path.read_text())
+    except PumpError as error:
+        raise SizingError(f"can't weigh the drawn design: {error}") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: can't read the drawn design ({error})") from None
+    if chip != spec.chip:
+        raise SizingError(f"{path}: holds chip {chip}, not {spec.chip}")
+    if "drivers" in data:
+        raise SizingError(f"{path}: has a [drivers] table, which the sizing does not take; "
+                          "it weighs only designs drawn with the default drivers")
+    natives = design.get("native_diodes", 0)
+    job = (design["device"], design["diode_l_um"], design["stages"], natives,
+           design["native_l_um"] if natives else None)
+    names = ["diode_w_um", "c_stage_pf", "driver_nfet_w_um", "driver_pfet_w_um"]
+    names += ["fclk_hz"] if spec.fclk_free else []
+    names += ["native_w_um"] if natives else []
+    values = {}
+    for name in names:
+        value = design.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizingError(f"{path}: design.{name} = {value!r} must be a number")
+        values[name] = float(value)
+    if job not in jobs_of(spec):
+        return None, None, (f"its chain ({job[0]} L {job[1]:g} um, N {job[2]}, top {job[3]}) "
+                            "is not one of the spec's")
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()[:12]
+    version = data["sizing"].get("model_version", "unknown")
+    return job, values, f"the design of {path}, model version {version}, sha256 {digest}"
+
+
+def drawn_candidate(spec, pump, path, pairs, drawn=None):
+    """The design of an earlier sizing file as one more candidate, on the equation.
+
+    A change of the model can move the search's points while the design already
+    drawn still meets every row, so the pick weighs that design beside the
+    search's candidates and keeps it where it ranks and checks best. Returns the
+    candidate, or None and the reason where the file is absent or its design
+    lies outside the spec's ranges. drawn is read_drawn's answer where it has
+    already run.
+    """
+    job, values, origin = drawn or read_drawn(spec, path)
+    if job is None:
+        return None, origin
+    values = dict(values)
+    problem = Problem(spec, pump, job[0], job[1], job[2], pairs, row_targets(spec), spec.unmet,
+                      natives=job[3], native_length=job[4])
+    for name, (low, high) in zip(problem.names, problem.bounds):
+        value = values[name]
+        if not low * (1 - READ_BACK) <= value <= high * (1 + READ_BACK):
+            return None, f"design.{name} = {value:g} is outside the spec's {low:g} to {high:g}"
+        values[name] = min(max(value, low), high)
+    candidate = Candidate(*job, origin=origin)
+    record(candidate, problem, np.log([values[name] for name in problem.names]))
+    return candidate, None
+
+
+def same_point(candidate, other):
+    """Whether two candidates hold the same chain and variables within the read-back slack."""
+    return candidate.job == other.job and candidate.variables.keys() == other.variables.keys() \
+        and all(math.isclose(value, other.variables[name], rel_tol=10 * READ_BACK)
+                for name, value in candidate.variables.items())
+
+
+def search(spec, corners=None, jobs=1, log=print, startup=True, drawn=None):
+    """Every candidate of the spec's ranges, sized, and the pick.
+
+    drawn names an earlier sizing file whose design the pick weighs beside the
+    search's candidates (drawn_candidate).
+    """
     unmet = spec.unmet
     corners = spec.corners if corners is None else tuple(corners)
     for corner in corners:
@@ -609,6 +700,7 @@ def search(spec, corners=None, jobs=1, log=print, startup=True):
         raise SizingError(f"{spec.path}: unmet row {unmet} has no figure in the model")
     pairs = pairs_of(corners)
     jobs_list = jobs_of(spec)
+    earlier = read_drawn(spec, drawn) if drawn is not None else None
     log(f"sizing {spec.chip}: {len(jobs_list)} candidates at {len(pairs)} corner pairs, "
         f"{jobs} at once")
     arguments = [(str(spec.path), str(spec.limits_path), job, pairs, unmet)
@@ -624,6 +716,17 @@ def search(spec, corners=None, jobs=1, log=print, startup=True):
             candidate = _work(argument)
             found.append(candidate)
             report(log, index, len(arguments), candidate)
+    if earlier is not None:
+        candidate, reason = drawn_candidate(spec, _pump(str(spec.limits_path)), drawn, pairs,
+                                            earlier)
+        if candidate is None:
+            log(f"the design of {drawn} is not weighed: {reason}")
+        elif any(same_point(candidate, other) for other in found):
+            log(f"the design of {drawn} is a point of the search already")
+        else:
+            found.append(candidate)
+            state = "meets every row" if candidate.feasible else describe(candidate)
+            log(f"{candidate.name}: {candidate.area_um2:,.0f} um2, {state} on the equation")
     return pick(spec, found, pairs, startup, log, jobs), found, pairs
 
 
@@ -699,6 +802,12 @@ def project_path(path):
     return str(path)
 
 
+def drawn_taper():
+    """The taper latvolt.pump draws the drivers' chains with, which the model takes."""
+    from .pump import Drivers
+    return Drivers().taper
+
+
 def toml_value(value):
     if isinstance(value, bool):
         return "true" if value else "false"
@@ -722,6 +831,8 @@ def sizing_text(spec, chosen, pairs, unmet, command, corners_given):
              f"cap_corners = [{', '.join(toml_value(cap) for cap in CAP_CORNERS)}]"]
     if unmet:
         lines.append(f"unmet = [{toml_value(unmet)}]")
+    if chosen.origin:
+        lines.append(f"kept = {toml_value(chosen.origin)}")
 
     values = chosen.variables
     nfet, pfet = values["driver_nfet_w_um"], values["driver_pfet_w_um"]
@@ -735,7 +846,7 @@ def sizing_text(spec, chosen, pairs, unmet, command, corners_given):
               f"fclk_hz = {toml_value(values.get('fclk_hz', spec.fclk_hz[0]))}",
               f"driver_nfet_w_um = {toml_value(nfet)}",
               f"driver_pfet_w_um = {toml_value(pfet)}",
-              f"driver_taper = {toml_value(pump_model.TAPER)}",
+              f"driver_taper = {toml_value(drawn_taper())}",
               f"native_diodes = {chosen.natives}"]
     if chosen.natives:
         lines += [f"native_device = {toml_value(pump_model.NVT)}",
@@ -810,7 +921,8 @@ def main(arguments=None):
         parser.error("--jobs must be 1 or more")
     try:
         spec = spec_file.load(options.spec)
-        chosen, _, pairs = search(spec, options.corner, options.jobs)
+        path = Path(options.out) / spec.chip / "sizing.toml"
+        chosen, _, pairs = search(spec, options.corner, options.jobs, drawn=path)
     except (spec_file.SpecError, SizingError) as error:
         print(f"latvolt size: {error}", file=sys.stderr)
         print("latvolt size: nothing written", file=sys.stderr)
@@ -818,7 +930,6 @@ def main(arguments=None):
     command = "latvolt size " + " ".join(arguments if arguments is not None else sys.argv[1:])
     corners = options.corner or list(spec.corners)
     text = sizing_text(spec, chosen, pairs, spec.unmet, command.strip(), corners)
-    path = Path(options.out) / spec.chip / "sizing.toml"
     write(path, text)
     print(f"picked {chosen.name}, area {chosen.area_um2:,.0f} um2; wrote {path}")
     if spec.unmet:

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from latvolt import model, tables
+from latvolt import pump as drawn
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/pump_2ua.limits.toml"
@@ -446,13 +447,16 @@ def test_driver_charge_against_inverter_run(pump):
     print("one driver stage's charge per period against the ngspice inverter of switched_cap.csv")
     row = {line["corner"]: line for line in committed("studies/driver_loop/switched_cap.csv")}[
         "tt_room"]
+    # One inverter in each chain at the final widths, and no clkb inverter to speak of
+    drivers = drawn.Drivers(stages=1, front=1e-9, final_pfet_scale=1.0)
     design = model.Design(stages=2, diode_w=30.0, diode_l=0.5, c_stage_pf=4.0,
-                          driver_nfet_w_um=100.0, driver_pfet_w_um=50.0)
+                          driver_nfet_w_um=100.0, driver_pfet_w_um=50.0, drivers=drivers)
+    assert model.drawn_driver_widths(design) == pytest.approx((200.0, 100.0))
     load = model.Load()
     switching, leakage = pump.driver_power(design, load, "tt_room")
 
-    # Both chains, each 4/3 of its last stage, back to one stage's charge per period
-    stage = switching / (2 * model.TAPER / (model.TAPER - 1)) / load.fclk
+    # Both chains back to one stage's charge per period
+    stage = switching / 2 / load.fclk
     simulated = float(row["q_supply_c"])
     print(f"  {stage * 1e15:.1f} fC model, {simulated * 1e15:.1f} fC ngspice (own gate and "
           f"drain, a copy's gate, through-current), leakage {leakage * 1e9:.2f} nW")
@@ -461,5 +465,29 @@ def test_driver_charge_against_inverter_run(pump):
     # Leakage by hand: each device off half the time, VIN across it
     off = {(line["device"], float(line["vin_v"])): float(line["off_a_per_um"])
            for line in committed("tables/driver_charge.csv") if line["corner"] == "tt_room"}
-    expected = 2 * 4 / 3 * 0.6 * (off[(model.LVT, 0.6)] * 100 + off[(model.PFET, 0.6)] * 50) / 2
+    expected = 2 * 0.6 * (off[(model.LVT, 0.6)] * 100 + off[(model.PFET, 0.6)] * 50) / 2
     assert leakage == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("chip", ["tag_2ua", "tag_1ua"])
+def test_driver_widths_are_the_drawn_ones(chip):
+    print("the model's driver widths against every driver device the pump writer draws")
+    built = drawn.build(ROOT / "design" / chip / "sizing.toml")
+    design = model.Design(stages=built.design["stages"], diode_w=1.0, diode_l=0.5,
+                          c_stage_pf=1.0, driver_nfet_w_um=built.design["driver_nfet_w_um"],
+                          driver_pfet_w_um=built.design["driver_pfet_w_um"])
+    nfets = sum(device.w for device in built.devices if device.model == drawn.NFET
+                and device.pins["G"] != device.pins["D"])
+    pfets = sum(device.w for device in built.devices if device.model in drawn.FINAL_PFETS)
+    print(f"  {chip}: nfets {nfets:.3f} um, pfets {pfets:.3f} um")
+    assert model.drawn_driver_widths(design) == pytest.approx((nfets, pfets), abs=1e-6)
+
+
+def test_driver_widths_refuse_an_untabulated_pfet():
+    for change in ({"final_pfet": "pfet_01v8_hvt"}, {"final_pfet_l_um": 0.5},
+                   {"final_pfet_stack": 2}):
+        design = model.Design(stages=5, diode_w=1.0, diode_l=0.5, c_stage_pf=1.0,
+                              driver_nfet_w_um=100.0, driver_pfet_w_um=40.0,
+                              drivers=drawn.Drivers(**change))
+        with pytest.raises(model.ModelError, match="driver tables hold"):
+            model.drawn_driver_widths(design)

@@ -271,3 +271,103 @@ def test_unmet_output_is_not_screened(tmp_path, pinned_vout):
     chosen, _, _ = sizing.search(spec.load(path), CORNERS, log=quiet, startup=False)
     print(f"  best VOUT {chosen.unmet_figure:.4f} V against {pinned_vout:.4f} V")
     assert chosen.unmet_figure == pytest.approx(pinned_vout, rel=1e-6)
+
+
+def drawn_file(tmp_path, relaxed, old=None, new=None, name="sizing.toml"):
+    data, chosen, _, pairs = relaxed
+    text = sizing.sizing_text(data, chosen, pairs, None, "latvolt size test", CORNERS)
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_drawn_design_is_weighed_as_a_candidate(tmp_path, relaxed):
+    print("an earlier sizing file's design comes back as a candidate with its own variables")
+    data, chosen, _, pairs = relaxed
+    path = drawn_file(tmp_path, relaxed)
+    pump = model.load_model(limits=str(data.limits_path))
+    earlier, reason = sizing.drawn_candidate(data, pump, path, pairs)
+    assert reason is None and earlier.job == chosen.job
+    assert earlier.variables == pytest.approx(chosen.variables, rel=1e-5)
+    assert earlier.feasible and sizing.same_point(earlier, chosen)
+    assert str(path) in earlier.name and "sha256" in earlier.origin
+
+    # The file it writes names where the design came from
+    text = sizing.sizing_text(data, earlier, pairs, None, "latvolt size test", CORNERS)
+    assert tomllib.loads(text)["sizing"]["kept"] == earlier.origin
+    assert "kept" not in tomllib.loads(sizing.sizing_text(data, chosen, pairs, None, "test",
+                                                          CORNERS))["sizing"]
+
+
+def test_drawn_design_just_inside_and_just_past_a_bound(tmp_path, relaxed):
+    data, chosen, _, pairs = relaxed
+    pump = model.load_model(limits=str(data.limits_path))
+    low, high = data.c_stage_pf
+    written = f"c_stage_pf = {sizing.toml_value(chosen.variables['c_stage_pf'])}"
+    for value, kept in ((high, True), (low, True), (high * 1.0001, False),
+                        (low * 0.9999, False)):
+        path = drawn_file(tmp_path, relaxed, written, f"c_stage_pf = {value!r}")
+        earlier, reason = sizing.drawn_candidate(data, pump, path, pairs)
+        print(f"  c_stage_pf {value!r}: {reason or 'weighed'}")
+        assert (earlier is not None) == kept
+        if not kept:
+            assert "design.c_stage_pf" in reason
+
+
+def test_drawn_design_absent_or_outside_the_chains(tmp_path, relaxed):
+    data, chosen, _, pairs = relaxed
+    pump = model.load_model(limits=str(data.limits_path))
+    earlier, reason = sizing.drawn_candidate(data, pump, tmp_path / "absent.toml", pairs)
+    assert earlier is None and "no file" in reason
+    path = drawn_file(tmp_path, relaxed, f"stages = {chosen.stages}",
+                      f"stages = {data.stages[1] + 1}")
+    earlier, reason = sizing.drawn_candidate(data, pump, path, pairs)
+    assert earlier is None and "chain" in reason
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('chip = "tag_relaxed"', 'chip = "nokit_chip"', "holds chip nokit_chip"),
+    ("[design]", "[design", "not TOML"),
+    ("diode_w_um =", "diode_width =", "design.diode_w_um is missing"),
+    ("diode_w_um = ", "diode_w_um = '1' # ", "design.diode_w_um"),
+    ("[design]", "[drivers]\ntaper = 4.0\n\n[design]", r"\[drivers\]"),
+])
+def test_drawn_design_garbled_is_refused(tmp_path, relaxed, old, new, match):
+    data, _, _, pairs = relaxed
+    path = drawn_file(tmp_path, relaxed, old, new)
+    with pytest.raises(sizing.SizingError, match=match):
+        sizing.read_drawn(data, path)
+
+
+def test_drawn_design_is_read_before_the_search(tmp_path, relaxed, monkeypatch):
+    data, _, _, _ = relaxed
+    path = drawn_file(tmp_path, relaxed, "[design]", "[design")
+
+    def never(arguments):
+        raise AssertionError("the search ran before the drawn design was read")
+    monkeypatch.setattr(sizing, "_work", never)
+    with pytest.raises(sizing.SizingError, match="not TOML"):
+        sizing.search(data, CORNERS, log=quiet, drawn=path)
+
+
+def test_pick_keeps_the_drawn_design_where_the_search_best_fails(tmp_path, relaxed,
+                                                                 monkeypatch):
+    print("the pick checks the drawn design when the search's best fails its check")
+    data, chosen, found, pairs = relaxed
+    pump = model.load_model(limits=str(data.limits_path))
+    earlier, _ = sizing.drawn_candidate(data, pump, drawn_file(tmp_path, relaxed), pairs)
+
+    def only_drawn(arguments):
+        _, candidate, _, _ = arguments
+        checked = sizing.Candidate(*candidate.job, origin=candidate.origin)
+        checked.feasible = bool(candidate.origin)
+        checked.shortfall = ("vout", "tt_room/low", -0.1)
+        checked.variables = candidate.variables
+        return checked
+    monkeypatch.setattr(sizing, "_check_work", only_drawn)
+    for order in (found + [earlier], [earlier] + found):
+        picked = sizing.pick(data, order, pairs, startup=False, log=quiet)
+        assert picked.origin == earlier.origin

@@ -159,7 +159,7 @@ def design_of(spec, row):
 
 
 def area_of(design):
-    drivers = pump_model.driver_area(design.driver_nfet_w_um, design.driver_pfet_w_um)
+    drivers = pump_model.driver_area(design)
     return pump_model.area_um2(design, drivers, floorplan="dense")
 
 
