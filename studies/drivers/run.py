@@ -220,10 +220,13 @@ def main():
     parser = argparse.ArgumentParser(description="Run the clock-driver bench of both chips")
     parser.add_argument("--chip", choices=list(CONFIGS), action="append",
                         help="one chip (default: both)")
+    parser.add_argument("--jobs", type=int, choices=range(1, 8), default=JOBS,
+                        help=f"ngspice runs at once (default {JOBS})")
     parser.add_argument("--only", choices=("corners", "mismatch", "length"),
                         help="one of the runs; length is the settling comparison, apart from "
                              "the others")
     args = parser.parse_args()
+    globals()["JOBS"] = args.jobs
 
     # Decks name their sizing by its path from the project's root
     os.chdir(ROOT)

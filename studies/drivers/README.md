@@ -1,15 +1,15 @@
 # Clock-driver study
 
-Each pump cell `dickson_<chip>` makes its two phases with two tapered inverter chains of `nfet_01v8_lvt` (L = 0.15 um) and `pfet_01v8_lvt` (L = 0.35 um), fed from VIN (0.6 V) and clocked at 10 MHz with no non-overlap gate. `latvolt/pump.py` writes the chains from `design/<chip>/sizing.toml`. The final stage has the sizing's widths, each earlier stage is three times smaller, and the chain that does not take CLK takes `clkb`, the output of an inverter four times a chain's first stage.
+Each pump cell `dickson_<chip>` makes its two phases with two tapered inverter chains of `nfet_01v8_lvt` (L = 0.15 um) and `pfet_01v8_lvt` (L = 0.35 um), fed from VIN (0.6 V) and clocked at 10 MHz with no non-overlap gate. `latvolt/pump.py` writes the chains from `design/<chip>/sizing.toml`. The final nfet has the sizing's width and the final pfet 1.25 times it, each earlier stage is three times smaller than the sizing's final widths, and the chain that does not take CLK takes `clkb`, the output of an inverter four times a chain's first stage.
 
 | chip | diode stages N | bottom plates per phase | stages per chain | final nfet / pfet (um) | chain fed by CLK |
 |---|---|---|---|---|---|
-| tag_2ua | 20 | 10 | 6 | 693.2 / 258.1 | PHI1 |
-| tag_1ua | 18 | 9 | 5 | 356.5 / 132.7 | PHI2 |
+| tag_2ua | 5 | 3 and 2 | 5 | 192.5 / 89.6 | PHI2 |
+| tag_1ua | 5 | 3 and 2 | 4 | 100.2 / 46.6 | PHI1 |
 
 This study runs the driver bench (`benches/<chip>/drivers.sp`, written by `latvolt/driverbench.py`) through `signoff sim` and judges the swing rule. At ss, fs and sf, -20 C, and at 50 % and 40 % CLK duty, every stage of both chains must come within 2 % of VIN of each rail. The bench measures this as each node's worst closest approach to either rail over each of the last four of 2000 clock periods, so a gap under 2 % shows that the band is reached, not how long the node stays in it. The trial decks described below also print the time each phase spends inside the band.
 
-Every figure in this document is for the schematic netlists of commit `cc1ec42` (digests `d6c4477ea80c` for tag_2ua and `014436e9fc5a` for tag_1ua), where the final pfets have the sizing's width. Since then `latvolt/pump.py` draws the final pfets 1.25 times the sizing's width (`FINAL_PFET_SCALE`). The committed netlists with that change were not run, so the study must be run again on them.
+The sections from "Why the rule fails" on are for the schematic netlists of commit `cc1ec42` (digests `d6c4477ea80c` for tag_2ua and `014436e9fc5a` for tag_1ua, 20 and 18 lvt stages), where the final pfets have the sizing's width, and so are `fix_*.csv` and `power_*.csv`. Since then `latvolt/pump.py` draws the final pfets 1.25 times the sizing's width (`FINAL_PFET_SCALE`) and both chips are five native stages. The driver bench itself was run again on the committed netlists (below).
 
 ## Running the study
 
@@ -29,83 +29,9 @@ PYTHONPATH=. build/venv/bin/python studies/drivers/power.py --chip tag_2ua
 
 `run.py` refuses a bench deck that differs from what `latvolt.driverbench` writes from the sizing, a `signoff sim` that exits with an error, a run log with an ngspice error, a missing, garbled or non-finite figure, a missing corner or sample, and a pump netlist that changed while it ran. `fix_trials.py` and `power.py` write a copy of `signoff/pump_<chip>.toml` in `build/drivers_fix/` or `build/drivers_power/` that points at their own netlist and decks, so signoff adds the models, corners and cells as it does for the committed benches. `fix_trials.py` refuses to run unless its netlist of the unchanged design matches the baseline netlist device for device, and `--reuse` takes a run's earlier log only where that run's cell netlist is the trial's.
 
-## Swing rule at the cold corners
+## Swing, edges and overlap
 
-The rows come from `studies/drivers/run.py` (tag_1ua in this study, tag_2ua from the earlier run that wrote `tag_2ua.csv`), and the rail from `fix_trials.py --trial drawn`, whose gaps equal the bench's to the last digit.
-
-| chip | corner | duty | worst stage | rail missed | gap (% of VIN) | rule |
-|---|---|---|---|---|---|---|
-| tag_2ua | ss_cold | 50 % | PHI2 (PHI1 2.14) | high | 2.15 | fails |
-| tag_2ua | ss_cold | 40 % | PHI1 | high | 5.08 | fails |
-| tag_2ua | fs_cold | 50 % | none | | 0.00 | holds |
-| tag_2ua | fs_cold | 40 % | phi1_1 | low | 3.25 | fails |
-| tag_2ua | sf_cold | 50 % | PHI1 | low | 0.16 | holds |
-| tag_2ua | sf_cold | 40 % | PHI2 | low | 0.26 | holds |
-| tag_1ua | ss_cold | 50 % | PHI2 | high | 1.49 | holds |
-| tag_1ua | ss_cold | 40 % | PHI2 | low | 1.55 | holds |
-| tag_1ua | fs_cold | 50 % | PHI2 | low | 0.80 | holds |
-| tag_1ua | fs_cold | 40 % | PHI2 | low | 2.14 | fails |
-| tag_1ua | sf_cold | 50 % | PHI2 (PHI1 2.79) | high | 3.87 | fails |
-| tag_1ua | sf_cold | 40 % | PHI1 (PHI2 2.10) | high | 5.89 | fails |
-
-## Edges and overlap at every corner
-
-The longest edge is the longest of the four 10-90 % edges of PHI1 and PHI2. Both high and both low are the time per period that both phases spend above, or below, VIN/2. The tables come from `tag_2ua.csv` and from `run.py --chip tag_1ua`.
-
-tag_2ua:
-
-| corner | longest edge, 50 % (ns) | both high, 50 % (ns) | both low, 50 % (ns) | longest edge, 40 % (ns) | both high, 40 % (ns) | both low, 40 % (ns) |
-|---|---|---|---|---|---|---|
-| tt_room | 1.5 | 0.9 | 0.5 | 1.4 | 0.9 | 0.5 |
-| tt_cold | 2.6 | 0.0 | 3.9 | 2.6 | 0.0 | 4.0 |
-| tt_hot | 1.0 | 1.2 | 0.0 | 0.9 | 1.2 | 0.0 |
-| ss_room | 2.7 | 0.3 | 3.0 | 2.7 | 0.3 | 2.9 |
-| ss_cold | 7.2 | 0.0 | 17.1 | 11.7 | 0.0 | 17.1 |
-| ss_hot | 1.6 | 1.1 | 0.5 | 1.6 | 1.1 | 0.5 |
-| ff_room | 0.8 | 1.2 | 0.0 | 0.8 | 1.2 | 0.0 |
-| ff_cold | 1.1 | 0.8 | 0.3 | 1.1 | 0.8 | 0.3 |
-| ff_hot | 0.7 | 1.2 | 0.0 | 0.7 | 1.2 | 0.0 |
-| sf_room | 1.6 | 5.8 | 0.0 | 1.6 | 5.8 | 0.0 |
-| sf_cold | 19.9 | 19.8 | 0.0 | 22.8 | 19.9 | 0.0 |
-| sf_hot | 0.8 | 2.5 | 0.0 | 0.8 | 2.6 | 0.0 |
-| fs_room | 3.0 | 0.0 | 3.5 | 3.0 | 0.0 | 3.5 |
-| fs_cold | 8.7 | 0.0 | 18.1 | 15.2 | 0.0 | 18.9 |
-| fs_hot | 1.6 | 0.8 | 0.4 | 1.6 | 0.8 | 0.4 |
-
-tag_1ua:
-
-| corner | longest edge, 50 % (ns) | both high, 50 % (ns) | both low, 50 % (ns) | longest edge, 40 % (ns) | both high, 40 % (ns) | both low, 40 % (ns) |
-|---|---|---|---|---|---|---|
-| tt_room | 1.4 | 0.4 | 0.8 | 1.4 | 0.4 | 0.8 |
-| tt_cold | 2.7 | 1.2 | 1.1 | 2.6 | 1.2 | 1.1 |
-| tt_hot | 1.0 | 0.2 | 0.6 | 1.1 | 0.3 | 0.6 |
-| ss_room | 3.2 | 1.8 | 1.3 | 3.1 | 1.7 | 1.2 |
-| ss_cold | 8.0 | 6.2 | 0.7 | 9.0 | 6.5 | 0.8 |
-| ss_hot | 1.6 | 0.6 | 0.9 | 1.6 | 0.6 | 0.9 |
-| ff_room | 0.8 | 0.1 | 0.5 | 0.8 | 0.1 | 0.5 |
-| ff_cold | 1.1 | 0.2 | 0.8 | 1.1 | 0.2 | 0.8 |
-| ff_hot | 0.7 | 0.1 | 0.4 | 0.7 | 0.1 | 0.4 |
-| sf_room | 2.2 | 0.0 | 2.2 | 2.3 | 0.0 | 2.2 |
-| sf_cold | 18.2 | 0.6 | 4.0 | 22.6 | 0.4 | 3.9 |
-| sf_hot | 1.1 | 0.0 | 1.4 | 1.1 | 0.0 | 1.4 |
-| fs_room | 2.4 | 5.0 | 0.0 | 2.4 | 5.0 | 0.0 |
-| fs_cold | 8.9 | 12.3 | 0.0 | 13.0 | 12.4 | 0.0 |
-| fs_hot | 1.5 | 2.4 | 0.0 | 1.5 | 2.4 | 0.0 |
-
-The skew between the chains has opposite signs in the two chips, because their chains differ in parity. In tag_2ua both phases are low together at ss and fs and high together at sf, and in tag_1ua the reverse.
-
-## Mismatch at ss -20 C
-
-Ten samples at ss_cold, from `tag_2ua_mismatch.csv` and `run.py --chip tag_1ua`:
-
-| chip | duty | worst gap (% of VIN) | samples over 2 % | longest edge (ns) | both high (ns) | both low (ns) |
-|---|---|---|---|---|---|---|
-| tag_2ua | 50 % | 1.67 to 4.50 | 9 of 10 | 7.5 to 11.1 | 0.0 to 5.4 | 1.4 to 28.9 |
-| tag_2ua | 40 % | 3.35 to 99.56 | 10 of 10 | 10.0 to 50.0 | 0.0 to 5.3 | 1.6 to 49.1 |
-| tag_1ua | 50 % | 0.66 to 2.38 | 2 of 10 | 6.9 to 8.3 | 1.6 to 10.4 | 0.0 to 9.7 |
-| tag_1ua | 40 % | 1.16 to 4.00 | 1 of 10 | 7.8 to 10.8 | 1.6 to 10.6 | 0.0 to 9.6 |
-
-In tag_2ua samples 2 and 4 at 40 % duty, the PHI1 chain stops swinging. The gap grows along the chain, from phi1_3 (5.4 and 13.1 %) through phi1_5 (61 and 100 %) to PHI1 (98 %), and both phases stay low for 47 to 49 ns of every period. An edge of 50.0 ns in the table is the bench's value for a phase that never swings.
+`tag_<chip>.csv` and `tag_<chip>_mismatch.csv` now hold the runs on the committed five-stage native netlists (`run.py --chip <chip> --jobs 3`, netlists ebb9bd53faba and 4db7001df44a), and `doc/drivers.md` sets them out at every corner with the mismatch samples. The tables of the 20- and 18-stage netlists of `cc1ec42` that this section held were not kept, since their CSV files were written over. The sections below are still those of `cc1ec42`.
 
 ## Why the rule fails
 

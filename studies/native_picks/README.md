@@ -64,57 +64,57 @@ PYTHONPATH=. build/venv/bin/python studies/native_picks/run.py
 PYTHONPATH=. build/venv/bin/python studies/native_picks/run.py --reuse
 ```
 
-on the netlists of the new picks (sizing and netlist digests dd3d4e54d172 for tag_2ua and 1725ca0e75fb for tag_1ua, as printed by the script). The first run made every run, and the second ran the power bench again with the first diode's current signed and took the start-up and no-load runs from the first. Both picks have five stages and six native diodes, so every diode is native, with the lvt device kept only in the drivers. The tables are `tag_2ua.csv` and `tag_1ua.csv`, and each error is the model less the schematic over the schematic.
+on the netlists of the new picks (sizing and netlist digests dd3d4e54d172 for tag_2ua and 1725ca0e75fb for tag_1ua, as printed by the script). The first run made every run, and the second ran the power bench again with the first diode's current signed and took the start-up and no-load runs from the first. After both chips were sized again on model version 4, which kept both designs and their netlists device for device, `run.py --reuse` took every run from its earlier log and wrote the tables again with the model's new figures (digests c90d80a30d75 and 6e2ad23cc603, which differ from the first only in the sizing files). Both picks have five stages and six native diodes, so every diode is native, with the lvt device kept only in the drivers. The tables are `tag_2ua.csv` and `tag_1ua.csv`, and each error is the model less the schematic over the schematic.
 
 ### tag_2ua
 
 | corner | VOUT (V) | model (V) | error (%) | efficiency (%) | model (%) | error (%) | t90 (us) | model (us) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1.827 | 1.890 | +3.4 | 28.78 | 28.48 | -1.0 | 9.2 | 6.3 | -31.5 |
-| fs_cold | 1.695 | 1.799 | +6.1 | 25.37 | 26.04 | +2.6 | 11.0 | 5.9 | -46.6 |
-| sf_cold | 2.045 | 2.157 | +5.5 | 29.13 | 28.59 | -1.9 | 8.9 | 7.0 | -21.1 |
-| tt_room | 2.226 | 2.220 | -0.3 | 29.42 | 29.37 | -0.2 | 5.2 | 5.6 | +7.3 |
-| ff_hot | 2.299 | 2.307 | +0.3 | 14.78 | 15.02 | +1.7 | 5.4 | 6.1 | +12.6 |
-| sf_hot | 2.075 | 2.057 | -0.9 | 13.29 | 11.79 | -11.3 | 6.0 | 7.4 | +22.8 |
-| fs_hot | 2.171 | 2.190 | +0.9 | 14.46 | 15.09 | +4.3 | 5.2 | 5.6 | +7.2 |
+| ss_cold | 1.827 | 1.890 | +3.4 | 28.78 | 26.97 | -6.3 | 9.2 | 6.3 | -31.5 |
+| fs_cold | 1.695 | 1.799 | +6.1 | 25.37 | 24.39 | -3.9 | 11.0 | 5.9 | -46.6 |
+| sf_cold | 2.045 | 2.157 | +5.5 | 29.13 | 27.29 | -6.3 | 8.9 | 7.0 | -21.1 |
+| tt_room | 2.226 | 2.220 | -0.3 | 29.42 | 27.80 | -5.5 | 5.2 | 5.6 | +7.3 |
+| ff_hot | 2.299 | 2.307 | +0.3 | 14.78 | 13.72 | -7.2 | 5.4 | 6.1 | +12.6 |
+| sf_hot | 2.075 | 2.057 | -0.9 | 13.29 | 11.51 | -13.3 | 6.0 | 7.4 | +22.8 |
+| fs_hot | 2.171 | 2.190 | +0.9 | 14.46 | 12.77 | -11.7 | 5.2 | 5.6 | +7.2 |
 
 | corner | input (uW) | model (uW) | chain (uW) | model (uW) | switching (uW) | model (uW) | leakage (uW) | model (uW) | clock (uW) | parts less input (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 12.70 | 13.27 | 7.87 | 9.20 | 4.77 | 4.08 | 4.26e-05 | 7.86e-05 | 0.015 | -0.26 |
-| fs_cold | 13.37 | 13.81 | 7.90 | 9.11 | 5.31 | 4.53 | 0.148 | 0.176 | 0.015 | +0.04 |
-| sf_cold | 14.04 | 15.09 | 9.28 | 11.20 | 4.73 | 3.89 | 3.77e-05 | 6.25e-05 | 0.016 | -0.09 |
-| tt_room | 15.14 | 15.12 | 9.50 | 10.69 | 5.54 | 4.38 | 0.043 | 0.048 | 0.015 | -0.25 |
-| ff_hot | 31.12 | 30.71 | 18.04 | 19.93 | 6.55 | 4.86 | 6.403 | 5.921 | 0.014 | -0.34 |
-| sf_hot | 31.24 | 34.90 | 25.68 | 30.52 | 5.53 | 4.33 | 0.049 | 0.050 | 0.015 | +0.13 |
-| fs_hot | 30.03 | 29.03 | 9.66 | 10.95 | 6.00 | 5.17 | 14.185 | 12.909 | 0.014 | -0.55 |
+| ss_cold | 12.70 | 14.02 | 7.87 | 9.20 | 4.77 | 4.82 | 4.26e-05 | 0.000101 | 0.015 | -0.26 |
+| fs_cold | 13.37 | 14.75 | 7.90 | 9.11 | 5.31 | 5.41 | 0.148 | 0.234 | 0.015 | +0.04 |
+| sf_cold | 14.04 | 15.81 | 9.28 | 11.20 | 4.73 | 4.61 | 3.77e-05 | 7.47e-05 | 0.016 | -0.09 |
+| tt_room | 15.14 | 15.97 | 9.50 | 10.69 | 5.54 | 5.21 | 0.043 | 0.064 | 0.015 | -0.25 |
+| ff_hot | 31.12 | 33.63 | 18.04 | 19.93 | 6.55 | 5.85 | 6.403 | 7.852 | 0.014 | -0.34 |
+| sf_hot | 31.24 | 35.74 | 25.68 | 30.52 | 5.53 | 5.15 | 0.049 | 0.063 | 0.015 | +0.13 |
+| fs_hot | 30.03 | 34.30 | 9.66 | 10.95 | 6.00 | 6.23 | 14.185 | 17.122 | 0.014 | -0.55 |
 
 ### tag_1ua
 
 | corner | VOUT (V) | model (V) | error (%) | efficiency (%) | model (%) | error (%) | t90 (us) | model (us) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1.863 | 1.895 | +1.7 | 28.50 | 27.45 | -3.7 | 12.9 | 10.0 | -22.2 |
-| fs_cold | 1.769 | 1.803 | +1.9 | 25.20 | 25.10 | -0.4 | 13.0 | 9.5 | -27.2 |
-| sf_cold | 2.119 | 2.163 | +2.1 | 28.97 | 27.56 | -4.9 | 12.3 | 11.1 | -9.4 |
-| tt_room | 2.233 | 2.223 | -0.4 | 28.71 | 28.27 | -1.5 | 8.5 | 8.9 | +4.3 |
-| ff_hot | 2.305 | 2.311 | +0.3 | 14.07 | 14.44 | +2.6 | 8.9 | 9.8 | +9.9 |
-| sf_hot | 2.078 | 2.066 | -0.6 | 12.78 | 11.36 | -11.2 | 10.2 | 11.8 | +16.2 |
-| fs_hot | 2.181 | 2.194 | +0.6 | 13.38 | 14.52 | +8.6 | 8.6 | 8.9 | +3.3 |
+| ss_cold | 1.863 | 1.895 | +1.7 | 28.50 | 25.78 | -9.5 | 12.9 | 10.0 | -22.2 |
+| fs_cold | 1.769 | 1.803 | +1.9 | 25.20 | 23.30 | -7.6 | 13.0 | 9.5 | -27.2 |
+| sf_cold | 2.119 | 2.163 | +2.1 | 28.97 | 26.13 | -9.8 | 12.3 | 11.1 | -9.4 |
+| tt_room | 2.233 | 2.223 | -0.4 | 28.71 | 26.56 | -7.5 | 8.5 | 8.9 | +4.3 |
+| ff_hot | 2.305 | 2.311 | +0.3 | 14.07 | 13.07 | -7.1 | 8.9 | 9.8 | +9.9 |
+| sf_hot | 2.078 | 2.066 | -0.6 | 12.78 | 11.05 | -13.5 | 10.2 | 11.8 | +16.2 |
+| fs_hot | 2.181 | 2.194 | +0.6 | 13.38 | 12.11 | -9.4 | 8.6 | 8.9 | +3.3 |
 
 | corner | input (uW) | model (uW) | chain (uW) | model (uW) | switching (uW) | model (uW) | leakage (uW) | model (uW) | clock (uW) | parts less input (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 6.54 | 6.90 | 4.01 | 4.78 | 2.52 | 2.12 | 3.24e-05 | 4.09e-05 | 0.024 | +0.21 |
-| fs_cold | 7.02 | 7.19 | 4.00 | 4.74 | 2.88 | 2.36 | 0.095 | 0.092 | 0.023 | -0.35 |
-| sf_cold | 7.31 | 7.85 | 4.74 | 5.82 | 2.51 | 2.03 | 2.34e-05 | 3.25e-05 | 0.025 | -0.49 |
-| tt_room | 7.78 | 7.86 | 4.81 | 5.56 | 2.91 | 2.28 | 0.028 | 0.025 | 0.024 | -0.12 |
-| ff_hot | 16.38 | 16.00 | 9.26 | 10.39 | 3.38 | 2.53 | 3.694 | 3.082 | 0.021 | -0.18 |
-| sf_hot | 16.26 | 18.19 | 13.33 | 15.91 | 2.88 | 2.25 | 0.031 | 0.026 | 0.024 | +0.04 |
-| fs_hot | 16.31 | 15.11 | 4.91 | 5.70 | 3.26 | 2.69 | 8.031 | 6.719 | 0.022 | -0.50 |
+| ss_cold | 6.54 | 7.35 | 4.01 | 4.78 | 2.52 | 2.57 | 3.24e-05 | 5.35e-05 | 0.024 | +0.21 |
+| fs_cold | 7.02 | 7.74 | 4.00 | 4.74 | 2.88 | 2.88 | 0.095 | 0.124 | 0.023 | -0.35 |
+| sf_cold | 7.31 | 8.28 | 4.74 | 5.82 | 2.51 | 2.46 | 2.34e-05 | 3.98e-05 | 0.025 | -0.49 |
+| tt_room | 7.78 | 8.37 | 4.81 | 5.56 | 2.91 | 2.78 | 0.028 | 0.034 | 0.024 | -0.12 |
+| ff_hot | 16.38 | 17.68 | 9.26 | 10.39 | 3.38 | 3.11 | 3.694 | 4.172 | 0.021 | -0.18 |
+| sf_hot | 16.26 | 18.69 | 13.33 | 15.91 | 2.88 | 2.74 | 0.031 | 0.034 | 0.024 | +0.04 |
+| fs_hot | 16.31 | 18.11 | 4.91 | 5.70 | 3.26 | 3.32 | 8.031 | 9.099 | 0.022 | -0.50 |
 
 ### Findings
 
-Both picks hold the efficiency row (at least 12 %) at all seven corners on the schematic. The least is 13.29 % for tag_2ua and 12.78 % for tag_1ua, both at sf 85 C, where the model gives 11.79 % and 11.36 %. The model's VOUT is within -0.9 to +6.1 % of the schematic's and is high in the cold, most at fs -20 C. Its efficiency is within -11.3 to +8.6 %, low by 11 % at sf_hot in both chips. There the model's chain takes 19 % more than the schematic's in both chips. At that corner the native diodes' reverse current sends charge back down the chain, and the phases of tag_2ua push 24.5 uW into the stage capacitors against 8.3 uW at tt_room. The model's chain power is 10 to 23 % above the schematic's at every corner.
+Both picks hold the efficiency row (at least 12 %) at all seven corners on the schematic. The least is 13.29 % for tag_2ua and 12.78 % for tag_1ua, both at sf 85 C, where the model gives 11.51 % and 11.05 %. The model's VOUT is within -0.9 to +6.1 % of the schematic's and is high in the cold, most at fs -20 C. Its efficiency is low at every corner, by 3.9 to 13.3 % (tag_2ua) and 7.1 to 13.5 % (tag_1ua), most at sf_hot. There the model's chain takes 19 % more than the schematic's in both chips. At that corner the native diodes' reverse current sends charge back down the chain, and the phases of tag_2ua push 24.5 uW into the stage capacitors against 8.3 uW at tt_room. The model's chain power is 10 to 23 % above the schematic's at every corner.
 
-The drivers switch 16 to 35 % more than the model's figure at every corner, as in the all-lvt study (`studies/drivers/`). Their leakage is 1.08 to 1.20 times the model's where it matters (ff_hot and fs_hot), and below 0.2 uW elsewhere.
+With the drivers taken as drawn (model version 4), the model's switching is within -10.8 to +3.8 % of the drivers' measured switching on tag_2ua and -7.8 to +1.9 % on tag_1ua, and its leakage is 11 to 28 % high at the hot corners and higher, but below 0.25 uW, in the cold. Up to version 3 the model read the switching 14 to 26 % low.
 
 The model's t90 is short in the cold by 21 to 47 % (tag_2ua) and 9 to 27 % (tag_1ua), and long by 3 to 23 % at the warm corners. Every t90 is under 14 us against the 100 us row.
 
