@@ -126,7 +126,7 @@ The fix of the phase timing case changes the plan's clock path, so the change we
      - Driver power is highest at ff 85 C, which the pre-layout check did not visit. Sizing A drew 22.7 uW there (16.1 % at 1.93 V, about 13.4 % scaled to 1.6 V), and 7.9 uW of leakage with the clock stopped.
      - medium to high
      - The pre-layout check adds tt 27 C and ff 85 C and prints driver power as switching and leakage apart.
-     - The pre-layout run at five corners (``latvolt:case:driver_power_hot``).
+     - The power split at seven corners, ff 85 C included (``studies/native_picks/``, ``studies/driver_power/``, ``doc/drivers.md``).
    * - D4
      - With the clock stopped the phases sit static (CLK low: PHI1 at 0.002 V, PHI2 at 0.600 V), and with VIN at 0 V and VOUT held at 1.6 V the current into the pump was 0.23 nA at ff 85 C after 2 us, not fully settled and without the deep n-well junction. The change holds here, as the gate generator would.
      - low
@@ -410,3 +410,58 @@ The change above (the model's diode per stage, the native rating with no load an
      - low
      - Held: sf is the leakiest section for the native and fs the weakest, the search's screen takes sf_hot first, and the kit gives the native threshold mismatch in its mismatch sections.
      - None needed.
+
+Review of the drawn design in the pick
+--------------------------------------
+
+Under model version 4 the search's own pick fell from a worst efficiency of 10.6 % to 6.3 % (``doc/sizing.md``), so the pick now also weighs the design of the chip's existing ``sizing.toml``. The change went through a review by a separate helper that saw only the plan's paragraph on the optimiser and the change, read the code and the tests, and ran small Python checks of ``drawn_candidate()`` at one or two corners, and no search and no ngspice. Each finding below was mended or listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - The same command picks differently with and without a file in the output folder, and the written file did not say which design it kept.
+     - high
+     - Partly mended: a kept design is written as ``kept`` in ``[sizing]`` with its path, model version and SHA-256. The input stays implicit (the output folder's file), so ``make size`` on a clean clone weighs the committed design. The committed sizing files were written by the run before this mend and carry no ``kept`` key.
+     - ``tests/test_sizing.py::test_drawn_design_is_weighed_as_a_candidate``; listed as ``latvolt:sizing:drawn_provenance``.
+   * - D2
+     - A hand-edited file with a string, a float stage count or bytes that are not UTF-8 ended in a Python traceback.
+     - high
+     - Mended: the file is read through ``latvolt.pump.read_sizing``, which checks every drawn key's type, and a read error is a ``SizingError`` naming the file and key.
+     - ``tests/test_sizing.py::test_drawn_design_garbled_is_refused``.
+   * - D3
+     - A garbled file was only refused after the whole search, 37 to 41 minutes later.
+     - medium
+     - Mended: ``read_drawn()`` runs before the first candidate.
+     - ``tests/test_sizing.py::test_drawn_design_is_read_before_the_search``.
+   * - D4
+     - A file with a ``[drivers]`` table was judged with the default drivers and rewritten without the table.
+     - medium
+     - Mended: such a file is refused with a ``SizingError`` naming ``[drivers]``; the sizing takes only the default drivers.
+     - ``tests/test_sizing.py::test_drawn_design_garbled_is_refused``.
+   * - D5
+     - A design at a bound of the spec's ranges reads back a little outside it after the file's six digits and was dropped without a word.
+     - medium
+     - Mended: the read-back allows a relative 1e-6 and clamps into the range.
+     - ``tests/test_sizing.py::test_drawn_design_just_inside_and_just_past_a_bound``.
+   * - D6
+     - The tests missed the pick with a failing best candidate, bounds just past the limit and wrong types.
+     - medium
+     - Mended with the tests named in this table.
+     - ``tests/test_sizing.py::test_pick_keeps_the_drawn_design_where_the_search_best_fails`` (both orders of the candidates).
+   * - D7
+     - A design not weighed logged one message for three reasons.
+     - low
+     - Mended: the log names the absent file, the chain or the variable and its range.
+     - ``tests/test_sizing.py::test_drawn_design_absent_or_outside_the_chains``.
+   * - D8
+     - A design that is the search's own point was checked twice.
+     - low
+     - Mended: a drawn design at a search point within the read-back slack is not added.
+     - ``tests/test_sizing.py::test_drawn_design_is_weighed_as_a_candidate`` (``same_point``).

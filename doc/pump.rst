@@ -116,7 +116,7 @@ which writes ``design/<chip>/dickson_<chip>.sch``, ``.sym`` and the LVS netlist 
 
 The schematic holds the diode chain, the stage capacitors and the output capacitor as arrays of ``cap_mim_m3_1`` units no larger than 30 um square, and the two driver chains. Each driver chain is a row of inverters of ``nfet_01v8_lvt`` at L = 0.15 um and ``pfet_01v8_lvt`` at L = 0.35 um, fed from VIN, whose final stage has the sizing's nfet width and 1.25 times its pfet width, and whose earlier stages shrink by 3 each from the sizing's widths until the first stage's nfet is under 6 um. Devices wider than 5 um are drawn as fingers of 5 um or less. PHI1 follows CLK and PHI2 is its complement. One chain takes CLK and the other takes ``clkb``, the output of an inverter four times the size of a chain's first stage. Note that the p-well to deep n-well junctions of the diodes are not in the schematic, since they appear only in the extracted netlist.
 
-The taper of the drawn pre-drivers is 3, while the model charges the drivers' power for a taper of 4. With a taper of 4 and a first-stage ``clkb`` inverter, the tag_2ua chain reached only 0.87 V at ss and -20 C in a 150 us run, because the final stages' input edges were slow and both phases stayed high for about 14 ns in every period. The same chain driven by ideal sources replaying those phase waveforms reached 1.03 V, and by ideal complementary phases 2.88 V. With the ``clkb`` inverter four times larger the chain reached 1.23 V, and with the taper of 3 as well 1.91 V (1.96 V at fs and 2.04 V at sf, both at -20 C). These were exploratory runs of a start-up deck outside the committed benches, and the gap in the model's driver power is listed as ``latvolt:model:driver_taper``.
+The taper of the drawn pre-drivers is 3, and since model version 4 the model charges the drivers' power for the drawn chains (``doc/drivers.md``). With a taper of 4 and a first-stage ``clkb`` inverter, the tag_2ua chain reached only 0.87 V at ss and -20 C in a 150 us run, because the final stages' input edges were slow and both phases stayed high for about 14 ns in every period. The same chain driven by ideal sources replaying those phase waveforms reached 1.03 V, and by ideal complementary phases 2.88 V. With the ``clkb`` inverter four times larger the chain reached 1.23 V, and with the taper of 3 as well 1.91 V (1.96 V at fs and 2.04 V at sf, both at -20 C). These were exploratory runs of a start-up deck outside the committed benches. Other tapers were tried on the five-stage picks in ``doc/drivers.md``.
 
 The final pfets are drawn 1.25 times the sizing's width. In the kit's sf section the lvt pfet is the slow device, and at sf and -20 C the sized final pfet of tag_1ua has an on-resistance of 2.1 kOhm. With the nine stage capacitors of its phase that is a time constant near 29 ns, more than half the 50 ns half period, so each phase rose quickly to about 0.5 V and then crept towards VIN, and the start-up took 103.7 us against the 100 us row. Ideal phases with the same edges and timing started in about 55 us, so the cause is the pfet's resistance, not the edges. Final pfets 1.15, 1.25 and 1.5 times wider gave 90.6, 84.1 and 76.5 us at that corner, and the efficiency at fs and 85 C, where the lvt pfet leaks most, fell from 7.75 % to 7.39, 7.16 and 6.65 %. The factor of 1.25 is the smallest of the three that meets the sizing's 90 us target. The runs are in ``studies/sfcold_startup/``, and the model still charges the final pfets at the sizing's width.
 

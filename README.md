@@ -10,7 +10,7 @@ The project is being built in steps. What exists now is the pump's central cells
 | `pump_cap` | array of `cap_mim_m3_1` units for a requested capacitance, top plate `TOP` on met4 and bottom plate `BOT` on met3 |
 | `dickson_ref` | the worked case: eight stages of 1 pF and a 10 pF output capacitor, ports `VIN`, `VOUT`, `PHI1`, `PHI2` and `VSS` (the clock drivers come later) |
 
-The drivers, the benches, the pump cells of the two chips (`dickson_tag_2ua`, `dickson_tag_1ua`) and the ROM are not built yet. Every row, cell and fault that waits for them is listed in `signoff/pending`.
+Each chip's pump (`dickson_tag_2ua`, `dickson_tag_1ua`) is drawn as a schematic with its clock drivers and measured by signoff's benches on that schematic. The pump cells' layouts and the ROM are not drawn yet. Every row, cell and fault that waits for them is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -94,7 +94,7 @@ A chip is described by its spec file, `specs/<chip>.toml`, and sized with
 build/venv/bin/latvolt size specs/tag_2ua.toml --jobs 4
 ```
 
-which writes `design/tag_2ua/sizing.toml`: the pick, the model's figures at every corner and capacitance corner, the worst corner of each row and the model's version. A spec file holds:
+which writes `design/tag_2ua/sizing.toml`: the pick, the model's figures at every corner and capacitance corner, the worst corner of each row and the model's version. Where that file already holds a design of the spec's ranges, the pick weighs it beside the search's candidates and keeps it where it ranks and checks best (`doc/sizing.md`). A spec file holds:
 
 | key | meaning |
 |---|---|
@@ -108,7 +108,7 @@ which writes `design/tag_2ua/sizing.toml`: the pick, the model's figures at ever
 
 Every quantity carries its unit, as in `"0.6 V"` or `"60000 um2"`. A missing or unknown key, a wrong unit or type, a quantity that is zero or negative, a limit that differs from the locked table, or a VIN, load or clock that differs from the locked corners stops the reader with a message that names the key and the file, and nothing is written. A spec that no size meets is refused with the row and corner that bind, and nothing is written. How the search works, and the two chips' predicted figures, are in `doc/sizing.md`. `make sizing-sweep` runs the brute-force check of the optimiser.
 
-`make pump CHIP=tag_2ua` (or `make pumps` for both chips) writes the pump's xschem schematic and symbol from its sizing and netlists it with xschem and the kit's xschemrc, into `design/<chip>/dickson_<chip>.sch`, `.sym` and `.spice`. The schematic holds the drivers, the diode chain and every capacitor (`doc/pump.rst`).
+`make pump CHIP=tag_2ua` (or `make pumps` for both chips) writes the pump's xschem schematic and symbol from its sizing and netlists it with xschem and the kit's xschemrc, into `design/<chip>/dickson_<chip>.sch`, `.sym` and `.spice`. The schematic holds the drivers, the diode chain and every capacitor (`doc/pump.rst`). An optional `[drivers]` table in a sizing file sets the drivers' taper, stage count and final pfets, and `doc/drivers.md` gives its keys and the attempts at the drivers' power.
 
 `latvolt report build/signoff/pump_2ua/spec/values.csv` prints each row of a signoff run's `spec/values.csv` with its worst corner and its margin to the locked limit, and `--csv FILE` also writes the table to a file. A row that the limits name and the file holds no value for, such as `area` while the pump has no layout, is printed with `-` for the worst value and margin, a count of 0 and the status `no value`. The exit code tells you the outcome:
 
@@ -137,6 +137,7 @@ The faults of `signoff/pump_2ua.toml` plant deliberate bugs from `tests/faults/`
 | `doc/budget.md` | measured simulation cost, the first figure for the CI budget (`make budget` repeats it) |
 | `doc/model_accuracy.md` | the sizing model's terms and its figures against ngspice on the acceptance grid and with real inverters |
 | `doc/sizing.md` | the spec files, the optimiser, and the two chips' picks with their worst corners |
+| `doc/drivers.md` | the clock drivers, the three attempts at their power and the design kept |
 | `doc/reference_case.md` | the extracted worked case with ideal phases, beside the model |
 | `doc/design_review.rst` | the design review findings and the test or run that covers each |
 | `doc/pump.rst`, `doc/rom8x8.rst` | descriptions of the pump and the ROM read path |

@@ -20,7 +20,7 @@ with the terms taken as follows.
 
 Under 0.1 V the load fades as the benches' load does, so a stalled chain is solved with the load as a resistor. Where the reverse charge of any diode exceeds 1 % of the load charge, and always for `nfet_03v3_nvt`, the equation is not used. VOUT then comes from the cycle model, which steps every node half period by half period with each diode passing charge forwards or backwards through the same loop integral, run until the output moves less than 0.1 mV in 200 periods, with the stray capacitance at the node voltages that the equation or a first run gives. The cycle model from all nodes at 0 V also gives the start-up.
 
-Ripple is I·(T - d·T)/Cout plus the swing of the last node coupled to the output through the output diode, taken as half the tabulated node capacitance. Efficiency is I·VOUT over VIN·(I + the forward current of every stage) plus f·VIN²·(N·Cb + N·C·Cp/(C+Cp)) plus the drivers' own power. Each driver is a chain of inverters tapered by 4 up to the final stage, so it switches 4/3 of the final stage's gate and drain charge each period, and half of the time each of its devices leaks with Vgs = 0 and VIN across it. Both come per corner from `tables/driver_charge.csv`.
+Ripple is I·(T - d·T)/Cout plus the swing of the last node coupled to the output through the output diode, taken as half the tabulated node capacitance. Efficiency is I·VOUT over VIN·(I + the forward current of every stage) plus f·VIN²·(N·Cb + N·C·Cp/(C+Cp)) plus the drivers' own power. The drivers are taken as `latvolt.pump` draws them from the final widths (model version 4): the `clkb` inverter and both chains tapered by 3, the final pfets 1.25 times the sizing's width. Every device switches its gate and drain charge once a period, and half of the time each leaks with Vgs = 0 and VIN across it. Both come per corner from `tables/driver_charge.csv`. Up to version 3 the model took a chain tapered by 4 at the sizing's widths. Against the power bench on the two picks' schematics (`studies/native_picks/`, seven corners) version 4 reads the drivers' switching within -10.8 to +3.8 % (tag_2ua) and -7.8 to +1.9 % (tag_1ua) of the measured figure, where version 3 read it 14 to 26 % low, and their leakage 11 to 28 % high at the hot corners, where it counts.
 
 Vd is the one term that departs from the plan, which reads it at the mean current I/d. A diode passes most of its charge early in its window and falls to a lower drop by the end, and the drop at the end sets the stage's gain. Both readings are given below, as is the statement of work's (N+1)·VIN - N·Vd - N·I/(f·C), taken with Vd at I/d and C without Cp.
 

@@ -20,13 +20,15 @@ The search evaluates the model's equation without its cycle model. The candidate
 
 A spec that no candidate meets is refused with the closest candidate, the row and the pair that bind, and the shortfall, and nothing is written.
 
+Where the output folder already holds the chip's `sizing.toml` and its design lies inside the spec's ranges, that design joins the candidates, evaluated on the equation like the rest, and the pick weighs it in the same ranking and check. A change of the model can move the search's points while the drawn design still meets every row. Under model version 4 the search's own best candidate for both chips, five stages with six natives, landed at a point that missed VOUT at sf_hot/low by 10.2 % (tag_2ua) and 10.7 % (tag_1ua) in the check with the cycle model, and the next passing candidate of the search alone reached a worst efficiency of only 6.34 % (four stages, tag_2ua) and 7.11 % (five stages with five natives, tag_1ua) (`latvolt size specs/<chip>.toml --jobs 2 --out build/resize_v4`, no earlier file in that folder). A file of another chip, or one that lacks a variable, is refused with its path.
+
 ## Spec files
 
 `specs/tag_2ua.toml` and `specs/tag_1ua.toml` hold the operating point of the locked tables (VIN 0.6 V, 10 MHz, 2 or 1 uA, 10 pF), every row of the locked table in its own unit, a margin of 10 %, the lvt diode at L 0.5 um and the native diode at L 0.5 and 0.9 um, and N from 4 to 20, stage capacitors from 0.5 to 10 pF and final driver widths from 10 to 2000 um. The margin is taken off every modelled limit: VOUT must reach 1.76 V, ripple stay under 36 mV, t90 under 90 us and the area under 54,000 um2. The mismatch rows are held by their corner rows at tt_room, because the model has no mismatch. The stretch rows are not modelled. The lvt length is held at 0.5 um, the length that both all-lvt searches over all seven tabulated lengths picked (model version 2), so that the search over the native diodes stays within its time. The native length leaves out 0.6 um, the edge of two of the kit's model bins (`doc/design_review.rst`, P1).
 
 ## The model under the search
 
-The optimiser uses the model of `doc/model_accuracy.md` at version 3. Version 2 differed from version 1 as follows, each covered by a test in `tests/test_model.py`.
+The optimiser uses the model of `doc/model_accuracy.md` at version 4. Version 2 differed from version 1 as follows, each covered by a test in `tests/test_model.py`.
 
 | change | reason |
 |---|---|
@@ -47,11 +49,19 @@ Version 3 differs from version 2 as follows, each covered by a test in `tests/te
 | the phases resupply what each diode passes back | the efficiency of native chains read 10 points high at sf 85 C (review P4) |
 | reverse current read on its logarithm between source levels | linear reading was 1.2 to 2.3 times high (review P6) |
 
+Version 4 differs from version 3 in one term, covered by `tests/test_model.py::test_driver_widths_are_the_drawn_ones`.
+
+| change | reason |
+|---|---|
+| the drivers' switching and leakage taken from the clock path as `latvolt.pump` draws it: the `clkb` inverter and both chains tapered by 3, the final pfets at 1.25 times the sizing's width (`drawn_driver_widths`) | the model took a taper of 4 and the sizing's pfet width, so its switching read 12.5 % low from the taper alone and its final pfets' leakage 25 % low (`doc/drivers.md`) |
+
 ## The two chips
 
-Both chips were sized by `latvolt size specs/<chip>.toml --jobs 4`, the command written at the top of each `sizing.toml`, on model version 3. Each search ran on four processes of this machine, shared with other runs: tag_2ua took 5,334 s of CPU (37 min 21 s of wall time) and tag_1ua 6,053 s (40 min 56 s), as `/usr/bin/time -v` gave them. Of the 459 candidates a chip, the two screens left 17 (tag_2ua) and 21 (tag_1ua) for SLSQP; the check with the cycle model and start-up ran on the best four of each.
+Both chips were sized by `latvolt size specs/<chip>.toml --jobs 4`, on model version 3. Each search ran on four processes of this machine, shared with other runs: tag_2ua took 5,334 s of CPU (37 min 21 s of wall time) and tag_1ua 6,053 s (40 min 56 s), as `/usr/bin/time -v` gave them. Of the 459 candidates a chip, the two screens left 17 (tag_2ua) and 21 (tag_1ua) for SLSQP; the check with the cycle model and start-up ran on the best four of each.
 
 Both searches pick five stages with every diode native, `nfet_03v3_nvt` at L 0.9 um: k = N + 1 = 6, so no lvt diode is drawn, and the lvt width and length in the file are the search's values for a diode that the chain does not use. The next three of each chip's ranked list (five stages with five natives, four stages with five, and twenty lvt stages) also met every row with the cycle model; for tag_1ua the twenty lvt stages missed the start-up target by 1.6 % at ss_cold/typical.
+
+Both chips were then sized again on model version 4, whose drivers' power is the drawn one, with `latvolt size specs/<chip>.toml --jobs 2 --out build/resize_v4b`, the command written at the top of each `sizing.toml`, on a copy of the version 3 file in that folder. The search's best candidate, five stages with six natives at a new SLSQP point, missed VOUT at sf_hot/low by 10.2 % (tag_2ua) and 10.7 % (tag_1ua) in the check with the cycle model, and the second was the version 3 design, which met every row. So both designs, and their netlists device for device, are unchanged; only the model's figures in the sizing files are new. That run wrote the files before the `kept` key was added, so they do not name the design they kept (`latvolt:sizing:drawn_provenance`).
 
 | design | tag_2ua | tag_1ua |
 |---|---|---|
@@ -59,15 +69,15 @@ Both searches pick five stages with every diode native, `nfet_03v3_nvt` at L 0.9
 | diodes | all six `nfet_03v3_nvt`, 24.25/0.9 um | all six `nfet_03v3_nvt`, 12.70/0.9 um |
 | stage capacitor | 2.474 pF | 1.269 pF |
 | output capacitor | 10 pF | 10 pF |
-| final driver stage, nfet/pfet | 192.5/71.7 um | 100.2/37.3 um |
+| final driver stage, nfet/pfet | 192.5/71.7 um (pfet drawn 89.6 um) | 100.2/37.3 um (pfet drawn 46.6 um) |
 | modelled area | 17,178 um2 | 12,492 um2 |
 
-The model's figures at the worst corner of each row, at the capacitance corner given after the slash:
+The model's figures at the worst corner of each row, at the capacitance corner given after the slash (version 4):
 
 | row | limit | target | tag_2ua | tag_1ua |
 |---|---|---|---|---|
 | vout | 1.6 V min | 1.76 V | 1.773 V at fs_cold/low | 1.778 V at fs_cold/low |
-| efficiency | 12 % min | 13.2 % | 10.83 % at sf_hot/low | 10.47 % at sf_hot/low |
+| efficiency | 12 % min | 13.2 % | 10.58 % at sf_hot/low | 10.20 % at sf_hot/low |
 | startup (t90) | 100 us max | 90 us | 7.6 us at sf_hot/low | 12.1 us at sf_hot/low |
 | ripple | 40 mV max | 36 mV | 13.0 mV at sf_hot/low | 6.6 mV at sf_hot/low |
 | area | 60,000 um2 max | 54,000 um2 | 17,178 um2 | 12,492 um2 |
@@ -106,9 +116,9 @@ The shared study runs ngspice with no `.spiceinit`, and at L 0.6 um exactly the 
 
 ## Efficiency
 
-No size in the spec's ranges meets the 12 % efficiency row at every corner in the model, so both spec files still name it `unmet`. On the schematic both picks meet it at all 15 corners and in the 40 samples (below), so `latvolt:sizing:efficiency` is closed, and the model's shortfall stays listed as `latvolt:model:efficiency_low_cap`, since the low capacitance corner, where the model reads lowest, is not run on the schematic. The per-stage chain lifts the best worst-corner figure from 6.62 % to 10.83 % (tag_2ua) and from 6.20 % to 10.47 % (tag_1ua). At the cold corners the model now reads 25 to 29 %; the worst corner has moved to sf 85 C, where the native diodes pass most charge back.
+No size in the spec's ranges meets the 12 % efficiency row at every corner in the model, so both spec files still name it `unmet`. On the schematic both picks meet it at all 15 corners and in the 40 samples (below), so `latvolt:sizing:efficiency` is closed, and the model's shortfall stays listed as `latvolt:model:efficiency_low_cap`, since the low capacitance corner, where the model reads lowest, is not run on the schematic. The per-stage chain lifts the best worst-corner figure from 6.62 % to 10.83 % (tag_2ua) and from 6.20 % to 10.47 % (tag_1ua) in model version 3, and version 4, which charges the drivers as drawn, reads the same designs at 10.58 % and 10.20 %. At the cold corners the model now reads 25 to 29 %; the worst corner has moved to sf 85 C, where the native diodes pass most charge back.
 
-The power that the model charges at each chip's worst corner (by hand from the model's own charges, `tests/test_native_chain.py::test_efficiency_counts_the_returned_charge` checking the same sum):
+The power that the model (version 4) charges at each chip's worst corner (by hand from the model's own charges, `tests/test_native_chain.py::test_efficiency_counts_the_returned_charge` checking the same sum):
 
 | power (uW) | tag_2ua, sf_hot/low | tag_1ua, sf_hot/low |
 |---|---|---|
@@ -117,11 +127,11 @@ The power that the model charges at each chip's worst corner (by hand from the m
 | VIN times the charge the diodes pass back, which the phases resupply | 12.37 | 6.45 |
 | bottom plates | 0.80 | 0.41 |
 | pumped nodes' stray capacitance | 1.22 | 0.78 |
-| drivers switching | 4.33 | 2.25 |
-| drivers leaking | 0.05 | 0.03 |
-| efficiency | 10.83 % | 10.47 % |
+| drivers switching | 5.15 | 2.74 |
+| drivers leaking | 0.06 | 0.03 |
+| efficiency | 10.58 % | 10.20 % |
 
-The chain's ceiling VOUT/((N + 1)·VIN) is now 53 to 54 % at the worst corner, against 14 % for twenty lvt stages. What binds at sf 85 C is the native diodes' reverse charge, a third of the input. At fs 85 C the drivers' lvt pfets leak 12.9 uW (tag_2ua) and 6.7 uW (tag_1ua), and the model reads 15.1 % and 14.5 % there. The drivers are the next issue's three attempts.
+The chain's ceiling VOUT/((N + 1)·VIN) is now 53 to 54 % at the worst corner, against 14 % for twenty lvt stages. What binds at sf 85 C is the native diodes' reverse charge, a third of the input. At fs 85 C the drivers' lvt pfets leak 17.1 uW (tag_2ua) and 9.1 uW (tag_1ua) in the model, which reads 12.8 % and 12.1 % there.
 
 The row was attempted as follows.
 
@@ -132,10 +142,26 @@ The row was attempted as follows.
 | 24 and 28 stages, past the spec's range (version 2) | `studies/efficiency_reach/run.py` | 6.33 % and 5.35 % (tag_2ua), 6.24 % (tag_1ua, 24 stages) |
 | ngspice, twelve stages with one inverter per phase driven by ideal pulses, whose gate charge the pulses give back | `studies/driver_loop/` | 8.6 to 10.6 % at fs, ss and sf -20 C |
 | the diode chosen per stage, native diodes on top (model version 3) | `latvolt size` of both chips | 10.83 % (tag_2ua), 10.47 % (tag_1ua), both at sf_hot/low |
+| the drivers' final pfets, their taper and stage count, and charge sharing between the phases, each on the schematic at seven corners (`doc/drivers.md`) | `studies/driver_power/run.py` | on the schematic, no trial's least efficiency over the seven corners is above the drawn drivers' 13.29 % (tag_2ua) and 12.78 % (tag_1ua) but the taper of 4's (13.60 % and 12.94 %), whose tag_2ua phase chain stalls at ss -20 C and 40 % duty |
+| both chips sized again on model version 4, the drivers as drawn | `latvolt size` of both chips | 10.58 % (tag_2ua), 10.20 % (tag_1ua), both at sf_hot/low, the same designs |
+
+On the schematic the row is met at every corner at typical capacitance, and at the worst corner, sf 85 C, the input divides as follows (`studies/driver_power/results/drawn_<chip>.csv`, power bench and start-up bench). The chain's ceiling VOUT/((N + 1)·VIN) there is 2.075 V over 3.6 V, 57.6 % (tag_2ua), and 2.078 V over 3.6 V, 57.7 % (tag_1ua).
+
+| power at sf 85 C (uW) | tag_2ua | tag_1ua |
+|---|---|---|
+| delivered to the load | 4.15 | 2.08 |
+| the chain: the first diode and the charge the phases push into the stage capacitors | 25.68 | 13.33 |
+| drivers switching | 5.53 | 2.88 |
+| drivers leaking | 0.05 | 0.03 |
+| clock input | 0.02 | 0.02 |
+| input power, start-up bench | 31.24 | 16.26 |
+| efficiency | 13.29 % | 12.78 % |
+
+The chain takes 6.2 times the delivered power on tag_2ua and 6.4 times on tag_1ua, most of it the charge that the native diodes pass back and the phases resupply. The drivers take 1.3 and 1.4 times the delivered power. At fs 85 C the drivers' leakage, 14.19 and 8.03 uW, is 3.3 and 3.7 times the delivered power, and efficiency is 14.46 and 13.38 %. The three attempts of `doc/drivers.md` show that the plan's swing rule at sf -20 C and 40 % duty can only be held with pfets that leak enough at fs 85 C to take efficiency there to 8.90 % (tag_2ua) and 10.81 % (tag_1ua), so the drivers stay as drawn, the efficiency row stays met on the schematic, and the swing rule stays open.
 
 ## The picks on the schematic
 
-Both picks were run on their generated schematic with their drivers. `signoff run signoff/pump_<chip>.toml --only spec -j 2 --out build/runs/spec3_<chip>` ran the start-up, lowest-VIN and leakage benches at all 15 corners and the start-up bench in the 40 mismatch samples, at typical capacitance, since no corner of the locked table sets the capacitors. `studies/native_picks/run.py` ran the start-up bench through `signoff sim` at the seven corners of the issue, a power bench that splits the input power, and a no-load run at sf 85 C, and set the model's figures (`sizing.toml`, typical capacitance) beside them (`studies/native_picks/<chip>.csv`, README there).
+Both picks were run on their generated schematic with their drivers. `signoff run signoff/pump_<chip>.toml --only spec -j 2 --out build/runs/spec3_<chip>` ran the start-up, lowest-VIN and leakage benches at all 15 corners and the start-up bench in the 40 mismatch samples, at typical capacitance, since no corner of the locked table sets the capacitors. `studies/native_picks/run.py` ran the start-up bench through `signoff sim` at the seven corners of the issue, a power bench that splits the input power, and a no-load run at sf 85 C, and set the model's figures (`sizing.toml`, typical capacitance) beside them (`studies/native_picks/<chip>.csv`, README there). The designs and netlists are unchanged by the sizing on model version 4, so these runs stand, and `run.py --reuse` set the version 4 figures beside them.
 
 Every binding row is met on the schematic at all 15 corners and in the 40 samples:
 
@@ -151,29 +177,29 @@ The schematic beside the model at the seven corners, typical capacitance (schema
 
 | corner | tag_2ua VOUT (V) | tag_2ua efficiency (%) | tag_2ua t90 (us) | tag_1ua VOUT (V) | tag_1ua efficiency (%) | tag_1ua t90 (us) |
 |---|---|---|---|---|---|---|
-| ss -20 C | 1.827 / 1.890 | 28.78 / 28.48 | 9.2 / 6.3 | 1.863 / 1.895 | 28.50 / 27.45 | 12.9 / 10.0 |
-| fs -20 C | 1.695 / 1.799 | 25.37 / 26.04 | 11.0 / 5.9 | 1.769 / 1.803 | 25.20 / 25.10 | 13.0 / 9.5 |
-| sf -20 C | 2.045 / 2.157 | 29.13 / 28.59 | 8.9 / 7.0 | 2.119 / 2.163 | 28.97 / 27.56 | 12.3 / 11.1 |
-| tt 27 C | 2.226 / 2.220 | 29.42 / 29.37 | 5.2 / 5.6 | 2.233 / 2.223 | 28.71 / 28.27 | 8.5 / 8.9 |
-| ff 85 C | 2.299 / 2.307 | 14.78 / 15.02 | 5.4 / 6.1 | 2.305 / 2.311 | 14.07 / 14.44 | 8.9 / 9.8 |
-| sf 85 C | 2.075 / 2.057 | 13.29 / 11.79 | 6.0 / 7.4 | 2.078 / 2.066 | 12.78 / 11.36 | 10.2 / 11.8 |
-| fs 85 C | 2.171 / 2.190 | 14.46 / 15.09 | 5.2 / 5.6 | 2.181 / 2.194 | 13.38 / 14.52 | 8.6 / 8.9 |
+| ss -20 C | 1.827 / 1.890 | 28.78 / 26.97 | 9.2 / 6.3 | 1.863 / 1.895 | 28.50 / 25.78 | 12.9 / 10.0 |
+| fs -20 C | 1.695 / 1.799 | 25.37 / 24.39 | 11.0 / 5.9 | 1.769 / 1.803 | 25.20 / 23.30 | 13.0 / 9.5 |
+| sf -20 C | 2.045 / 2.157 | 29.13 / 27.29 | 8.9 / 7.0 | 2.119 / 2.163 | 28.97 / 26.13 | 12.3 / 11.1 |
+| tt 27 C | 2.226 / 2.220 | 29.42 / 27.80 | 5.2 / 5.6 | 2.233 / 2.223 | 28.71 / 26.56 | 8.5 / 8.9 |
+| ff 85 C | 2.299 / 2.307 | 14.78 / 13.72 | 5.4 / 6.1 | 2.305 / 2.311 | 14.07 / 13.07 | 8.9 / 9.8 |
+| sf 85 C | 2.075 / 2.057 | 13.29 / 11.51 | 6.0 / 7.4 | 2.078 / 2.066 | 12.78 / 11.05 | 10.2 / 11.8 |
+| fs 85 C | 2.171 / 2.190 | 14.46 / 12.77 | 5.2 / 5.6 | 2.181 / 2.194 | 13.38 / 12.11 | 8.6 / 8.9 |
 
-The model reads VOUT from -0.9 to +6.1 % off the schematic (highest at fs -20 C, where the drivers' phases are slowest), efficiency from -11.3 to +8.6 %, and t90 from -47 to +23 %. Its efficiency at sf 85 C is 11 % under the schematic, so the chips meet the row on the schematic where the model says they miss it (`latvolt:model:efficiency_low_cap`). The hot corners bind: at sf 85 C the native diodes pass charge back, and at fs 85 C the drivers' lvt pfets leak 14.2 uW (tag_2ua) and 8.0 uW (tag_1ua) against 4.3 and 2.2 uW delivered.
+The model (version 4) reads VOUT from -0.9 to +6.1 % off the schematic (highest at fs -20 C, where the drivers' phases are slowest), efficiency from -13.5 to -3.9 %, and t90 from -47 to +23 %. Its efficiency at sf 85 C is 13 % under the schematic, so the chips meet the row on the schematic where the model says they miss it (`latvolt:model:efficiency_low_cap`). The hot corners bind: at sf 85 C the native diodes pass charge back, and at fs 85 C the drivers' lvt pfets leak 14.2 uW (tag_2ua) and 8.0 uW (tag_1ua) against 4.3 and 2.2 uW delivered.
 
 The power split of the power bench, in uW, measured beside the model's (`studies/native_picks/<chip>.csv`). The chain takes VIN times the first diode's current plus the charge the phases push into the stage capacitors; the drivers' switching is their draw less that pushed charge and their leakage; the leakage is their draw with the clock held low and held high. At tag_2ua tt 27 C the chain's 9.498 uW, 5.541 uW switching, 0.043 uW leaking and 0.015 uW at the clock input sum to 15.098 uW against the start-up bench's 15.135 uW (-0.25 %), and at every corner of both chips the parts sum within -0.55 to +0.21 % of it, the hand sum the issue asks for.
 
 | corner | tag_2ua chain | model | switching | model | leaking | model | tag_1ua chain | model | switching | model | leaking | model |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss -20 C | 7.87 | 9.20 | 4.77 | 4.08 | 0.00004 | 0.00008 | 4.01 | 4.78 | 2.52 | 2.12 | 0.00003 | 0.00004 |
-| fs -20 C | 7.90 | 9.11 | 5.31 | 4.53 | 0.148 | 0.176 | 4.00 | 4.74 | 2.88 | 2.36 | 0.095 | 0.092 |
-| sf -20 C | 9.28 | 11.20 | 4.73 | 3.89 | 0.00004 | 0.00006 | 4.74 | 5.82 | 2.51 | 2.03 | 0.00002 | 0.00003 |
-| tt 27 C | 9.50 | 10.69 | 5.54 | 4.38 | 0.043 | 0.048 | 4.81 | 5.56 | 2.91 | 2.28 | 0.028 | 0.025 |
-| ff 85 C | 18.04 | 19.93 | 6.55 | 4.86 | 6.40 | 5.92 | 9.26 | 10.39 | 3.38 | 2.53 | 3.69 | 3.08 |
-| sf 85 C | 25.68 | 30.52 | 5.53 | 4.33 | 0.049 | 0.050 | 13.33 | 15.91 | 2.88 | 2.25 | 0.031 | 0.026 |
-| fs 85 C | 9.66 | 10.95 | 6.00 | 5.17 | 14.19 | 12.91 | 4.91 | 5.70 | 3.26 | 2.69 | 8.03 | 6.72 |
+| ss -20 C | 7.87 | 9.20 | 4.77 | 4.82 | 0.00004 | 0.00010 | 4.01 | 4.78 | 2.52 | 2.57 | 0.00003 | 0.00005 |
+| fs -20 C | 7.90 | 9.11 | 5.31 | 5.41 | 0.148 | 0.234 | 4.00 | 4.74 | 2.88 | 2.88 | 0.095 | 0.124 |
+| sf -20 C | 9.28 | 11.20 | 4.73 | 4.61 | 0.00004 | 0.00007 | 4.74 | 5.82 | 2.51 | 2.46 | 0.00002 | 0.00004 |
+| tt 27 C | 9.50 | 10.69 | 5.54 | 5.21 | 0.043 | 0.064 | 4.81 | 5.56 | 2.91 | 2.78 | 0.028 | 0.034 |
+| ff 85 C | 18.04 | 19.93 | 6.55 | 5.85 | 6.40 | 7.85 | 9.26 | 10.39 | 3.38 | 3.11 | 3.69 | 4.17 |
+| sf 85 C | 25.68 | 30.52 | 5.53 | 5.15 | 0.049 | 0.063 | 13.33 | 15.91 | 2.88 | 2.74 | 0.031 | 0.034 |
+| fs 85 C | 9.66 | 10.95 | 6.00 | 6.23 | 14.19 | 17.12 | 4.91 | 5.70 | 3.26 | 3.32 | 8.03 | 9.10 |
 
-The model's chain power is 10 to 23 % over the schematic's, and its drivers' switching 16 to 35 % under it (the taper of 4 against the drawn 3 and the 1.25 times wider final pfets, `latvolt:model:driver_taper`). The first diode's current in this split takes its sign from the diode's terminals: ngspice gives a device conducting backwards a positive drain current, so `studies/drivers/power.py`, which reads it as printed, would have put -1.03 uW of switching at sf 85 C on these native chains. On the all-lvt netlists it ran on, the error stays under 0.03 uW (`latvolt:case:power_first_diode_sign`).
+The model's chain power is 10 to 23 % over the schematic's. Its drivers' switching, taken as drawn since version 4, is within -10.8 to +3.8 % of the schematic's, where version 3 read it 14 to 26 % low, and its leakage 11 to 28 % high at the hot corners. The first diode's current in this split takes its sign from the diode's terminals: ngspice gives a device conducting backwards a positive drain current, so `studies/drivers/power.py`, which reads it as printed, would have put -1.03 uW of switching at sf 85 C on these native chains. On the all-lvt netlists it ran on, the error stays under 0.03 uW (`latvolt:case:power_first_diode_sign`).
 
 With no load at sf 85 C the pump was clocked for 400 us: VOUT settled at 2.568 V (tag_2ua) and 2.555 V (tag_1ua), the native diodes' highest node (n5) peaking at 2.665 and 2.678 V and moving 0.001 and 0.007 mV in the last 10 us. The model's settled no-load peak at that corner is 2.872 and 2.856 V, 7.8 and 6.7 % over the schematic. The no-load run at the other corners, where the model's peak is highest (3.117 V at ss -20 C), was not run (`latvolt:case:native_peak_settled`).
 
