@@ -33,7 +33,7 @@ PYTHONPATH=. build/venv/bin/python studies/driver_power/run.py --trial drawn --j
 PYTHONPATH=. build/venv/bin/python studies/driver_power/report.py --hand drawn tag_2ua tt_room
 ```
 
-The first writes `studies/driver_power/results/<trial>_<chip>.csv`, one row a corner. The second reads every table, refuses a table whose parts miss the start-up bench's input power by more than 2 % at any corner, and prints each trial's input power summed over the seven corners, its least efficiency and its worst rail gap. A trial holds where every stage meets the swing rule and VOUT is 1.6 V or more at every corner. Of the trials that hold, the one with the least summed input power is the pick, because the chain's power moves little with the drivers.
+The first writes `studies/driver_power/results/<trial>_<chip>.csv`, one row a corner. The second reads every table, refuses a table whose parts miss the start-up bench's input power by more than 2 % at any corner, and prints each trial's input power summed over the seven corners, its least efficiency and its worst rail gap. A trial holds where every stage meets the swing rule and it meets the VOUT row (1.6 V) and the efficiency row (12 %) at every corner. Of the trials that hold, the one with the least summed input power is the pick, because the chain's power moves little with the drivers.
 
 The power split is measured as in `studies/native_picks/README.md`. With `--hand` the report also sums the efficiency by hand at one corner, as the load power over the sum of the parts. For the drawn drivers of tag_2ua at tt 27 C that is 2 uA times 2.2262 V over (9.498 + 5.541 + 0.0429 + 0.0153) uW, or 29.49 %, against the start-up bench's 29.42 % (+0.25 %). `tests/test_driver_power.py` holds every corner of both chips' drawn tables to 2 % on this sum.
 
