@@ -209,10 +209,10 @@ With no load at sf 85 C the pump was clocked for 400 us: VOUT settled at 2.568 V
 
 | chip | optimiser | sweep's best | gap |
 |---|---|---|---|
-| tag_2ua | 10.83 % (N 5, six natives 24.25/0.9 um) | 5.69 % (N 5, six natives 30/0.9 um, 4 pF, drivers 1000/250 um) | -90.4 %, within 5 % |
-| tag_1ua | 10.47 % (N 5, six natives 12.70/0.9 um) | 4.41 % (lvt L 0.5 um, N 20, 20 um, 2 pF, drivers 1000/250 um) | -137.3 %, within 5 % |
+| tag_2ua | 10.58 % (N 5, six natives 24.25/0.9 um) | 5.69 % (N 5, six natives 30/0.9 um, 4 pF, drivers 1000/250 um) | -86.0 %, within 5 % |
+| tag_1ua | 10.20 % (N 5, six natives 12.70/0.9 um) | 4.41 % (lvt L 0.5 um, N 20, 20 um, 2 pF, drivers 1000/250 um) | -131.0 %, within 5 % |
 
-Both sweeps ran on model version 3 with the spec files as committed (`studies/sizing_sweep/README.md` gives the commands and their cost: 47.2 CPU minutes for tag_2ua and 23.6 for tag_1ua on three processes). Neither grid point comes near the optimiser, because the grid's drivers (250 um and up) are far wider than five stages of 1 to 2.5 pF need; the sweep finds no point above the optimiser's, which is what it checks. `test_sweep_comparison` holds the 5 % bound on both chips.
+Both sweeps ran on model version 3 with the spec files as committed, and were not run again on version 4; `report.py` was run again with the version 4 sizing files, so the optimiser's figures are version 4's and the sweep's version 3's (`latvolt:sizing:sweep_version`). Version 4 charges the drivers more, and the sweep's best points have wide drivers, so their figures are expected to read lower on version 4, not higher, but that was not run. `studies/sizing_sweep/README.md` gives the commands and their cost (47.2 CPU minutes for tag_2ua and 23.6 for tag_1ua on three processes). Neither grid point comes near the optimiser, because the grid's drivers (250 um and up) are far wider than five stages of 1 to 2.5 pF need; the sweep finds no point above the optimiser's, which is what it checks. `test_sweep_comparison` holds the 5 % bound on both chips.
 
 ## Limits of the search
 

@@ -69,7 +69,7 @@ Each CSV holds the points that meet every row but the unmet one on the equation.
 
 ## Last run
 
-Both chips were run with `build/venv/bin/python studies/sizing_sweep/run.py specs/<chip>.toml --jobs 3` (the commands of `make sizing-sweep` with `JOBS=3`) under `/usr/bin/time -v`, on the model of commit 8b4214b. `report.py` was not run, because the optimiser's picks for the native chain had not been written yet.
+Both chips were run with `build/venv/bin/python studies/sizing_sweep/run.py specs/<chip>.toml --jobs 3` (the commands of `make sizing-sweep` with `JOBS=3`) under `/usr/bin/time -v`, on the model of commit 8b4214b. `report.py` was not run then, because the optimiser's picks for the native chain had not been written yet. It was run later with the sizing files of model version 4 (`doc/sizing.md`), while the sweep itself stayed on the model of commit 8b4214b (version 3).
 
 | | tag_2ua | tag_1ua |
 |---|---|---|
