@@ -273,8 +273,6 @@ def main(arguments=None):
     corners = tuple(options.corner) if options.corner else CORNERS
     swing_corners = () if options.no_swing else tuple(corner for corner in SWING_CORNERS
                                                       if corner in corners)
-    if not options.no_swing and not options.corner:
-        swing_corners = SWING_CORNERS
     try:
         known = all_trials()
         unknown = [name for name in options.trial if name not in known]

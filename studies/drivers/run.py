@@ -69,10 +69,10 @@ def netlist_digest(chip):
     return hashlib.sha256(path.read_bytes()).hexdigest()[:12]
 
 
-def simulate(chip, names, out, samples=None, config=None):
+def simulate(chip, names, out, samples=None, config=None, jobs=JOBS):
     """Run signoff sim once and return the log of every run folder under out."""
     command = ["signoff", "sim", config or CONFIGS[chip], "drivers", "--schematic", "--corner",
-               ",".join(names), "-j", str(JOBS), "--out", str(out.relative_to(ROOT))]
+               ",".join(names), "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
     if samples is not None:
         command += ["--samples", str(samples)]
     print("  " + " ".join(command), flush=True)
@@ -149,12 +149,12 @@ def judge(chip, rows):
                 print(f"  {row['corner']:8} {suffix}: {', '.join(over)}")
 
 
-def run_corners(chip, deck):
+def run_corners(chip, deck, jobs=JOBS):
     table = corners(CONFIGS[chip])
     names = figure_names(deck)
     out = BUILD / chip
     print(f"{chip}: {len(table)} corners, netlist {netlist_digest(chip)}", flush=True)
-    logs = {log.parent.name: log for log in simulate(chip, list(table), out)}
+    logs = {log.parent.name: log for log in simulate(chip, list(table), out, jobs=jobs)}
     missing = [corner for corner in table if corner not in logs]
     if missing:
         sys.exit(f"{chip}: no run log for {', '.join(missing)} under {out}")
@@ -165,11 +165,11 @@ def run_corners(chip, deck):
     judge(chip, rows)
 
 
-def run_mismatch(chip, deck):
+def run_mismatch(chip, deck, jobs=JOBS):
     names = figure_names(deck)
     out = BUILD / f"{chip}_mismatch"
     print(f"{chip}: {MISMATCH_SAMPLES} mismatch samples at {MISMATCH_CORNER}", flush=True)
-    logs = simulate(chip, [MISMATCH_CORNER], out, MISMATCH_SAMPLES)
+    logs = simulate(chip, [MISMATCH_CORNER], out, MISMATCH_SAMPLES, jobs=jobs)
     if len(logs) != MISMATCH_SAMPLES:
         sys.exit(f"{chip}: {len(logs)} run logs under {out}, not {MISMATCH_SAMPLES}")
     rows = [{"sample": log.parent.name, **read_figures(log, names)} for log in logs]
@@ -182,7 +182,7 @@ def run_mismatch(chip, deck):
             print(f"  {name}_{suffix}: {min(values):.3f} to {max(values):.3f}")
 
 
-def run_lengths():
+def run_lengths(jobs=JOBS):
     """One corner at three run lengths, each through a copy of the configuration."""
     folder = BUILD / "length"
     folder.mkdir(parents=True, exist_ok=True)
@@ -204,9 +204,10 @@ def run_lengths():
         runs[periods] = (deck, config_path)
     def one(periods):
         config_path = str(runs[periods][1].relative_to(ROOT))
-        return simulate(LENGTH_CHIP, [LENGTH_CORNER], folder / f"run_{periods}", config=config_path)
+        return simulate(LENGTH_CHIP, [LENGTH_CORNER], folder / f"run_{periods}", config=config_path,
+                        jobs=1)
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         logs = {periods: found[0] for periods, found in zip(runs, pool.map(one, runs))}
 
     names = figure_names(runs[LENGTHS[0]][0])
@@ -226,20 +227,19 @@ def main():
                         help="one of the runs; length is the settling comparison, apart from "
                              "the others")
     args = parser.parse_args()
-    globals()["JOBS"] = args.jobs
 
     # Decks name their sizing by its path from the project's root
     os.chdir(ROOT)
     if args.only == "length":
-        run_lengths()
+        run_lengths(args.jobs)
         return
     chips = args.chip or list(CONFIGS)
     decks = {chip: current_deck(chip) for chip in chips}
     for chip in chips:
         if args.only != "mismatch":
-            run_corners(chip, decks[chip])
+            run_corners(chip, decks[chip], args.jobs)
         if args.only != "corners":
-            run_mismatch(chip, decks[chip])
+            run_mismatch(chip, decks[chip], args.jobs)
 
 
 if __name__ == "__main__":

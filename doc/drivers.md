@@ -9,7 +9,7 @@ The optional `[drivers]` table of a sizing file sets how the chains are drawn ar
 | key | meaning | default |
 |---|---|---|
 | `taper` | width ratio between neighbouring stages of a chain | 3 |
-| `stages` | inverters per chain; 0 or absent takes as many as keep the first nfet at 2 um or wider | 0 |
+| `stages` | inverters per chain, 1 to 8; where the key is absent, as many as keep the first nfet at 2 um or wider | absent |
 | `front` | the `clkb` inverter's width over a chain's first stage | 4 |
 | `final_pfet` | the final pfets' device: `pfet_01v8_lvt`, `pfet_01v8` or `pfet_01v8_hvt` | `pfet_01v8_lvt` |
 | `final_pfet_l_um` | the final pfets' length, 0.35 to 4 um | 0.35 |

@@ -153,7 +153,7 @@ The sum is the start-up bench's input power over the seven corners.
 | `pfet_stack_s260` | tag_1ua | 84.91 | 11.70 % at sf_hot | 1.755 V at fs_cold | fails at every cold corner |
 | `pfet_l050_s600` | tag_1ua | 91.50 | 11.42 % at sf_hot | 1.738 V at fs_cold | fails at sf_cold, others not run |
 
-Power split at the two hot corners the brief names, in uW:
+Power split at fs 85 C and sf 85 C, in uW:
 
 | trial | chip | corner | input | chain | switching | leakage |
 |---|---|---|---|---|---|---|
