@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from . import tables as table_files
 
-VERSION = "4"
+VERSION = "5"
 
 LVT = "nfet_01v8_lvt"
 NVT = "nfet_03v3_nvt"
@@ -50,6 +50,30 @@ LEAK_LIMIT = 0.01
 # Transfers kept for reuse, the oldest dropped first
 TRANSFER_CACHE = 2000
 
+# No-load balance: samples of the clock period, most sweeps of the chain, the share of
+# each sweep's new conduction ramps taken in, and the ramp change that ends the sweeps
+OPEN_SAMPLES = 64
+OPEN_SWEEPS = 60
+OPEN_DAMPING = 0.5
+OPEN_MIXED = 5
+OPEN_SETTLED_V = 1e-3
+
+# Grid of bases read at once in the balance of one diode, how many times it is narrowed,
+# and the half-width of the bracket tried first around a base solved in an earlier sweep
+OPEN_GRID = 17
+OPEN_NARROWINGS = 2
+OPEN_BRACKET_V = 0.02
+
+# Clamp with no load: the least net current tried, as a share of the clamp's current at
+# the open chain's output, and the tolerance and step count of the search on its logarithm
+OPEN_CLAMP_FLOOR = 1e-4
+OPEN_CLAMP_XTOL = 0.01
+OPEN_CLAMP_STEPS = 40
+
+# Newton steps that finish the base of one diode, and the step that ends them
+OPEN_NEWTON = 30
+OPEN_BASE_V = 1e-6
+
 # Clock drivers: each phase is a chain of inverters tapered up to the final
 # stage that the design gives by its widths, drawn as latvolt.pump draws it
 PFET = "pfet_01v8_lvt"
@@ -67,6 +91,17 @@ DRIVER_AREA_PER_UM = 1.0
 
 # Highest voltage across the terminals of each diode device, its body included
 DEVICE_RATING_V = {LVT: 1.8, NVT: 3.3}
+
+# With no load the balance reads the top pumped node's peak up to 283 mV under
+# the schematic's settled runs in the cold, and up to 187 mV under the clamped
+# pump's brackets (doc/model_accuracy.md), since the drawn drivers' phases
+# overshoot both rails and the model's are square. The search holds the native
+# rating with no load this much under 3.3 V, without a clamp and with one.
+NO_LOAD_PEAK_SHORTFALL_V = 0.29
+CLAMPED_PEAK_SHORTFALL_V = 0.2
+
+# Output clamp table: one diode-connected device's current per um against its drop
+CLAMP_TABLE = "clamp_forward"
 
 
 class ModelError(Exception):
@@ -97,6 +132,17 @@ class Design:
     native_w: float = 0.0
     native_l: float = 0.6
     drivers: object = None  # latvolt.pump.Drivers; None takes the pump writer's defaults
+    clamp: object = None  # Clamp from VOUT to VSS; None draws none
+
+
+@dataclass(frozen=True)
+class Clamp:
+    """Output clamp: a stack of diode-connected devices from VOUT to VSS, sizes in um."""
+
+    device: str
+    stack: int
+    w: float
+    l: float
 
 
 @dataclass(frozen=True)
@@ -156,6 +202,7 @@ class Result:
     method: str = "equation"
     stress_v: float = 0.0
     drive_share: float = 1.0
+    clamp_a: float = 0.0
 
 
 def _range_error(table, corner, what, value, low, high):
@@ -166,15 +213,50 @@ def _range_error(table, corner, what, value, low, high):
 class Devices:
     """Queries on the device tables, each refused outside its table's range."""
 
-    def __init__(self, data, corners):
+    def __init__(self, data, corners, clamp=None):
         self.data = data
+        self.clamp = clamp
         self.corners = {name: (process, temp) for name, process, temp in corners}
         self._curves = {}
 
     @classmethod
     def load(cls, folder="tables", limits="signoff/pump_2ua.limits.toml"):
+        from .tablegen import read_clamp
         corners = table_files.corners(limits)
-        return cls(table_files.load(folder, corners), corners)
+        path = Path(folder) / f"{CLAMP_TABLE}.csv"
+        clamp = read_clamp(path, corners) if path.exists() else None
+        return cls(table_files.load(folder, corners), corners, clamp)
+
+    def clamp_current(self, device, corner, length, drop_v):
+        """Current of one diode-connected clamp device per um of width at a drop."""
+        self._check_corner(corner)
+        if self.clamp is None:
+            raise ModelError(f"no {CLAMP_TABLE} table, so a clamp can't be modelled")
+        key = (CLAMP_TABLE, device, corner, length)
+        if key not in self._curves:
+            columns = self.clamp
+            mask = ((columns["corner"] == corner) & (columns["device"] == device)
+                    & np.isclose(columns["length_um"], length))
+            if not mask.any():
+                raise ModelError(f"{CLAMP_TABLE} has no curve of {device} at {corner}, "
+                                 f"L {length:g} um")
+            drops = columns["drop_v"][mask]
+            order = np.argsort(drops)
+            drops, currents = drops[order], columns["current_a_per_um"][mask][order]
+            carrying = currents > 0
+            if not carrying.any():
+                raise ModelError(f"{CLAMP_TABLE} at {corner}: a curve with no current")
+            self._curves[key] = (drops[carrying], np.log(currents[carrying]))
+        drops, logs = self._curves[key]
+        if drop_v <= 0:
+            return 0.0
+        if drop_v > drops[-1] + 1e-9:
+            raise _range_error(CLAMP_TABLE, corner, "drop", drop_v, 0.0, drops[-1])
+
+        # Under the first drop that carries current, the current falls linearly to zero
+        if drop_v < drops[0]:
+            return float(np.exp(logs[0]) * drop_v / drops[0])
+        return float(np.exp(np.interp(drop_v, drops, logs)))
 
     def _check_corner(self, corner):
         if corner not in self.corners:
@@ -503,12 +585,133 @@ class Transfer:
         return float(np.interp(charge, self.charge_grid, self.end_excess_grid))
 
 
+class DiodeCurves:
+    """Current per um of one diode at a corner, forward or backward, for arrays of biases.
+
+    Forward current is read on its logarithm over the drop and reverse current
+    linearly over the reverse voltage, each between the tabulated source levels
+    on the logarithm where both levels carry current, as Devices reads them one
+    at a time. Under the least tabulated drop the forward current falls linearly
+    to zero.
+    """
+
+    def __init__(self, devices, diode, corner):
+        devices._check_corner(corner)
+        devices._check_length(diode.device, diode.l)
+        prefix = "lvt" if diode.device == LVT else "nvt"
+        self.names = (f"{prefix}_forward", f"{prefix}_reverse")
+        self.corner = corner
+        self.levels, self.curves = [], []
+        for name, column in zip(self.names, ("drop_v", "reverse_v")):
+            levels = np.array([0.0]) if diode.device == LVT else devices._levels(name, corner,
+                                                                                diode.l)
+            self.levels.append(levels)
+            curves = [devices._curve(name, corner, diode.l, level, column) for level in levels]
+            self.curves.append(curves)
+
+        # Each kind on one grid of biases, levels by rows, forward current as its logarithm
+        self.grids, self.rows = [], []
+        for kind, curves in enumerate(self.curves):
+            grid = curves[0][0]
+            rows = np.array([np.interp(grid, xs, ys) for xs, ys in curves])
+            self.grids.append(grid)
+            self.rows.append(np.log(np.maximum(rows, 1e-300)) if kind == 0 else rows)
+        self.least_drop = max(drops[0] for drops, _ in self.curves[0])
+        self.most_drop = min(drops[-1] for drops, _ in self.curves[0])
+        self.most_reverse = min(volts[-1] for volts, _ in self.curves[1])
+
+    def _between(self, kind, x, source, logarithmic):
+        levels, grid, rows = self.levels[kind], self.grids[kind], self.rows[kind]
+        x = np.minimum(np.maximum(x, grid[0]), grid[-1])
+        left = np.minimum(np.maximum(np.searchsorted(grid, x) - 1, 0), len(grid) - 2)
+        share = (x - grid[left]) / (grid[left + 1] - grid[left])
+
+        def at(level):
+            value = rows[level, left] * (1 - share) + rows[level, left + 1] * share
+            return np.exp(value) if logarithmic else value
+
+        if len(levels) == 1:
+            return at(np.zeros(len(x), dtype=int))
+        source = np.minimum(np.maximum(source, levels[0]), levels[-1])
+        upper = np.minimum(np.maximum(np.searchsorted(levels, source), 1), len(levels) - 1)
+        weight = (source - levels[upper - 1]) / (levels[upper] - levels[upper - 1])
+        low, high = at(upper - 1), at(upper)
+        both = (low > 0) & (high > 0)
+        geometric = np.exp(np.log(np.where(both, low, 1.0)) * (1 - weight)
+                           + np.log(np.where(both, high, 1.0)) * weight)
+        return np.where(both, geometric, low + weight * (high - low))
+
+    def current(self, across, lower, upper):
+        """Current from the lower node to the upper one, per um, at each sample.
+
+        across is the lower node less the upper one. A diode conducting forward
+        has its source on the upper node, and one conducting backward on the
+        lower node, which is also its gate.
+        """
+        out = np.zeros(len(across))
+        ahead = across > 0
+        if ahead.any():
+            drop = across[ahead]
+            read = self._between(0, np.maximum(drop, self.least_drop), upper[ahead], True)
+            out[ahead] = read * np.minimum(drop / self.least_drop, 1.0)
+        if (~ahead).any():
+            out[~ahead] = -self._between(1, -across[~ahead], lower[~ahead], False)
+        return out
+
+    def check(self, across, lower, upper):
+        """Refuse a balanced state that the tables do not reach."""
+        ahead = across > 0
+        sources = np.concatenate([upper[ahead], lower[~ahead]])
+        for kind, name in enumerate(self.names):
+            levels = self.levels[kind]
+            if len(levels) > 1 and len(sources) and sources.max() > levels[-1] + 1e-9:
+                raise _range_error(name, self.corner, "source voltage", float(sources.max()),
+                                   levels[0], levels[-1])
+        if ahead.any() and across[ahead].max() > self.most_drop:
+            raise _range_error(self.names[0], self.corner, "drop", float(across[ahead].max()),
+                               0.0, self.most_drop)
+        if (~ahead).any() and -across[~ahead].min() > self.most_reverse:
+            raise _range_error(self.names[1], self.corner, "reverse voltage",
+                               float(-across[~ahead].min()), 0.0, self.most_reverse)
+
+
+def phase_samples(design, load, count=OPEN_SAMPLES):
+    """PHI1 and PHI2 over one period as shares of VIN, complementary with linear edges.
+
+    PHI1 rises at the start of the period, as the cycle model and the chain decks take it.
+    """
+    period = 1.0 / load.fclk
+    time = (np.arange(count) + 0.5) * period / count
+    edge = max(design.edge_s, period / count / 100)
+    phi1 = np.clip(time / edge, 0.0, 1.0) - np.clip((time - period / 2) / edge, 0.0, 1.0)
+    return phi1, 1.0 - phi1
+
+
 class Model:
     """Steady-state and start-up figures of a design at a corner."""
 
     def __init__(self, devices):
         self.devices = devices
         self._transfers = OrderedDict()
+        self._diode_curves = {}
+
+    def clamp_current(self, design, corner, vout):
+        """Current of the design's output clamp at an output voltage, 0 with no clamp.
+
+        Each device of the stack sits in its own well with its body on its source,
+        so the stack's devices share the output equally.
+        """
+        clamp = design.clamp
+        if clamp is None or vout <= 0:
+            return 0.0
+        return clamp.w * self.devices.clamp_current(clamp.device, corner, clamp.l,
+                                                    vout / clamp.stack)
+
+    def diode_curves(self, diode, corner):
+        key = (diode.device, diode.l, corner)
+        if key not in self._diode_curves:
+            self._diode_curves[key] = DiodeCurves(self.devices, diode, corner)
+        return self._diode_curves[key]
 
     def transfers(self, diode, corner, loop, window, resistance, reverse=False):
         """Transfer of each tabulated source level, with the levels."""
@@ -723,11 +926,11 @@ class Model:
         if (load.current_a is None) == (load.resistor_ohm is None):
             raise ModelError("give the load as a current or as a resistor, not both")
 
-        # With no load the steady state is where each diode passes back what it passes
-        # forward, which the equation solves for at once and the cycle model creeps to
-        # over tens of thousands of periods, so the equation stands there
-        no_load = load.current_a == 0
-        if has_natives(design) and design.reverse_current and cycles and not no_load:
+        # With no load every diode passes no net charge, which the balance solves for at
+        # once and the cycle model creeps to over tens of thousands of periods
+        if load.current_a == 0:
+            return self._evaluate_open(design, load, corner, cap_corner, cycles)
+        if has_natives(design) and design.reverse_current and cycles:
             return self._evaluate_cycles(design, load, corner, cap_corner)
 
         # Stray capacitance depends on the node voltages, so solve twice
@@ -736,7 +939,7 @@ class Model:
             stage, output, strays, bottom = self.capacitances(design, corner, cap_corner,
                                                               vout, nodes)
             if load.current_a is not None:
-                current = load.current_a
+                current = load.current_a + self.clamp_current(design, corner, vout or 0.0)
                 chain = self._chain(design, load, corner, current, stage, output, strays, bottom)
             else:
                 chain, current = self._resistive(design, load, corner, stage, output,
@@ -759,16 +962,21 @@ class Model:
         if leak > LEAK_LIMIT:
             method = "equation, leaky"
 
+        delivered = load.current_a if load.current_a is not None else current
         return self._result(design, load, corner, cap_corner, (stage, output, strays, bottom),
-                            swing_share, vout, nodes, current, forwards, reverses, drops, method)
+                            swing_share, vout, nodes, current, forwards, reverses, drops, method,
+                            delivered=delivered)
 
     def _result(self, design, load, corner, cap_corner, capacitances, swing_share, vout, nodes,
-                current, forwards, reverses, drops, method, peaks=None):
+                current, forwards, reverses, drops, method, peaks=None, delivered=None):
         """Ripple and efficiency of a solved chain, with its figures.
 
         The cycle model gives each node's peak over its last period, which
-        stands for the steady-state estimate of mean plus half the swing.
+        stands for the steady-state estimate of mean plus half the swing. current
+        is what the chain carries to its output, the clamp's share included, and
+        delivered what the load takes of it, all of it where not given.
         """
+        delivered = current if delivered is None else delivered
         stage, output, strays, bottom = capacitances
         stray = float(np.mean(strays))
         swings = self.swings(design, load, corner, stage, strays, swing_share)
@@ -784,15 +992,16 @@ class Model:
         power_in = load.vin * (current + sum(forwards[1:]) + returned)
         power_in += load.fclk * load.vin ** 2 * switched
         power_in += sum(self.driver_power(design, load, corner))
-        efficiency = 100 * current * vout / power_in if vout > 0 else 0.0
+        efficiency = 100 * delivered * vout / power_in if vout > 0 else 0.0
         return Result(corner=corner, cap_corner=cap_corner, vout_v=vout,
                       swing_share=swing_share, conduction_share=conduction_share(design, load),
-                      cp_f=stray, ir_a=max(reverses), load_a=current, ripple_mv=1e3 * ripple,
+                      cp_f=stray, ir_a=max(reverses), load_a=delivered, ripple_mv=1e3 * ripple,
                       efficiency_pct=efficiency, nodes_v=nodes, forward_a=forwards,
                       reverse_a=reverses, drops_v=drops, method=method,
                       stress_v=device_stress(design, load.vin, vout, nodes, swings),
                       native_peak_v=native_peak(design, vout, nodes, swings, peaks),
-                      drive_share=self.drive_share(design, load, corner, bottom))
+                      drive_share=self.drive_share(design, load, corner, bottom),
+                      clamp_a=current - delivered)
 
     def driver_power(self, design, load, corner):
         """Switching and leakage power of both phase drivers, in W.
@@ -849,6 +1058,179 @@ class Model:
                                                max(last_node, 0.0)) * last.w
         return current * (period - window) / output + swing * coupling / (output + coupling)
 
+    def _evaluate_open(self, design, load, corner, cap_corner, cycles=True):
+        """Steady-state figures with no load, from the balance of every diode's charge.
+
+        The stray capacitance is taken at a first guess of the node voltages, VIN plus
+        0.85 VIN a stage. A second pass at the solved voltages moved the two picks'
+        VOUT and top peak by 2.4 mV at most, at a second pass's cost.
+        """
+        edge_ohm = self.driver_resistance(design, load, corner)[0]
+        nodes = [load.vin * (1 + 0.85 * (index - 0.5)) for index in range(1, design.stages + 1)]
+        stage, output, strays, bottom = self.capacitances(
+            design, corner, cap_corner, load.vin * (1 + 0.85 * design.stages), nodes)
+        swing_share = _swing_share(design, load, stage, float(np.mean(strays)), bottom, edge_ohm)
+        swings = self.swings(design, load, corner, stage, strays, swing_share)
+        state = self.open_balance(design, load, corner, stage, output, strays, swings)
+
+        # A clamp takes what the chain gives at its output: the chain's net current is
+        # solved on its logarithm where it equals the clamp's at the output it leaves.
+        # A clamp only lowers the chain, so with cycles off a chain whose open peak
+        # already holds the rating keeps its open figures, which saves the search
+        # the clamp's solve at the leaky corners.
+        net = 0.0
+        holds = max(state["peaks"]) + no_load_shortfall(False) <= DEVICE_RATING_V[NVT]
+        if design.clamp is not None and (cycles or not holds):
+            def excess(logarithm):
+                found = self.open_balance(design, load, corner, stage, output, strays, swings,
+                                          math.exp(logarithm))
+                solved[logarithm] = found
+                return self.clamp_current(design, corner, found["vout"]) - math.exp(logarithm)
+
+            solved = {}
+            highest = self.clamp_current(design, corner, state["vout"])
+            if highest > 0:
+                low = math.log(highest * OPEN_CLAMP_FLOOR)
+                root = low
+                if excess(low) > 0:
+                    root = brentq(excess, low, math.log(highest), xtol=OPEN_CLAMP_XTOL,
+                                  maxiter=OPEN_CLAMP_STEPS)
+                net = math.exp(root)
+                state = solved[root] if root in solved else self.open_balance(
+                    design, load, corner, stage, output, strays, swings, net)
+        return self._result(design, load, corner, cap_corner, (stage, output, strays, bottom),
+                            swing_share, state["vout"], state["nodes"], net, state["forwards"],
+                            state["reverses"], state["drops"], "balance", peaks=state["peaks"],
+                            delivered=0.0)
+
+    def open_balance(self, design, load, corner, stage, output, strays, swings, net=0.0):
+        """Node levels with no load, where every diode passes no net charge over the period.
+
+        Each pumped node is its base, plus its swing times its phase, plus the ramp
+        that the currents of its two diodes leave on it, all sampled over one
+        period. Diode by diode from VIN, the base of the upper node is solved so
+        that the diode's current sums to zero over the samples. The ramps then come
+        from the currents, and the chain is solved again until the ramps hold still.
+        With net, a small steady current in A that an output clamp draws, every
+        diode passes that current on average and the output gives it up.
+        """
+        chain = diodes(design)
+        curves = [self.diode_curves(diode, corner) for diode in chain]
+        phi1, phi2 = phase_samples(design, load)
+        count = len(phi1)
+        step = 1.0 / load.fclk / count
+        waves = ([np.zeros(count)]
+                 + [swing * (phi1 if index % 2 else phi2) for index, swing in
+                    enumerate(swings, start=1)]
+                 + [np.zeros(count)])
+        caps = [math.inf] + [stage + stray for stray in strays] + [output]
+        bases = [load.vin] + [None] * len(chain)
+        ramps = [np.zeros(count) for _ in caps]
+
+        # Take the ramps to a fixed point by Anderson mixing of the last few sweeps, since
+        # the leaky hot corners step the plain iteration into an oscillation
+        currents = [None] * len(chain)
+        history, residuals = [], []
+
+        def ramp_of(node):
+            inflow = currents[node - 1] - (currents[node] if node < len(chain) else net)
+            ramp = np.cumsum(inflow) * step / caps[node]
+            return ramp - ramp.mean()
+
+        for _ in range(OPEN_SWEEPS):
+            for index, (diode, curve) in enumerate(zip(chain, curves)):
+                lower = bases[index] + waves[index] + ramps[index]
+                shape = waves[index + 1] + ramps[index + 1]
+                bases[index + 1] = self._open_base(curve, lower, shape, bases[index + 1],
+                                                   count * net / diode.w)
+                upper = bases[index + 1] + shape
+                currents[index] = curve.current(lower - upper, lower, upper) * diode.w
+            fresh = [np.zeros(count)] + [ramp_of(node) for node in range(1, len(caps))]
+            now, new = np.concatenate(ramps[1:]), np.concatenate(fresh[1:])
+            residual = new - now
+            if np.max(np.abs(residual)) < OPEN_SETTLED_V:
+                break
+            history.append(now)
+            residuals.append(residual)
+            history, residuals = history[-OPEN_MIXED:], residuals[-OPEN_MIXED:]
+            mixed = now + OPEN_DAMPING * residual
+            if len(history) > 1:
+                steps = np.diff(np.array(history), axis=0)
+                turns = np.diff(np.array(residuals), axis=0)
+                weights = np.linalg.lstsq(turns.T, residual, rcond=None)[0]
+                mixed = (now - weights @ steps) + OPEN_DAMPING * (residual - weights @ turns)
+            ramps = [np.zeros(count)] + list(mixed.reshape(len(caps) - 1, count))
+        else:
+            raise ModelError(f"no-load balance at {corner} did not settle in {OPEN_SWEEPS} "
+                             "sweeps of the chain")
+
+        # Refuse a state past the tables, then take the figures
+        levels = [bases[index] + waves[index] + ramps[index] for index in range(len(caps))]
+        drops, forwards, reverses = [], [], []
+        for index, (curve, current) in enumerate(zip(curves, currents)):
+            across = levels[index] - levels[index + 1]
+            curve.check(across, levels[index], levels[index + 1])
+
+            # A diode's forward half ends as its lower node's phase falls, VIN's at PHI1's rise
+            end = count // 2 - 1 if index % 2 else count - 1
+            drops.append(float(across[end]))
+            forwards.append(float(np.mean(np.maximum(current, 0.0))))
+            reverses.append(float(np.mean(np.maximum(-current, 0.0))))
+        return {"vout": float(np.mean(levels[-1])),
+                "nodes": [float(np.mean(level)) for level in levels[1:-1]],
+                "peaks": [float(np.max(level)) for level in levels[1:]],
+                "forwards": forwards, "reverses": reverses, "drops": drops}
+
+    @staticmethod
+    def _open_base(curve, lower, shape, guess, target=0.0):
+        """Base of a diode's upper node at which its current sums to zero over the samples.
+
+        With a target, the sum of its current per um over the samples is held to it.
+
+        The sum falls as the base rises. It is positive where the diode conducts
+        forward at every sample and negative where it conducts backward at every
+        one. A grid of bases read at once narrows that span to a step, unless an
+        earlier base already brackets the root, and Newton steps on a secant slope
+        finish within the bracket.
+        """
+        def nets(bases):
+            upper = bases[:, None] + shape[None, :]
+            below = np.broadcast_to(lower, upper.shape)
+            currents = curve.current((below - upper).ravel(), below.ravel(), upper.ravel())
+            return currents.reshape(upper.shape).sum(axis=1) - target
+
+        low, high = float(np.min(lower - shape)), float(np.max(lower - shape))
+        near = None
+        if guess is not None:
+            near = np.array([max(guess - OPEN_BRACKET_V, low), min(guess + OPEN_BRACKET_V, high)])
+            ends = nets(near)
+            near = near if near[0] < near[1] and ends[0] >= 0 >= ends[1] else None
+        if near is None:
+            for _ in range(OPEN_NARROWINGS):
+                bases = np.linspace(low, high, OPEN_GRID)
+                values = nets(bases)
+                index = int(np.clip(np.count_nonzero(values >= 0) - 1, 0, OPEN_GRID - 2))
+                low, high = bases[index], bases[index + 1]
+            base = 0.5 * (low + high)
+        else:
+            low, high = near
+            base = min(max(guess, low), high)
+
+        # Newton steps, each on the slope over a 1 mV step, kept inside the bracket
+        for _ in range(OPEN_NEWTON):
+            value, ahead = nets(np.array([base, base + 1e-3]))
+            if value > 0:
+                low = base
+            else:
+                high = base
+            slope = (ahead - value) / 1e-3
+            step = -value / slope if slope < 0 else 0.5 * (high - low)
+            base = min(max(base + step, low), high)
+            if abs(step) < OPEN_BASE_V or high - low < OPEN_BASE_V:
+                return float(base)
+        raise ModelError(f"{curve.names[0]} at {curve.corner}: no-load balance of a diode did "
+                         f"not converge in {OPEN_NEWTON} Newton steps")
+
     def _evaluate_cycles(self, design, load, corner, cap_corner, vout=None, nodes=None):
         """Steady-state figures from the cycle model run until it settles.
 
@@ -867,14 +1249,15 @@ class Model:
                 design, load, corner, stage, output, strays, swing_share, 0.0, settle=True)
             vout, nodes = float(volts[-1]), [float(value) for value in volts[1:-1]]
         if load.current_a is not None:
-            current = load.current_a * min(1.0, max(0.0, vout / 0.1))
+            delivered = load.current_a * min(1.0, max(0.0, vout / 0.1))
         else:
-            current = max(vout, 0.0) / load.resistor_ohm
+            delivered = max(vout, 0.0) / load.resistor_ohm
+        current = delivered + self.clamp_current(design, corner, vout)
         forwards = [float(value) * load.fclk for value in passed]
         reverses = [float(value) * load.fclk for value in returned]
         return self._result(design, load, corner, cap_corner, (stage, output, strays, bottom),
                             swing_share, vout, nodes, current, forwards, reverses, [], "cycles",
-                            peaks=[float(value) for value in highest[1:]])
+                            peaks=[float(value) for value in highest[1:]], delivered=delivered)
 
     def _resistive(self, design, load, corner, stage, output, strays, bottom):
         """Chain solved for the current that its own output drives into the resistor."""
@@ -997,6 +1380,7 @@ class Model:
                         drawn = load.current_a * min(1.0, max(0.0, volts[-1] / 0.1))
                     else:
                         drawn = max(volts[-1], 0.0) / load.resistor_ohm
+                    drawn += self.clamp_current(design, corner, volts[-1])
                     volts[-1] -= drawn * period / 2 / steps / output
                 highest = np.maximum(highest, volts + phase)
                 ends.append(volts.copy())
@@ -1062,6 +1446,11 @@ def native_peak(design, vout, nodes, swings, peaks=None):
     first = next(index for index, diode in enumerate(chain) if diode.device == NVT)
     # Diode k joins node k (VIN for k = 0) to node k + 1
     return max(peaks[max(first - 1, 0):])
+
+
+def no_load_shortfall(clamped):
+    """How far under the native rating the model's no-load peak is held."""
+    return CLAMPED_PEAK_SHORTFALL_V if clamped else NO_LOAD_PEAK_SHORTFALL_V
 
 
 def drawn_driver_widths(design):
@@ -1148,5 +1537,5 @@ def load_model(folder="tables", limits="signoff/pump_2ua.limits.toml"):
     return Model(Devices.load(folder, limits))
 
 
-__all__ = ["Design", "Diode", "diodes", "has_natives", "native_peak", "Load", "Model", "ModelError", "Devices", "worst", "corner_results",
+__all__ = ["Clamp", "no_load_shortfall", "Design", "Diode", "diodes", "has_natives", "native_peak", "Load", "Model", "ModelError", "Devices", "worst", "corner_results",
            "area_um2", "device_stress", "driver_area", "drawn_driver_widths", "load_model", "pwell_geometry", "conduction_share", "replace", "VERSION"]

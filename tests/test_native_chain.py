@@ -143,11 +143,14 @@ def stub(peak):
                         efficiency_pct=15.0, native_peak_v=peak, stress_v=1.0)
 
 
-@pytest.mark.parametrize("peak, met", [(RATING - 0.001, True), (RATING + 0.001, False)])
+@pytest.mark.parametrize("margin, met", [(-0.001, True), (0.001, False)])
 @pytest.mark.parametrize("open_pair", [False, True])
-def test_native_rating_either_side(peak, met, open_pair):
-    print(f"a native node peak of {peak:.3f} V {'meets' if met else 'misses'} the 3.3 V rating"
-          f" {'with no load' if open_pair else 'at the load'}")
+def test_native_rating_either_side(margin, met, open_pair):
+    # With no load the peak is held under the rating by the model's shortfall there
+    held = RATING - (model.no_load_shortfall(False) if open_pair else 0.0)
+    peak = held + margin
+    print(f"a native node peak of {peak:.3f} V {'meets' if met else 'misses'} the {held:.2f} V "
+          f"it is held to {'with no load' if open_pair else 'at the load'}")
     slacks = dict(sizing.result_slacks(stub(peak), {}, model.LVT, natives=2, open_pair=open_pair))
     name = "native_rating_open" if open_pair else "native_rating"
     assert (slacks[name] >= 0) == met
@@ -208,7 +211,8 @@ def test_worst_native_peak_in_both_orders(order):
                               figures={pair: figures[pair] for pair in pairs})
     lines = sizing.native_peak_lines(chosen, pairs)
     assert lines == ['native_peak = {corner = "sf_hot/typical", value = 2.4, max = 3.3}',
-                     'native_peak_open = {corner = "tt_room/low", value = 3.2, max = 3.3}']
+                     'native_peak_open = {corner = "tt_room/low", value = 3.2, max = 3.3, '
+                     'held_to = 3.01}']
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -230,8 +234,8 @@ def test_cycle_model_steps_neighbours_apart(pump):
     assert all(upper > lower for lower, upper in zip(result.nodes_v, result.nodes_v[1:]))
 
 
-def test_no_load_takes_the_equation(pump):
-    print("with no load a native chain's steady state comes from the equation, and lies over "
+def test_no_load_takes_the_balance(pump):
+    print("with no load a native chain's steady state comes from the balance, and lies over "
           "its loaded output")
     design = model.Design(stages=5, diode_w=26.0, diode_l=0.5, c_stage_pf=2.2, natives=6,
                           native_w=36.0, native_l=0.9, driver_nfet_w_um=170.0,
@@ -240,7 +244,7 @@ def test_no_load_takes_the_equation(pump):
     loaded = pump.evaluate(design, model.Load(), "ff_cold", cycles=False)
     print(f"  no load {opened.vout_v:.3f} V, peak {opened.native_peak_v:.3f} V ({opened.method});"
           f" 2 uA {loaded.vout_v:.3f} V")
-    assert opened.method == "equation"
+    assert opened.method == "balance"
     assert opened.native_peak_v > opened.vout_v > loaded.vout_v
 
 

@@ -225,7 +225,7 @@ Model version 3 takes a device, width and length per diode: `nfet_01v8_lvt` diod
 
 The cycle model read eight native stages (10/0.5 um, 3 pF, 2 uA, tt 27 C) at 1.213 V against ngspice's 0.831 V. A run with a 0 V probe on each diode (`studies/native_grid/native8_charges.csv`) showed every diode passing 1.05 to 1.53 pC forward and 0.85 to 1.33 pC back each period, four to seven times the 200 fC it nets, and the model's node means alternating between odd and even nodes where ngspice's rise steadily. The cycle model stepped every diode at once from the same node voltages, so two neighbours each emptied their shared node as if the other were not there, and with this much charge moving the nodes overshot. It now steps the even diodes, then the odd ones from the voltages the even ones leave, since diodes two apart share no node. A node's mean is taken between its values at the ends of the two halves, and its peak is the highest value it reaches in the last period. With that the eight stages read 0.831 V against 0.831 V, and `test_native_chain_agrees_with_simulation` holds them within 15 %.
 
-With no load the model takes the equation for every chain. The steady state there is where each diode passes back what it passes forward, which the equation solves for at once while the cycle model creeps to it over tens of thousands of periods.
+With no load the model solves the charge balance of every diode directly (No load, below), since the cycle model creeps to that steady state over tens of thousands of periods.
 
 ### The native grid
 
@@ -258,3 +258,44 @@ On every chain with lvt diodes below the natives the model is within 1.6 % on VO
 ### The shared study
 
 `python3 ../shared/studies/hybrid_chain.py 8` was run once (`studies/native_grid/hybrid_chain_rerun.txt`, 2 min 8 s on this machine). It printed the plan's figures to the digit: 1.725 V and 36.8 % for six stages with three natives at 5 um at fs -20 C, 2.378 V and 32.3 % for ten stages with four at fs -20 C. Its decks run ngspice in a folder with no `.spiceinit`, so the kit's models run without its `ngbehavior=hsa` setting. `studies/native_grid/spinit_check.py` ran three of its decks both ways: 2.378 V becomes 2.034 V, 3.558 V becomes 3.217 V and 1.725 V becomes 1.492 V, within 1.3 % of the project's own decks (2.009, 3.206 and 1.478 V), so the shared study reads 11 to 17 % high. The plan's figures that rest on it are high by as much, which is listed as `latvolt:shared:hybrid_chain_spinit`.
+
+## No load
+
+With no load every diode passes no net charge over a period, and model version 5 solves that balance directly. Each pumped node is sampled 64 times over the period as its base, plus its swing times its phase, plus the ramp that its two diodes' currents leave on it. The phases are complementary square waves with the design's edges. Diode by diode from VIN, the base of the upper node is set where the diode's tabulated current sums to zero over the samples, read forward at the upper node's source level and backward at the lower node's. The ramps are then taken from the currents and the chain is solved again until no ramp moves by 1 mV. VOUT is the output's mean and the native peak is the highest sample of a native diode's nodes. A state whose source levels pass the native tables' 3.3 V is refused, as before.
+
+Version 4 took the no-load figure from the loaded equation with no current. Each diode's reverse charge was limited to its off window and its drop read at the end of its own window, so the node below could lose charge backwards only in the other half. At the leaky hot corners each node also empties backwards through the diode below it while it feeds the one above, and version 4 read sf 85 C 0.24 V above the settled schematic. That term is what version 5 replaces. At -20 C the two read alike, since there the diodes' terms were right. With ideal phases on the committed tag_2ua diodes at ss -20 C, ngspice and the model give these drops at the end of each diode's forward half (`studies/noload_model/terms.csv`, from `PYTHONPATH=. build/venv/bin/python studies/noload_model/terms.py`):
+
+| diode | 0 | 1 | 2 | 3 | 4 | 5 (output) | VOUT |
+|---|---|---|---|---|---|---|---|
+| ngspice, ideal phases | 31.0 mV | 104.3 mV | 95.3 mV | 89.9 mV | 86.1 mV | 71.1 mV | 3.076 V |
+| version 4 | 34.3 mV | 102.7 mV | 96.9 mV | 91.8 mV | 88.7 mV | 72.0 mV | 3.045 V |
+| version 5 | 31.6 mV | 102.9 mV | 94.6 mV | 89.8 mV | 86.4 mV | 71.2 mV | 3.055 V |
+
+The drops do not fall to a thermal voltage. A native diode's body is VSS, so while it conducts forward its gate and source sit a swing higher against the body than while it conducts backward at Vgs = 0, and the body effect asks 70 to 105 mV of forward drop to pass the same charge. The model's VOUT is 21 mV under ngspice's here, and the model carries the extracted wiring's capacitance, which the ngspice run does not.
+
+The schematic settles higher at the cold corners because its phases are not square. Before each edge the final inverter's input moves while neither of its lvt devices holds the output, and the gate-drain charge kicks the phase past the rail, up to 0.13 V over VIN and 0.12 V under ground at -20 C (`settled.csv`, below). With no load the diodes follow those peaks. On the same diodes at ss -20 C, ngspice's balance settles at 3.076 V with ideal phases and at 3.249 V with the schematic's recorded ones (`terms.csv`), so the phases, not the diodes, make the difference. The model's tables hold no driver waveform, and no estimate of the kick from them was found that holds at every corner, so the kick is not modelled. This is a listed miss.
+
+The settled schematic comes from `PYTHONPATH=. build/venv/bin/python studies/noload_model/run.py --jobs 2` (`studies/noload_model/settled.csv`). At each corner it records the committed netlist's phases and nodes over 30 periods, solves the balance of every node over 200 slices of the last period in one ngspice operating point, each slice a copy of the chain's diodes, and records again from that state until VOUT and the top peak move less than 2 mV. The comparison is `studies/noload_model/comparison.csv`, from `PYTHONPATH=. build/venv/bin/python studies/noload_model/compare.py`. Each entry gives the schematic's VOUT and top-node peak, and the models' errors on them in mV, at typical capacitance:
+
+| corner | tag_2ua schematic (V) | version 4 (mV) | version 5 (mV) | tag_1ua schematic (V) | version 4 (mV) | version 5 (mV) |
+|---|---|---|---|---|---|---|
+| tt 27 C | 3.039 / 3.186 | -29 / -101 | -32 / -105 | 3.030 / 3.149 | -37 / -80 | -39 / -84 |
+| tt -20 C | 3.161 / 3.316 | -119 / -201 | -111 / -195 | 3.130 / 3.252 | -104 / -154 | -96 / -148 |
+| tt 85 C | 2.918 / 3.047 | +31 / -18 | -12 / -61 | 2.914 / 3.034 | +18 / -22 | -24 / -65 |
+| ss 27 C | 3.091 / 3.254 | -75 / -163 | -69 / -158 | 3.065 / 3.183 | -66 / -108 | -59 / -104 |
+| ss -20 C | 3.249 / 3.383 | -204 / -266 | -194 / -257 | 3.270 / 3.392 | -241 / -291 | -232 / -283 |
+| ss 85 C | 2.972 / 3.111 | +0 / -60 | -16 / -77 | 2.967 / 3.083 | -12 / -49 | -28 / -66 |
+| ff 27 C | 3.001 / 3.114 | -4 / -41 | -21 / -60 | 2.996 / 3.123 | -16 / -66 | -33 / -85 |
+| ff -20 C | 3.095 / 3.250 | -58 / -140 | -54 / -139 | 3.070 / 3.204 | -49 / -111 | -46 / -110 |
+| ff 85 C | 2.825 / 2.943 | +74 / +37 | -10 / -47 | 2.813 / 2.920 | +70 / +43 | -14 / -39 |
+| sf 27 C | 2.904 / 3.008 | +44 / +17 | +21 / -8 | 2.908 / 3.047 | +24 / -39 | +1 / -64 |
+| sf -20 C | 3.000 / 3.090 | +8 / -8 | +23 / +5 | 3.024 / 3.138 | -33 / -74 | -18 / -61 |
+| sf 85 C | 2.552 / 2.655 | +238 / +217 | +64 / +52 | 2.538 / 2.654 | +237 / +203 | +64 / +38 |
+| fs 27 C | 3.031 / 3.136 | -14 / -42 | -6 / -36 | 3.033 / 3.138 | -32 / -61 | -24 / -55 |
+| fs -20 C | 3.067 / 3.170 | -20 / -55 | -15 / -44 | 3.074 / 3.185 | -44 / -86 | -39 / -76 |
+| fs 85 C | 2.972 / 3.077 | +12 / -14 | +7 / -20 | 2.970 / 3.073 | -3 / -27 | -8 / -34 |
+
+Version 5 reads VOUT within 50 mV at 21 of the 30 corners and the top peak at 9, where version 4 read 19 and 12. It reads low at the cold corners by the phases' overshoot (ss -20 C: 0.19 and 0.23 V on VOUT, 0.26 and 0.28 V on the peak), and the top node's own overshoot leaves its peak low at most corners. It reads sf 85 C 64 mV high. The schematic's top node peaks 3.38 and 3.39 V at ss -20 C, past the 3.3 V rating, where both model versions read 3.11 to 3.13 V, so the sizing's no-load rating check must not rest on the model until the kick is in it. The brackets of `studies/noload_settle` had not been written when this comparison was run, so the schematic's figures above are the balance's alone.
+
+At the specification load nothing changed: both picks read the same VOUT, efficiency and ripple with either version at ss -20 C, fs -20 C, sf 85 C and tt 27 C, at typical and low capacitance (`studies/noload_model/loaded.csv`, from the same `compare.py`).
+
