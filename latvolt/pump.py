@@ -60,6 +60,23 @@ NATIVE_KEYS = ("native_device", "native_w_um", "native_l_um")
 NATIVE_L_MIN = 0.5
 NATIVE_L_MAX = 0.908
 
+# Keys of the optional [clamp] table: a stack of diode-connected devices from
+# VOUT to VSS. Every key is needed once the table is there.
+CLAMP_KEYS = ("device", "stack", "w_um", "l_um")
+CLAMP_STACKS = (2, 8)
+
+# Clamp devices with the width and length spans of their model bins (um). The
+# pfets sit in their own n-wells with the body on the source; the nfets have
+# their body on VSS.
+CLAMP_DEVICES = {
+    "pfet_01v8": ((0.42, 1010.0), (0.15, 20.2)),
+    "pfet_01v8_lvt": ((0.42, 1010.0), (0.35, 20.2)),
+    "pfet_01v8_hvt": ((0.42, 1010.0), (0.15, 20.2)),
+    "pfet_g5v0d10v5": ((0.42, 1010.0), (0.5, 20.2)),
+    "nfet_g5v0d10v5": ((0.42, 1010.0), (0.5, 20.2)),
+    "nfet_05v0_nvt": ((0.42, 101.0), (0.9, 25.25)),
+}
+
 
 class PumpError(Exception):
     """A sizing that can't be drawn as a pump."""
@@ -94,6 +111,15 @@ class Drivers:
 
 
 @dataclass
+class Clamp:
+    """A stack of diode-connected devices from VOUT to VSS."""
+    device: str
+    stack: int
+    w_um: float
+    l_um: float
+
+
+@dataclass
 class Pump:
     cell: str
     source: str
@@ -101,6 +127,7 @@ class Pump:
     devices: list = field(default_factory=list)
     stages: dict = field(default_factory=dict)
     drivers: Drivers = field(default_factory=Drivers)
+    clamp: Clamp | None = None
 
 
 def read_sizing(path):
@@ -172,6 +199,62 @@ def read_drivers(path):
     return Drivers(**{key: float(value) if isinstance(value, int) and key not in
                       ("stages", "final_pfet_stack") else value
                       for key, value in table.items()})
+
+
+def read_clamp(path):
+    """The [clamp] table of a sizing file, each key checked; None where it is absent."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PumpError(f"{path}: can't read it ({error})") from None
+    if "clamp" not in data:
+        return None
+    table = data["clamp"]
+    if not isinstance(table, dict):
+        raise PumpError(f"{path}: clamp must be a table")
+    unknown = sorted(set(table) - set(CLAMP_KEYS))
+    if unknown:
+        raise PumpError(f"{path}: clamp.{unknown[0]} is not a clamp key; the keys are "
+                        f"{', '.join(CLAMP_KEYS)}")
+    for key in CLAMP_KEYS:
+        if key not in table:
+            raise PumpError(f"{path}: clamp.{key} is missing")
+
+    # Device, stack count, then the sizes against the device's bins
+    device = table["device"]
+    if not isinstance(device, str) or device not in CLAMP_DEVICES:
+        raise PumpError(f"{path}: clamp.device = {device!r}; the writer draws "
+                        f"{', '.join(CLAMP_DEVICES)}")
+    stack = table["stack"]
+    low, high = CLAMP_STACKS
+    if isinstance(stack, bool) or not isinstance(stack, int) or not low <= stack <= high:
+        raise PumpError(f"{path}: clamp.stack = {stack!r} must be a whole number from "
+                        f"{low} to {high}")
+    for key, (least, most) in zip(("w_um", "l_um"), CLAMP_DEVICES[device]):
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise PumpError(f"{path}: clamp.{key} = {value!r} must be a number above zero")
+        if not least <= value <= most:
+            raise PumpError(f"{path}: clamp.{key} = {value!r} is outside {least} to {most} um, "
+                            f"the model bins of {device}")
+    return Clamp(device, stack, float(table["w_um"]), float(table["l_um"]))
+
+
+def clamp_devices(clamp):
+    """The clamp's devices from VOUT down to VSS, one instance per device."""
+    nodes = ["VOUT"] + [f"clamp_{index}" for index in range(1, clamp.stack)] + ["VSS"]
+    width = round(clamp.w_um, 3)
+    devices = []
+    for index in range(clamp.stack):
+        upper, lower = nodes[index], nodes[index + 1]
+        if clamp.device.startswith("pfet"):
+            pins = {"D": lower, "G": lower, "S": upper, "B": upper}
+        else:
+            pins = {"D": upper, "G": upper, "S": lower, "B": "VSS"}
+        devices.append(Device(f"K{index + 1}", clamp.device, pins, width, clamp.l_um,
+                              fingers(width)))
+    return devices
 
 
 def check_natives(path, design):
@@ -266,10 +349,11 @@ def build(path, taper=None, front=None, final_pfet=None):
     """
     chip, design = read_sizing(path)
     drivers = read_drivers(path)
+    clamp = read_clamp(path)
     for key, value in (("taper", taper), ("front", front), ("final_pfet_scale", final_pfet)):
         if value is not None:
             setattr(drivers, key, value)
-    pump = Pump(f"dickson_{chip}", str(path), design, drivers=drivers)
+    pump = Pump(f"dickson_{chip}", str(path), design, drivers=drivers, clamp=clamp)
     front, widths = drawn_widths(design["driver_nfet_w_um"], design["driver_pfet_w_um"],
                                  drivers)
     count = len(widths)
@@ -311,6 +395,10 @@ def build(path, taper=None, front=None, final_pfet=None):
         phase = "PHI1" if index % 2 else "PHI2"
         pump.devices += capacitor(f"C{index}", node[index], phase, design["c_stage_pf"])
     pump.devices += capacitor("COUT", "VOUT", "VSS", design["c_out_pf"])
+
+    # Output clamp, last so that a pump without one is drawn as before
+    if clamp is not None:
+        pump.devices += clamp_devices(clamp)
     return pump
 
 
@@ -328,7 +416,10 @@ PIN_OFFSETS = {NFET: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)
                NATIVE: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
                MIM: {"c0": (0, -30), "c1": (0, 30)}}
 PIN_OFFSETS.update({model: {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
-                    for model in FINAL_PFETS})
+                    for model in FINAL_PFETS + tuple(CLAMP_DEVICES)
+                    if model.startswith("pfet")})
+PIN_OFFSETS.update({model: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
+                    for model in CLAMP_DEVICES if model.startswith("nfet")})
 PORT_SYMBOLS = {"VIN": "iopin.sym", "CLK": "ipin.sym", "VOUT": "iopin.sym", "VSS": "iopin.sym"}
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\n"
 

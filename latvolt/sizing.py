@@ -113,14 +113,16 @@ def result_slacks(result, targets, device, unmet=None, natives=0, open_pair=Fals
     """Slack of each steady-state row, the device ratings and the drive at one result.
 
     A chain with native diodes also holds their nodes' peak to the native
-    rating, and at a pair with no load that is the only figure taken. A result
-    the model could not give misses every one, so the list keeps its length for
-    the optimiser. The native tables stop at the rating, so a chain whose
-    native sources climb past it has no result and misses.
+    rating, and at a pair with no load that is the only figure taken, held under
+    the rating by the model's known shortfall there. A result the model could
+    not give misses every one, so the list keeps its length for the optimiser.
+    The native tables stop at the rating, so a chain whose native sources climb
+    past it has no result and misses.
     """
     if open_pair:
         value = FAILED if result is None else slack(
-            "max", result.native_peak_v, pump_model.DEVICE_RATING_V[pump_model.NVT])
+            "max", result.native_peak_v + pump_model.no_load_shortfall(result.clamp_a > 0),
+            pump_model.DEVICE_RATING_V[pump_model.NVT])
         return [("native_rating_open", value)]
     names = [name for name in STEADY if name in targets and name != unmet]
     names += ["device_rating"] + (["native_rating"] if natives else []) + ["driver_drive"]
@@ -141,6 +143,14 @@ def result_slacks(result, targets, device, unmet=None, natives=0, open_pair=Fals
 
 def is_open(pair):
     return pair.endswith(OPEN)
+
+
+def design_clamp(spec):
+    """The model's output clamp of a spec, None where the spec has none."""
+    if spec.clamp is None:
+        return None
+    return pump_model.Clamp(spec.clamp["device"], spec.clamp["stack"], spec.clamp["w_um"],
+                            spec.clamp["l_um"])
 
 
 class Problem:
@@ -176,14 +186,16 @@ class Problem:
 
     def design(self, values):
         nfet, pfet = values["driver_nfet_w_um"], values["driver_pfet_w_um"]
-        natives = {}
+        extra = {}
+        if self.spec.clamp is not None:
+            extra["clamp"] = design_clamp(self.spec)
         if self.natives:
-            natives = {"natives": self.natives, "native_w": values["native_w_um"],
-                       "native_l": self.native_length}
+            extra.update(natives=self.natives, native_w=values["native_w_um"],
+                         native_l=self.native_length)
         return pump_model.Design(
             stages=self.stages, diode_w=values["diode_w_um"], diode_l=self.length,
             c_stage_pf=values["c_stage_pf"], c_out_pf=self.spec.c_out_pf, device=self.device,
-            driver_nfet_w_um=nfet, driver_pfet_w_um=pfet, **natives)
+            driver_nfet_w_um=nfet, driver_pfet_w_um=pfet, **extra)
 
     def load(self, values, open_pair=False):
         return pump_model.Load(vin=self.spec.vin_v,
@@ -490,12 +502,16 @@ def record(candidate, problem, x):
                              "drive_share": result.drive_share,
                              "driver_switching_uw": switching * 1e6,
                              "driver_leakage_uw": leakage * 1e6, "method": result.method}
+            if problem.spec.clamp is not None:
+                figures[pair]["clamp_na"] = result.clamp_a * 1e9
             if problem.natives:
                 figures[pair]["native_peak_v"] = result.native_peak_v
                 opened = problem.result(x, pair + OPEN)
                 if opened:
                     figures[pair]["native_peak_open_v"] = opened.native_peak_v
                     figures[pair]["vout_open_v"] = opened.vout_v
+                    if problem.spec.clamp is not None:
+                        figures[pair]["clamp_open_na"] = opened.clamp_a * 1e9
     candidate.figures = figures
     candidate.shortfall = shortfall(problem, x, pairs)
     candidate.feasible = candidate.shortfall[2] >= -TOLERANCE
@@ -611,14 +627,17 @@ def read_drawn(spec, path):
     Returns (job, values, origin), or (None, None, reason) where the file is absent
     or its design lies outside the spec's ranges. A file that can't be read, of
     another chip, with a [drivers] table or with a variable of the wrong type is
-    refused with its path and key.
+    refused with its path and key. The output clamp is the spec's, so a file's
+    [clamp] table is only read for its keys, and a design is weighed with the
+    spec's clamp whether the file drew one or not.
     """
-    from .pump import PumpError, read_sizing
+    from .pump import PumpError, read_clamp, read_sizing
     path = Path(path)
     if not path.exists():
         return None, None, f"no file {path}"
     try:
         chip, design = read_sizing(path)
+        read_clamp(path)
         data = tomllib.loads(path.read_text())
     except PumpError as error:
         raise SizingError(f"can't weigh the drawn design: {error}") from None
@@ -682,11 +701,12 @@ def same_point(candidate, other):
                 for name, value in candidate.variables.items())
 
 
-def search(spec, corners=None, jobs=1, log=print, startup=True, drawn=None):
+def search(spec, corners=None, jobs=1, log=print, startup=True, drawn=None, drawn_only=False):
     """Every candidate of the spec's ranges, sized, and the pick.
 
     drawn names an earlier sizing file whose design the pick weighs beside the
-    search's candidates (drawn_candidate).
+    search's candidates (drawn_candidate). With drawn_only, that design is the
+    only candidate: it is checked at every pair as the pick is, and no search runs.
     """
     unmet = spec.unmet
     corners = spec.corners if corners is None else tuple(corners)
@@ -699,7 +719,9 @@ def search(spec, corners=None, jobs=1, log=print, startup=True, drawn=None):
     if unmet is not None and unmet not in targets:
         raise SizingError(f"{spec.path}: unmet row {unmet} has no figure in the model")
     pairs = pairs_of(corners)
-    jobs_list = jobs_of(spec)
+    jobs_list = [] if drawn_only else jobs_of(spec)
+    if drawn_only and drawn is None:
+        raise SizingError("drawn_only needs the sizing file of the drawn design")
     earlier = read_drawn(spec, drawn) if drawn is not None else None
     log(f"sizing {spec.chip}: {len(jobs_list)} candidates at {len(pairs)} corner pairs, "
         f"{jobs} at once")
@@ -719,6 +741,8 @@ def search(spec, corners=None, jobs=1, log=print, startup=True, drawn=None):
     if earlier is not None:
         candidate, reason = drawn_candidate(spec, _pump(str(spec.limits_path)), drawn, pairs,
                                             earlier)
+        if candidate is None and drawn_only:
+            raise SizingError(f"the design of {drawn} can't be checked: {reason}")
         if candidate is None:
             log(f"the design of {drawn} is not weighed: {reason}")
         elif any(same_point(candidate, other) for other in found):
@@ -853,6 +877,9 @@ def sizing_text(spec, chosen, pairs, unmet, command, corners_given):
                   f"native_w_um = {toml_value(values['native_w_um'])}",
                   f"native_l_um = {toml_value(chosen.native_length)}"]
     lines.append(f"area_um2 = {toml_value(chosen.area_um2)}")
+    if spec.clamp is not None:
+        lines += ["", "[clamp]"] + [f"{key} = {toml_value(spec.clamp[key])}"
+                                   for key in ("device", "stack", "w_um", "l_um")]
 
     # Worst pair of each row
     lines += ["", "# worst corner of each binding row, and the target the margin sets", "[worst]"]
@@ -869,7 +896,7 @@ def sizing_text(spec, chosen, pairs, unmet, command, corners_given):
         lines.append(f"{name} = {{corner = {toml_value(pair)}, value = {toml_value(value)}, "
                      f"{sense} = {toml_value(limit)}, target = {toml_value(target)}}}")
     if chosen.natives:
-        lines += native_peak_lines(chosen, pairs)
+        lines += native_peak_lines(chosen, pairs, spec.clamp is not None)
     for name, limit in spec.binding().items():
         if name.endswith("_mc"):
             lines.append(f"# {name}: the model has no mismatch, so it is held by "
@@ -884,18 +911,21 @@ def sizing_text(spec, chosen, pairs, unmet, command, corners_given):
     return "\n".join(lines) + "\n"
 
 
-def native_peak_lines(chosen, pairs):
-    """Worst native peak at the load and with no load against the native rating."""
+def native_peak_lines(chosen, pairs, clamped=False):
+    """Worst native peak at the load and with no load against the native rating, the
+    no-load one held under it by the model's shortfall there."""
     rating = pump_model.DEVICE_RATING_V[pump_model.NVT]
     lines = []
-    for name, key in (("native_peak", "native_peak_v"),
-                      ("native_peak_open", "native_peak_open_v")):
+    for name, key, held in (("native_peak", "native_peak_v", rating),
+                            ("native_peak_open", "native_peak_open_v", rating
+                             - pump_model.no_load_shortfall(clamped))):
         figures = {pair: chosen.figures[pair][key] for pair in pairs
                    if chosen.figures[pair] is not None and key in chosen.figures[pair]}
         if figures:
             pair, value = pump_model.worst(figures, "max")
             lines.append(f"{name} = {{corner = {toml_value(pair)}, value = {toml_value(value)}, "
-                         f"max = {toml_value(rating)}}}")
+                         f"max = {toml_value(rating)}"
+                         + (f", held_to = {toml_value(held)}}}" if held != rating else "}"))
     return lines
 
 
@@ -916,13 +946,17 @@ def main(arguments=None):
     parser.add_argument("--out", default="design", help="folder of design/<chip>/sizing.toml")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--corner", action="append", help="size at these corners only")
+    parser.add_argument("--drawn-only", action="store_true",
+                        help="check the design of the output folder's sizing.toml at every "
+                             "pair and write it again, with no search")
     options = parser.parse_args(arguments)
     if options.jobs < 1:
         parser.error("--jobs must be 1 or more")
     try:
         spec = spec_file.load(options.spec)
         path = Path(options.out) / spec.chip / "sizing.toml"
-        chosen, _, pairs = search(spec, options.corner, options.jobs, drawn=path)
+        chosen, _, pairs = search(spec, options.corner, options.jobs, drawn=path,
+                                  drawn_only=options.drawn_only)
     except (spec_file.SpecError, SizingError) as error:
         print(f"latvolt size: {error}", file=sys.stderr)
         print("latvolt size: nothing written", file=sys.stderr)

@@ -32,7 +32,7 @@ ROW_DIMENSIONS = {"V": "voltage", "mV": "voltage", "%": "percent", "us": "time",
 TOP_KEYS = {"chip", "limits", "margin", "operating", "limit", "devices", "search"}
 
 # Keys that may be left out
-OPTIONAL_KEYS = {"unmet"}
+OPTIONAL_KEYS = {"unmet", "clamp"}
 
 # The chips of this order and their locked tables
 CHIP_TABLES = {"tag_2ua": "signoff/pump_2ua.limits.toml",
@@ -50,6 +50,15 @@ OPERATING_KEYS = {"vin": "voltage", "fclk": "frequency", "load": "current",
                   "c_out": "capacitance"}
 DEVICE_KEYS = {"w", "l"}
 SEARCH_KEYS = {"stages", "c_stage", "driver_nfet_w", "driver_pfet_w"}
+
+# Output clamp: devices and lengths that the clamp table holds, the widths of
+# their model bins and of the finger bin the table was taken in, and the stack
+# counts the pump writer draws
+CLAMP_KEYS = {"device", "stack", "w", "l"}
+CLAMP_LENGTHS_UM = {"pfet_01v8_hvt": (3.0,)}
+CLAMP_WIDTHS_UM = (0.42, 1010.0)
+CLAMP_FINGERS_UM = (3.0, 5.0)
+CLAMP_STACKS = (2, 8)
 
 
 class SpecError(Exception):
@@ -84,6 +93,7 @@ class Spec:
     driver_pfet_w_um: tuple
     corners: tuple
     unmet: str | None = None
+    clamp: dict | None = None
 
     @property
     def fclk_free(self):
@@ -241,6 +251,39 @@ def read_devices(table, path):
     return devices
 
 
+def read_clamp(table, path):
+    """The output clamp: a stack of diode-connected devices of the clamp table."""
+    if not isinstance(table, dict):
+        raise SpecError(f"{path}: clamp must be a table")
+    check_keys(table, CLAMP_KEYS, "clamp", path)
+    device = table["device"]
+    if not isinstance(device, str) or device not in CLAMP_LENGTHS_UM:
+        raise SpecError(f"{path}: clamp.device = {device!r} is not a device of the clamp "
+                        f"table ({', '.join(CLAMP_LENGTHS_UM)})")
+    stack = table["stack"]
+    low, high = CLAMP_STACKS
+    if isinstance(stack, bool) or not isinstance(stack, int) or not low <= stack <= high:
+        raise SpecError(f"{path}: clamp.stack = {stack!r} must be a whole number from "
+                        f"{low} to {high}")
+    width = positive(table["w"], "length", f"{path}: clamp.w") / 1e-6
+    if not CLAMP_WIDTHS_UM[0] <= width <= CLAMP_WIDTHS_UM[1]:
+        raise SpecError(f"{path}: clamp.w is outside {CLAMP_WIDTHS_UM[0]:g} to "
+                        f"{CLAMP_WIDTHS_UM[1]:g} um")
+    # The table holds one finger's bin, and the pump draws fingers of at most 5 um
+    from .pump import fingers
+    finger = width / fingers(width)
+    if not CLAMP_FINGERS_UM[0] <= finger <= CLAMP_FINGERS_UM[1]:
+        raise SpecError(f"{path}: clamp.w is drawn as fingers of {finger:.3g} um, outside the "
+                        f"{CLAMP_FINGERS_UM[0]:g} to {CLAMP_FINGERS_UM[1]:g} um that the clamp "
+                        f"table holds")
+    length = positive(table["l"], "length", f"{path}: clamp.l") / 1e-6
+    held = [value for value in CLAMP_LENGTHS_UM[device] if math.isclose(value, length)]
+    if not held:
+        raise SpecError(f"{path}: clamp.l = {table['l']!r} is not a tabulated length of "
+                        f"{device} ({', '.join(f'{x:g}' for x in CLAMP_LENGTHS_UM[device])} um)")
+    return {"device": device, "stack": stack, "w_um": width, "l_um": held[0]}
+
+
 def read_stages(value, path):
     where = f"{path}: search.stages"
     if not isinstance(value, list) or len(value) != 2 or any(
@@ -342,8 +385,11 @@ def load(path):
             raise SpecError(f"{path}: unmet = {unmet!r} must be one of "
                             f"{', '.join(UNMET_ROWS)}")
 
+    clamp = read_clamp(data["clamp"], path) if "clamp" in data else None
+
     return Spec(path=path, chip=chip, limits_path=limits_path, vin_v=vin, fclk_hz=fclk,
                 load_a=load_a, c_out_pf=c_out, margin=margin, limits=limits, devices=devices,
                 stages=stages, c_stage_pf=c_stage, driver_nfet_w_um=drivers[0],
                 driver_pfet_w_um=drivers[1],
-                corners=tuple(corner["name"] for corner in corners), unmet=unmet)
+                corners=tuple(corner["name"] for corner in corners), unmet=unmet,
+                clamp=clamp)

@@ -81,6 +81,9 @@ def test_netlist_ports_and_devices(chip):
               "sky130_fd_pr__cap_mim_m3_1"}
     if design.get("native_diodes", 0):
         wanted.add("sky130_fd_pr__nfet_03v3_nvt")
+    clamp = pump.read_clamp(ROOT / "design" / chip / "sizing.toml")
+    if clamp is not None:
+        wanted.add(f"sky130_fd_pr__{clamp.device}")
     assert models == wanted
 
     # Every node but the ports is reached by at least two devices
@@ -377,3 +380,145 @@ def test_no_drivers_table_draws_as_before():
 def test_drivers_table_refuses_bad_keys(tmp_path, table, match):
     with pytest.raises(pump.PumpError, match=match):
         pump.build(drivers_sizing(tmp_path, table))
+
+
+CLAMP = CASES / "sizing_clamp.toml"
+
+
+def clamp_variant(path, replace=None, drop=()):
+    """The clamp test sizing with some [clamp] lines replaced or dropped, written to path."""
+    replace = replace or {}
+    head, table = CLAMP.read_text().split("[clamp]\n")
+    lines = []
+    for line in table.splitlines():
+        key = line.split("=", 1)[0].strip()
+        if key in drop:
+            continue
+        lines.append(f"{key} = {replace.pop(key)}" if key in replace else line)
+    lines += [f"{key} = {value}" for key, value in replace.items()]
+    path.write_text(head + "[clamp]\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def clamp_stack(built):
+    return [device for device in built.devices if device.name.startswith("K")]
+
+
+def test_clamp_is_a_stack_from_vout_to_vss():
+    print("clamp_5: four pfet_01v8_hvt, each well on its own source, VOUT down to VSS")
+    built = pump.build(CLAMP)
+    stack = clamp_stack(built)
+    assert built.clamp == pump.Clamp("pfet_01v8_hvt", 4, 1.5, 4.0)
+    assert [device.name for device in stack] == ["K1", "K2", "K3", "K4"]
+    assert built.devices[-4:] == stack
+    nodes = ["VOUT", "clamp_1", "clamp_2", "clamp_3", "VSS"]
+    for index, device in enumerate(stack):
+        upper, lower = nodes[index], nodes[index + 1]
+        assert device.model == "pfet_01v8_hvt"
+        assert device.pins == {"D": lower, "G": lower, "S": upper, "B": upper}
+        assert (device.w, device.l, device.nf) == (1.5, 4.0, 1)
+
+
+def test_nfet_clamp_has_its_body_on_vss(tmp_path):
+    print("clamp_5 with three nfet_g5v0d10v5: gate and drain on the upper node, body on VSS")
+    built = pump.build(clamp_variant(tmp_path / "sizing.toml",
+                                     {"device": '"nfet_g5v0d10v5"', "stack": 3, "l_um": 1}))
+    stack = clamp_stack(built)
+    nodes = ["VOUT", "clamp_1", "clamp_2", "VSS"]
+    assert [device.pins for device in stack] == [
+        {"D": nodes[index], "G": nodes[index], "S": nodes[index + 1], "B": "VSS"}
+        for index in range(3)]
+
+
+def test_wide_clamp_is_fingered_and_rounded(tmp_path):
+    built = pump.build(clamp_variant(tmp_path / "sizing.toml", {"w_um": 12.34567}))
+    assert {(device.w, device.nf) for device in clamp_stack(built)} == {(12.346, 3)}
+
+
+def test_no_clamp_table_draws_as_before(tmp_path):
+    print("clamp_5 without its [clamp] table: the pump of the same design, no clamp device")
+    plain = tmp_path / "sizing.toml"
+    plain.write_text(CLAMP.read_text().split("[clamp]\n")[0])
+    without, clamped = pump.build(plain), pump.build(CLAMP)
+    assert without.clamp is None and not clamp_stack(without)
+    assert clamped.devices[:-4] == without.devices
+
+
+@pytest.mark.parametrize("stack", pump.CLAMP_STACKS)
+def test_clamp_stack_limits_are_drawn(stack, tmp_path):
+    built = pump.build(clamp_variant(tmp_path / "sizing.toml", {"stack": stack}))
+    assert len(clamp_stack(built)) == stack
+    assert clamp_stack(built)[-1].pins["D"] == "VSS"
+
+
+@pytest.mark.parametrize("device", sorted(pump.CLAMP_DEVICES))
+def test_clamp_bin_edges_are_drawn(device, tmp_path):
+    (least_w, most_w), (least_l, most_l) = pump.CLAMP_DEVICES[device]
+    for w_um, l_um in ((least_w, least_l), (most_w, most_l)):
+        built = pump.build(clamp_variant(tmp_path / "sizing.toml", {
+            "device": f'"{device}"', "w_um": w_um, "l_um": l_um}))
+        assert {(device.w, device.l) for device in clamp_stack(built)} == {(w_um, l_um)}
+
+
+@pytest.mark.parametrize("replace, drop, words", [
+    ({}, ("device",), "clamp.device is missing"),
+    ({}, ("stack",), "clamp.stack is missing"),
+    ({}, ("w_um",), "clamp.w_um is missing"),
+    ({}, ("l_um",), "clamp.l_um is missing"),
+    ({"width_um": 1}, (), "clamp.width_um is not a clamp key"),
+    ({"device": '"nfet_01v8"'}, (), "clamp.device = 'nfet_01v8'"),
+    ({"device": '"nfet_03v3_nvt"'}, (), "clamp.device = 'nfet_03v3_nvt'"),
+    ({"device": 3}, (), "clamp.device = 3"),
+    ({"stack": 1}, (), "clamp.stack = 1 must be a whole number from 2 to 8"),
+    ({"stack": 9}, (), "clamp.stack = 9 must be a whole number from 2 to 8"),
+    ({"stack": 4.0}, (), "clamp.stack = 4.0 must be a whole number"),
+    ({"stack": '"4"'}, (), "clamp.stack = '4' must be a whole number"),
+    ({"stack": "true"}, (), "clamp.stack = True must be a whole number"),
+    ({"w_um": 0}, (), "clamp.w_um = 0 must be a number above zero"),
+    ({"w_um": -1.5}, (), "clamp.w_um = -1.5 must be a number above zero"),
+    ({"w_um": '"1.5"'}, (), "clamp.w_um = '1.5' must be a number above zero"),
+    ({"w_um": "false"}, (), "clamp.w_um = False must be a number above zero"),
+    ({"w_um": 0.419}, (), "clamp.w_um = 0.419 is outside 0.42 to 1010.0 um"),
+    ({"w_um": 1010.01}, (), "clamp.w_um = 1010.01 is outside 0.42 to 1010.0 um"),
+    ({"l_um": 0.149}, (), "clamp.l_um = 0.149 is outside 0.15 to 20.2 um"),
+    ({"l_um": 20.21}, (), "clamp.l_um = 20.21 is outside 0.15 to 20.2 um"),
+    ({"device": '"pfet_01v8_lvt"', "l_um": 0.34}, (), "clamp.l_um = 0.34 is outside 0.35"),
+    ({"device": '"nfet_05v0_nvt"', "l_um": 0.89}, (), "clamp.l_um = 0.89 is outside 0.9"),
+    ({"device": '"nfet_05v0_nvt"', "w_um": 101.5}, (), "clamp.w_um = 101.5 is outside 0.42"),
+])
+def test_bad_clamp_keys_are_refused(replace, drop, words, tmp_path):
+    path = clamp_variant(tmp_path / "sizing.toml", dict(replace), drop)
+    print(f"refusing {replace or ''} {'without ' + ', '.join(drop) if drop else ''}".strip())
+    with pytest.raises(pump.PumpError, match=re.escape(words)):
+        pump.build(path)
+    out = tmp_path / "views"
+    assert pump.main([str(path), "--out", str(out)]) == 2
+    assert not out.exists()
+
+
+def test_clamp_that_is_not_a_table_is_refused(tmp_path):
+    with pytest.raises(pump.PumpError, match="clamp must be a table"):
+        pump.build(CASES / "clamp_not_table.toml")
+    assert pump.main([str(CASES / "clamp_not_table.toml"), "--out", str(tmp_path)]) == 2
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not on PATH")
+@pytest.mark.parametrize("device, stack", [("pfet_01v8_hvt", 4), ("nfet_g5v0d10v5", 3)])
+def test_xschem_netlist_of_the_clamp_is_the_pump(device, stack, tmp_path):
+    print(f"netlisting clamp_5 with {stack} {device} with xschem")
+    sizing = clamp_variant(tmp_path / "sizing.toml", {"device": f'"{device}"', "stack": stack})
+    built = pump.build(sizing)
+    assert pump.main([str(sizing), "--out", str(tmp_path)]) == 0
+    fresh = netlist_devices(xschem_netlist(tmp_path / f"{built.cell}.sch", tmp_path))
+    wanted = netlist_devices(pump.spice(built))
+    assert fresh == wanted
+    assert len(wanted) == len(built.devices)
+    stack_lines = {name: nodes for name, (nodes, model, _) in fresh.items()
+                   if model == f"sky130_fd_pr__{device}"}
+    assert sorted(stack_lines) == [f"XK{index}" for index in range(1, stack + 1)]
+    body = [nodes[3] for _, nodes in sorted(stack_lines.items())]
+    if device.startswith("pfet"):
+        assert body == [nodes[2] for _, nodes in sorted(stack_lines.items())]
+    else:
+        assert set(body) == {"VSS"}

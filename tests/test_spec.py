@@ -148,3 +148,55 @@ def test_chip_held_to_its_own_table(tmp_path):
     path.write_text(text)
     with pytest.raises(spec.SpecError, match="is not tag_2ua's locked table"):
         spec.load(path)
+
+
+CLAMP = '\n[clamp]\ndevice = "pfet_01v8_hvt"\nstack = 3\nw = "8.24 um"\nl = "3 um"\n'
+
+
+def with_clamp(tmp_path, old=None, new=None):
+    text = CLAMP if old is None else CLAMP.replace(old, new, 1)
+    assert old is None or old in CLAMP, old
+    path = tmp_path / "tag_good.toml"
+    path.write_text(GOOD.read_text() + text)
+    return path
+
+
+def test_clamp_reads(tmp_path):
+    print("an output clamp of the clamp table, and a spec without one")
+    assert spec.load(GOOD).clamp is None
+    clamp = spec.load(with_clamp(tmp_path)).clamp
+    assert clamp == {"device": "pfet_01v8_hvt", "stack": 3, "w_um": pytest.approx(8.24),
+                     "l_um": 3.0}
+    for width in ("3 um", "5 um", "6 um", "10 um"):
+        print(f"  a clamp {width} wide is drawn in the table's finger bin")
+        assert spec.load(with_clamp(tmp_path, 'w = "8.24 um"', f'w = "{width}"')).clamp
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('stack = 3\n', "", "missing key clamp.stack"),
+    ('l = "3 um"\n', 'l = "3 um"\nnf = 2\n', "unknown key clamp.nf"),
+    ('"pfet_01v8_hvt"', '"pfet_01v8_lvt"', "not a device of the clamp table"),
+    ('"pfet_01v8_hvt"', "7", "not a device of the clamp table"),
+    ("stack = 3", "stack = 1", "whole number from 2 to 8"),
+    ("stack = 3", "stack = 9", "whole number from 2 to 8"),
+    ("stack = 3", "stack = 3.0", "whole number from 2 to 8"),
+    ("stack = 3", "stack = true", "whole number from 2 to 8"),
+    ('w = "8.24 um"', 'w = "0.41 um"', "clamp.w is outside 0.42 to 1010 um"),
+    ('w = "8.24 um"', 'w = "2.99 um"', "fingers of 2.99 um, outside the 3 to 5 um"),
+    ('w = "8.24 um"', 'w = "5.5 um"', "fingers of 2.75 um, outside the 3 to 5 um"),
+    ('w = "8.24 um"', 'w = "-1 um"', "clamp.w"),
+    ('w = "8.24 um"', 'w = "8.24 V"', "not a unit of"),
+    ('l = "3 um"', 'l = "2.9 um"', "not a tabulated length"),
+])
+def test_bad_clamp_refused(tmp_path, old, new, message):
+    print(f"clamp edit {old.strip()!r} -> {new.strip()!r} refused")
+    with pytest.raises(spec.SpecError, match=message):
+        spec.load(with_clamp(tmp_path, old, new))
+
+
+def test_clamp_not_a_table_refused(tmp_path):
+    print("clamp given as a value")
+    path = tmp_path / "tag_good.toml"
+    path.write_text(GOOD.read_text().replace('margin = "10 %"\n', 'margin = "10 %"\nclamp = 3\n'))
+    with pytest.raises(spec.SpecError, match="clamp must be a table"):
+        spec.load(path)

@@ -460,3 +460,121 @@ def test_garbled_driver_charge_row_refused(tmp_path):
         path.write_text("\n".join(lines[:8] + [",".join(fields)] + lines[9:]) + "\n")
         with pytest.raises(TableError, match=message):
             tables.read(path, "driver_charge", CORNERS)
+
+
+# Output clamp table
+
+def canned_clamp_run(folder, corners=CORNERS):
+    """A clamp run folder with an exponential forward curve at every corner."""
+    drops = tablegen.clamp_drops().values()
+    for number, corner in enumerate(corners):
+        where = folder / corner[0]
+        where.mkdir(parents=True)
+        (where / "clamp.status").write_text("0\n")
+        (where / "clamp.out").write_text("Note: simulation done\n")
+        currents = 1e-12 * (1 + number) * (np.exp(drops / 0.05) - 1)
+        lines = ["v-sweep out_clamp"] + [f"{drop:.6e} {current:.6e}"
+                                         for drop, current in zip(drops, currents)]
+        (where / "clamp_forward.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_clamp_table_from_canned_run(tmp_path):
+    print("a canned clamp run makes the table, per um of the 4 um finger, and reads back")
+    run = canned_clamp_run(tmp_path / "run")
+    out = tmp_path / "tables"
+    tablegen.write_clamp(tablegen.clamp_columns(run, CORNERS), out, CORNERS)
+    assert sorted(path.name for path in out.iterdir()) == ["clamp_forward.csv"]
+    columns = tablegen.read_clamp(out / "clamp_forward.csv", CORNERS)
+    assert len(columns["corner"]) == 15 * 131
+    assert value(columns, "current_a_per_um", corner="tt_room", drop_v=0.0) == 0.0
+    expected = 1e-12 * (math.exp(1.0 / 0.05) - 1) / tablegen.CLAMP_FINGER_UM
+    assert value(columns, "current_a_per_um", corner="tt_room", drop_v=1.0) == \
+        pytest.approx(expected, rel=1e-5)
+
+
+def flat_curve(run):
+    path = run / "sf_cold" / "clamp_forward.dat"
+    lines = path.read_text().splitlines()
+    lines[51] = lines[51].split()[0] + " " + lines[50].split()[1]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def clamp_nan(run):
+    path = run / "ff_hot" / "clamp_forward.dat"
+    lines = path.read_text().splitlines()
+    lines[7] = lines[7].split()[0] + " nan"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def short_sweep(run):
+    path = run / "tt_cold" / "clamp_forward.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+
+
+@pytest.mark.parametrize("breakage, message", [
+    (flat_curve, r"clamp_forward: corner sf_cold: current does not rise from drop_v 0\.49"),
+    (clamp_nan, r"clamp_forward: corner ff_hot: clamp_forward\.dat line 8: out_clamp is nan"),
+    (short_sweep, r"clamp_forward: corner tt_cold: ngspice swept the drop over 130 points"),
+    (lambda run: shutil.rmtree(run / "fs_hot"), "clamp_forward: corner fs_hot has no ngspice"),
+    (lambda run: (run / "ss_room" / "clamp.status").write_text("1\n"),
+     r"clamp_forward: corner ss_room: ngspice exit 1 on the clamp deck"),
+])
+def test_bad_clamp_run_leaves_table_alone(tmp_path, breakage, message):
+    print(f"expecting: {message}")
+    run = canned_clamp_run(tmp_path / "run")
+    out = tmp_path / "tables"
+    tablegen.write_clamp(tablegen.clamp_columns(run, CORNERS), out, CORNERS)
+    before = snapshot(out)
+    breakage(run)
+    with pytest.raises(TableError, match=message):
+        tablegen.write_clamp(tablegen.clamp_columns(run, CORNERS), out, CORNERS)
+    assert snapshot(out) == before
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: ["# hand-written"] + lines[1:], "line 1 is not the generated-file comment"),
+    (lambda lines: [line for line in lines if not line.startswith("fs_cold,")],
+     "corner fs_cold is missing"),
+    (lambda lines: lines[:5] + [lines[5].replace(",pfet_01v8_hvt,", ",pfet_01v8,")]
+     + lines[6:], "device pfet_01v8 is not pfet_01v8_hvt"),
+    (lambda lines: lines[:9] + [lines[9].rsplit(",", 1)[0] + ",-1e-15"] + lines[10:],
+     "negative current_a_per_um -1e-15"),
+    (lambda lines: lines[:9] + [lines[9] + ",1"] + lines[10:], "line 10 has 7 fields"),
+    (lambda lines: lines[:9] + [lines[9].rsplit(",", 1)[0] + ",1e-9x"] + lines[10:],
+     r"line 10: current_a_per_um value '1e-9x' is not a number"),
+])
+def test_bad_clamp_table_refused(tmp_path, change, message):
+    print(f"expecting: {message}")
+    run = canned_clamp_run(tmp_path / "run")
+    out = tmp_path / "tables"
+    tablegen.write_clamp(tablegen.clamp_columns(run, CORNERS), out, CORNERS)
+    lines = (out / "clamp_forward.csv").read_text().splitlines()
+    path = tmp_path / "edited.csv"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(TableError, match=message):
+        tablegen.read_clamp(path, CORNERS)
+    with pytest.raises(TableError, match="no such file"):
+        tablegen.read_clamp(tmp_path / "absent.csv", CORNERS)
+
+
+def test_committed_clamp_table():
+    print("the committed clamp table: every corner, and the stack's pull in the cold "
+          "against the screen's run of the drawn stack")
+    columns = tablegen.read_clamp(ROOT / "tables" / "clamp_forward.csv", CORNERS)
+    assert set(columns["corner"]) == {corner[0] for corner in CORNERS}
+    assert set(columns["length_um"]) == {tablegen.CLAMP_LENGTH_UM}
+
+    # Three 3.845 um devices at 3.1 V at sf_cold took 6.203 nA in the screen
+    # (studies/output_clamp/trial_clamp.csv), so one device at 3.1/3 V takes the same
+    rows = pick(columns, corner="sf_cold")
+    drops, currents = columns["drop_v"][rows], columns["current_a_per_um"][rows]
+    pull = 3.845 * math.exp(np.interp(3.1 / 3, drops, np.log(np.maximum(currents, 1e-30))))
+    print(f"  sf_cold, 1.033 V a device: {pull * 1e9:.4g} nA against 6.203 nA")
+    close("pull at sf_cold (A)", pull, 6.203e-9, tolerance=0.1)
+
+    # The clamp takes more when hot and fast than when cold and slow
+    for drop in (0.7, 1.0):
+        hot = value(columns, "current_a_per_um", corner="ff_hot", drop_v=drop)
+        cold = value(columns, "current_a_per_um", corner="sf_cold", drop_v=drop)
+        assert hot > 10 * cold
