@@ -34,6 +34,7 @@ pump: $(VENV)/stamp
 	  -o design/$(CHIP) -N dickson_$(CHIP).spice design/$(CHIP)/dickson_$(CHIP).sch
 	sed -i 's|^\*\* sch_path: .*/design/|** sch_path: design/|' design/$(CHIP)/dickson_$(CHIP).spice
 	$(PY) -m latvolt.driverbench design/$(CHIP)/sizing.toml --out benches/$(CHIP)/drivers.sp
+	$(PY) -m latvolt.noloadbench design/$(CHIP)/sizing.toml --out benches/$(CHIP)/noload.sp
 	@grep -q '^\*\*\.subckt dickson_$(CHIP) VIN CLK VOUT VSS' design/$(CHIP)/dickson_$(CHIP).spice \
 	  || { echo "make pump: xschem wrote no netlist of dickson_$(CHIP)"; exit 1; }
 

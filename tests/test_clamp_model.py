@@ -99,7 +99,7 @@ def test_garbled_clamp_table_is_refused(tmp_path):
         model.load_model(tmp_path, ROOT / "signoff/pump_2ua.limits.toml")
 
 
-@pytest.mark.parametrize("clamped, held", [(False, 3.3 - 0.29), (True, 3.3 - 0.2)])
+@pytest.mark.parametrize("clamped, held", [(False, 3.3 - 0.37), (True, 3.3 - 0.2)])
 def test_no_load_rating_held_under_the_shortfall(clamped, held):
     print(f"the no-load peak is held to {held:.2f} V {'with' if clamped else 'without'} a clamp")
     for peak, sign in ((held - 1e-3, 1), (held + 1e-3, -1)):

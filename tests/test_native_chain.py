@@ -212,7 +212,7 @@ def test_worst_native_peak_in_both_orders(order):
     lines = sizing.native_peak_lines(chosen, pairs)
     assert lines == ['native_peak = {corner = "sf_hot/typical", value = 2.4, max = 3.3}',
                      'native_peak_open = {corner = "tt_room/low", value = 3.2, max = 3.3, '
-                     'held_to = 3.01}']
+                     'held_to = 2.93}']
 
 
 @pytest.mark.parametrize("order", [1, -1])

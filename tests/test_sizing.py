@@ -206,12 +206,18 @@ def test_committed_sizing_matches_model(chip):
         assert chosen["native_device"] == model.NVT
         natives = {"natives": chosen["native_diodes"], "native_w": chosen["native_w_um"],
                    "native_l": chosen["native_l_um"]}
+    data = spec.load(ROOT / "specs" / f"{chip}.toml")
+    clamp = parsed.get("clamp")
+    if data.clamp is not None:
+        assert clamp == {"device": data.clamp["device"], "stack": data.clamp["stack"],
+                         "w_um": pytest.approx(data.clamp["w_um"]),
+                         "l_um": pytest.approx(data.clamp["l_um"])}
+        natives["clamp"] = sizing.design_clamp(data)
     design = model.Design(stages=chosen["stages"], diode_w=chosen["diode_w_um"],
                           diode_l=chosen["diode_l_um"], c_stage_pf=chosen["c_stage_pf"],
                           c_out_pf=chosen["c_out_pf"], device=chosen["device"],
                           driver_nfet_w_um=chosen["driver_nfet_w_um"],
                           driver_pfet_w_um=chosen["driver_pfet_w_um"], **natives)
-    data = spec.load(ROOT / "specs" / f"{chip}.toml")
     pump = model.load_model(limits=data.limits_path)
     load = model.Load(vin=data.vin_v, fclk=chosen["fclk_hz"], current_a=data.load_a)
     for name in ("vout", "efficiency"):
@@ -371,3 +377,22 @@ def test_pick_keeps_the_drawn_design_where_the_search_best_fails(tmp_path, relax
     for order in (found + [earlier], [earlier] + found):
         picked = sizing.pick(data, order, pairs, startup=False, log=quiet)
         assert picked.origin == earlier.origin
+
+
+def test_drawn_only_checks_the_drawn_design_alone(tmp_path, relaxed):
+    print("with drawn_only the drawn design is the one candidate, checked as a pick is")
+    data, chosen, _, _ = relaxed
+    path = drawn_file(tmp_path, relaxed)
+    again, found, _ = sizing.search(data, CORNERS, log=quiet, drawn=path, drawn_only=True)
+    assert len(found) == 1 and again.job == chosen.job and again.feasible
+    assert again.variables == pytest.approx(chosen.variables, rel=1e-5)
+    assert "sha256" in again.origin
+
+
+def test_drawn_only_without_a_design_is_refused(tmp_path, relaxed):
+    print("drawn_only with no drawn file, or none named, checks nothing and refuses")
+    data = relaxed[0]
+    with pytest.raises(sizing.SizingError, match="can't be checked: no file"):
+        sizing.search(data, CORNERS, log=quiet, drawn=tmp_path / "sizing.toml", drawn_only=True)
+    with pytest.raises(sizing.SizingError, match="drawn_only needs the sizing file"):
+        sizing.search(data, CORNERS, log=quiet, drawn_only=True)

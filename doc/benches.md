@@ -1,6 +1,6 @@
 # Pump benches
 
-The pump cell `dickson_<chip>` is measured by four testbenches: start-up, load line, output leakage and lowest VIN. Each bench is a small deck per chip under `benches/<chip>/` that instantiates the cell and includes a body shared by both chips:
+The pump cell `dickson_<chip>` is measured by five testbenches: start-up, load line, output leakage, lowest VIN and the no-load rating. Each bench is a small deck per chip under `benches/<chip>/` that instantiates the cell and includes a body shared by both chips:
 
 ```
 * Start-up bench of dickson_tag_2ua
@@ -17,6 +17,7 @@ The body holds the sources, the load and the measurements. It loads no models an
 | load | `benches/pump_load.sp` | six 150 us transients | `vout_at_<share>_v` and `settled_at_<share>_v` for shares 0x, 0p25x, 0p5x, 1x, 2x and 4x of `iload` |
 | leakage | `benches/pump_leakage.sp` | operating point | `ileak_na` |
 | vinmin | `benches/pump_vinmin.sp` | one transient of up to 900 us | `vin_min_v` |
+| noload | `benches/pump_noload.sp` | one 550 us transient from set node voltages | `fall_mv`, with its two parts and five readings |
 
 ## Running a bench
 
@@ -86,6 +87,63 @@ The lowest-VIN bench holds VIN at `{vdd}` for 100 us while the pump starts, then
 | VOUT never falls under 1 V | `vinmin: VOUT never falls under 1 V` | 0.2 V, the ramp's end, an upper bound of the true figure |
 
 Because VOUT lags the falling input, the ramp reads low, which is the optimistic side of a maximum. The rate of 0.5 mV/us was chosen from the ramp study below. It halves the error of a 1 mV/us ramp for 10 % (fs, -20 C) to 26 % (tt, 27 C) more CPU time. A 0.25 mV/us ramp halves the error again, but at tt it costs 1.6 times as much.
+
+## No-load rating bench
+
+The native diodes' nodes must stay at or under 3.3 V over their grounded bodies at every corner, also with no load. Near that level and with no load the diodes carry only pA to nA, so the chain settles over milliseconds in the cold, far longer than a bench can run. The no-load bench therefore starts the pump where its top pumped node peaks at the bound and reads only which way the output moves. An output that falls shows that the settled state lies below the start, and an output that rises fails.
+
+The start depends on the stage count, so the per-chip deck `benches/<chip>/noload.sp` is generated from the chip's sizing, and `make pump` writes it after the driver bench:
+
+```
+python -m latvolt.noloadbench design/tag_2ua/sizing.toml --out benches/tag_2ua/noload.sp
+```
+
+The generator draws the pump with `latvolt.pump`, so it refuses what the pump writer refuses, such as a missing file or a missing or garbled `stages`. It also refuses a pump whose output diode is not native, because that pump has no rated node to start at the bound.
+
+### Start
+
+With no drops, node k of an N-stage chain sits at VIN + (k - 1)·s in its low half and VIN + k·s in its high half, and VOUT at VIN + N·s. The bench takes s = (3.3 V - VIN)/N, so that the top node nN peaks at 3.3 V, and sets each pumped node by `.ic` in the half that its phase is in at t = 0. CLK starts low, and PHI1 follows it through an even number of inverters while PHI2 passes an odd number, so the odd nodes start in their low half and the even nodes in their high half. The generator traces that polarity through the drawn drivers and writes each level as an expression of `{vdd}`. At VIN = 0.6 V the starts are:
+
+| node | five stages, s = 0.54 V | four stages, s = 0.675 V |
+|---|---|---|
+| n1 | 0.60 V, low half | 0.60 V, low half |
+| n2 | 1.68 V, high half | 1.95 V, high half |
+| n3 | 1.68 V, low half | 1.95 V, low half |
+| n4 | 2.76 V, high half | 3.30 V, high half |
+| n5 | 2.76 V, low half | |
+| VOUT | 3.13 V | 3.13 V |
+
+VIN is a DC source at `{vdd}` and CLK is the start-up bench's pulse, with no load. The deck has no `uic`, so the drivers take their levels from the operating point, which is solved with the pumped nodes and VOUT held at their starts.
+
+VOUT starts 0.17 V under the bound. In its high half the top node rises above VOUT by the output diode's drop, so the output level whose top node peaks at the bound lies one drop under 3.3 V. Started at 3.3 V instead, the committed tag_2ua pump at ss and -20 C passes, its output falling by 0.7 uV over the last window while its top node peaks at 3.465 V, 0.165 V over the output, at the end of the run. A start at the bound therefore lets through a pump whose top node settles up to one diode drop over it. The bench takes that drop, rounded up to 0.17 V. A start further under the bound errs on the safe side, since it can only fail a pump whose settled output lies between the start and the bound.
+
+### Run and figures
+
+The run is 5500 clock periods (550 us at 10 MHz) with one thread and reltol at 1e-4, and the output is averaged over the last two windows of 100 periods.
+
+| figure | definition |
+|---|---|
+| `late_fall_mv` | mean of VOUT over periods 5300 to 5400 less its mean over periods 5400 to 5500 |
+| `start_fall_mv` | VOUT's start less its mean over periods 5400 to 5500 |
+| `fall_mv` | the larger of the two, the figure of the row |
+| `vout_start_v`, `vout_early_v`, `vout_end_v` | VOUT's start and its two window means |
+| `top_start_peak_v`, `top_end_peak_v` | peak of the top pumped node over the first and the last 100 periods |
+
+The row `native_noload` of each pump configuration holds `fall_mv` to at least 0 at every corner. signoff fails a figure that meets a lone maximum only by being negative, so the row holds a fall to a minimum rather than a rise to a maximum. The top node's peaks are readings only. The phases overshoot VIN by up to 80 mV at their edges (seen at ss and -20 C), so over the first 100 periods the top node peaks 0.06 to 0.17 V over the bound.
+
+The fall from the start counts because an output that has settled well under its start reads only solver noise over the last window. In the runs below, tag_2ua at sf and 85 C settled 0.57 V under its start and read -0.0025 mV over the last window. A first version of the bench, which read the last window alone, failed tag_1ua at that corner by 0.031 mV of such noise. The second window mean is taken about the first, because `meas` keeps seven digits, a microvolt at the output, and the late fall in the cold is a few microvolts.
+
+The run length comes from three runs of 10000 periods from the bench's start, made as plain ngspice decks with the kit from `$PDK_ROOT` and reltol at 1e-4 by a scratch script under `build/noload_bench/exp/` that is not kept in the project. The fall was read after every 10 periods, and the table gives the count after which its direction no longer changed:
+
+| pump | corner | direction at the end | direction fixed from |
+|---|---|---|---|
+| tag_2ua, five stages (committed) | ss, -20 C | rises | 200 periods |
+| tag_2ua, four stages | ss, -20 C | falls | 5150 periods |
+| tag_2ua, four stages | tt, 27 C | falls | 260 periods |
+
+The four-stage variant is `design/tag_2ua/sizing.toml` with `stages = 4` and `native_diodes = 5`, drawn by `latvolt.pump` and xschem as `make pump` does. Its s of 0.675 V exceeds the 0.6 V swing of the phases, so its start holds more charge than the chain can pump, and at ss and -20 C the surplus flows into the output for 5150 periods before the output falls. The bench runs 5500 periods, so that the variant falls by 4.5 uV there rather than 0.07 uV. At the default reltol of 1e-3 an earlier four-stage run at ss and -20 C drifted by 0.3 mV and changed direction again at 9440 periods from solver noise alone. One run takes 200 to 230 CPU s (198 s on average over the 15 corners of tag_2ua, 232 s for the fixture run of the tests).
+
+### Results
 
 ## Known-answer tests
 
