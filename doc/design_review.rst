@@ -465,3 +465,73 @@ Under model version 4 the search's own pick fell from a worst efficiency of 10.6
      - low
      - Mended: a drawn design at a search point within the read-back slack is not added.
      - ``tests/test_sizing.py::test_drawn_design_is_weighed_as_a_candidate`` (``same_point``).
+
+The native rating with no load (plan finding L6)
+------------------------------------------------
+
+The plan's fourth review found that the five-stage native pumps pass the native diodes' 3.3 V rating with no load in the cold (L6). The schematic settles with its top pumped node at 3.38 V (tag_2ua) and 3.39 V (tag_1ua) at ss -20 C, and the model read 3.11 to 3.13 V there. Of the three fixes the plan allows, four stages and an output clamp were tried on both chips (``doc/sizing.md``). Four stages miss the efficiency row on the schematic (7.49 % and 7.18 % at sf 85 C), so the pumps keep five stages and gain a clamp: three diode-connected ``pfet_01v8_hvt`` devices, L 3 um, each in its own n-well with its body on its source, 8.24 um wide for tag_2ua and 3.845 um for tag_1ua.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L6
+     - With no load the committed tag_2ua schematic at ss -20 C settles between 3.295 and 3.325 V with its top node at 3.46 to 3.49 V, past the native rating, while the sizing held the model's 3.117 V. The model's no-load figure reads low because the drawn drivers' phases overshoot both rails by up to 0.13 V before each edge, and its phases are square.
+     - high
+     - Mended by the output clamp. The model solves the no-load charge balance (version 5) with the clamp's current, and the sizing holds its no-load peak 0.37 V under 3.3 V without a clamp and 0.2 V under it with one, the model's shortfall against the brackets. The phases' overshoot is not modelled (``latvolt:model:native_noload``).
+     - The unclamped brackets (``studies/noload_settle/``) and the balance runs of ``studies/noload_model/run.py``; the clamped brackets (``studies/output_clamp/``); the ``native_noload`` row of both pump configurations at every corner (``benches/pump_noload.sp``); ``tests/test_noload_bench.py``, where the bench fails on the unclamped pump; ``tests/test_clamp_model.py``.
+
+Review of the output clamp
+--------------------------
+
+The clamp changes the plan's pump, so before it was drawn it went through a review by a separate helper that saw only the specification's rows, the plan's native rating, the schematic's no-load brackets and the change: the clamp (then at L 20 um and about 22 um wide), its table in the model, the sizing's no-load check and the no-load bench. The review worked its cases with hand calculation and one-thread ngspice runs of a stand-in five-stage pump with ideal phases, whose amplitude was set so that its no-load state at ss -20 C matched the brackets. Its figures size an effect and are not sign-off figures. Each finding was mended or listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - A clamp table taken per um at 1 um and scaled to the drawn width overstates the stack 2.7 to 4.6 times, because a 1 um device at L 20 um lies in another model bin.
+     - medium
+     - Mended: the clamp is L 3 um, and its table is taken at one 4 um finger, the bin of the drawn fingers (4.12 um for tag_2ua, 3.845 um for tag_1ua). A spec file whose clamp would be drawn in fingers outside 3 to 5 um is refused.
+     - ``tests/test_spec.py::test_bad_clamp_refused``; ``tests/test_clamp_model.py::test_clamp_current_by_hand``; the model's clamp current at the load, 9.53 and 4.58 nA at ff 85 C, against the screen's DC run of the drawn stacks, 8.84 and 4.48 nA (``doc/sizing.md``).
+   * - C2
+     - The bench's verdict rests on its start profile. In the stand-in without a clamp, a profile 150 mV low rose by only 0.1 mV over 80 us, so a pump that breaks the bound could pass a 0 mV gate.
+     - high
+     - Partly mended. The clamped pumps fall by tenths of a volt at every corner, far past the solver's noise, and the unclamped pump fails the bench at the cold corners. The start profile is still a formula and not a settled run, and the same formula fails the unclamped tag_2ua at fs -20 C, where its bracket puts the top node at 3.15 to 3.17 V. Listed as ``latvolt:case:noload_bench_profile``.
+     - ``tests/test_noload_bench.py`` on the unclamped five-stage netlist; the ``native_noload`` row of both pump configurations at every corner.
+   * - C3
+     - At VIN 0.72 V the clamped stand-in settles at 3.126 V with its top node at 3.381 V at ss -20 C. A harvester's voltage rises as its load goes, so no load and a high VIN come together.
+     - medium
+     - Not mended: the specification sets VIN at 0.6 V and names no highest VIN. Listed as ``latvolt:case:clamp_vin_high``.
+     - None yet.
+   * - C4
+     - The model's clamped no-load point lies where the chain delivers 0.2 to 1 nA, which the zero-current comparison does not cover, and the stack changes a decade per 250 mV in the cold.
+     - medium
+     - Mended: the model's clamped no-load peak was set beside the clamped brackets at five -20 C corners and tt 27 C. It reads 0.19 V low at most (ss -20 C), and the sizing holds it 0.2 V under 3.3 V.
+     - The clamped brackets (``studies/output_clamp/``) against ``design/tag_2ua/sizing.toml`` (``doc/model_accuracy.md``).
+   * - C5
+     - Whether the clamp holds the bound at ss -20 C and 0.6 V.
+     - held
+     - The clamped tag_2ua schematic settles with its top node at 3.18 to 3.19 V there, 0.11 V under the rating.
+     - The clamped brackets (``doc/sizing.md``).
+   * - C6
+     - A bench that sets only the pumped nodes and VOUT by ``.ic`` and starts the stack's inner nodes at 0 V drops the output 96 mV in 10 us and then reads a rise.
+     - low
+     - Held for the project's bench: it runs without ``uic``, so ngspice's operating point sets the stack's inner nodes from the output's ``.ic``.
+     - The ``native_noload`` row, which falls by tenths of a volt at every corner on the clamped pumps.
+   * - C7
+     - The screen asks for the clamp's current at 3.1 to 3.2 V, where the top node already stands 0.12 to 0.28 V higher.
+     - low
+     - Kept as a screen. The brackets of the clamped schematic, not the screen, decide the bound.
+     - The clamped brackets (``doc/sizing.md``).

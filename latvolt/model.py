@@ -92,12 +92,12 @@ DRIVER_AREA_PER_UM = 1.0
 # Highest voltage across the terminals of each diode device, its body included
 DEVICE_RATING_V = {LVT: 1.8, NVT: 3.3}
 
-# With no load the balance reads the top pumped node's peak up to 283 mV under
-# the schematic's settled runs in the cold, and up to 187 mV under the clamped
-# pump's brackets (doc/model_accuracy.md), since the drawn drivers' phases
+# With no load the balance reads the top pumped node's peak up to 363 mV under
+# the bracketed schematic in the cold without a clamp, and up to 187 mV under it
+# with the clamp (doc/model_accuracy.md), since the drawn drivers' phases
 # overshoot both rails and the model's are square. The search holds the native
 # rating with no load this much under 3.3 V, without a clamp and with one.
-NO_LOAD_PEAK_SHORTFALL_V = 0.29
+NO_LOAD_PEAK_SHORTFALL_V = 0.37
 CLAMPED_PEAK_SHORTFALL_V = 0.2
 
 # Output clamp table: one diode-connected device's current per um against its drop

@@ -10,7 +10,7 @@ The project is being built in steps. What exists now is the pump's central cells
 | `pump_cap` | array of `cap_mim_m3_1` units for a requested capacitance, top plate `TOP` on met4 and bottom plate `BOT` on met3 |
 | `dickson_ref` | the worked case: eight stages of 1 pF and a 10 pF output capacitor, ports `VIN`, `VOUT`, `PHI1`, `PHI2` and `VSS` (the clock drivers come later) |
 
-Each chip's pump (`dickson_tag_2ua`, `dickson_tag_1ua`) is drawn as a schematic with its clock drivers and measured by signoff's benches on that schematic. The pump cells' layouts and the ROM are not drawn yet. Every row, cell and fault that waits for them is listed in `signoff/pending`.
+Each chip's pump (`dickson_tag_2ua`, `dickson_tag_1ua`) is drawn as a schematic with its clock drivers, five stages of native `nfet_03v3_nvt` diodes and an output clamp of three diode-connected `pfet_01v8_hvt` devices that holds the native diodes under their 3.3 V rating with no load, and it is measured by signoff's benches on that schematic. The pump cells' layouts and the ROM are not drawn yet. Every row, cell and fault that waits for them is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -69,6 +69,7 @@ The devices come from the kit's Magic device generators (`latvolt/layout/devices
 | `driver_charge.csv` | gate and drain charge per volt and off current, per um of the same two driver devices at the same supplies |
 | `inverter_delay.csv` | delays and edges of an lvt inverter driving its twin at VIN from 0.40 to 0.70 V |
 | `mim.csv` | MIM capacitance per um2 and edge growth at the capacitance low, typical and high corners |
+| `clamp_forward.csv` | current per um of one diode-connected `pfet_01v8_hvt` (L 3 um, one 4 um finger, n-well on its source) against its drop, 0 to 1.3 V, for the output clamp; made alone by `python -m latvolt.tablegen --out tables --only clamp_forward` |
 
 A missing corner or column, a forward curve that does not rise, an unparsable value or a failed ngspice run stops the generator with a message that names it, and `tables/` is left as it was. At the fs corners the inverter can't pull its output low at 0.40 and 0.45 V (and at 0.50 V at 85 C), and those seven points are left out of `inverter_delay.csv` with a line printed for each.
 
@@ -84,7 +85,7 @@ result = pump.evaluate(design, model.Load(vin=0.6, fclk=10e6, current_a=2e-6), "
 print(result.vout_v, result.ripple_mv, result.efficiency_pct)
 ```
 
-A driver is given either by the widths of its final stage (`driver_nfet_w_um`, `driver_pfet_w_um`), which take each corner's on-resistance from the tables, or by a stand-in resistance (`driver_ohm`). The worst corner of a row comes from `model.worst()` over `model.corner_results()`, which evaluates every corner at the typical and the low capacitance corner. How each term is taken, and how the model compares with ngspice on the acceptance grid, is in `doc/model_accuracy.md`. `make model-grid` runs that grid again and `make reference-case` the extracted worked case of `doc/reference_case.md`. Each takes some minutes. `studies/model_grid/wide.py` runs the checks off the grid.
+With no load the model solves every diode's charge balance over the period (model version 5), and with an output clamp it finds the output at which the chain gives the clamp the current that the clamp takes there. Its no-load peak reads up to 0.36 V under the bracketed schematic in the cold without a clamp and up to 0.19 V under it with the clamp, because the drawn drivers' phases overshoot both rails, so the sizing holds the native rating with no load 0.37 V and 0.2 V under 3.3 V (`doc/model_accuracy.md`). A driver is given either by the widths of its final stage (`driver_nfet_w_um`, `driver_pfet_w_um`), which take each corner's on-resistance from the tables, or by a stand-in resistance (`driver_ohm`). The worst corner of a row comes from `model.worst()` over `model.corner_results()`, which evaluates every corner at the typical and the low capacitance corner. How each term is taken, and how the model compares with ngspice on the acceptance grid, is in `doc/model_accuracy.md`. `make model-grid` runs that grid again and `make reference-case` the extracted worked case of `doc/reference_case.md`. Each takes some minutes. `studies/model_grid/wide.py` runs the checks off the grid.
 
 ## Chip spec files and sizing
 
@@ -94,13 +95,14 @@ A chip is described by its spec file, `specs/<chip>.toml`, and sized with
 build/venv/bin/latvolt size specs/tag_2ua.toml --jobs 4
 ```
 
-which writes `design/tag_2ua/sizing.toml`: the pick, the model's figures at every corner and capacitance corner, the worst corner of each row and the model's version. Where that file already holds a design of the spec's ranges, the pick weighs it beside the search's candidates and keeps it where it ranks and checks best (`doc/sizing.md`). A spec file holds:
+which writes `design/tag_2ua/sizing.toml`: the pick, the model's figures at every corner and capacitance corner, the worst corner of each row and the model's version. With `--drawn-only` no search runs: the design already in that file is checked at every pair as a pick is, with the spec's clamp, and the file is written again. Where that file already holds a design of the spec's ranges, the pick weighs it beside the search's candidates and keeps it where it ranks and checks best (`doc/sizing.md`). A spec file holds:
 
 | key | meaning |
 |---|---|
 | `chip`, `limits` | the chip's name (the file's name) and its locked table in `signoff/` |
 | `margin` | share that every modelled figure keeps from its limit, for example `"10 %"` |
 | `unmet` | optional: a binding row that no size meets, whose worst-corner figure the search then makes as good as it can (see `doc/sizing.md`) |
+| `clamp` | optional: the output clamp, a stack of diode-connected devices of the clamp table from VOUT to VSS, with its `device`, `stack` count, width `w` (drawn in fingers of 3 to 5 um, the table's bin) and tabulated length `l` |
 | `operating` | `vin`, `fclk` (a value, or a `[low, high]` range where the clock is free), `load`, `c_out` |
 | `limit` | every row of the locked table, each as `{min = "1.6 V"}` or `{max = "40 mV"}`, stretch rows with `stretch = true` |
 | `devices.<device>` | an allowed diode device with its width range `w` and its tabulated lengths `l` |

@@ -295,7 +295,22 @@ The settled schematic comes from `PYTHONPATH=. build/venv/bin/python studies/nol
 | fs -20 C | 3.067 / 3.170 | -20 / -55 | -15 / -44 | 3.074 / 3.185 | -44 / -86 | -39 / -76 |
 | fs 85 C | 2.972 / 3.077 | +12 / -14 | +7 / -20 | 2.970 / 3.073 | -3 / -27 | -8 / -34 |
 
-Version 5 reads VOUT within 50 mV at 21 of the 30 corners and the top peak at 9, where version 4 read 19 and 12. It reads low at the cold corners by the phases' overshoot (ss -20 C: 0.19 and 0.23 V on VOUT, 0.26 and 0.28 V on the peak), and the top node's own overshoot leaves its peak low at most corners. It reads sf 85 C 64 mV high. The schematic's top node peaks 3.38 and 3.39 V at ss -20 C, past the 3.3 V rating, where both model versions read 3.11 to 3.13 V, so the sizing's no-load rating check must not rest on the model until the kick is in it. The brackets of `studies/noload_settle` had not been written when this comparison was run, so the schematic's figures above are the balance's alone.
+Version 5 reads VOUT within 50 mV at 21 of the 30 corners and the top peak at 9, where version 4 read 19 and 12. It reads low at the cold corners by the phases' overshoot (ss -20 C: 0.19 and 0.23 V on VOUT, 0.26 and 0.28 V on the peak), and the top node's own overshoot leaves its peak low at most corners. It reads sf 85 C 64 mV high. The schematic's top node peaks 3.38 and 3.39 V at ss -20 C, past the 3.3 V rating, where both model versions read 3.11 to 3.13 V, so the sizing's no-load rating check can't rest on the model's figure alone. The brackets of `studies/noload_settle` (`doc/sizing.md`) put tag_2ua's settled state higher still at -20 C: at ss -20 C its output lies between 3.295 and 3.325 V and its top node peaks at 3.465 to 3.489 V, 0.36 V over the model's 3.126 V.
+
+### With the output clamp
+
+With a clamp the model takes the chain's net current as a small load that every diode passes on average, solves the balance at that current, and searches the current on its logarithm until it equals the clamp's at the output it leaves (to 1 % of the current). The clamp's current is read from `tables/clamp_forward.csv` at a third of VOUT for each device of the stack. At the load the chain carries the load and the clamp's current, and the efficiency counts the load's power only. The clamped tag_2ua beside its brackets at typical capacitance (model from `design/tag_2ua/sizing.toml`, brackets from `studies/output_clamp/`):
+
+| corner | brackets, top node (V) | model, top node (V) | model under the brackets (mV) |
+|---|---|---|---|
+| ss -20 C | 3.181 to 3.187 | 3.000 | 181 to 187 |
+| tt -20 C | 3.176 to 3.178 | 3.015 | 161 to 163 |
+| ff -20 C | 3.145 to 3.146 | 3.026 | 119 to 120 |
+| sf -20 C | 3.061 to 3.062 | 3.065 | -4 to -3 |
+| fs -20 C | 2.934 to 2.940 | 2.908 | 26 to 32 |
+| tt 27 C | 3.101 | 2.997 | 104 |
+
+The clamp takes part of the phases' extra swing, so the model's shortfall falls from 0.36 V without a clamp to 0.19 V with it. The sizing holds the model's no-load peak under 3.3 V by these shortfalls, 0.37 V without a clamp and 0.2 V with one (`NO_LOAD_PEAK_SHORTFALL_V` and `CLAMPED_PEAK_SHORTFALL_V` in `latvolt/model.py`), and the no-load bench of each pump configuration holds the drawn pump at every corner. The brackets of the clamped tag_1ua and of the room and hot corners were not run, so the clamped shortfall rests on six corners of one chip (`latvolt:model:native_noload`).
 
 At the specification load nothing changed: both picks read the same VOUT, efficiency and ripple with either version at ss -20 C, fs -20 C, sf 85 C and tt 27 C, at typical and low capacitance (`studies/noload_model/loaded.csv`, from the same `compare.py`).
 

@@ -86,19 +86,74 @@ The model's figures at the worst corner of each row, at the capacitance corner g
 
 The stage capacitance the drivers swing falls from 53.5 pF (20 stages of 2.676 pF) to 12.4 pF for tag_2ua and from 27.2 to 6.3 pF for tag_1ua, and the final drivers are 3.6 times narrower.
 
-### No-load peaks for the datasheet
+## No load and the native rating
 
-The native rating binds the stage count: with no load the chain climbs to nearly (N + 1)·VIN less the diodes' small drops, and the peak of VOUT, the highest node a native diode touches, must stay at 3.3 V or under. The model's settled no-load peak at each corner, typical capacitance (the `native_peak_open_v` of `sizing.toml`; the low capacitance corner reads within 3 mV):
+With no load no diode passes net charge in steady state, so the chain climbs toward VIN plus five swings and settles over milliseconds in the cold. The plan holds every native diode's nodes to 3.3 V over VSS there too. A run that is still creeping gives no settled value, so each settled state below is a bracket: one start whose output rose and one whose output fell over the last two 100 us windows of a 300 us run, 30 mV apart. Every start sets each pumped node and VOUT by `.ic` in the no-drop profile of its start level (`studies/noload_settle/README.md`).
 
-| corner | tag_2ua (V) | tag_1ua (V) |
+```
+PYTHONPATH=. build/venv/bin/python studies/noload_settle/run.py --netlist design/tag_2ua/dickson_tag_2ua.spice --chip tag_2ua --corners <corners> --out build/noload_settle/tag_2ua --jobs 3
+```
+
+### The pumps without a clamp
+
+The committed tag_2ua schematic before the clamp settles as follows (start levels of the bracket, and the top node's peak in the two bracketing runs):
+
+| corner | VOUT (V) | top node peak (V) |
 |---|---|---|
-| tt_room / tt_cold / tt_hot | 3.086 / 3.115 / 3.029 | 3.069 / 3.098 / 3.012 |
-| ss_room / ss_cold / ss_hot | 3.091 / 3.117 / 3.051 | 3.074 / 3.100 / 3.034 |
-| ff_room / ff_cold / ff_hot | 3.073 / 3.110 / 2.980 | 3.056 / 3.093 / 2.964 |
-| sf_room / sf_cold / sf_hot | 3.025 / 3.082 / 2.872 | 3.008 / 3.065 / 2.856 |
-| fs_room / fs_cold / fs_hot | 3.094 / 3.115 / 3.063 | 3.077 / 3.099 / 3.046 |
+| ss -20 C | 3.295 to 3.325 | 3.465 to 3.489 |
+| tt -20 C | 3.266 to 3.295 | 3.444 to 3.468 |
+| ff -20 C | 3.088 to 3.117 | 3.257 to 3.273 |
+| sf -20 C | 2.969 to 2.999 | 3.087 to 3.089 |
+| fs -20 C | 2.999 to 3.028 | 3.150 to 3.174 |
+| tt 27 C | 3.028 to 3.058 | 3.198 to 3.201 |
 
-These are the datasheet's highest VOUT with no load as the model gives it. The model's settled no-load peak read 43 mV under a settled ngspice run on the review's five-stage chain (`latvolt:model:native_peak_margin`), which leaves 140 to 180 mV at the worst corner. The schematic's no-load run at sf 85 C is below.
+The top node passes the 3.3 V rating at ss and tt -20 C. The other corners of both chips were settled by the balance runs of `studies/noload_model/run.py` (`doc/model_accuracy.md`, No load), which put tag_1ua's top node at 3.39 V at ss -20 C and 3.25 V at tt -20 C, and every hot corner of both chips at or under 3.11 V. Where both were run, the balance reads 50 to 100 mV under the brackets at -20 C. The runs at the other room and hot corners and the brackets of tag_1ua were not finished (`latvolt:case:native_peak_settled`).
+
+### Three ways to hold the rating
+
+Two of the plan's three ways were tried on both chips.
+
+- Four stages. `latvolt size` on a copy of each spec file with `stages = [4, 4]` (model version 4) picked four stages with five natives at L 0.9 um over one lvt diode. With no load such a chain is bounded near (N + 1)·VIN, 3.0 V. On the schematic it meets VOUT with more margin than the five-stage pick but misses the efficiency row by far, because its stages and drivers must be larger for the same output (`studies/fewer_stages/`).
+- An output clamp. Three diode-connected `pfet_01v8_hvt` devices, L 3 um, each in its own n-well with the well on its source, from VOUT to VSS: 8.24 um wide for tag_2ua and 3.845 um for tag_1ua. They take at most 0.45 % of the load at the load's VOUT at any corner, and at least 12.2 nA and 6.2 nA at 3.1 V at the -20 C corners (`studies/output_clamp/`). Near its open-circuit voltage the cold native chain delivers well under 1 nA, so this is enough to hold it down.
+- Lvt diodes at the top were not tried: the two lvt diodes at the top of a five-stage chain drop about 0.2 V more each than natives in the cold, which the VOUT row at fs -20 C can't spare, and the natives lower in the chain leak most where their source sits low.
+
+The two trials on the schematic at all 15 corners, typical capacitance (`signoff sim ... startup`, figures in `studies/fewer_stages/<chip>_worst.csv` and `studies/output_clamp/trial_benches.csv`):
+
+| design | modelled area | worst efficiency | worst VOUT |
+|---|---|---|---|
+| tag_2ua, four stages | 26,619 um2 | 7.49 % at sf 85 C | 1.742 V at fs -20 C |
+| tag_2ua, five stages and the clamp | 17,178 um2 and the clamp's 74 um2 of gate | 13.29 % at sf 85 C | 1.695 V at fs -20 C |
+| tag_1ua, four stages | 17,413 um2 | 7.18 % at sf 85 C | 1.744 V at fs -20 C |
+| tag_1ua, five stages and the clamp | 12,492 um2 and the clamp's 35 um2 of gate | 12.78 % at sf 85 C | 1.769 V at fs -20 C |
+
+Four stages miss the 12 % row, so both chips keep five stages and take the clamp. With the clamp the tag_2ua schematic settles with no load as follows (`studies/output_clamp/`):
+
+| corner | VOUT (V) | top node peak (V) |
+|---|---|---|
+| ss -20 C | 2.909 to 2.939 | 3.181 to 3.187 |
+| tt -20 C | 2.880 to 2.909 | 3.176 to 3.178 |
+| ff -20 C | 2.880 to 2.909 | 3.145 to 3.146 |
+| sf -20 C | 2.880 to 2.909 | 3.061 to 3.062 |
+| fs -20 C | 2.672 to 2.702 | 2.934 to 2.940 |
+| tt 27 C | 2.820 to 2.850 | 3.101 |
+
+The top node now stays at least 0.11 V under the rating. With a clamp the top node peaks 0.25 to 0.28 V above the output, against 0.12 to 0.18 V without, since the output diode now carries the clamp's current.
+
+### Sizing with the clamp
+
+The spec files name the clamp in a `[clamp]` table, and the model (version 5) charges the chain with the clamp's current at the load and solves the clamped no-load state (`doc/model_accuracy.md`). The model's no-load peak reads up to 0.36 V under the brackets without a clamp and up to 0.19 V under them with the clamp, so the sizing holds it 0.37 V and 0.2 V under 3.3 V. Both chips were sized again with `latvolt size specs/<chip>.toml --out build/resize_clamp --drawn-only` on a copy of the committed file, which checks the committed design with the clamp at every pair as the pick is checked, with the cycle model and start-up, and writes the file without a search (about 40 minutes of one process per chip on a loaded machine). The full search was not run with the clamp, because a search over the spec's ranges took 26 to 41 minutes for eleven candidates and 37 to 41 minutes for all of them on four processes before the clamp's no-load solve was added (`latvolt:sizing:clamp_search`). Both designs meet every modelled row but the named efficiency, and their highest clamped no-load peak is 3.065 V (tag_2ua) and 3.052 V (tag_1ua), at sf_cold/typical, under the 3.1 V they are held to.
+
+| row | tag_2ua | tag_1ua |
+|---|---|---|
+| native peak with no load, clamped (model) | 3.065 V at sf_cold/typical | 3.052 V at sf_cold/typical |
+| efficiency (model, named unmet) | 10.58 % at sf_hot/low | 10.20 % at sf_hot/low |
+| clamp current at the load (model) | 9.53 nA at ff_hot/typical, 0.48 % | 4.58 nA at ff_hot/typical, 0.46 % |
+
+The model's clamp current at the load agrees with the DC screen of the drawn stack (8.84 nA and 4.48 nA at ff_hot, 0.44 and 0.45 %), since the table holds the drawn finger's bin.
+
+### The no-load bench
+
+Both pump configurations carry the project's own row `native_noload` beside the locked table. Its bench (`benches/pump_noload.sp`, `doc/benches.md`) starts the pump with no load, its top pumped node peaking at 3.3 V, and the row asks that the output falls between two late windows, which shows that the settled state lies below the start. The unclamped pumps rise there at the cold corners and fail it (`tests/test_noload_bench.py`). The figures of the clamped pumps are in the signoff runs below.
 
 ## The shared study beside the project's decks
 
