@@ -16,7 +16,7 @@ from studies.noload_model import terms  # noqa: E402
 HERE = Path(__file__).resolve().parent
 SPECS = {"tag_2ua": "specs/tag_2ua.toml", "tag_1ua": "specs/tag_1ua.toml"}
 
-# Loaded pairs that the brief asks for, each at both capacitance corners
+# Loaded pairs compared before and after the change, each at both capacitance corners
 LOADED = ("ss_cold", "fs_cold", "sf_hot", "tt_room")
 
 OPEN_COLUMNS = ("chip", "corner", "schematic_vout_v", "schematic_peak_v", "bracket",
