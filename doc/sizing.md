@@ -216,7 +216,9 @@ The chain takes 6.2 times the delivered power on tag_2ua and 6.4 times on tag_1u
 
 ## The picks on the schematic
 
-Both picks were run on their generated schematic with their drivers. `signoff run signoff/pump_<chip>.toml --only spec -j 2 --out build/runs/spec3_<chip>` ran the start-up, lowest-VIN and leakage benches at all 15 corners and the start-up bench in the 40 mismatch samples, at typical capacitance, since no corner of the locked table sets the capacitors. `studies/native_picks/run.py` ran the start-up bench through `signoff sim` at the seven corners of the issue, a power bench that splits the input power, and a no-load run at sf 85 C, and set the model's figures (`sizing.toml`, typical capacitance) beside them (`studies/native_picks/<chip>.csv`, README there). The designs and netlists are unchanged by the sizing on model version 4, so these runs stand, and `run.py --reuse` set the version 4 figures beside them.
+Both picks were run on their generated schematic with their drivers. `signoff run signoff/pump_<chip>.toml --only spec -j 2 --out build/runs/spec3_<chip>` ran the start-up, lowest-VIN and leakage benches at all 15 corners and the start-up bench in the 40 mismatch samples, at typical capacitance, since no corner of the locked table sets the capacitors. `studies/native_picks/run.py` ran the start-up bench through `signoff sim` at the seven corners of the issue, a power bench that splits the input power, and a no-load run at sf 85 C, and set the model's figures (`sizing.toml`, typical capacitance) beside them (`studies/native_picks/<chip>.csv`, README there). The designs and netlists are unchanged by the sizing on model version 4, so these runs stand, and `run.py --reuse` set the version 4 figures beside them. These runs are of the pumps before the output clamp.
+
+With the clamp drawn, `signoff run signoff/pump_<chip>.toml --only spec -j 3 --out build/runs/spec5_<chip>` ran the start-up bench again at all 15 corners and in the 40 samples. Its worst figures read the same to the digits below: VOUT 1.6953 and 1.7689 V at fs_cold, efficiency 13.285 and 12.780 % at sf_hot, t90 11.04 and 13.05 us at fs_cold, ripple 12.60 and 6.05 mV at sf_hot, for tag_2ua and tag_1ua. Those runs were stopped before their lowest-VIN, leakage and no-load benches ended, so those rows' figures come from the clean-clone CI run.
 
 Every binding row is met on the schematic at all 15 corners and in the 40 samples:
 
