@@ -478,7 +478,9 @@ def test_driver_widths_are_the_drawn_ones(chip):
                           driver_pfet_w_um=built.design["driver_pfet_w_um"])
     nfets = sum(device.w for device in built.devices if device.model == drawn.NFET
                 and device.pins["G"] != device.pins["D"])
-    pfets = sum(device.w for device in built.devices if device.model in drawn.FINAL_PFETS)
+    clamp = {device.name for device in drawn.clamp_devices(built.clamp)} if built.clamp else set()
+    pfets = sum(device.w for device in built.devices if device.model in drawn.FINAL_PFETS
+                and device.name not in clamp)
     print(f"  {chip}: nfets {nfets:.3f} um, pfets {pfets:.3f} um")
     assert model.drawn_driver_widths(design) == pytest.approx((nfets, pfets), abs=1e-6)
 
