@@ -232,3 +232,33 @@ def test_unsettled_balance_refused(pump, monkeypatch):
     monkeypatch.setattr(model, "OPEN_SWEEPS", 1)
     with pytest.raises(model.ModelError, match="did not settle in 1 sweeps"):
         pump.evaluate(committed_design("tag_2ua"), model.Load(current_a=0.0), "sf_hot")
+
+
+# The clamped pump against its brackets
+
+def clamped_design():
+    from latvolt import sizing, spec
+    return model.replace(committed_design("tag_2ua"),
+                         clamp=sizing.design_clamp(spec.load(ROOT / "specs/tag_2ua.toml")))
+
+
+def clamped_brackets():
+    rows = read_figures(CASES / "clamped_brackets.csv", ("top_peak_low_v", "top_peak_high_v"))
+    return {row["corner"]: (row["top_peak_low_v"], row["top_peak_high_v"]) for row in rows}
+
+
+def test_clamped_peak_against_its_bracket_at_sf_cold(pump):
+    print("the clamped tag_2ua's no-load top node at sf_cold within 50 mV of its bracket")
+    low, high = clamped_brackets()["sf_cold"]
+    peak = pump.evaluate(clamped_design(), model.Load(current_a=0.0), "sf_cold").native_peak_v
+    print(f"  model {peak:.4f} V, bracket {low:.4f} to {high:.4f} V")
+    assert within(peak, low, high)
+
+
+def test_clamped_shortfall_covers_every_bracket(pump):
+    print("the model's clamped no-load peak plus the sizing's shortfall reaches every bracket")
+    design = clamped_design()
+    for corner, (low, high) in clamped_brackets().items():
+        peak = pump.evaluate(design, model.Load(current_a=0.0), corner).native_peak_v
+        print(f"  {corner}: model {peak:.4f} V, bracket {low:.4f} to {high:.4f} V")
+        assert peak + model.no_load_shortfall(True) >= high
