@@ -113,7 +113,7 @@ The top node passes the 3.3 V rating at ss and tt -20 C. The other corners of bo
 
 Two of the plan's three ways were tried on both chips.
 
-- Four stages. `latvolt size` on a copy of each spec file with `stages = [4, 4]` (model version 4) picked four stages with five natives at L 0.9 um over one lvt diode. With no load such a chain is bounded near (N + 1)·VIN, 3.0 V. On the schematic it meets VOUT with more margin than the five-stage pick but misses the efficiency row by far, because its stages and drivers must be larger for the same output (`studies/fewer_stages/`).
+- Four stages. `latvolt size` on a copy of each spec file with `stages = [4, 4]` (model version 4) picked four stages with five natives at L 0.9 um over one lvt diode. With no load such a chain is bounded near (N + 1)·VIN, 3.0 V, and the four-stage tag_1ua settles with its top node at 2.80 to 2.81 V at ss -20 C and 2.64 to 2.71 V at fs and ff -20 C and tt 27 C (`studies/fewer_stages/noload_tag_1ua.csv`, 50 mV brackets). On the schematic it meets VOUT with more margin than the five-stage pick but misses the efficiency row by far, because its stages and drivers must be larger for the same output (`studies/fewer_stages/`).
 - An output clamp. Three diode-connected `pfet_01v8_hvt` devices, L 3 um, each in its own n-well with the well on its source, from VOUT to VSS: 8.24 um wide for tag_2ua and 3.845 um for tag_1ua. They take at most 0.45 % of the load at the load's VOUT at any corner, and at least 12.2 nA and 6.2 nA at 3.1 V at the -20 C corners (`studies/output_clamp/`). Near its open-circuit voltage the cold native chain delivers well under 1 nA, so this is enough to hold it down.
 - Lvt diodes at the top were not tried: the two lvt diodes at the top of a five-stage chain drop about 0.2 V more each than natives in the cold, which the VOUT row at fs -20 C can't spare, and the natives lower in the chain leak most where their source sits low.
 
