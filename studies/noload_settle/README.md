@@ -22,7 +22,26 @@ Every deck runs on one thread with `reltol=1e-5` (see Solver tolerance below).
 
 The first pair of starts is VIN + 0.45 V a stage and (N + 1)VIN + 0.2 V, which is 2.85 and 3.80 V for five stages at 0.6 V. When both move the same way, the pair is widened by its span on that side, at most twice. The bracket is then halved until its width is at most 50 mV, with at most 10 runs a corner. A corner that runs out of runs keeps an open bracket and no settled value. A run that is not steady is repeated once over 6000 periods and the longer run is used, and a corner whose longer run is not steady either fails. The bracket reader also fails a set of runs that all move one way, and a start that rose above a start that fell, since no single settled state lies between them.
 
-RESULTS
+## Results
+
+The committed tag_2ua pump before its output clamp (the netlist of commit 2aa979a) was bracketed at the five -20 C corners and tt 27 C with `reltol=1e-5`, one run about 250 CPU seconds on a loaded machine:
+
+```
+PYTHONPATH=. build/venv/bin/python studies/noload_settle/run.py --netlist design/tag_2ua/dickson_tag_2ua.spice --chip tag_2ua --corners ss_cold,ff_cold,tt_cold,sf_cold,tt_room,fs_cold --out build/noload_settle/tag_2ua --jobs 3
+```
+
+| corner | rose from (V) | fell from (V) | top node peak (V) |
+|---|---|---|---|
+| ss -20 C | 3.2953 | 3.3250 | 3.465 to 3.489 |
+| tt -20 C | 3.2656 | 3.2953 | 3.444 to 3.468 |
+| ff -20 C | 3.0875 | 3.1171 | 3.257 to 3.273 |
+| sf -20 C | 2.9688 | 2.9985 | 3.087 to 3.089 |
+| fs -20 C | 2.9985 | 3.0282 | 3.150 to 3.174 |
+| tt 27 C | 3.0282 | 3.0579 | 3.198 to 3.201 |
+
+Every bracket closed in seven runs. The top node passes 3.3 V at ss and tt -20 C. The other room corners, the hot corners and tag_1ua were not bracketed before the committed netlists took the clamp, so their settled states come from the balance runs of `studies/noload_model/` only. An earlier pass read the drivers' polarity wrong and started every node in the other half, and its brackets, 20 to 60 mV lower in the cold, are not kept.
+
+At the default `reltol` of 1e-3 the cold runs moved by microvolts a window and their direction changed from one tolerance to another, so every deck takes 1e-5, at which the direction held at 1e-4 as well.
 
 ## Running the study
 
