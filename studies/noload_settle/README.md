@@ -41,7 +41,7 @@ PYTHONPATH=. build/venv/bin/python studies/noload_settle/run.py --netlist design
 
 Every bracket closed in seven runs. The top node passes 3.3 V at ss and tt -20 C. The other room corners, the hot corners and tag_1ua were not bracketed before the committed netlists took the clamp, so their settled states come from the balance runs of `studies/noload_model/` only. An earlier pass read the drivers' polarity wrong and started every node in the other half, and its brackets, 20 to 60 mV lower in the cold, are not kept.
 
-At the default `reltol` of 1e-3 the cold runs moved by microvolts a window and their direction changed from one tolerance to another, so every deck takes 1e-5, at which the direction held at 1e-4 as well.
+At the default `reltol` of 1e-3 the cold runs moved by microvolts a window and their direction changed from one tolerance to another, so every deck takes 1e-5. Near the settled level the direction still rests on the solver: at ss -20 C the start at 3.2656 V rose under four of five tolerance settings and fell under one (`build/noload_settle/tol_*`), so an edge of a cold bracket within a few mV of the settled level is not certain.
 
 ## Running the study
 
