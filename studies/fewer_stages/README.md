@@ -58,9 +58,16 @@ The model's figures are at typical capacitance. The worst corners with signoff's
 
 `studies/noload_settle/run.py` bisects the start level of VOUT (the pumped nodes started on the no-load profile) until a run that rises and a run that falls lie within 50 mV, each run 3000 clock periods (300 us). The settled output lies inside the bracket. The top pumped node (n4) is the highest node a native diode touches.
 
-NOLOAD_TABLE
+The four-stage tag_1ua was bracketed at four corners (`noload_tag_1ua.csv`). The bisection of tag_2ua was stopped before it ended, so tag_2ua has no bracket here.
 
-The highest node with no load stays NOLOAD_MARGIN under the 3.3 V rating at these corners. The model's settled no-load peak (`native_peak_open_v`, typical capacitance) reads 2.60 to 2.63 V at the same corners, under the schematic's top node. Only the four corners above were run, so the hot corners and the low capacitance corner are not covered here.
+| corner | tag_1ua rose from (V) | fell from (V) | top node peak (V) |
+|---|---|---|---|
+| ss -20 C | 2.65 | 2.70 | 2.802 to 2.809 |
+| fs -20 C | 2.50 | 2.55 | 2.638 to 2.650 |
+| ff -20 C | 2.55 | 2.60 | 2.707 to 2.709 |
+| tt 27 C | 2.50 | 2.55 | 2.664 to 2.665 |
+
+The highest node with no load stays 0.49 V or more under the 3.3 V rating at these corners. The model's settled no-load peak (`native_peak_open_v`, typical capacitance) reads 2.60 to 2.63 V at the same corners, under the schematic's top node. Only the four corners above were run, so the hot corners and the low capacitance corner are not covered here.
 
 ## Running it
 
@@ -102,7 +109,7 @@ Measured with `/usr/bin/time -v` on this machine while other work ran on it. CPU
 |---|---|---|---|---|
 | `latvolt size`, 11 candidates, check with the cycle model | 1,580 s | 26 min 20 s | 3,495 s | 38 min 11 s |
 | `run.py schematic`, 15 corners | 474 s | 4 min 39 s | 458 s | 4 min 2 s |
-| `noload_settle/run.py`, 4 corners, 24 runs | 3,478 s | 36 min 28 s | NOLOAD_CPU_1UA | NOLOAD_WALL_1UA |
+| `noload_settle/run.py`, 4 corners | stopped, no bracket | - | 5,429 s, 24 runs (the sum of the table's `cpu_s`) | not timed |
 
 The search spent most of its time in the check with the cycle model and start-up, one candidate (tag_2ua) or two (tag_1ua) at once.
 
