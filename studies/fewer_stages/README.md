@@ -58,7 +58,7 @@ The model's figures are at typical capacitance. The worst corners with signoff's
 
 `studies/noload_settle/run.py` bisects the start level of VOUT (the pumped nodes started on the no-load profile) until a run that rises and a run that falls lie within 50 mV, each run 3000 clock periods (300 us). The settled output lies inside the bracket. The top pumped node (n4) is the highest node a native diode touches.
 
-The four-stage tag_1ua was bracketed at four corners (`noload_tag_1ua.csv`). The bisection of tag_2ua was stopped before it ended, so tag_2ua has no bracket here.
+The four-stage tag_1ua was bracketed at four corners (`noload_tag_1ua.csv`). The bisection of tag_2ua was stopped before it ended; it closed at ss -20 C (2.65 to 2.70 V, top node 2.810 to 2.816 V) and fs -20 C (2.50 to 2.55 V, top node 2.661 to 2.671 V) in `build/fewer_stages/noload/tag_2ua/`, which is not kept.
 
 | corner | tag_1ua rose from (V) | fell from (V) | top node peak (V) |
 |---|---|---|---|
@@ -98,7 +98,7 @@ with the committed bench decks, and writes `<chip>.csv`, `<chip>_worst.csv` and 
 The tests are run with
 
 ```
-build/venv/bin/python -m pytest -q studies/fewer_stages/test_run.py
+build/venv/bin/python -m pytest -q tests/test_fewer_stages.py
 ```
 
 ## Cost
@@ -109,7 +109,7 @@ Measured with `/usr/bin/time -v` on this machine while other work ran on it. CPU
 |---|---|---|---|---|
 | `latvolt size`, 11 candidates, check with the cycle model | 1,580 s | 26 min 20 s | 3,495 s | 38 min 11 s |
 | `run.py schematic`, 15 corners | 474 s | 4 min 39 s | 458 s | 4 min 2 s |
-| `noload_settle/run.py`, 4 corners | stopped, no bracket | - | 5,429 s, 24 runs (the sum of the table's `cpu_s`) | not timed |
+| `noload_settle/run.py`, 4 corners | stopped before every bracket closed | - | 5,431 s | 54 min 57 s |
 
 The search spent most of its time in the check with the cycle model and start-up, one candidate (tag_2ua) or two (tag_1ua) at once.
 
@@ -117,8 +117,8 @@ The search spent most of its time in the check with the cycle model and start-up
 
 | file | what it holds |
 |---|---|
-| `run.py`, `test_run.py` | the trial's script and its tests |
+| `run.py` | the trial's script, tested by `tests/test_fewer_stages.py` |
 | `tag_2ua_sizing.toml`, `tag_1ua_sizing.toml` | each pick's sizing, as `latvolt size` wrote it |
 | `tag_2ua.csv`, `tag_1ua.csv` | VOUT, efficiency, t90 and ripple at every corner, schematic and model (generated) |
 | `tag_2ua_worst.csv`, `tag_1ua_worst.csv` | the worst corner of each row and signoff's verdict (generated) |
-| `noload_tag_2ua.csv`, `noload_tag_1ua.csv` | the no-load brackets, as `studies/noload_settle/run.py` wrote them (generated) |
+| `noload_tag_1ua.csv` | the no-load brackets of tag_1ua, as `studies/noload_settle/run.py` wrote them (generated) |
