@@ -518,7 +518,7 @@ The clamp changes the plan's pump, so before it was drawn it went through a revi
    * - C4
      - The model's clamped no-load point lies where the chain delivers 0.2 to 1 nA, which the zero-current comparison does not cover, and the stack changes a decade per 250 mV in the cold.
      - medium
-     - Mended: the model's clamped no-load peak was set beside the clamped brackets at five -20 C corners and tt 27 C. It reads 0.19 V low at most (ss -20 C), and the sizing holds it 0.2 V under 3.3 V.
+     - Mended: the model's clamped no-load peak was set beside the clamped brackets at five -20 C corners and tt 27 C for tag_2ua and at ss and tt -20 C for tag_1ua. It reads 0.196 V low at most (tag_1ua at ss -20 C), and the sizing holds it 0.2 V under 3.3 V.
      - The clamped brackets (``studies/output_clamp/``) against ``design/tag_2ua/sizing.toml`` (``doc/model_accuracy.md``).
    * - C5
      - Whether the clamp holds the bound at ss -20 C and 0.6 V.

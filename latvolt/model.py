@@ -93,7 +93,7 @@ DRIVER_AREA_PER_UM = 1.0
 DEVICE_RATING_V = {LVT: 1.8, NVT: 3.3}
 
 # With no load the balance reads the top pumped node's peak up to 363 mV under
-# the bracketed schematic in the cold without a clamp, and up to 187 mV under it
+# the bracketed schematic in the cold without a clamp, and up to 196 mV under it
 # with the clamp (doc/model_accuracy.md), since the drawn drivers' phases
 # overshoot both rails and the model's are square. The search holds the native
 # rating with no load this much under 3.3 V, without a clamp and with one.

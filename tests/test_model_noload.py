@@ -236,15 +236,16 @@ def test_unsettled_balance_refused(pump, monkeypatch):
 
 # The clamped pump against its brackets
 
-def clamped_design():
+def clamped_design(chip="tag_2ua"):
     from latvolt import sizing, spec
-    return model.replace(committed_design("tag_2ua"),
-                         clamp=sizing.design_clamp(spec.load(ROOT / "specs/tag_2ua.toml")))
+    return model.replace(committed_design(chip),
+                         clamp=sizing.design_clamp(spec.load(ROOT / f"specs/{chip}.toml")))
 
 
-def clamped_brackets():
+def clamped_brackets(chip="tag_2ua"):
     rows = read_figures(CASES / "clamped_brackets.csv", ("top_peak_low_v", "top_peak_high_v"))
-    return {row["corner"]: (row["top_peak_low_v"], row["top_peak_high_v"]) for row in rows}
+    return {row["corner"]: (row["top_peak_low_v"], row["top_peak_high_v"]) for row in rows
+            if row["chip"] == chip}
 
 
 def test_clamped_peak_against_its_bracket_at_sf_cold(pump):
@@ -255,10 +256,14 @@ def test_clamped_peak_against_its_bracket_at_sf_cold(pump):
     assert within(peak, low, high)
 
 
-def test_clamped_shortfall_covers_every_bracket(pump):
-    print("the model's clamped no-load peak plus the sizing's shortfall reaches every bracket")
-    design = clamped_design()
-    for corner, (low, high) in clamped_brackets().items():
+@pytest.mark.parametrize("chip", ["tag_2ua", "tag_1ua"])
+def test_clamped_shortfall_covers_every_bracket(pump, chip):
+    print(f"{chip}: the model's clamped no-load peak plus the sizing's shortfall reaches every "
+          "bracket")
+    design = clamped_design(chip)
+    brackets = clamped_brackets(chip)
+    assert brackets
+    for corner, (low, high) in brackets.items():
         peak = pump.evaluate(design, model.Load(current_a=0.0), corner).native_peak_v
         print(f"  {corner}: model {peak:.4f} V, bracket {low:.4f} to {high:.4f} V")
         assert peak + model.no_load_shortfall(True) >= high

@@ -85,7 +85,7 @@ result = pump.evaluate(design, model.Load(vin=0.6, fclk=10e6, current_a=2e-6), "
 print(result.vout_v, result.ripple_mv, result.efficiency_pct)
 ```
 
-With no load the model solves every diode's charge balance over the period (model version 5), and with an output clamp it finds the output at which the chain gives the clamp the current that the clamp takes there. Its no-load peak reads up to 0.36 V under the bracketed schematic in the cold without a clamp and up to 0.19 V under it with the clamp, because the drawn drivers' phases overshoot both rails, so the sizing holds the native rating with no load 0.37 V and 0.2 V under 3.3 V (`doc/model_accuracy.md`). A driver is given either by the widths of its final stage (`driver_nfet_w_um`, `driver_pfet_w_um`), which take each corner's on-resistance from the tables, or by a stand-in resistance (`driver_ohm`). The worst corner of a row comes from `model.worst()` over `model.corner_results()`, which evaluates every corner at the typical and the low capacitance corner. How each term is taken, and how the model compares with ngspice on the acceptance grid, is in `doc/model_accuracy.md`. `make model-grid` runs that grid again and `make reference-case` the extracted worked case of `doc/reference_case.md`. Each takes some minutes. `studies/model_grid/wide.py` runs the checks off the grid.
+With no load the model solves every diode's charge balance over the period (model version 5), and with an output clamp it finds the output at which the chain gives the clamp the current that the clamp takes there. Its no-load peak reads up to 0.36 V under the bracketed schematic in the cold without a clamp and up to 0.196 V under it with the clamp, because the drawn drivers' phases overshoot both rails, so the sizing holds the native rating with no load 0.37 V and 0.2 V under 3.3 V (`doc/model_accuracy.md`). A driver is given either by the widths of its final stage (`driver_nfet_w_um`, `driver_pfet_w_um`), which take each corner's on-resistance from the tables, or by a stand-in resistance (`driver_ohm`). The worst corner of a row comes from `model.worst()` over `model.corner_results()`, which evaluates every corner at the typical and the low capacitance corner. How each term is taken, and how the model compares with ngspice on the acceptance grid, is in `doc/model_accuracy.md`. `make model-grid` runs that grid again and `make reference-case` the extracted worked case of `doc/reference_case.md`. Each takes some minutes. `studies/model_grid/wide.py` runs the checks off the grid.
 
 ## Chip spec files and sizing
 

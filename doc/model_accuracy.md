@@ -310,7 +310,7 @@ With a clamp the model takes the chain's net current as a small load that every 
 | fs -20 C | 2.934 to 2.940 | 2.908 | 26 to 32 |
 | tt 27 C | 3.101 | 2.997 | 104 |
 
-The clamp takes part of the phases' extra swing, so the model's shortfall falls from 0.36 V without a clamp to 0.19 V with it. The sizing holds the model's no-load peak under 3.3 V by these shortfalls, 0.37 V without a clamp and 0.2 V with one (`NO_LOAD_PEAK_SHORTFALL_V` and `CLAMPED_PEAK_SHORTFALL_V` in `latvolt/model.py`), and the no-load bench of each pump configuration holds the drawn pump at every corner. The brackets of the clamped tag_1ua and of the room and hot corners were not run, so the clamped shortfall rests on six corners of one chip (`latvolt:model:native_noload`).
+The clamped tag_1ua's brackets read 3.177 to 3.187 V at ss -20 C and 3.111 to 3.117 V at tt -20 C, against the model's 2.991 and 3.005 V, 0.196 V and 0.112 V low at most. The clamp takes part of the phases' extra swing, so the model's shortfall falls from 0.36 V without a clamp to 0.196 V with it. The sizing holds the model's no-load peak under 3.3 V by these shortfalls, 0.37 V without a clamp and 0.2 V with one (`NO_LOAD_PEAK_SHORTFALL_V` and `CLAMPED_PEAK_SHORTFALL_V` in `latvolt/model.py`), and the no-load bench of each pump configuration holds the drawn pump at every corner. The clamped tag_1ua was bracketed at two corners only, and neither chip at the other room corners and the hot corners, so the clamped shortfall rests on eight brackets, and the worst of them, 0.196 V, lies 4 mV inside the 0.2 V held (`latvolt:model:native_noload`).
 
 At the specification load nothing changed: both picks read the same VOUT, efficiency and ripple with either version at ss -20 C, fs -20 C, sf 85 C and tt 27 C, at typical and low capacitance (`studies/noload_model/loaded.csv`, from the same `compare.py`).
 

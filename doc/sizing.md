@@ -137,11 +137,11 @@ Four stages miss the 12 % row, so both chips keep five stages and take the clamp
 | fs -20 C | 2.672 to 2.702 | 2.934 to 2.940 |
 | tt 27 C | 2.820 to 2.850 | 3.101 |
 
-The top node now stays at least 0.11 V under the rating. With a clamp the top node peaks 0.25 to 0.28 V above the output, against 0.12 to 0.18 V without, since the output diode now carries the clamp's current.
+The top node now stays at least 0.11 V under the rating. The clamped tag_1ua, bracketed at two corners, settles between 2.909 and 2.939 V with its top node at 3.177 to 3.187 V at ss -20 C, and between 2.850 and 2.880 V with its top node at 3.111 to 3.117 V at tt -20 C. With a clamp the top node peaks 0.25 to 0.28 V above the output, against 0.12 to 0.18 V without, since the output diode now carries the clamp's current.
 
 ### Sizing with the clamp
 
-The spec files name the clamp in a `[clamp]` table, and the model (version 5) charges the chain with the clamp's current at the load and solves the clamped no-load state (`doc/model_accuracy.md`). The model's no-load peak reads up to 0.36 V under the brackets without a clamp and up to 0.19 V under them with the clamp, so the sizing holds it 0.37 V and 0.2 V under 3.3 V. Both chips were sized again with `latvolt size specs/<chip>.toml --out build/resize_clamp --drawn-only` on a copy of the committed file, which checks the committed design with the clamp at every pair as the pick is checked, with the cycle model and start-up, and writes the file without a search (about 40 minutes of one process per chip on a loaded machine). The full search was not run with the clamp, because a search over the spec's ranges took 26 to 41 minutes for eleven candidates and 37 to 41 minutes for all of them on four processes before the clamp's no-load solve was added (`latvolt:sizing:clamp_search`). Both designs meet every modelled row but the named efficiency, and their highest clamped no-load peak is 3.065 V (tag_2ua) and 3.052 V (tag_1ua), at sf_cold/typical, under the 3.1 V they are held to.
+The spec files name the clamp in a `[clamp]` table, and the model (version 5) charges the chain with the clamp's current at the load and solves the clamped no-load state (`doc/model_accuracy.md`). The model's no-load peak reads up to 0.36 V under the brackets without a clamp and up to 0.196 V under them with the clamp (tag_1ua at ss -20 C), so the sizing holds it 0.37 V and 0.2 V under 3.3 V. Both chips were sized again with `latvolt size specs/<chip>.toml --out build/resize_clamp --drawn-only` on a copy of the committed file, which checks the committed design with the clamp at every pair as the pick is checked, with the cycle model and start-up, and writes the file without a search (about 40 minutes of one process per chip on a loaded machine). The full search was not run with the clamp, because a search over the spec's ranges took 26 to 41 minutes for eleven candidates and 37 to 41 minutes for all of them on four processes before the clamp's no-load solve was added (`latvolt:sizing:clamp_search`). Both designs meet every modelled row but the named efficiency, and their highest clamped no-load peak is 3.065 V (tag_2ua) and 3.052 V (tag_1ua), at sf_cold/typical, under the 3.1 V they are held to.
 
 | row | tag_2ua | tag_1ua |
 |---|---|---|

@@ -148,7 +148,7 @@ PYTHONPATH=. build/venv/bin/python studies/noload_settle/run.py --netlist build/
 | fs -20 C | 2.6719 | 2.7016 | 2.934 to 2.940 |
 | tt 27 C | 2.8204 | 2.8500 | 3.101 |
 
-Without the clamp the same pump's top node settles at 3.465 to 3.489 V at ss -20 C (`studies/noload_settle/README.md`), so the clamp takes about 0.3 V off it, and every bracketed corner stays at least 0.11 V under the 3.3 V rating. A clamped start falls by millivolts a window where the unclamped chain moved by microvolts. The clamped tag_1ua, the other room corners and the hot corners were not bracketed; the no-load bench of each pump configuration runs every corner of both chips.
+Without the clamp the same pump's top node settles at 3.465 to 3.489 V at ss -20 C (`studies/noload_settle/README.md`), so the clamp takes about 0.3 V off it, and every bracketed corner stays at least 0.11 V under the 3.3 V rating. A clamped start falls by millivolts a window where the unclamped chain moved by microvolts. The clamped tag_1ua was bracketed at two corners (`--netlist build/output_clamp/tag_1ua/dickson_tag_1ua.spice --chip tag_1ua --out build/output_clamp/noload_tag_1ua_coldroom`): 2.9094 to 2.9391 V with its top node at 3.177 to 3.187 V at ss -20 C, and 2.8500 to 2.8797 V with its top node at 3.111 to 3.117 V at tt -20 C. Its other corners, the other room corners and the hot corners were not bracketed; the no-load bench of each pump configuration runs every corner of both chips.
 
 ## Limits of this study
 
