@@ -10,8 +10,8 @@ from .pump import NATIVE, NFET, PumpError, build, write
 RATED_V = 3.3
 
 # VOUT starts this far under the bound, the output diode's drop at the top
-# node's peak with no load. Started at the bound itself, the committed tag_2ua
-# pump's output still fell at ss -20 C, with its top node 0.165 V over it at 3.465 V.
+# node's peak with no load. Started at the bound itself, tag_2ua without its
+# output clamp still fell at ss -20 C, with its top node 0.165 V over it at 3.465 V.
 OUTPUT_DROP_V = 0.17
 
 # Clock input and phases, with CLK low at t = 0 before its first rising edge

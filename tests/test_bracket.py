@@ -279,3 +279,22 @@ def test_run_that_keeps_turning_fails(monkeypatch):
     assert row["bracket"] == "failed" and row["runs"] == 4
     assert "3.3250/6000: the direction flips between the windows over 6000 periods too" in \
         row["note"]
+
+
+def test_changed_netlist_gets_its_own_cell(monkeypatch, tmp_path):
+    print("two netlists bracketed into one run folder keep a cell each")
+    cells = []
+
+    def simulate(setup, corner, start_v, periods):
+        cells.append(setup["cell"])
+        return bracket.Run("probe", start_v, start_v, start_v, start_v + 1e-5, 3.1, start_v), 1.0
+
+    monkeypatch.setattr(study, "simulate", simulate)
+    clamped = tmp_path / "clamped.spice"
+    clamped.write_text((CASES / "four_stage.spice").read_text().replace("W=5 nf=1", "W=6 nf=1"))
+    for netlist in (CASES / "four_stage.spice", clamped):
+        study.main(["--netlist", str(netlist), "--chip", "tag_four", "--corners", "ss_cold",
+                    "--limits", str(ROOT / "signoff" / "pump_2ua.limits.toml"),
+                    "--out", str(tmp_path / "out"), "--starts", "2.6", "--jobs", "1"])
+    assert len(cells) == 2 and cells[0] != cells[1]
+    assert "W=5 nf=1" in cells[0].read_text() and "W=6 nf=1" in cells[1].read_text()

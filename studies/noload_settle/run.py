@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import hashlib
 import os
 import re
 import shlex
@@ -412,11 +413,13 @@ def main(argv=None):
         nodes, phases = chain_layout(text, chip)
         out = args.out if args.out.is_absolute() else Path.cwd() / args.out
         out.mkdir(parents=True, exist_ok=True)
-        cell = out / f"dickson_{chip}_cell.spice"
-
-        # Leave an unchanged cell alone, since another process may be reading it
-        if not cell.is_file() or cell.read_text() != text:
-            cell.write_text(text)
+        # Name the cell by its hash, so that a changed netlist never reuses an old run
+        digest = hashlib.sha256(text.encode()).hexdigest()[:12]
+        cell = out / f"dickson_{chip}_{digest}.spice"
+        if not cell.is_file():
+            temporary = cell.with_name(f"{cell.name}.{os.getpid()}.tmp")
+            temporary.write_text(text)
+            temporary.replace(cell)
         setup = {"chip": chip, "cell": cell, "out": out, "nodes": nodes, "phases": phases,
                  "periods": args.periods, "clock": clock_line(), "runs": [],
                  "lock": threading.Lock(), "options": args.spice_options.split()}

@@ -115,7 +115,7 @@ With no drops, node k of an N-stage chain sits at VIN + (k - 1)·s in its low ha
 
 VIN is a DC source at `{vdd}` and CLK is the start-up bench's pulse, with no load. The deck has no `uic`, so the drivers take their levels from the operating point, which is solved with the pumped nodes and VOUT held at their starts.
 
-VOUT starts 0.17 V under the bound. In its high half the top node rises above VOUT by the output diode's drop, so the output level whose top node peaks at the bound lies one drop under 3.3 V. Started at 3.3 V instead, the committed tag_2ua pump at ss and -20 C passes, its output falling by 0.7 uV over the last window while its top node peaks at 3.465 V, 0.165 V over the output, at the end of the run. A start at the bound therefore lets through a pump whose top node settles up to one diode drop over it. The bench takes that drop, rounded up to 0.17 V. A start further under the bound errs on the safe side, since it can only fail a pump whose settled output lies between the start and the bound.
+VOUT starts 0.17 V under the bound. In its high half the top node rises above VOUT by the output diode's drop, so the output level whose top node peaks at the bound lies one drop under 3.3 V. Started at 3.3 V instead, tag_2ua without the clamp (commit df96bb4) passes at ss and -20 C, its output falling by 0.7 uV over the last window while its top node peaks at 3.465 V, 0.165 V over the output, at the end of the run (`signoff sim build/noload_bench/config/at_bound_2ua.toml noload --corner ss_cold --schematic --samples 0 -j 1`, a copy of the deck with `output_drop_v=0`). A start at the bound therefore lets through a pump whose top node settles up to one diode drop over it. The bench takes that drop, rounded up to 0.17 V. A start further under the bound errs on the safe side, since it can only fail a pump whose settled output lies between the start and the bound.
 
 ### Run and figures
 
@@ -137,13 +137,48 @@ The run length comes from three runs of 10000 periods from the bench's start, ma
 
 | pump | corner | direction at the end | direction fixed from |
 |---|---|---|---|
-| tag_2ua, five stages (committed) | ss, -20 C | rises | 200 periods |
+| tag_2ua, five stages (df96bb4, no clamp) | ss, -20 C | rises | 200 periods |
 | tag_2ua, four stages | ss, -20 C | falls | 5150 periods |
 | tag_2ua, four stages | tt, 27 C | falls | 260 periods |
 
-The four-stage variant is `design/tag_2ua/sizing.toml` with `stages = 4` and `native_diodes = 5`, drawn by `latvolt.pump` and xschem as `make pump` does. Its s of 0.675 V exceeds the 0.6 V swing of the phases, so its start holds more charge than the chain can pump, and at ss and -20 C the surplus flows into the output for 5150 periods before the output falls. The bench runs 5500 periods, so that the variant falls by 4.5 uV there rather than 0.07 uV. At the default reltol of 1e-3 an earlier four-stage run at ss and -20 C drifted by 0.3 mV and changed direction again at 9440 periods from solver noise alone. One run takes 200 to 230 CPU s (198 s on average over the 15 corners of tag_2ua, 232 s for the fixture run of the tests).
+The four-stage variant is the tag_2ua sizing of commit df96bb4 with `stages = 4` and `native_diodes = 5`, drawn by `latvolt.pump` and xschem as `make pump` does. Its s of 0.675 V exceeds the 0.6 V swing of the phases, so its start holds more charge than the chain can pump, and at ss and -20 C the surplus flows into the output for 5150 periods before the output falls. The bench runs 5500 periods, so that the variant falls by 4.5 uV there rather than 0.07 uV. At the default reltol of 1e-3 an earlier four-stage run at ss and -20 C drifted by 0.3 mV and changed direction again at 9440 periods from solver noise alone. One run took 118 to 232 CPU s, depending on the corner and on the load of the machine (198 s on average over the 15 corners of tag_2ua).
 
 ### Results
+
+Both committed pumps were run at the 15 corners with
+
+```
+signoff sim build/noload_bench/config/noload_2ua.toml noload --corner tt_room,tt_cold,tt_hot,ss_room,ss_cold,ss_hot,ff_room,ff_cold,ff_hot,sf_room,sf_cold,sf_hot,fs_room,fs_cold,fs_hot --schematic --samples 0 -j 2 --out build/noload_bench/runs/tag_2ua
+```
+
+where the configuration is a copy of `signoff/pump_2ua.toml` with the bench, the row and a name of its own. tag_1ua ran the same way from `build/noload_bench/config/head_1ua.toml` into `build/noload_bench/runs/head_1ua`. The netlists are those of commit df96bb4, without the output clamp, whose device lines hash to 2cfcf8f35494 (tag_2ua) and d86d62fec66d (tag_1ua) in the first 12 hex digits of their SHA-256. The tag_1ua runs at fs_room, fs_cold and fs_hot were stopped from outside the run, so signoff's decks of those corners were run with ngspice directly, as its `run.log.cmd` gives.
+
+| corner | tag_2ua `fall_mv` | tag_2ua `top_end_peak_v` | tag_1ua `fall_mv` | tag_1ua `top_end_peak_v` |
+|---|---|---|---|---|
+| tt_room | +0.2349 | 3.201 | +0.1249 | 3.153 |
+| tt_cold | -0.0470 (misses) | 3.367 | -0.0231 (misses) | 3.309 |
+| tt_hot | +205.40 | 3.054 | +155.28 | 3.048 |
+| ss_room | +0.0660 | 3.260 | +0.0385 | 3.189 |
+| ss_cold | -0.0845 (misses) | 3.377 | -0.0474 (misses) | 3.349 |
+| ss_hot | +94.56 | 3.128 | +51.31 | 3.091 |
+| ff_room | +22.41 | 3.143 | +11.25 | 3.140 |
+| ff_cold | +0.0150 | 3.297 | +0.0122 | 3.261 |
+| ff_hot | +303.18 | 2.947 | +309.92 | 2.947 |
+| sf_room | +149.99 | 3.014 | +77.84 | 3.058 |
+| sf_cold | +0.1284 | 3.091 | +0.0531 | 3.142 |
+| sf_hot | +571.91 | 2.661 | +585.49 | 2.678 |
+| fs_room | -0.0037 (misses) | 3.262 | +0.0112 | 3.252 |
+| fs_cold | -0.0625 (misses) | 3.356 | -0.0292 (misses) | 3.358 |
+| fs_hot | +29.12 | 3.085 | +14.84 | 3.084 |
+
+Both pumps miss at the cold corners of the tt, ss and fs sections, where their top node still peaks 9 to 77 mV over the bound at the end of the run. tag_2ua also misses at fs and 27 C, by 3.7 uV, with its top node at 3.262 V. The four-stage variant, run the same way from a copy that names its netlist (b4a25e75288e) and its own generated deck, passes at both corners that were run:
+
+| corner | `late_fall_mv` | `start_fall_mv` | `fall_mv` | `vout_end_v` | `top_start_peak_v` | `top_end_peak_v` |
+|---|---|---|---|---|---|---|
+| ss_cold | +0.0045 | -7.82 | +0.0045 | 3.1378 | 3.408 | 3.329 |
+| tt_room | +2.228 | +109.96 | +109.96 | 3.0200 | 3.361 | 2.668 |
+
+Both pumps have since taken an output clamp of three stacked `pfet_01v8_hvt` diodes (commit 5981351). tag_1ua with the clamp (device lines 2645cc63365e) ran with the command above into `build/noload_bench/runs/tag_1ua` and passed at every corner, the least `fall_mv` being +179.59 mV at sf_cold, where the output fell to 2.950 V and the top node ended at 3.123 V. CLAMP_2UA
 
 ## Known-answer tests
 
@@ -249,4 +284,10 @@ At four times the load the pump collapses to 0.084 V, where the fading load meet
 - The lowest-VIN ramp reads low by 11 to 14 mV at the corners checked, the optimistic side of its maximum.
 - The no-load point of the load bench does not settle in 150 us, so it gives no highest VOUT for the datasheet.
 - A start-up run of the schematic takes about a minute (55 s at tt, 65 CPU s at fs and -20 C), over the budget's 30 CPU s for an extracted run, and a lowest-VIN run 68 to 134 CPU s.
+- The no-load bench reads a direction, not a settled level, so it bounds neither how far a failing pump settles over 3.3 V nor the margin of one that passes.
+- In the cold the output moves by microvolts per 100 periods. The four-stage variant passes at ss and -20 C by 4.5 uV, tag_2ua misses at fs and 27 C by 3.7 uV, and those verdicts rest on reltol 1e-4.
+- The output diode's drop of 0.17 V comes from one run at ss and -20 C. At the end of the runs the top node stood from 0.05 V under the output to 0.23 V over it, depending on the corner and on how fast the output still moved.
+- A start whose stage swing exceeds the phases' swing holds more charge than the chain can pump, as with four stages at VIN = 0.6 V, and its output rises first. Fewer stages would take longer than 5500 periods to turn at the cold corners.
+- The fall from the start passes a pump whose output ends under its start. A pump whose output dips and later climbs past its start would pass too, and no such pump was seen.
+- A no-load run takes 118 to 232 CPU s, so the 15 corners of one chip take about 50 CPU minutes.
 - signoff voids a measure of exactly 0 over a window that it reads as a peak to peak, so a stand-in with a flat output would void `ripple_v` under signoff. The stand-in tests run ngspice directly.
