@@ -145,7 +145,7 @@ The four-stage variant is the tag_2ua sizing of commit df96bb4 with `stages = 4`
 
 ### Results
 
-Both committed pumps were run at the 15 corners with
+Both pumps as drawn before the output clamp were run at the 15 corners with
 
 ```
 signoff sim build/noload_bench/config/noload_2ua.toml noload --corner tt_room,tt_cold,tt_hot,ss_room,ss_cold,ss_hot,ff_room,ff_cold,ff_hot,sf_room,sf_cold,sf_hot,fs_room,fs_cold,fs_hot --schematic --samples 0 -j 2 --out build/noload_bench/runs/tag_2ua
@@ -178,7 +178,7 @@ Both pumps miss at the cold corners of the tt, ss and fs sections, where their t
 | ss_cold | +0.0045 | -7.82 | +0.0045 | 3.1378 | 3.408 | 3.329 |
 | tt_room | +2.228 | +109.96 | +109.96 | 3.0200 | 3.361 | 2.668 |
 
-Both pumps have since taken an output clamp of three stacked `pfet_01v8_hvt` diodes (commit 5981351). tag_1ua with the clamp (device lines 2645cc63365e) ran with the command above into `build/noload_bench/runs/tag_1ua` and passed at every corner, the least `fall_mv` being +179.59 mV at sf_cold, where the output fell to 2.950 V and the top node ended at 3.123 V. CLAMP_2UA
+Both pumps have since taken an output clamp of three stacked `pfet_01v8_hvt` diodes (commit 5981351). tag_1ua with the clamp (device lines 2645cc63365e) ran with the command above into `build/noload_bench/runs/tag_1ua` and passed at every corner, the least `fall_mv` being +179.59 mV at sf_cold, where the output fell to 2.950 V and the top node ended at 3.123 V. tag_2ua with the clamp (5a1c08586620) was started the same way into `build/noload_bench/runs/clamp_2ua`, but its runs were stopped from outside after two corners, tt_room (+296.57 mV) and tt_cold (+248.84 mV), which both pass. Its other 13 corners were not run.
 
 ## Known-answer tests
 
