@@ -20,7 +20,7 @@ Ports
      - harvested input, 0.6 V at the specification point, feeding the chain and the clock drivers
    * - CLK
      - input
-     - clock from the oscillator, VIN amplitude, 10 MHz at the specification point
+     - clock from the oscillator, VIN amplitude and 50 % duty, 10 MHz at the specification point
    * - VOUT
      - output
      - pumped output, across the internal output capacitor

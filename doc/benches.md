@@ -40,7 +40,7 @@ To run a body by hand, write a deck with the `.lib` line of `$PDK_ROOT/sky130A/l
 | load | `Bload` behind the 0 V source `Vload` | none | `Bload` behind `Vload` |
 | VOUT | pump output | held at 1.6 V by `Vhold` | pump output |
 
-The load sinks `{iload}` while VOUT is above 0.1 V and falls linearly to zero at 0 V, so a weak pump is never dragged below ground. Every node starts at 0 V, since the operating point before the transient is taken with VIN and CLK at 0 V. Every run uses one thread and ngspice's own step control. The transient's print step of 50 ns is the only cap on the time step, and the clock edges every 50 ns set the step anyway.
+The load sinks `{iload}` while VOUT is above 0.1 V and falls linearly to zero at 0 V, so a weak pump is never dragged below ground. Every node starts at 0 V, since the operating point before the transient is taken with VIN and CLK at 0 V. Every run uses one thread and ngspice's own step control. The transient's print step of 50 ns is the only cap on the time step, so the figures are not converged in the step, and efficiency and VOUT at sf_hot read higher than with the step capped at 0.5 ns.
 
 ## Start-up bench
 

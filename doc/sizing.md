@@ -171,7 +171,7 @@ The shared study runs ngspice with no `.spiceinit`, and at L 0.6 um exactly the 
 
 ## Efficiency
 
-No size in the spec's ranges meets the 12 % efficiency row at every corner in the model, so both spec files still name it `unmet`. On the schematic both picks meet it at all 15 corners and in the 40 samples (below), so `latvolt:sizing:efficiency` is closed, and the model's shortfall stays listed as `latvolt:model:efficiency_low_cap`, since the low capacitance corner, where the model reads lowest, is not run on the schematic. The per-stage chain lifts the best worst-corner figure from 6.62 % to 10.83 % (tag_2ua) and from 6.20 % to 10.47 % (tag_1ua) in model version 3, and version 4, which charges the drivers as drawn, reads the same designs at 10.58 % and 10.20 %. At the cold corners the model now reads 25 to 29 %; the worst corner has moved to sf 85 C, where the native diodes pass most charge back.
+No size in the spec's ranges meets the 12 % efficiency row at every corner in the model, so both spec files still name it `unmet`. On the schematic both picks meet it at all 15 corners and in the 40 samples (below), so `latvolt:sizing:efficiency` is closed, and the model's shortfall stays listed as `latvolt:model:efficiency_low_cap`, and tag_1ua's schematic misses the row at sf_hot with the capacitance low. The per-stage chain lifts the best worst-corner figure from 6.62 % to 10.83 % (tag_2ua) and from 6.20 % to 10.47 % (tag_1ua) in model version 3, and version 4, which charges the drivers as drawn, reads the same designs at 10.58 % and 10.20 %. At the cold corners the model now reads 25 to 29 %; the worst corner has moved to sf 85 C, where the native diodes pass most charge back.
 
 The power that the model (version 4) charges at each chip's worst corner (by hand from the model's own charges, `tests/test_native_chain.py::test_efficiency_counts_the_returned_charge` checking the same sum):
 
